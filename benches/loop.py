@@ -1,0 +1,342 @@
+#!/usr/bin/env python3
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import edges, lock, spur, waveform  # noqa: E402
+
+F_REF = 100e6
+F_TARGET = 3.2e9
+N = 32
+MOD = N // 4 - 4
+PHASE_STEP = 0.5e-9
+RUN = 1.5e-6
+LOCK_CYCLES = 20
+STEPS_PER_CYCLE = 50
+
+# Loop gain of the plan: 40 uA a half with 640 MHz/V at N = 32.
+NOMINAL_GAIN = 40e-6 * 640e6
+
+CONTROL_POINTS = (-0.6, -0.3, 0.0, 0.3, 0.6)
+
+
+class RunFailed(RuntimeError):
+    pass
+
+
+def corner():
+    environment = os.environ
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VDD_LV")
+               if name not in environment]
+    if missing:
+        raise RunFailed(f"run through signoff: {', '.join(missing)} not set")
+    return {
+        "dir": Path(environment["SIGNOFF_DIR"]),
+        "header": environment["SIGNOFF_HEADER"],
+        "netlist": environment["SIGNOFF_NETLIST"],
+        "vdd": float(environment["SIGNOFF_VDD"]),
+        "vdd_lv": float(environment["SIGNOFF_VDD_LV"]),
+        "name": environment.get("SIGNOFF_CORNER", "hand"),
+    }
+
+
+def ngspice(where, name, body):
+    """Run one deck in the corner's folder; return its log, or raise on any ngspice error."""
+    deck = where["dir"] / f"{name}.sp"
+    log = where["dir"] / f"{name}.log"
+    deck.write_text(f"* lunaquad {name}\n.include {where['header']}\n.include {where['netlist']}\n{body}\n.end\n")
+    started = os.times()
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT, cwd=where["dir"])
+    finished = os.times()
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines()
+           if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|failed!", line)]
+    if done.returncode or bad:
+        raise RunFailed(f"{name}: ngspice exit {done.returncode}: {bad[:2]} (see {log})")
+    cpu = (finished.children_user - started.children_user) + (finished.children_system - started.children_system)
+    return text, cpu
+
+
+def values(text):
+    found = {}
+    for name, number in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$", text):
+        found[name.lower()] = float(number)
+    return found
+
+
+def supplies():
+    return "vdda vdda 0 {vdd}\nvddd vddd 0 {vdd_lv}\n"
+
+
+def logic_level(name, node, value):
+    """A static 1.2 V code bit, driven through 1 kOhm like a logic output."""
+    return f"v{name} {node}_drive 0 {{{value}*vdd_lv}}\nr{name} {node}_drive {node} 1k\n"
+
+
+def spine(node):
+    """Clock-spine stub: three RC sections, 60 Ohm and 150 fF in all, into a 20 fF receiver."""
+    return (f"rs1_{node} {node} {node}_s1 20\ncs1_{node} {node}_s1 0 50f\n"
+            f"rs2_{node} {node}_s1 {node}_s2 20\ncs2_{node} {node}_s2 0 50f\n"
+            f"rs3_{node} {node}_s2 {node}_s3 20\ncs3_{node} {node}_s3 0 70f\n")
+
+
+# RING AT ITS CORNER
+def bias_lines():
+    body = "xbias vdda vddd 0 pd vbn ib_cp ib_cm ib_vco vcm_ref vpre_lo vpre_hi vwin_lo vwin_hi vin_lo vin_hi bias\n"
+    return body + logic_level("pd", "pd", 0)
+
+
+def reference_level(where):
+    """vcm_ref of bias at this corner, with every current output loaded by a block's PMOS diode."""
+    body = supplies() + bias_lines()
+    for port in ("ib_cp", "ib_cm", "ib_vco"):
+        body += f"x{port}_load vdda {port} {port} vdda sg13_hv_pmos w=2u l=2u\n"
+    body += "xtail vdda vbn tail_e 0 npn13G2 Nx=1\nxtail_r tail_e 0 0 rppd w=1u l=4u\n"
+    body += ".control\nset num_threads=1\nop\nlet vcm = v(vcm_ref)\necho vcm_ref_v = $&vcm\n.endc"
+    text, cpu = ngspice(where, "bias_op", body)
+    found = values(text)
+    if "vcm_ref_v" not in found:
+        raise RunFailed("bias_op: no vcm_ref")
+    return found["vcm_ref_v"], cpu
+
+
+def ring_deck(points, vcm):
+    """The ring with the loads it has in lunaquad, its control held by sources, at each (band, vd)."""
+    body = supplies() + bias_lines()
+    body += ".param band0=0 band1=0 band2=0 vd=0\n"
+    body += "xib_cp_load vdda ib_cp ib_cp vdda sg13_hv_pmos w=2u l=2u\nxib_cm_load vdda ib_cm ib_cm vdda sg13_hv_pmos w=2u l=2u\n"
+    body += f"vcontrol_p vtp 0 {{{vcm}+vd/2}}\nvcontrol_n vtn 0 {{{vcm}-vd/2}}\n"
+    for bit in range(3):
+        body += logic_level(f"band{bit}", f"band{bit}", f"band{bit}")
+    body += "xvco vdda vddd 0 vtp vtn band0 band1 band2 ring_i_p ring_i_n ring_q_p ring_q_n vbn ib_vco ring_vco\n"
+    body += "xbuf_i vdda 0 vbn ring_i_p ring_i_n i_p i_n clock_buffer\nxbuf_q vdda 0 vbn ring_q_p ring_q_n q_p q_n clock_buffer\n"
+    body += "xdiv1 vdda 0 vbn ring_i_p ring_i_n ring_q_p ring_q_n d1_i_p d1_i_n d1_q_p d1_q_n cml_divider\n"
+    body += "xdiv2 vdda 0 vbn d1_i_p d1_i_n d1_q_p d1_q_n d2_i_p d2_i_n d2_q_p d2_q_n cml_divider\n"
+    body += "xshift vdda vddd 0 vbn d2_i_p d2_i_n count_clk level_shifter\n"
+    for node in ("i_p", "i_n", "q_p", "q_n"):
+        body += spine(node)
+    body += "cshift_load count_clk 0 5f\n"
+    body += ".ic v(ring_i_p)={vdd} v(ring_i_n)={vdd-0.4}\n"
+    control = [".control", "set num_threads=1"]
+    for index, (band, vd) in enumerate(points):
+        control += [f"alterparam band0={band & 1}", f"alterparam band1={band >> 1 & 1}", f"alterparam band2={band >> 2 & 1}",
+                    f"alterparam vd={vd}", "reset", "tran 4p 12n 0 4p",
+                    "meas tran ta when v(ring_i_p)=v(ring_i_n) rise=8",
+                    "meas tran tb when v(ring_i_p)=v(ring_i_n) rise=18",
+                    "let f = 10/(tb-ta)",
+                    f"echo ring_f_{index} = $&f"]
+    control += [".endc"]
+    return body + "\n".join(control)
+
+
+def ring_curves(where, vcm):
+    points = [(band, vd) for band in range(8) for vd in (-0.6, 0.6)]
+    text, cpu = ngspice(where, "ring_char", ring_deck(points, vcm))
+    found = values(text)
+    frequency = {}
+    for index, point in enumerate(points):
+        key = f"ring_f_{index}"
+        if key not in found:
+            raise RunFailed(f"ring_char: no frequency at band {point[0]}, vd {point[1]}")
+        frequency[point] = found[key]
+    return frequency, cpu
+
+
+def pick_band(frequency):
+    """The band whose two extremes bracket the target with the largest margin to either edge."""
+    best, margin = None, -1.0
+    for band in range(8):
+        low, high = frequency[(band, -0.6)], frequency[(band, 0.6)]
+        if low <= F_TARGET <= high:
+            share = min(F_TARGET - low, high - F_TARGET) / (high - low)
+            if share > margin:
+                best, margin = band, share
+    if best is None:
+        raise RunFailed("no band brackets 3.2 GHz at this corner")
+    return best, margin
+
+
+def band_curve(where, band, vcm):
+    points = [(band, vd) for vd in CONTROL_POINTS]
+    text, cpu = ngspice(where, "band_curve", ring_deck(points, vcm))
+    found = values(text)
+    curve = [found[f"ring_f_{index}"] for index in range(len(points))]
+    if any(np.diff(curve) <= 0):
+        raise RunFailed(f"band {band}: frequency not monotonic in the control: {curve}")
+    vd = float(np.interp(F_TARGET, curve, CONTROL_POINTS))
+    place = int(np.clip(np.searchsorted(curve, F_TARGET), 1, len(curve) - 1))
+    kvco = (curve[place] - curve[place - 1]) / (CONTROL_POINTS[place] - CONTROL_POINTS[place - 1])
+    return vd, kvco, curve, cpu
+
+
+# PUMP AT ITS CORNER
+def pump_deck(vcm_guess, vd):
+    body = supplies()
+    body += ".param code0=0 code1=0 code2=0 code3=0\n" + bias_lines()
+    body += "xib_cm_load vdda ib_cm ib_cm vdda sg13_hv_pmos w=2u l=2u\nxib_vco_load vdda ib_vco ib_vco vdda sg13_hv_pmos w=2u l=2u\n"
+    for name, level in (("up", 1), ("upb", 0), ("dn", 0), ("dnb", 1), ("preset0", 0), ("preset1", 0)):
+        body += logic_level(name, name, level)
+    for bit in range(4):
+        body += logic_level(f"icp{bit}", f"icp{bit}", f"code{bit}")
+    # the lines held at the lock point by sources that measure the current
+    body += f"vline_p vcp 0 {vcm_guess + vd / 2}\nvline_n vcn 0 {vcm_guess - vd / 2}\n"
+    body += "xpump vdda vddd 0 up upb dn dnb vcp vcn icp0 icp1 icp2 icp3 preset0 preset1 vcm_ref vpre_lo vpre_hi ib_cp charge_pump\n"
+    control = [".control", "set num_threads=1"]
+    for code in range(16):
+        control += [f"alterparam code{bit}={code >> bit & 1}" for bit in range(4)]
+        control += ["reset", "op", "let icp = (i(vline_p) - i(vline_n))/2", f"echo pump_i_{code} = $&icp"]
+    control += [".endc"]
+    return body + "\n".join(control)
+
+
+def pump_codes(where, vcm, vd):
+    text, cpu = ngspice(where, "pump_codes", pump_deck(vcm, vd))
+    found = values(text)
+    currents = []
+    for code in range(16):
+        key = f"pump_i_{code}"
+        if key not in found:
+            raise RunFailed(f"pump_codes: no current for code {code}")
+        currents.append(abs(found[key]))
+    return currents, cpu
+
+
+def pick_code(currents, kvco):
+    target = NOMINAL_GAIN / kvco
+    code = int(np.argmin([abs(math.log(current / target)) if current > 0 else 1e9 for current in currents]))
+    return code, target
+
+
+# CLOSED LOOP
+def loop_deck(where, band, code, vcm, vd, ref_start, run, reference=True):
+    body = supplies()
+    body += f".include {ROOT / 'spice' / 'lunaquad.spice'}\n"
+    period = 1 / F_REF
+    if reference:
+        body += f"vref_source ref_source 0 pulse(0 {{vdd_lv}} {ref_start:.6e} 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})\n"
+    else:
+        body += "vref_source ref_source 0 0\n"
+    body += "rref ref_source ref 100\n"
+    codes = {f"band{bit}": band >> bit & 1 for bit in range(3)}
+    codes |= {f"icp{bit}": code >> bit & 1 for bit in range(4)}
+    codes |= {f"mod{bit}": MOD >> bit & 1 for bit in range(3)}
+    codes |= {"preset0": 0, "preset1": 0, "cmfb_force": 0, "pd": 0}
+    for name, level in codes.items():
+        body += logic_level(name, name, level)
+    body += ("xpll vdda vddd 0 ref i_p i_n q_p q_n band0 band1 band2 icp0 icp1 icp2 icp3 mod0 mod1 mod2 "
+             "preset0 preset1 cmfb_force pd fb wide lunaquad\n")
+    for node in ("i_p", "i_n", "q_p", "q_n"):
+        body += spine(node)
+    body += "cfb_load fb 0 5f\ncwide_load wide 0 5f\n"
+    vcp, vcn = vcm + vd / 2, vcm - vd / 2
+    body += (f".ic v(xpll.vcp)={vcp:.5f} v(xpll.vcn)={vcn:.5f} v(xpll.vtp)={vcp:.5f} v(xpll.vtn)={vcn:.5f} "
+             f"v(xpll.xfilter.zp)={vcp:.5f} v(xpll.xfilter.zn)={vcn:.5f}\n")
+    body += ".ic v(xpll.ring_i_p)={vdd} v(xpll.ring_i_n)={vdd-0.4}\n"
+    step = 1 / F_TARGET / STEPS_PER_CYCLE
+    saved = "v(ref) v(fb) v(i_p) v(i_n) v(q_p) v(q_n) v(xpll.vcp) v(xpll.vcn) v(xpll.cmfb_on) v(wide) i(vdda) i(vddd)"
+    control = [".control", "set num_threads=1", f"save {saved}", f"tran {step:.4e} {run:.4e} 0 {step:.4e}",
+               "set wr_singlescale", "set wr_vecnames", "option numdgt=12", f"wrdata {where['dir'] / 'loop_wave.txt'} {saved}",
+               "rusage totaltime", ".endc"]
+    return body + "\n".join(control)
+
+
+def first_fb_edge(where, band, code, vcm, vd):
+    """The first rising edge of fb from the same start, with no reference edge yet."""
+    ngspice(where, "loop_start", loop_deck(where, band, code, vcm, vd, 0, 40e-9, reference=False))
+    data = waveform.read_wrdata(where["dir"] / "loop_wave.txt", ["v(fb)"])
+    rising = edges.crossings(data["time"], data["v(fb)"], where["vdd_lv"] / 2)
+    rising = rising[rising > PHASE_STEP + 0.2e-9]
+    if rising.size == 0:
+        raise RunFailed("loop_start: fb never rose in 40 ns")
+    return float(rising[0])
+
+
+def measure_loop(where):
+    names = ["v(ref)", "v(fb)", "v(i_p)", "v(i_n)", "v(wide)", "v(xpll.cmfb_on)", "v(xpll.vcp)", "v(xpll.vcn)", "i(vdda)", "i(vddd)"]
+    data = waveform.read_wrdata(where["dir"] / "loop_wave.txt", names)
+    t = data["time"]
+    half = where["vdd_lv"] / 2
+    ref = edges.crossings(t, data["v(ref)"], half)
+    fb = edges.crossings(t, data["v(fb)"], half)
+    out = edges.crossings(t, data["v(i_p)"] - data["v(i_n)"], 0.0)
+    errors = lock.phase_errors(ref, fb, 1 / F_REF)
+    if ref.size < LOCK_CYCLES + 1:
+        raise RunFailed("too few reference edges")
+    window = slice(ref.size - LOCK_CYCLES, ref.size)
+    start, stop = ref[window][0], ref[window][0] + LOCK_CYCLES / F_REF
+    if stop > t[-1]:
+        window = slice(ref.size - LOCK_CYCLES - 1, ref.size - 1)
+        start, stop = ref[window][0], ref[window][0] + LOCK_CYCLES / F_REF
+    in_window = (out >= start) & (out < stop)
+    wide = edges.time_above(t, data["v(wide)"], half, start, stop)
+    figures = lock.lock_figures(errors[window], out[in_window], 1 / F_TARGET, wide)
+    final = np.nanmean(errors[window])
+    settled = lock.settle_time(ref, errors, final, lock.SPREAD_LIMIT)
+    after = settled if math.isfinite(settled) else start
+    figures["settle_ns"] = (settled - ref[0]) * 1e9 if math.isfinite(settled) else float("nan")
+    figures["cmfb_on_ns"] = edges.time_above(t, data["v(xpll.cmfb_on)"], half, after, t[-1]) * 1e9
+    figures["spur_dbc"] = spur.ref_spur_dbc(out, F_REF, start, LOCK_CYCLES)
+    power = -(edges.mean_over(t, data["i(vdda)"], start, stop) * where["vdd"]
+              + edges.mean_over(t, data["i(vddd)"], start, stop) * where["vdd_lv"])
+    figures["power_mw"] = power * 1e3
+    common = (data["v(xpll.vcp)"] + data["v(xpll.vcn)"]) / 2
+    figures["vcm_end_v"] = float(np.mean(common[t >= start]))
+    figures["vd_end_v"] = float(np.mean((data["v(xpll.vcp)"] - data["v(xpll.vcn)"])[t >= start]))
+    trajectory = {"ref_edges": ref.tolist(), "errors": np.nan_to_num(errors, nan=0.0).tolist(),
+                  "time": t[:: max(1, t.size // 4000)].tolist(),
+                  "vd": (data["v(xpll.vcp)"] - data["v(xpll.vcn)"])[:: max(1, t.size // 4000)].tolist()}
+    return figures, trajectory
+
+
+def main():
+    where = corner()
+    cpu = {}
+
+    vcm, cpu["bias"] = reference_level(where)
+    frequency, cpu["ring"] = ring_curves(where, vcm)
+    band, margin = pick_band(frequency)
+    vd, kvco, curve, cpu["band"] = band_curve(where, band, vcm)
+    currents, cpu["pump"] = pump_codes(where, vcm, vd)
+    code, target = pick_code(currents, kvco)
+
+    ref_start = first_fb_edge(where, band, code, vcm, vd) - PHASE_STEP
+    started = time.time()
+    _, cpu["loop"] = ngspice(where, "loop", loop_deck(where, band, code, vcm, vd, ref_start, RUN))
+    wall = time.time() - started
+    figures, trajectory = measure_loop(where)
+
+    summary = {"corner": where["name"], "band": band, "band_margin": margin, "code": code, "icp_ua": currents[code] * 1e6,
+               "icp_target_ua": target * 1e6, "kvco_mhz_v": kvco / 1e6, "vd_start": vd, "vcm": vcm,
+               "band_curve_ghz": [f / 1e9 for f in curve], "extremes_ghz": {f"{b},{v}": f / 1e9 for (b, v), f in frequency.items()},
+               "figures": figures, "cpu_s": cpu, "wall_s": wall, "trajectory": trajectory}
+    (where["dir"] / "loop_summary.json").write_text(json.dumps(summary))
+
+    print(f"band = {band}")
+    print(f"icp_code = {code}")
+    print(f"icp_ua = {currents[code] * 1e6:.3f}")
+    print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
+    print(f"vd_start_v = {vd:.4f}")
+    for name in ("locked", "spe_ps", "spread_ps", "period_ppm", "wide_ns", "settle_ns", "spur_dbc", "power_mw", "cmfb_on_ns",
+                 "vcm_end_v", "vd_end_v"):
+        print(f"{name} = {figures[name]:.6g}")
+    print(f"loop_cpu_s = {cpu['loop']:.1f}")
+    print(f"cpu_s = {sum(cpu.values()):.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RunFailed, waveform.WaveformError, ValueError) as problem:
+        print(f"loop bench failed: {problem}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was broken by working concrete cases through it before any design work. The table keeps each
+finding with its failing case, its severity, the fix that the plan now carries and the test or run that
+covers it. Where the covering part is not built yet, the row says so and the part stands in
+``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A pump that switches its mirrors by parking their gates at a rail turns on after about 1.3 ns at
+       40 µA (5 ns at 10 µA). Near lock no charge flows, a dead zone of about ±1 ns, and an unmatched
+       sink drags the common mode so that the CMFB stays on.
+     - serious
+     - Mirrors always biased. Differential switches steer each output between the line and a dummy node
+       that a unity-gain buffer holds at the line voltage. Aim: 90% of the current within 100 ps at slow.
+     - ``pump`` deck (``ton_up_ps``, ``ton_dn_ps``) at every corner. ``loop`` figures ``spe_ps`` and
+       ``cmfb_on_ns``.
+   * - R2
+     - A binary band search at mid control keeps a band whose top can lie below the target (band mid
+       2.88 GHz, top 3.15 GHz, target 3.2 GHz). The control rails and no ``cal_fail`` is raised.
+     - serious
+     - Sweep every band at the low and high presets and keep the band that brackets the target with the
+       largest margin. ``cal_fail`` when none does.
+     - The ``loop`` bench picks its band by the same rule from its own ring measurement. The logic
+       bench case is not built yet.
+   * - R3
+     - Cold start filled only the starting rate's entry, so the first change to another rate searched and
+       trimmed again (9.4 µs against 4 µs).
+     - serious
+     - One sweep at cold start calibrates all five rates and writes every entry.
+     - Model ``relock_us`` over the 20 rate changes. Not built yet.
+   * - R4
+     - A band drifts about 3% after calibration. A target near the band edge rails, and a relock from the
+       same stale entry repeats forever.
+     - serious
+     - A table relock that has not locked in 3 µs, or a loss of lock in operation, invalidates the entry
+       and reruns the sweep. The ring aims at 25% band overlap or more.
+     - ``ring`` figure ``overlap_pct``. The logic bench case with a shifted curve is not built yet.
+   * - R5
+     - With the trim holding the loop gain within 0.5 to 2 times nominal and R·C moving ±20%, peaking
+       reaches 2.36 dB (fast) and 2.80 dB (slow).
+     - serious
+     - C1/C2 = 50 and a third pole at 30 MHz. Pump codes in steps of about 20%, counts of 64 cycles, gain
+       within 10% of nominal after trim.
+     - The behavioural loop decks (design aid). Model ``peaking_db`` is not built yet.
+   * - R6
+     - An npn steering pair on the control lines draws 4 to 9 µA of common mode and 2 to 4 µA of
+       difference at 125 °C. At −40 °C its tail falls out of saturation.
+     - serious
+     - A degenerated sg13_hv transconductor on the lines. Control port at most 0.1 µA differential and
+       0.4 µA common mode at 125 °C. ``vcm_ref`` raised to 1.45 V for the transconductor's tail.
+     - ``ring`` figures ``control_leak_ua`` and ``control_leak_cm_ua`` at every corner. The crossing
+       runs are not built yet.
+   * - R7
+     - The first divider loads only the I phase, about 30 fF on a 300 to 650 fF node, giving 2 to 4.5° of
+       systematic quadrature error.
+     - serious
+     - A matched dummy clock input on Q, and the second divider's dummy on the first divider's Q output.
+     - The ``ring`` deck and the ``loop`` bench carry the dummy. The ``quad`` bench is not built yet.
+   * - R8
+     - 1° systematic and 1.3° random sigma give some one of 20 fixed samples a 19% chance to fail 4°.
+     - serious
+     - At most 0.5° systematic and 0.9° sigma.
+     - ``quad`` row with 20 samples. Not built yet.
+   * - R9
+     - A 1 µs transistor run is too short for a 0.5 ns step to settle, and 30 minutes a corner does not
+       fit once the block benches run in the same command.
+     - serious
+     - Start from the corner's measured band, pump code and lock voltage with a 0.5 ns step, and run
+       1.5 µs. Transistor part at most 25 minutes at slow in a 60 minute bench.
+     - ``loop`` bench at every corner, with its CPU seconds printed.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Bands are calibrated cold and drift 3% when the chip warms. A target in mid-overlap of a band pair
+       with 25% overlap has 3% of margin, and one count in 64 can pick the worse band. A later rate change
+       then misses lock, waits 3 µs and sweeps again (15.5 µs against 4 µs), yet ``relock_us`` passes
+       because every change follows a cold start at the same temperature.
+     - serious
+     - ``relock_us`` shifts the model's bands by 3% either way between calibration and the rate changes.
+       The ring aims at about 40% overlap, for drift plus one count on each side.
+     - Model ``relock_us``. Not built yet.
+   * - S2
+     - The window of ``wide`` had no value. A window shorter than the locked pulse (300 ps reset plus
+       80 ps of error) raises ``wide`` in every locked cycle, so ``locked`` never rises and the sequencer
+       sweeps forever while every row passes.
+     - serious
+     - The window is 0.5 to 1.0 ns at every corner. ``loop`` reports a loop as locked only if ``wide``
+       stayed low over the 20 cycles of its lock window. The model fits the window from the PFD deck.
+     - ``pfd`` deck (``window_ps``, ``wide_at_lock``). ``loop`` figure ``wide_ns``. The model fit is not
+       built yet.
+   * - S3
+     - No run released ``pd`` on transistors, yet the sequencer trusts the bias after a fixed 1 µs. A
+       bandgap that needs 3 µs at one corner corrupts the first bands' counts, and one that never starts
+       passes every row.
+     - serious
+     - The ``bias`` deck ramps the supply and releases ``pd`` at every corner and prints ``settle_us``.
+       The model takes the worst result and the sequencer's wait is set from it.
+     - ``bias`` deck at every corner and at slow and cold. The model and sequencer parts are not built
+       yet.

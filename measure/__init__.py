@@ -1,0 +1,1 @@
+"""Measurements of the transistor loop run: waveform reading, edges, lock, spur, power."""
