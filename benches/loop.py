@@ -30,6 +30,11 @@ NOMINAL_GAIN = 40e-6 * 640e6
 CONTROL_POINTS = (-0.6, -0.3, 0.0, 0.3, 0.6)
 
 
+# The ring's balanced operating point holds in a noiseless transient, so a 100 ps current kick into one
+# ring node starts it, as noise would. An .ic on the ring nodes makes the operating point fail.
+KICK = "ikick 0 {node} pulse(0 200u 20p 20p 20p 100p 1)\n"
+
+
 class RunFailed(RuntimeError):
     pass
 
@@ -70,13 +75,15 @@ def ngspice(where, name, body):
 
 def values(text):
     found = {}
-    for name, number in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$", text):
+    for name, number in re.findall(r"(?m)^\s*([\w.]+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$", text):
         found[name.lower()] = float(number)
     return found
 
 
 def supplies():
-    return "vdda vdda 0 {vdd}\nvddd vddd 0 {vdd_lv}\n"
+    # 1 TOhm from every node (1.5 pA on a control line) lets the operating points converge, which
+    # failed in the bias core at some band and control points and for the whole loop.
+    return ".option rshunt=1e12\nvdda vdda 0 {vdd}\nvddd vddd 0 {vdd_lv}\n"
 
 
 def logic_level(name, node, value):
@@ -98,17 +105,27 @@ def bias_lines():
 
 
 def reference_level(where):
-    """vcm_ref of bias at this corner, with every current output loaded by a block's PMOS diode."""
+    """vcm_ref of bias at this corner, and a start guess for the whole loop's operating point.
+
+    The loop's operating point fails at the slow corner unless Newton starts from the bias core and the
+    PFD in a settled state (the PFD's reset loop has no clean DC solution of its own), so both are
+    solved alone here and their node voltages become .nodeset lines of the loop deck."""
     body = supplies() + bias_lines()
     for port in ("ib_cp", "ib_cm", "ib_vco"):
         body += f"x{port}_load vdda {port} {port} vdda sg13_hv_pmos w=2u l=2u\n"
     body += "xtail vdda vbn tail_e 0 npn13G2 Nx=1\nxtail_r tail_e 0 0 rppd w=1u l=4u\n"
-    body += ".control\nset num_threads=1\nop\nlet vcm = v(vcm_ref)\necho vcm_ref_v = $&vcm\n.endc"
+    body += "vref_low ref_low 0 0\nrref ref_low ref 100\nvfb_low fb_low 0 0\nrfb fb_low fb 100\n"
+    body += "xpfd vddd 0 ref fb up upb dn dnb wide pfd\n"
+    body += "".join(f"c{node}_load {node} 0 100f\n" for node in ("up", "upb", "dn", "dnb"))
+    body += ".control\nset num_threads=1\nop\nprint all\nlet vcm = v(vcm_ref)\necho vcm_ref_v = $&vcm\n.endc"
     text, cpu = ngspice(where, "bias_op", body)
     found = values(text)
     if "vcm_ref_v" not in found:
         raise RunFailed("bias_op: no vcm_ref")
-    return found["vcm_ref_v"], cpu
+    inner = ("vbn", "vcm_ref", "vpre_lo", "vpre_hi", "vwin_lo", "vwin_hi", "vin_lo", "vin_hi", "up", "upb", "dn", "dnb")
+    guess = {f"xpll.{name}": value for name, value in found.items()
+             if name.startswith(("xbias.", "xpfd.")) and "#" not in name or name in inner}
+    return found["vcm_ref_v"], guess, cpu
 
 
 def ring_deck(points, vcm):
@@ -127,14 +144,14 @@ def ring_deck(points, vcm):
     for node in ("i_p", "i_n", "q_p", "q_n"):
         body += spine(node)
     body += "cshift_load count_clk 0 5f\n"
-    body += ".ic v(ring_i_p)={vdd} v(ring_i_n)={vdd-0.4}\n"
+    body += KICK.format(node="ring_i_p")
     control = [".control", "set num_threads=1"]
     for index, (band, vd) in enumerate(points):
         control += [f"alterparam band0={band & 1}", f"alterparam band1={band >> 1 & 1}", f"alterparam band2={band >> 2 & 1}",
                     f"alterparam vd={vd}", "reset", "tran 4p 12n 0 4p",
-                    "meas tran ta when v(ring_i_p)=v(ring_i_n) rise=8",
-                    "meas tran tb when v(ring_i_p)=v(ring_i_n) rise=18",
-                    "let f = 10/(tb-ta)",
+                    "meas tran ta when v(ring_i_p)=v(ring_i_n) rise=1 from=4n",
+                    "meas tran tb when v(ring_i_p)=v(ring_i_n) rise=7 from=4n",
+                    "let f = 6/(tb-ta)",
                     f"echo ring_f_{index} = $&f"]
     control += [".endc"]
     return body + "\n".join(control)
@@ -219,7 +236,7 @@ def pick_code(currents, kvco):
 
 
 # CLOSED LOOP
-def loop_deck(where, band, code, vcm, vd, ref_start, run, reference=True):
+def loop_deck(where, band, code, vcm, vd, guess, ref_start, run, reference=True):
     body = supplies()
     body += f".include {ROOT / 'spice' / 'lunaquad.spice'}\n"
     period = 1 / F_REF
@@ -239,10 +256,14 @@ def loop_deck(where, band, code, vcm, vd, ref_start, run, reference=True):
     for node in ("i_p", "i_n", "q_p", "q_n"):
         body += spine(node)
     body += "cfb_load fb 0 5f\ncwide_load wide 0 5f\n"
+    # An .ic on the control lines makes the operating point fail, so sources hold the lines at the start
+    # point through switches that open 1 ps into the run (1e15 Ohm after that).
     vcp, vcn = vcm + vd / 2, vcm - vd / 2
-    body += (f".ic v(xpll.vcp)={vcp:.5f} v(xpll.vcn)={vcn:.5f} v(xpll.vtp)={vcp:.5f} v(xpll.vtn)={vcn:.5f} "
-             f"v(xpll.xfilter.zp)={vcp:.5f} v(xpll.xfilter.zn)={vcn:.5f}\n")
-    body += ".ic v(xpll.ring_i_p)={vdd} v(xpll.ring_i_n)={vdd-0.4}\n"
+    body += ".model release sw vt=0.6 vh=0.1 ron=1 roff=1e15\nvrelease release 0 pulse(1.2 0 1p 1p)\n"
+    body += f"vstart_p start_p 0 {vcp:.6f}\nsstart_p start_p xpll.vcp release 0 release on\n"
+    body += f"vstart_n start_n 0 {vcn:.6f}\nsstart_n start_n xpll.vcn release 0 release on\n"
+    body += KICK.format(node="xpll.ring_i_p")
+    body += "".join(f".nodeset v({node})={value:.6g}\n" for node, value in guess.items())
     step = 1 / F_TARGET / STEPS_PER_CYCLE
     saved = "v(ref) v(fb) v(i_p) v(i_n) v(q_p) v(q_n) v(xpll.vcp) v(xpll.vcn) v(xpll.cmfb_on) v(wide) i(vdda) i(vddd)"
     control = [".control", "set num_threads=1", f"save {saved}", f"tran {step:.4e} {run:.4e} 0 {step:.4e}",
@@ -251,9 +272,9 @@ def loop_deck(where, band, code, vcm, vd, ref_start, run, reference=True):
     return body + "\n".join(control)
 
 
-def first_fb_edge(where, band, code, vcm, vd):
+def first_fb_edge(where, band, code, vcm, vd, guess):
     """The first rising edge of fb from the same start, with no reference edge yet."""
-    ngspice(where, "loop_start", loop_deck(where, band, code, vcm, vd, 0, 40e-9, reference=False))
+    ngspice(where, "loop_start", loop_deck(where, band, code, vcm, vd, guess, 0, 40e-9, reference=False))
     data = waveform.read_wrdata(where["dir"] / "loop_wave.txt", ["v(fb)"])
     rising = edges.crossings(data["time"], data["v(fb)"], where["vdd_lv"] / 2)
     rising = rising[rising > PHASE_STEP + 0.2e-9]
@@ -303,16 +324,16 @@ def main():
     where = corner()
     cpu = {}
 
-    vcm, cpu["bias"] = reference_level(where)
+    vcm, guess, cpu["bias"] = reference_level(where)
     frequency, cpu["ring"] = ring_curves(where, vcm)
     band, margin = pick_band(frequency)
     vd, kvco, curve, cpu["band"] = band_curve(where, band, vcm)
     currents, cpu["pump"] = pump_codes(where, vcm, vd)
     code, target = pick_code(currents, kvco)
 
-    ref_start = first_fb_edge(where, band, code, vcm, vd) - PHASE_STEP
+    ref_start = first_fb_edge(where, band, code, vcm, vd, guess) - PHASE_STEP
     started = time.time()
-    _, cpu["loop"] = ngspice(where, "loop", loop_deck(where, band, code, vcm, vd, ref_start, RUN))
+    _, cpu["loop"] = ngspice(where, "loop", loop_deck(where, band, code, vcm, vd, guess, ref_start, RUN))
     wall = time.time() - started
     figures, trajectory = measure_loop(where)
 

@@ -1,0 +1,156 @@
+pfd bench: reset pulse, dead zone, output skew and wide window
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.lib cornerHBT.lib hbt_typ
+.param vdd=2.5 vdd_lv=1.2
+.include ../spice/pfd.spice
+
+* STIMULUS
+* The 1 ohm of supply grid keeps the ideal source out of the time step control, which
+* otherwise stops some runs with a time step too small at the stop time.
+.param offset=0
+vsup vsupply 0 {vdd_lv}
+rsup vsupply vddd 1
+vhalf half 0 {vdd_lv/2}
+vref refsrc 0 pulse(0 {vdd_lv} 4n 50p 50p 4.95n 10n)
+vfb fbsrc 0 pulse(0 {vdd_lv} {4n+offset} 50p 50p 4.95n 10n)
+rref refsrc ref 100
+rfb fbsrc fb 100
+
+* DEVICE UNDER TEST
+xpfd vddd 0 ref fb up upb dn dnb wide pfd
+
+* PUMP INPUT STAND-INS
+clup up 0 10f
+clupb upb 0 10f
+cldn dn 0 10f
+cldnb dnb 0 10f
+clwide wide 0 5f
+
+.option method=trap
+.control
+set num_threads=1
+set failures = 0
+set lockwide = 0
+
+* PHASE SWEEP
+* Cycle 2 (ref edge at 14 ns) is measured, clear of the operating point. Every edge time is
+* preset to zero before its measure, so that a failed measure shows up as a failure count.
+foreach step 0 5 20 50 200 1000 3000
+  foreach sign 1 -1
+    if $step = 0 & $sign < 0
+      continue
+    end
+    let off = $sign * $step * 1e-12
+    alterparam offset = $&off
+    reset
+    tran 1p 18.5n 0 5p
+    let ur = 0
+    let uf = 0
+    let dr = 0
+    let df = 0
+    meas tran ur when v(up)=v(half) rise=1 td=10n
+    meas tran uf when v(up)=v(half) fall=1 td=10n
+    meas tran dr when v(dn)=v(half) rise=1 td=10n
+    meas tran df when v(dn)=v(half) fall=1 td=10n
+    if ur < 10n | uf < ur | dr < 10n | df < dr
+      let count = $failures + 1
+      set failures = "$&count"
+    end
+    let net = ((uf - ur) - (df - dr)) * 1e12
+    if $sign > 0
+      set tag = p
+    else
+      set tag = m
+    end
+    if $step > 0
+      echo "net_{$tag}{$step}_ps = $&net"
+    end
+    if $step = 0
+      let rup = (uf - ur) * 1e12
+      let rdn = (df - dr) * 1e12
+      let reset_avg = (rup + rdn) / 2
+      let skew = rup - rdn
+      echo "reset_ps = $&reset_avg"
+      echo "reset_up_ps = $&rup"
+      echo "reset_dn_ps = $&rdn"
+      echo "skew_ps = $&skew"
+      let ubf = 0
+      let ubr = 0
+      let dbf = 0
+      let dbr = 0
+      meas tran ubf when v(upb)=v(half) fall=1 td=10n
+      meas tran ubr when v(upb)=v(half) rise=1 td=10n
+      meas tran dbf when v(dnb)=v(half) fall=1 td=10n
+      meas tran dbr when v(dnb)=v(half) rise=1 td=10n
+      if ubf < 10n | ubr < 10n | dbf < 10n | dbr < 10n
+        let count = $failures + 1
+        set failures = "$&count"
+      end
+      let pair_rise_up = (ur - ubf) * 1e12
+      let pair_fall_up = (uf - ubr) * 1e12
+      let pair_rise_dn = (dr - dbf) * 1e12
+      let pair_fall_dn = (df - dbr) * 1e12
+      echo "pair_rise_up_ps = $&pair_rise_up"
+      echo "pair_fall_up_ps = $&pair_fall_up"
+      echo "pair_rise_dn_ps = $&pair_rise_dn"
+      echo "pair_fall_dn_ps = $&pair_fall_dn"
+      meas tran vsupply avg v(vddd) from=8n to=18n
+      meas tran isup avg i(vsup) from=8n to=18n
+      let power = -isup * vsupply * 1e6
+      echo "power_uw = $&power"
+    end
+    if $step <= 200
+      meas tran wmax max v(wide) from=8n to=18.5n
+      if wmax > 0.5 * v(vddd)[0]
+        set lockwide = 1
+      end
+    end
+  end
+end
+
+* LOCKED ERROR LIMIT
+* A locked loop shows at most the reset pulse plus 80 ps. wide must stay low up to 400 ps.
+foreach sign 1 -1
+  let off = $sign * 400e-12
+  alterparam offset = $&off
+  reset
+  tran 1p 18.5n 0 5p
+  meas tran wmax max v(wide) from=8n to=18.5n
+  if wmax > 0.5 * v(vddd)[0]
+    set lockwide = 1
+  end
+end
+echo "wide_at_lock = $lockwide"
+
+* WIDE THRESHOLD
+* Bisect the offset at which wide is still held high after the cycle 2 pulse.
+foreach sign 1 -1
+  set low = 300e-12
+  set high = 1300e-12
+  foreach count 1 2 3 4 5 6 7
+    let center = ($low + $high) / 2
+    set center = "$&center"
+    let off = $sign * $center
+    alterparam offset = $&off
+    reset
+    tran 1p 18.5n 0 5p
+    meas tran wend find v(wide) at=18n
+    if wend > 0.5 * v(vddd)[0]
+      set high = $center
+    else
+      set low = $center
+    end
+  end
+  let window = ($low + $high) / 2 * 1e12
+  if $sign > 0
+    echo "window_up_ps = $&window"
+  else
+    echo "window_dn_ps = $&window"
+  end
+end
+echo "measure_failures = $failures"
+.endc
+.end

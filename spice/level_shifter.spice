@@ -1,0 +1,42 @@
+* level_shifter
+.subckt level_shifter vdda vddd vss vbn inp inn out
+
+* Self-heating is off on the HBTs for the same ngspice NaN as in cml_divider.
+
+* INPUT PAIR
+xq_p ampn inp etail vss npn13G2 Nx=1 selft=0
+xq_n ampp inn etail vss npn13G2 Nx=1 selft=0
+xq_t etail vbn e_t vss npn13G2 Nx=2 selft=0          ; 0.4 mA
+xr_t e_t vss vss rppd w=2u l=4u
+xr_lp vdda ampp vss rppd w=1u l=3.6u         ; 1 kohm, 0.4 V swing keeps the pair out of saturation
+xr_ln vdda ampn vss rppd w=1u l=3.6u
+
+* AC COUPLING INTO 1.2 V
+* Each inverter is held at its own trip point through its feedback resistor, so the
+* crossing point follows the input average and the duty cycle stays near 50%.
+xc_p ampp gp cap_cmim w=12u l=12u            ; 216 fF, droop under 60 mV at 300 MHz
+xc_n ampn gn cap_cmim w=12u l=12u
+xr_fp xp gp vss rppd w=0.5u l=200u           ; 100 kohm, bias settles in about 4 ns
+xr_fn xn gn vss rppd w=0.5u l=200u
+xm_n1p xp gp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06   ; about 22 uA through each first stage at its trip point
+xm_p1p xp gp vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06
+xm_n1n xn gn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06
+xm_p1n xn gn vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06
+
+* SECOND STAGE
+* Its trip point sits above that of the first stage, so at DC both y nodes are high,
+* out starts low and the counter finds a static operating point.
+xm_n2p yp xp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06
+xm_p2p yp xp vddd vddd sg13_lv_pmos w=2.6u l=0.13u ng=1 ad=8.84e-13 as=8.84e-13 pd=5.88e-06 ps=5.88e-06   ; 2.6/1.0 against 2.0/1.0 in the first stage
+xm_n2n yn xn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06
+xm_p2n yn xn vddd vddd sg13_lv_pmos w=2.6u l=0.13u ng=1 ad=8.84e-13 as=8.84e-13 pd=5.88e-06 ps=5.88e-06
+
+* OUTPUT DRIVER
+xm_no out yn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06   ; 50 fF of counter clock and wire in about 40 ps
+xm_po out yn vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68e-06 ps=8.68e-06
+xm_nd dum yp vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06   ; balances the load on yp
+xm_pd dum yp vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68e-06 ps=8.68e-06
+
+* WIRE LOADS
+cw_out out vss 10f          ; 50 um route to the counter clock
+.ends

@@ -1,0 +1,265 @@
+* ring_vco
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.subckt ring_vco vdda vddd vss vtp vtn band0 band1 band2 i_p i_n q_p q_n vbn ib_vco
+
+* STAGE I
+* i_p follows q_n, which is the single inversion of the ring
+xrli_p vdda i_p vss rppd w=2u l=2.3u       $ 316 Ohm, 2 mA gives 300 to 440 mV of swing over the bands
+xrli_n vdda i_n vss rppd w=2u l=2.3u
+xqsi_p i_n q_n esi vss npn13G2 Nx=1        $ up to 1.15 mA, near peak fT of one emitter
+xqsi_n i_p q_p esi vss npn13G2 Nx=1
+xqli_p i_n i_p eli vss npn13G2 Nx=1        $ latch pair, up to 0.95 mA
+xqli_n i_p i_n eli vss npn13G2 Nx=1
+
+* STAGE Q
+xrlq_p vdda q_p vss rppd w=2u l=2.3u
+xrlq_n vdda q_n vss rppd w=2u l=2.3u
+xqsq_p q_n i_p esq vss npn13G2 Nx=1
+xqsq_n q_p i_n esq vss npn13G2 Nx=1
+xqlq_p q_n q_p elq vss npn13G2 Nx=1
+xqlq_n q_p q_n elq vss npn13G2 Nx=1
+
+* FIXED TAILS
+xqtsi esi vbn tsi vss npn13G2 Nx=5         $ 1.0 mA signal share
+xrtsi tsi vss vss rppd w=5u l=4u
+xqtli eli vbn tli vss npn13G2 Nx=4         $ 0.8 mA latch share
+xrtli tli vss vss rppd w=4u l=4u
+xqtsq esq vbn tsq vss npn13G2 Nx=5
+xrtsq tsq vss vss rppd w=5u l=4u
+xqtlq elq vbn tlq vss npn13G2 Nx=4
+xrtlq tlq vss vss rppd w=4u l=4u
+
+* STEERED TAILS
+* Copies of the replica currents, 0.1 mA each at vd = 0 and 33 uA apart either way at the control extremes
+xqssi esi steer_s ssi vss npn13G2 Nx=1
+xrssi ssi vss vss rppd w=1u l=4u
+xqsli eli steer_l sli vss npn13G2 Nx=1
+xrsli sli vss vss rppd w=1u l=4u
+xqssq esq steer_s ssq vss npn13G2 Nx=1
+xrssq ssq vss vss rppd w=1u l=4u
+xqslq elq steer_l slq vss npn13G2 Nx=1
+xrslq slq vss vss rppd w=1u l=4u
+
+* STEERING REPLICAS
+xqrs steer_s steer_s rs vss npn13G2 Nx=1   $ unit tail as a diode, 100 uA nominal
+xrrs rs vss vss rppd w=1u l=4u
+xqrl steer_l steer_l rl vss npn13G2 Nx=1
+xrrl rl vss vss rppd w=1u l=4u
+
+* CONTROL TRANSCONDUCTOR
+* The control lines see only hv gates. Each input has its own tail, so the degeneration
+* resistor carries only the differential current and costs no tail headroom.
+xmref ib_vco ib_vco vdda vdda sg13_hv_pmos w=8u l=0.9u ad=2.72p as=2.72p pd=16.68u ps=16.68u    $ port sits near 1.5 V with 20 uA
+xmrefm nref ib_vco vdda vdda sg13_hv_pmos w=8u l=0.9u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmnref nref nref vss vss sg13_hv_nmos w=64u l=2u ng=4 ad=12.16p as=16.96p pd=65.52u ps=98.12u
+xmtp srcp nref vss vss sg13_hv_nmos w=80u l=2u ng=4 ad=15.2p as=21.2p pd=81.52u ps=122.12u   $ 25 uA in weak inversion, so it stays saturated below the 1.15 V gate
+xmtn srcn nref vss vss sg13_hv_nmos w=80u l=2u ng=4 ad=15.2p as=21.2p pd=81.52u ps=122.12u
+xmip gmp vtp srcp vss sg13_hv_nmos w=20u l=0.9u ad=6.8p as=6.8p pd=40.68u ps=40.68u     $ twice minimum length for flicker
+xmin gmn vtn srcn vss sg13_hv_nmos w=20u l=0.9u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+xrdeg srcp srcn vss rppd w=0.5u l=97u      $ 51 kOhm, sets a band span near 26%
+
+* STEERING MIRRORS
+xmlp gmp gmp vdda vdda sg13_hv_pmos w=12u l=0.9u ad=4.08p as=4.08p pd=24.68u ps=24.68u   $ wide, so the drains sit high for the 1.75 V gate
+xmln gmn gmn vdda vdda sg13_hv_pmos w=12u l=0.9u ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xmos steer_s gmp vdda vdda sg13_hv_pmos w=12u l=0.9u m=4 ad=4.08p as=4.08p pd=24.68u ps=24.68u    $ 1:4, raising vd adds signal current
+xmol steer_l gmn vdda vdda sg13_hv_pmos w=12u l=0.9u m=4 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+
+* BAND DECODE
+* Segment k is on for band <= k, so band 7 has no switched capacitance
+xdec0 sel0 band2 band1 band0 vddd vss sg13g2_nor3_1
+xdec1 sel1 band2 band1 vddd vss sg13g2_nor2_1
+xdec2 sel2 band1 band0 band2 vddd vss sg13g2_a21oi_1
+xdec3 sel3 band2 vddd vss sg13g2_inv_1
+xdec4 sel4 band1 band0 band2 vddd vss sg13g2_o21ai_1
+xdec5 sel5 band2 band1 vddd vss sg13g2_nand2_1
+xdec6 sel6 band2 band1 band0 vddd vss sg13g2_nand3_1
+xinv0 selb0 sel0 vddd vss sg13g2_inv_1
+xinv1 selb1 sel1 vddd vss sg13g2_inv_1
+xinv2 selb2 sel2 vddd vss sg13g2_inv_1
+xinv3 selb3 sel3 vddd vss sg13g2_inv_1
+xinv4 selb4 sel4 vddd vss sg13g2_inv_1
+xinv5 selb5 sel5 vddd vss sg13g2_inv_1
+xinv6 selb6 sel6 vddd vss sg13g2_inv_1
+
+* LEVEL SHIFTERS
+* Static, so the cross-coupled pmos are weak and the 1.2 V nmos wide enough to flip them at ss
+xmsa0 enb0 sel0 vss vss sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmsb0 en0 selb0 vss vss sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmpa0 enb0 en0 vdda vdda sg13_hv_pmos w=0.5u l=0.9u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmpb0 en0 enb0 vdda vdda sg13_hv_pmos w=0.5u l=0.9u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmsa1 enb1 sel1 vss vss sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmsb1 en1 selb1 vss vss sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmpa1 enb1 en1 vdda vdda sg13_hv_pmos w=0.5u l=0.9u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmpb1 en1 enb1 vdda vdda sg13_hv_pmos w=0.5u l=0.9u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmsa2 enb2 sel2 vss vss sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmsb2 en2 selb2 vss vss sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmpa2 enb2 en2 vdda vdda sg13_hv_pmos w=0.5u l=0.9u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmpb2 en2 enb2 vdda vdda sg13_hv_pmos w=0.5u l=0.9u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmsa3 enb3 sel3 vss vss sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmsb3 en3 selb3 vss vss sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmpa3 enb3 en3 vdda vdda sg13_hv_pmos w=0.5u l=0.9u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmpb3 en3 enb3 vdda vdda sg13_hv_pmos w=0.5u l=0.9u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmsa4 enb4 sel4 vss vss sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmsb4 en4 selb4 vss vss sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmpa4 enb4 en4 vdda vdda sg13_hv_pmos w=0.5u l=0.9u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmpb4 en4 enb4 vdda vdda sg13_hv_pmos w=0.5u l=0.9u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmsa5 enb5 sel5 vss vss sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmsb5 en5 selb5 vss vss sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmpa5 enb5 en5 vdda vdda sg13_hv_pmos w=0.5u l=0.9u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmpb5 en5 enb5 vdda vdda sg13_hv_pmos w=0.5u l=0.9u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmsa6 enb6 sel6 vss vss sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmsb6 en6 selb6 vss vss sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmpa6 enb6 en6 vdda vdda sg13_hv_pmos w=0.5u l=0.9u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmpb6 en6 enb6 vdda vdda sg13_hv_pmos w=0.5u l=0.9u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* BAND BANK
+* Thermometer segments, sized from the measured band steps so that neighbouring bands overlap by
+* about 30% at every corner. Every switch gives its segment the same R*C of about 11 ps.
+* An open switch leaves its plate pulled to vdda, which keeps the drain junction small and reverse biased.
+
+* segment 0
+xcbip0 i_p plate_ip0 cap_cmim w=5.43u l=5.43u      $ 45.1 fF
+xmbip0 plate_ip0 en0 vss vss sg13_hv_nmos w=6.8u l=0.45u ng=2 ad=1.292p as=2.312p pd=7.56u ps=14.96u  $ 246 Ohm on
+xmuip0 plate_ip0 en0 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+cwpip0 plate_ip0 vss 2f                 $ plate to switch, about 20 um
+xcbin0 i_n plate_in0 cap_cmim w=5.43u l=5.43u
+xmbin0 plate_in0 en0 vss vss sg13_hv_nmos w=6.8u l=0.45u ng=2 ad=1.292p as=2.312p pd=7.56u ps=14.96u
+xmuin0 plate_in0 en0 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+cwpin0 plate_in0 vss 2f
+xcbqp0 q_p plate_qp0 cap_cmim w=5.43u l=5.43u
+xmbqp0 plate_qp0 en0 vss vss sg13_hv_nmos w=6.8u l=0.45u ng=2 ad=1.292p as=2.312p pd=7.56u ps=14.96u
+xmuqp0 plate_qp0 en0 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+cwpqp0 plate_qp0 vss 2f
+xcbqn0 q_n plate_qn0 cap_cmim w=5.43u l=5.43u
+xmbqn0 plate_qn0 en0 vss vss sg13_hv_nmos w=6.8u l=0.45u ng=2 ad=1.292p as=2.312p pd=7.56u ps=14.96u
+xmuqn0 plate_qn0 en0 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+cwpqn0 plate_qn0 vss 2f
+
+* segment 1
+xcbip1 i_p plate_ip1 cap_cmim w=5.21u l=5.21u      $ 41.5 fF
+xmbip1 plate_ip1 en1 vss vss sg13_hv_nmos w=6.2u l=0.45u ng=2 ad=1.178p as=2.108p pd=6.96u ps=13.76u  $ 269 Ohm on
+xmuip1 plate_ip1 en1 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+cwpip1 plate_ip1 vss 2f
+xcbin1 i_n plate_in1 cap_cmim w=5.21u l=5.21u
+xmbin1 plate_in1 en1 vss vss sg13_hv_nmos w=6.2u l=0.45u ng=2 ad=1.178p as=2.108p pd=6.96u ps=13.76u
+xmuin1 plate_in1 en1 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+cwpin1 plate_in1 vss 2f
+xcbqp1 q_p plate_qp1 cap_cmim w=5.21u l=5.21u
+xmbqp1 plate_qp1 en1 vss vss sg13_hv_nmos w=6.2u l=0.45u ng=2 ad=1.178p as=2.108p pd=6.96u ps=13.76u
+xmuqp1 plate_qp1 en1 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+cwpqp1 plate_qp1 vss 2f
+xcbqn1 q_n plate_qn1 cap_cmim w=5.21u l=5.21u
+xmbqn1 plate_qn1 en1 vss vss sg13_hv_nmos w=6.2u l=0.45u ng=2 ad=1.178p as=2.108p pd=6.96u ps=13.76u
+xmuqn1 plate_qn1 en1 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+cwpqn1 plate_qn1 vss 2f
+
+* segment 2
+xcbip2 i_p plate_ip2 cap_cmim w=4.93u l=4.93u      $ 37.2 fF
+xmbip2 plate_ip2 en2 vss vss sg13_hv_nmos w=5.6u l=0.45u ng=2 ad=1.064p as=1.904p pd=6.36u ps=12.56u  $ 298 Ohm on
+xmuip2 plate_ip2 en2 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+cwpip2 plate_ip2 vss 2f
+xcbin2 i_n plate_in2 cap_cmim w=4.93u l=4.93u
+xmbin2 plate_in2 en2 vss vss sg13_hv_nmos w=5.6u l=0.45u ng=2 ad=1.064p as=1.904p pd=6.36u ps=12.56u
+xmuin2 plate_in2 en2 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+cwpin2 plate_in2 vss 2f
+xcbqp2 q_p plate_qp2 cap_cmim w=4.93u l=4.93u
+xmbqp2 plate_qp2 en2 vss vss sg13_hv_nmos w=5.6u l=0.45u ng=2 ad=1.064p as=1.904p pd=6.36u ps=12.56u
+xmuqp2 plate_qp2 en2 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+cwpqp2 plate_qp2 vss 2f
+xcbqn2 q_n plate_qn2 cap_cmim w=4.93u l=4.93u
+xmbqn2 plate_qn2 en2 vss vss sg13_hv_nmos w=5.6u l=0.45u ng=2 ad=1.064p as=1.904p pd=6.36u ps=12.56u
+xmuqn2 plate_qn2 en2 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+cwpqn2 plate_qn2 vss 2f
+
+* segment 3
+xcbip3 i_p plate_ip3 cap_cmim w=4.68u l=4.68u      $ 33.6 fF
+xmbip3 plate_ip3 en3 vss vss sg13_hv_nmos w=5.0u l=0.45u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u  $ 334 Ohm on
+xmuip3 plate_ip3 en3 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+cwpip3 plate_ip3 vss 2f
+xcbin3 i_n plate_in3 cap_cmim w=4.68u l=4.68u
+xmbin3 plate_in3 en3 vss vss sg13_hv_nmos w=5.0u l=0.45u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
+xmuin3 plate_in3 en3 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+cwpin3 plate_in3 vss 2f
+xcbqp3 q_p plate_qp3 cap_cmim w=4.68u l=4.68u
+xmbqp3 plate_qp3 en3 vss vss sg13_hv_nmos w=5.0u l=0.45u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
+xmuqp3 plate_qp3 en3 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+cwpqp3 plate_qp3 vss 2f
+xcbqn3 q_n plate_qn3 cap_cmim w=4.68u l=4.68u
+xmbqn3 plate_qn3 en3 vss vss sg13_hv_nmos w=5.0u l=0.45u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
+xmuqn3 plate_qn3 en3 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+cwpqn3 plate_qn3 vss 2f
+
+* segment 4
+xcbip4 i_p plate_ip4 cap_cmim w=4.48u l=4.48u      $ 30.8 fF
+xmbip4 plate_ip4 en4 vss vss sg13_hv_nmos w=4.6u l=0.45u ng=2 ad=0.874p as=1.564p pd=5.36u ps=10.56u  $ 363 Ohm on
+xmuip4 plate_ip4 en4 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+cwpip4 plate_ip4 vss 2f
+xcbin4 i_n plate_in4 cap_cmim w=4.48u l=4.48u
+xmbin4 plate_in4 en4 vss vss sg13_hv_nmos w=4.6u l=0.45u ng=2 ad=0.874p as=1.564p pd=5.36u ps=10.56u
+xmuin4 plate_in4 en4 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+cwpin4 plate_in4 vss 2f
+xcbqp4 q_p plate_qp4 cap_cmim w=4.48u l=4.48u
+xmbqp4 plate_qp4 en4 vss vss sg13_hv_nmos w=4.6u l=0.45u ng=2 ad=0.874p as=1.564p pd=5.36u ps=10.56u
+xmuqp4 plate_qp4 en4 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+cwpqp4 plate_qp4 vss 2f
+xcbqn4 q_n plate_qn4 cap_cmim w=4.48u l=4.48u
+xmbqn4 plate_qn4 en4 vss vss sg13_hv_nmos w=4.6u l=0.45u ng=2 ad=0.874p as=1.564p pd=5.36u ps=10.56u
+xmuqn4 plate_qn4 en4 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+cwpqn4 plate_qn4 vss 2f
+
+* segment 5
+xcbip5 i_p plate_ip5 cap_cmim w=4.3u l=4.3u      $ 28.4 fF
+xmbip5 plate_ip5 en5 vss vss sg13_hv_nmos w=4.3u l=0.45u ng=2 ad=0.817p as=1.462p pd=5.06u ps=9.96u  $ 388 Ohm on
+xmuip5 plate_ip5 en5 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+cwpip5 plate_ip5 vss 2f
+xcbin5 i_n plate_in5 cap_cmim w=4.3u l=4.3u
+xmbin5 plate_in5 en5 vss vss sg13_hv_nmos w=4.3u l=0.45u ng=2 ad=0.817p as=1.462p pd=5.06u ps=9.96u
+xmuin5 plate_in5 en5 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+cwpin5 plate_in5 vss 2f
+xcbqp5 q_p plate_qp5 cap_cmim w=4.3u l=4.3u
+xmbqp5 plate_qp5 en5 vss vss sg13_hv_nmos w=4.3u l=0.45u ng=2 ad=0.817p as=1.462p pd=5.06u ps=9.96u
+xmuqp5 plate_qp5 en5 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+cwpqp5 plate_qp5 vss 2f
+xcbqn5 q_n plate_qn5 cap_cmim w=4.3u l=4.3u
+xmbqn5 plate_qn5 en5 vss vss sg13_hv_nmos w=4.3u l=0.45u ng=2 ad=0.817p as=1.462p pd=5.06u ps=9.96u
+xmuqn5 plate_qn5 en5 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+cwpqn5 plate_qn5 vss 2f
+
+* segment 6
+xcbip6 i_p plate_ip6 cap_cmim w=4.15u l=4.15u      $ 26.5 fF
+xmbip6 plate_ip6 en6 vss vss sg13_hv_nmos w=4.0u l=0.45u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ 418 Ohm on
+xmuip6 plate_ip6 en6 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+cwpip6 plate_ip6 vss 2f
+xcbin6 i_n plate_in6 cap_cmim w=4.15u l=4.15u
+xmbin6 plate_in6 en6 vss vss sg13_hv_nmos w=4.0u l=0.45u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+xmuin6 plate_in6 en6 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+cwpin6 plate_in6 vss 2f
+xcbqp6 q_p plate_qp6 cap_cmim w=4.15u l=4.15u
+xmbqp6 plate_qp6 en6 vss vss sg13_hv_nmos w=4.0u l=0.45u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+xmuqp6 plate_qp6 en6 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+cwpqp6 plate_qp6 vss 2f
+xcbqn6 q_n plate_qn6 cap_cmim w=4.15u l=4.15u
+xmbqn6 plate_qn6 en6 vss vss sg13_hv_nmos w=4.0u l=0.45u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+xmuqn6 plate_qn6 en6 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+cwpqn6 plate_qn6 vss 2f
+
+* FIXED NODE CAPACITANCE
+* 60 fF a node sets the top band with the real divider and buffer inputs on the nodes, which
+* together present only about 40 fF. Without it band 7 ran near 10 GHz with 290 mV of swing.
+xcfip i_p vss cap_cmim w=6.3u l=6.3u      $ 61 fF
+xcfin i_n vss cap_cmim w=6.3u l=6.3u
+xcfqp q_p vss cap_cmim w=6.3u l=6.3u
+xcfqn q_n vss cap_cmim w=6.3u l=6.3u
+
+* WIRE LOADS
+cwi_p i_p vss 10f                          $ ring node to both loads and the bank, about 150 um
+cwi_n i_n vss 10f
+cwq_p q_p vss 10f
+cwq_n q_n vss 10f
+cwesi esi vss 5f                           $ tail nodes run at twice the ring frequency
+cweli eli vss 5f
+cwesq esq vss 5f
+cwelq elq vss 5f
+
+.ends

@@ -1,0 +1,103 @@
+# Design failures
+
+Each note gives what failed, its cause and its fix. The block notes were met while designing each block on its own deck, the loop notes while joining the blocks in the `loop` bench.
+
+## Loop
+
+- The whole loop's operating point failed with `.ic` on the control lines (gmin and source stepping, then the transient operating point). `.ic` forcing did not hold the lines, which have no DC path of their own when the pump steers into its dummies. The bench now holds the lines with sources through switches that open 1 ps into the run, and `rshunt=1e12` (1.5 pA on a line) lets the rest converge. Switches need the `on` flag, since ngspice starts a switch open and the lines float during the first iterations.
+- An `.ic` on the ring nodes also broke the operating point, and without it a noiseless ring sat on its balanced point for the whole run while its crossings counted numerical noise (8.3 GHz read for a ring that did not run). A 100 ps current kick into one ring node now starts it.
+- With the divider and buffers built, the ring's top band ran near 10.7 GHz with 290 mV of differential swing, twice what its own deck showed. The deck had kept 60 fF of stand-in load per node on top of the real cells. The stand-in is now a fixed 61 fF cap_cmim per node inside `ring_vco`, which restores the band table (4.24 to 5.13 GHz in band 7 at typical).
+
+## bias
+
+- **Slow V-to-I after release.** The first cut forced vbg across its own 53 kOhm rppd at 20 µA. The pole at that node required 3.7 pF on `vtoi_gate` with a 5 µA tail, so the gate slewed 1.2 V in about 0.9 µs and the outputs settled 1.0 µs after `pd` fell. We now use the ladder itself as the V-to-I resistor. Its bottom tap (10.4 kOhm, 100 µA) is held at vbg, which moves the pole up, so 1 pF and a 10 µA tail are enough. Settling dropped to 0.33 µs at typical.
+- **Core overshoot after release.** The start-up injector (w=1u, l=1u) drove `amp_out` to 1.4 V and vbg to 1.39 V. The amplifier then needed 0.5 µs to pull it back. We lengthened the injector to l=4u and cut the dominant-pole cap from 1 pF to 0.3 pF.
+- **Start-up pull-down too strong.** With its gate on `pdb_hv` (2.5 V), xmsw (w=0.5u, l=10u) sank about 10 µA, close to the 10 µA sense copy. At −40 °C the node `start` sat at 2.0 V and the injector stayed partly on. The resulting 14 mV amplifier offset raised vbg to 1.19 V. Its gate now comes from `pdb_lv` (1.2 V), which gives about 1 µA.
+- **vbg temperature drift.** With xrc at l=133u, vbg rose by 0.1 mV/K. Trimming xrc to l=123u gives 1.0416 to 1.0432 V from −40 to 125 °C at typical.
+- **Operating point fails at the slow corner.** With DC supplies and `pd` low, `op` failed at ss/125 °C ("timestep too small" at xqa) because the amplifier nodes float in the zero-current state. A 1 µA trickle into the core amplifier tail (xmtk, off in power-down) fixes it. The operating point now converges at all three corners.
+- **Deck, trap ringing on ammeter currents.** After the `pd` edge, the load currents alternated by ±1.6% from step to step, so a 1% settle test never passed. The deck now averages adjacent points before the settle test and takes each final value as a mean over the last 0.4 µs.
+- **Deck, ngspice indexing.** `$signal[last]` is read as an index into a list variable. The trace is copied into a vector first.
+- **Deck, op currents.** The first `op` runs reported currents 3% off KCL because the transient fallback had not converged. All figures come from transients started at a trivial operating point (vdda at 0 V, or `pd` high).
+
+## pfd
+
+- Reset through the flops was too long. With the NAND of both Q driving RESET_B through a buffer, the pulse was 373 ps at typical (523 ps slow), because the kit flop needs about 250 ps from RESET_B to Q. We now cut up and dn with the delayed reset (a NAND of Q and rstb) and let the flops clear behind it.
+- The pulse window cannot be centred with plain CMOS delays. Every kit gate we tried scales by 1.9 to 2.1 from fast to slow, and the window allows exactly 2.0. The reset pulse is 156 to 312 ps, so slow is over by 12 ps. A slow-rising starved stage in the rising path was tried to subtract a steeper delay, but it swallowed the pulse or left it short of full swing, so it was dropped.
+- up and dn widths differed by 6 ps. The reset NAND and the wide NAND load their A and B pins differently. A pin-swapped dummy NAND on each pair brought the mismatch under 1 ps.
+- up led upb by 11 to 33 ps. The pass gate that stands in for the missing inversion was too weak on its PMOS. It is now 0.5 um NMOS and 1.2 um PMOS, which leaves under 2.5 ps at every corner.
+- The wide window came out at about 370 ps at typical with six delay gates. Each dlygate4sd1 is 113 ps in the chain (146 ps unloaded), and act outlives up by the gating delay. Nine gates are used now.
+- Deck bookkeeping in ngspice. A `let` vector made before `tran` is not seen after it, because `tran` opens a new plot. Loop state is kept in `set` variables, and `mid` and `iter` could not be used as vector names.
+- With nine gates the wide window is 417 ps at fast, 620 ps at typical and 840 to 870 ps at slow. Fast is below the 500 ps floor. The chain scales like the reset pulse (about 2.05 from fast to slow), so one more gate would bring fast to about 500 ps and slow to about 1000 ps, with no margin at either end.
+- The deck exits non-zero at every corner. One bisection run per corner stops with "timestep too small" at 22 ns, the stop time. Also, the `net_*` echo lines do not come out because `$tag{$step}` is not expanded as intended.
+
+## charge_pump
+
+- The first current DAC stopped at 52 uA for every code above 11. The quarter-size steering switch in the source master could not pass more than about 18 uA from its CML gate level. We sized the switches for 160 uA and took the on level from a resistor divider at vdda/2.
+- A resistor-load CML level shifter on the PMOS steering gates turned the source on in 740 ps, and a version fast enough for 100 ps needed about 0.5 mA for each signal. We replaced it by a capacitive kick from a 1.2 V inverter with the DC level from a resistor divider.
+- With a CML network holding the DC level, a kick larger than the DC swing moved the source node by 0.3 V and put 45 fC too much on the line in a 3 ns pulse. Each gate is now a compensated divider (kick capacitor equal to trim capacitor plus gate), so the DC and edge ratios agree.
+- The sink switches driven straight from 0 and 1.2 V crossed at 0.6 V, collapsed the sink node and turned on about 30 ps after the sources. That left 1.8 fC of common-mode charge on each line per lock cycle. The sink gates now sit on dividers to vddd and swing from vddd/2 to vddd, which cut the charge to 0.5 fC.
+- With one inverter driving both the source and sink dividers the turn-on was 126 ps at the slow corner. A separate inv_16 for the sink dividers brought it to 90 ps.
+- The dummy buffer with a tail of 1.25 Icp left the dummy 0.23 V off the line at full current. At the fast corner and -40 C the moving dummy pulled charge from the line through the buffer input gate and from the source node through the dummy switch junction, giving a 10 % tail that lasted 3 ns. The tail is now 2 Icp and each dummy has 1 pF.
+- The lv switch under the preset output sink leaked 48 nA into the line at 125 C. It is now an hv device, and the worst idle leakage is 7 nA.
+- After the DAC moved to unit devices, the preset output sink, still mirrored from the unit reference, carried 25 uA and vcn slewed at 0.8 V/us. The sinks now have their own short diode and carry 150 uA.
+- The preset buffer loaded each line with 0.44 pF, mostly its 400-unit output sink and the Miller capacitor. A short dense output sink and a 216 fF Miller capacitor bring the pump's own load to 0.2 pF a line.
+- In the bench, the code-table operating point at the fast corner and -40 C fell back to source stepping on the filter nodes and returned with `up` low. `rshunt=1e12` fixed the convergence. The ideal ammeter sources also rang under trap, so they now sit behind 20 Ohm.
+- Turn-on measured at the first 90 % crossing hid the slow tails above. The bench now takes the last entry of the current into its 90 % band.
+
+## cmfb
+
+- The sensed common mode sat 5.3 mV above the threshold replicas at vd = 0. The sense followers were drawn as one two-finger device (w=20u ng=2) and the replicas as one finger (w=10u), which the model does not treat as an exact 2:1. The sense followers and their sinks are now two copies (m=2) of the replica device.
+- With 2 uA comparator stages and a 50 mV/us sweep, each turn-off point lagged by about 8 mV (off_hi read 11.8 mV, on_lo -115 mV). A slow ramp into a weak-inversion pair needs time to swing the first-stage node. The stages now run at 4 uA with lighter loads, and the bench sweeps at 20 mV/us, which brings every threshold within 1.5 mV of its nominal value.
+- The largest correction read 1.07 uA per line, above the 1 uA limit. Part of it was trapezoidal ringing in the probe current of the filter-driven copy at the corners of the ramp, and part was channel-length modulation of the 2 um line mirrors at the line extremes. The current is now read on a copy whose lines are held by stiff sources, and the line mirrors are 4 um long with a ratio of 0.35, giving 0.70 to 0.74 uA.
+- Dc sweeps of correction and leakage did not converge at their first point. The floating lines of the settling copy and the window latch defeated gmin and source stepping, and the first point kept a 1 to 3 nA residue that looked like leakage. Both readings moved into the transient on the stiff-source copy, and the dc sweeps were dropped.
+- The first leakage reading of 4 nA was gate-capacitance current during the vd ramps (about 40 fF at 0.15 V/us). Leakage is now read only in holds, at vcm_ref and +-90 mV with vd = +-0.6 V, where it is under 20 pA at 125 C.
+- `let x = a > b` in an ngspice control block redirects output to a file named after b instead of comparing. The deck uses `gt` and `lt`.
+- The follower sinks sat near the edge of saturation with the lower line at 1.05 V at the slow and cold corners (source at 0.23 V), which added about 0.3 mV to the vd shift. The nmos bias units were widened to w=4u.
+
+## ring_vco
+
+- Steering the full tail with a stacked npn pair under the signal and latch pairs failed on headroom in the hand estimate. At −40 °C and 2.375 V the tail collector would sit 0.45 to 0.65 V below its base. The signal and latch pairs now have their own tails (fixed units on `vbn` plus one replica unit each on the steered lines), so nothing is stacked under the pairs.
+- The first ring (308 Ω loads, latch share 0.37 to 0.43) ran at 7.2 GHz in band 7 with a 234 mV swing, and at 265 Ω with a share of 0.42 to 0.48 the top of every band still swung only 226 to 271 mV. The swing follows the latch current times the load and falls as the frequency rises. The loads went to 316 Ω, the latch share to 0.43 to 0.47, and the steered share was cut so that a band spans about 25%.
+- The band sweep would not start from `.ic` at band 0 and vd = −0.6 V (the operating point failed in gmin and source stepping). A 100 ps current kick into `i_p` now starts every point from the balanced operating point.
+- A `.control` vector made after an `op` or `tran` lives in that plot, and `destroy all` removed the loop counters. Results are now kept in the const plot. The spinit's two-argument `min`/`max` hide the vector forms, so the deck uses `vecmin`/`vecmax` and its own `minof`/`maxof`.
+- Supply current read 13 mA because the divider and buffers (now populated) shared `vdda`. They have their own supply source in the bench. Their tails also shared the `vbn` stand-in and pulled the ring tails 7% low through base current, so they get their own replica, since the bias cell buffers `vbn`.
+- The n-side transconductor tail (L = 1 µm) moved the steered current by 1.5% per 100 mV of common mode, and the 4 µm pmos diodes left the input drains only 0.1 V above the triode edge at the 1.75 V gate. Tails went to 40/2 µm and the pmos diodes to 12/0.9 µm, which widened the common-mode range to about 1.25 to 1.8 V.
+- Equal geometric segments gave 13% overlap at the bottom bands at the slow corner and 40 to 50% at the top. The segments were resized from the measured steps and spans at all three corners, which gave 24 to 27%. Cutting the degeneration from 56 to 51 kΩ widened every band by about 8% and brought the overlap to 29 to 33%.
+- The 3 mV (2%) limit on the steered lines first caught the slow drift from tail output conductance rather than the tail leaving saturation. At ss, −40 °C and 2.375 V the range was 1.33 to 1.69 V. Tails of 80/2 µm in weak inversion move the saturation edge about 40 mV lower, and the range there is now 1.32 to 1.67 V, which still holds the CMFB window of vcm_ref ± 0.1 V.
+- A 4 ps step gave only 41 points a cycle at 6 GHz (fast corner, band 7). The upper four bands now run at 3 ps and the lower four at 5 ps. Each point runs to 12 ns, so six cycles can still be timed down to about 1 GHz once the ring is extracted.
+- Failed points left the index values that `vector(8)` starts with in the band tables. They now start at 99 GHz (`f_lo`) and 0 (`f_hi`), so a missing point fails the rows.
+
+## cml_divider
+
+- The first cut loaded the dummy clock followers with a full replica of the clock pairs and their 1.6 mA tail, to copy the input capacitance. That cost 1.6 mA per divider for nothing, because the followers isolate the clock-pair load. Without the replica, ckp presents 2.04 fF and dckp 1.92 fF at 3.2 GHz, so the replica was removed and only the followers with their own tails are kept.
+- Followers at two units (0.4 mA) were sized for the falling-edge slew of two clock bases. One unit still divides correctly at 9 GHz at typical, so one unit is used and each divider draws 2.3 mA instead of 3.2 mA.
+- The divider deck failed its operating point with "timestep too small" on the bias replica. The source node was named `sin`, which ngspice reads as the sine keyword on a source line. The source nodes are now `src_ip`, `src_in`, `src_qp` and `src_qn`.
+- In the deck a failed `meas` keeps the value from the previous run, even in a new plot, so a missing fb edge could pass as a good count. Every measured vector is now set to zero right after each `tran`, before its `meas`.
+- The mod sweep printed no verdict, because `nexp` was first made in a `tran` plot and was gone after the next `tran`. Loop vectors that outlive a run are now created before the first `tran`.
+- `&` and `<` in a `let` expression were rejected. Checks are written with `lt`, `eq` and products.
+
+## level_shifter
+
+- A cross-coupled keeper between the two second-stage outputs resolved either way at DC. It resolved with out high, which left the counter clock high at DC and the whole chain without an operating point. The keeper was removed, and the second stage got a higher trip point (1.0/2.6 um against 1.0/2.0 um) so that both y nodes sit high at DC and out starts low.
+- The duty cycle first read 36 to 45%. It was measured before the coupling capacitors had settled, about 4 ns with the self-biased first stage. Measured at the end of the 3.2 GHz run it is 49.3% at typical. A trip-point replica instead of self-bias gave 49.2% but settles with 22 ns, which is too slow for the deck, so self-bias is kept.
+
+## tspc_counter
+
+- The operating point failed whenever the counter was in the deck. With the clock held static, the TSPC stages leave x, y and qb floating, and the next-state loop through them has no unique DC solution. Weak keepers (0.15/0.5 um) were added on all three dynamic nodes of each flip-flop. With the clock low at DC the operating point then converges, but with the clock high it still needed the transient operating point and failed in the full chain.
+- mod was first meant to be sampled at the terminal count. In lock the fb edge lines up with the reference edge on which the control logic moves mod, so the sample would land on a changing input. The pins are sampled on leaving state 5 instead, at least two counter cycles from the fb edge, and the new modulus is loaded at the following terminal count.
+- At the slow corner the chain counted 16 instead of 32 at 5.0 GHz (1.25 GHz on the counter). The count itself was right, but the modulus register never took the pins and stayed at 000. The state-5 enable went through an inverter, a NOR3 and the mux before the kit flip-flop, which is too long for 0.8 ns at 1.14 V and 125 °C. The enable is now a state-4 decode registered in a kit flip-flop, so only the mux sits between it and the register. 5.0 GHz at slow then loads 100 and divides by 32.
+
+## clock_buffer
+
+- Input load too high. A single Nx=2 device a side presented 37 fF to each ring node at the crossing, because the collector gain of about 8 multiplies the base-collector capacitance. We moved to Nx=1 devices and added 100 Ohm of emitter degeneration a side, which brings the load to 21 fF at typical and 23 fF at slow.
+- Edge timing spread too large. With one device per pair side and one follower a side, 60 mismatch samples gave 1.06 ps sigma on a single edge (1.2 degrees at 3.2 GHz). The HBT mismatch model draws 10% of emitter area for every instance, whatever its Nx, so a larger Nx does not match better in simulation. Each pair side is now two separate Nx=1 instances, each follower four, and the loads are 4 um wide, which gives 0.50 ps on a single edge and 0.18 ps on the mean of both edges over 200 samples. Four instances per pair side did not help further, because their extra input capacitance behind the 200 Ohm source adds as much spread as the offset removes.
+- Control-block vectors lost between runs. Vectors made with `let` before a `tran` belong to the previous plot and are not found afterwards, so every measure window came out empty. The deck now keeps window times and running figures in shell variables (`set`).
+- Tail current low at the slow corner. The tails draw 13 uA of base current from `vbn` at 125 C, out of the 200 uA fed to the replica, so the buffer draws 3.53 mA instead of 3.70 mA. The swing still meets its figure with the ideal stand-in, but a bias cell that feeds many tails from one replica will need a base-current helper on `vbn`.
+
+## Behavioural loop
+
+- An XSPICE PFD (adc_bridge, d_dff, d_and, dac_bridge) gave settling times that moved by up to 0.12 µs between 10 ps and 2 ps maximum steps, and a static error of 1 to 3 ps. The adc_bridge fires at the first time step past its threshold, so every pump pulse carried up to one step of timing error. The PFD and both clocks are now B-sources built on a smooth staircase of the continuous phases, and the 10 ps and 2 ps runs agree within 0.6 ps on every cycle of the trajectory.
+- Phase errors read from two `meas ... when` edge times were quantized to 1 ps at 1 µs, because a `meas` result keeps seven digits. Each error is now one trig-targ measure, which returns the difference directly.
+- `let error_$case[k] = ...` inside `foreach` collapsed each record to a scalar without an error, because ngspice reads `$case[k]` as an index into the list variable. The records are built in a plain vector and copied afterwards.
+- The operating point of both decks failed Newton, gmin and source stepping, and the r3_cmc models of the filter printed thousands of vmax warnings. The oscillator phase integrator and the differential control had only 1 Tohm paths to DC, so the matrix was nearly singular. The oscillator phase is now set by `.ic`, and each control line goes to vcm through 100 Mohm (a time constant of milliseconds).
+- Filter instances named `flow` and `fnominal` were read as current-controlled current sources. All wrapper instances now start with `x`.
