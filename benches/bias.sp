@@ -34,28 +34,28 @@ xload_vco load_vco load_vco vdda vdda sg13_hv_pmos w=8u l=2u ad=4.8p as=4.8p pd=
 
 * UNIT TAIL REPLICA
 vmtail vtail tail_c 0
-xqtail tail_c vbn tail_e 0 npn13G2 Nx=1
+xqtail tail_c vbn tail_e 0 npn13G2 Nx=1 selft=0
 xrtail tail_e 0 0 rppd w=1u l=4u
 
 * TAIL LOAD ON VBN
 * Stand-ins for the 90 unit tails of ring, dividers, buffers and level shifter, each Nx=10 with a ten times wider rppd.
-xqload1 vtail vbn load_e1 0 npn13G2 Nx=10
+xqload1 vtail vbn load_e1 0 npn13G2 Nx=10 selft=0
 xrload1 load_e1 0 0 rppd w=10u l=4u
-xqload2 vtail vbn load_e2 0 npn13G2 Nx=10
+xqload2 vtail vbn load_e2 0 npn13G2 Nx=10 selft=0
 xrload2 load_e2 0 0 rppd w=10u l=4u
-xqload3 vtail vbn load_e3 0 npn13G2 Nx=10
+xqload3 vtail vbn load_e3 0 npn13G2 Nx=10 selft=0
 xrload3 load_e3 0 0 rppd w=10u l=4u
-xqload4 vtail vbn load_e4 0 npn13G2 Nx=10
+xqload4 vtail vbn load_e4 0 npn13G2 Nx=10 selft=0
 xrload4 load_e4 0 0 rppd w=10u l=4u
-xqload5 vtail vbn load_e5 0 npn13G2 Nx=10
+xqload5 vtail vbn load_e5 0 npn13G2 Nx=10 selft=0
 xrload5 load_e5 0 0 rppd w=10u l=4u
-xqload6 vtail vbn load_e6 0 npn13G2 Nx=10
+xqload6 vtail vbn load_e6 0 npn13G2 Nx=10 selft=0
 xrload6 load_e6 0 0 rppd w=10u l=4u
-xqload7 vtail vbn load_e7 0 npn13G2 Nx=10
+xqload7 vtail vbn load_e7 0 npn13G2 Nx=10 selft=0
 xrload7 load_e7 0 0 rppd w=10u l=4u
-xqload8 vtail vbn load_e8 0 npn13G2 Nx=10
+xqload8 vtail vbn load_e8 0 npn13G2 Nx=10 selft=0
 xrload8 load_e8 0 0 rppd w=10u l=4u
-xqload9 vtail vbn load_e9 0 npn13G2 Nx=10
+xqload9 vtail vbn load_e9 0 npn13G2 Nx=10 selft=0
 xrload9 load_e9 0 0 rppd w=10u l=4u
 
 .control

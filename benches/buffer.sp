@@ -18,7 +18,7 @@ vbsup vbsup 0 {vdd}
 * BIAS STAND-IN
 * Ideal 200 uA into the unit replica in place of the bias cell
 iref vbsup vbn 200u
-xqrep vbn vbn erep 0 npn13G2 Nx=1
+xqrep vbn vbn erep 0 npn13G2 Nx=1 selft=0
 xrrep erep 0 0 rppd w=1u l=4u
 
 * RING PHASE PAIR

@@ -113,7 +113,7 @@ def reference_level(where):
     body = supplies() + bias_lines()
     for port in ("ib_cp", "ib_cm", "ib_vco"):
         body += f"x{port}_load vdda {port} {port} vdda sg13_hv_pmos w=2u l=2u\n"
-    body += "xtail vdda vbn tail_e 0 npn13G2 Nx=1\nxtail_r tail_e 0 0 rppd w=1u l=4u\n"
+    body += "xtail vdda vbn tail_e 0 npn13G2 Nx=1 selft=0\nxtail_r tail_e 0 0 rppd w=1u l=4u\n"
     body += "vref_low ref_low 0 0\nrref ref_low ref 100\nvfb_low fb_low 0 0\nrfb fb_low fb 100\n"
     body += "xpfd vddd 0 ref fb up upb dn dnb wide pfd\n"
     body += "".join(f"c{node}_load {node} 0 100f\n" for node in ("up", "upb", "dn", "dnb"))

@@ -22,11 +22,12 @@ rfb fbsrc fb 100
 * DEVICE UNDER TEST
 xpfd vddd 0 ref fb up upb dn dnb wide pfd
 
-* PUMP INPUT STAND-INS
-clup up 0 10f
-clupb upb 0 10f
-cldn dn 0 10f
-cldnb dnb 0 10f
+* PUMP INPUTS
+* Each output drives two sg13g2_inv_16 inputs of the pump, about 0.1 pF with their wiring.
+clup up 0 100f
+clupb upb 0 100f
+cldn dn 0 100f
+cldnb dnb 0 100f
 clwide wide 0 5f
 
 .option method=trap

@@ -20,12 +20,12 @@ vlogic vddd 0 {vdd_lv}
 * 200 uA into the unit replica makes vbn, and ib_vco sinks 20 uA, as the bias cell will. The bias
 * cell buffers vbn, so the loads get their own replica to keep their base current off the ring's.
 iref 0 vbn 200u
-xqref vbn vbn eref 0 npn13G2 Nx=1
+xqref vbn vbn eref 0 npn13G2 Nx=1 selft=0
 xrref eref 0 0 rppd w=1u l=4u
 xcref vbn 0 cap_cmim w=60u l=60u m=2
 iibvco ib_vco 0 20u
 irefload 0 vbn_load 200u
-xqrefload vbn_load vbn_load erefload 0 npn13G2 Nx=1
+xqrefload vbn_load vbn_load erefload 0 npn13G2 Nx=1 selft=0
 xrrefload erefload 0 0 rppd w=1u l=4u
 xcrefload vbn_load 0 cap_cmim w=60u l=60u m=2
 

@@ -1,5 +1,7 @@
 * bias
 .subckt bias vdda vddd vss pd vbn ib_cp ib_cm ib_vco vcm_ref vpre_lo vpre_hi vwin_lo vwin_hi vin_lo vin_hi
+* Self-heating is off on every HBT (selft=0), because the kit's VBIC self-heating network
+* returns NaN in ngspice at some operating points and aborts the run.
 
 * POWER-DOWN LEVEL SHIFT
 xinvp pdb_lv pd vddd vddd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; minimum inverter, drives two gates
@@ -16,10 +18,10 @@ xmpg core_gate core_gate vdda vdda sg13_hv_pmos w=4u l=2u ad=2.4p as=2.4p pd=9.2
 xmpa node_a core_gate vdda vdda sg13_hv_pmos w=4u l=2u ad=2.4p as=2.4p pd=9.2u ps=9.2u  ; unit
 xmpb node_b core_gate vdda vdda sg13_hv_pmos w=4u l=2u ad=2.4p as=2.4p pd=9.2u ps=9.2u  ; unit
 xmpc vbg core_gate vdda vdda sg13_hv_pmos w=4u l=2u ad=2.4p as=2.4p pd=9.2u ps=9.2u  ; unit
-xqa node_a node_a vss vss npn13G2 Nx=1  ; reference emitter
-xqb node_b_e node_b_e vss vss npn13G2 Nx=8  ; 1:8 gives 54 mV of delta VBE
+xqa node_a node_a vss vss npn13G2 Nx=1 selft=0  ; reference emitter
+xqb node_b_e node_b_e vss vss npn13G2 Nx=8 selft=0  ; 1:8 gives 54 mV of delta VBE
 xrb node_b node_b_e vss rppd w=1u l=21.25u  ; 5.5 kOhm, 10 uA from delta VBE
-xqc vbg_e vbg_e vss vss npn13G2 Nx=1  ; matches xqa
+xqc vbg_e vbg_e vss vss npn13G2 Nx=1 selft=0  ; matches xqa
 xrc vbg vbg_e vss rppd w=1u l=123u  ; 31.7 kOhm, ratio to xrb trimmed for a flat vbg from -40 to 125 C
 xcbg vbg vss cap_cmim w=20u l=20u  ; 0.6 pF, filters the amplifier input of the V-to-I
 
@@ -78,9 +80,9 @@ xmnz sink_gate pd_hv vss vss sg13_hv_nmos w=1u l=0.45u ad=0.6p as=0.6p pd=3.2u p
 * TAIL BIAS VBN
 * xqr and xrr are exactly the unit tail, so every tail on vbn copies its 200 uA.
 xmpr replica_c vtoi_gate vdda vdda sg13_hv_pmos w=4u l=2u m=20 ad=2.4p as=2.4p pd=9.2u ps=9.2u  ; twenty units, 200 uA
-xqr replica_c vbn replica_e vss npn13G2 Nx=1  ; unit tail
+xqr replica_c vbn replica_e vss npn13G2 Nx=1 selft=0  ; unit tail
 xrr replica_e vss vss rppd w=1u l=4u  ; unit tail
-xqf follower_c replica_c vbn vss npn13G2 Nx=2  ; carries up to 300 uA of tail base current
+xqf follower_c replica_c vbn vss npn13G2 Nx=2 selft=0  ; carries up to 300 uA of tail base current
 xrf vdda follower_c vss rppd w=1u l=4u  ; keeps xqf below 1.6 V collector-emitter at the fast corner
 xmnf vbn nbias vss vss sg13_hv_nmos w=8u l=2u m=10 ad=4.8p as=4.8p pd=17.2u ps=17.2u  ; ten times xmnb, 100 uA follower bias
 xcrc replica_c vss cap_cmim w=45u l=45u  ; 3 pF dominant pole of the replica loop

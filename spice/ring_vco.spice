@@ -2,49 +2,51 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .subckt ring_vco vdda vddd vss vtp vtn band0 band1 band2 i_p i_n q_p q_n vbn ib_vco
+* Self-heating is off on every HBT (selft=0), because the kit's VBIC self-heating network
+* returns NaN in ngspice at some operating points and aborts the run.
 
 * STAGE I
 * i_p follows q_n, which is the single inversion of the ring
 xrli_p vdda i_p vss rppd w=2u l=2.3u       $ 316 Ohm, 2 mA gives 300 to 440 mV of swing over the bands
 xrli_n vdda i_n vss rppd w=2u l=2.3u
-xqsi_p i_n q_n esi vss npn13G2 Nx=1        $ up to 1.15 mA, near peak fT of one emitter
-xqsi_n i_p q_p esi vss npn13G2 Nx=1
-xqli_p i_n i_p eli vss npn13G2 Nx=1        $ latch pair, up to 0.95 mA
-xqli_n i_p i_n eli vss npn13G2 Nx=1
+xqsi_p i_n q_n esi vss npn13G2 Nx=1 selft=0  $ up to 1.15 mA, near peak fT of one emitter
+xqsi_n i_p q_p esi vss npn13G2 Nx=1 selft=0
+xqli_p i_n i_p eli vss npn13G2 Nx=1 selft=0  $ latch pair, up to 0.95 mA
+xqli_n i_p i_n eli vss npn13G2 Nx=1 selft=0
 
 * STAGE Q
 xrlq_p vdda q_p vss rppd w=2u l=2.3u
 xrlq_n vdda q_n vss rppd w=2u l=2.3u
-xqsq_p q_n i_p esq vss npn13G2 Nx=1
-xqsq_n q_p i_n esq vss npn13G2 Nx=1
-xqlq_p q_n q_p elq vss npn13G2 Nx=1
-xqlq_n q_p q_n elq vss npn13G2 Nx=1
+xqsq_p q_n i_p esq vss npn13G2 Nx=1 selft=0
+xqsq_n q_p i_n esq vss npn13G2 Nx=1 selft=0
+xqlq_p q_n q_p elq vss npn13G2 Nx=1 selft=0
+xqlq_n q_p q_n elq vss npn13G2 Nx=1 selft=0
 
 * FIXED TAILS
-xqtsi esi vbn tsi vss npn13G2 Nx=5         $ 1.0 mA signal share
+xqtsi esi vbn tsi vss npn13G2 Nx=5 selft=0  $ 1.0 mA signal share
 xrtsi tsi vss vss rppd w=5u l=4u
-xqtli eli vbn tli vss npn13G2 Nx=4         $ 0.8 mA latch share
+xqtli eli vbn tli vss npn13G2 Nx=4 selft=0  $ 0.8 mA latch share
 xrtli tli vss vss rppd w=4u l=4u
-xqtsq esq vbn tsq vss npn13G2 Nx=5
+xqtsq esq vbn tsq vss npn13G2 Nx=5 selft=0
 xrtsq tsq vss vss rppd w=5u l=4u
-xqtlq elq vbn tlq vss npn13G2 Nx=4
+xqtlq elq vbn tlq vss npn13G2 Nx=4 selft=0
 xrtlq tlq vss vss rppd w=4u l=4u
 
 * STEERED TAILS
 * Copies of the replica currents, 0.1 mA each at vd = 0 and 33 uA apart either way at the control extremes
-xqssi esi steer_s ssi vss npn13G2 Nx=1
+xqssi esi steer_s ssi vss npn13G2 Nx=1 selft=0
 xrssi ssi vss vss rppd w=1u l=4u
-xqsli eli steer_l sli vss npn13G2 Nx=1
+xqsli eli steer_l sli vss npn13G2 Nx=1 selft=0
 xrsli sli vss vss rppd w=1u l=4u
-xqssq esq steer_s ssq vss npn13G2 Nx=1
+xqssq esq steer_s ssq vss npn13G2 Nx=1 selft=0
 xrssq ssq vss vss rppd w=1u l=4u
-xqslq elq steer_l slq vss npn13G2 Nx=1
+xqslq elq steer_l slq vss npn13G2 Nx=1 selft=0
 xrslq slq vss vss rppd w=1u l=4u
 
 * STEERING REPLICAS
-xqrs steer_s steer_s rs vss npn13G2 Nx=1   $ unit tail as a diode, 100 uA nominal
+xqrs steer_s steer_s rs vss npn13G2 Nx=1 selft=0  $ unit tail as a diode, 100 uA nominal
 xrrs rs vss vss rppd w=1u l=4u
-xqrl steer_l steer_l rl vss npn13G2 Nx=1
+xqrl steer_l steer_l rl vss npn13G2 Nx=1 selft=0
 xrrl rl vss vss rppd w=1u l=4u
 
 * CONTROL TRANSCONDUCTOR

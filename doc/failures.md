@@ -4,9 +4,12 @@ Each note gives what failed, its cause and its fix. The block notes were met whi
 
 ## Loop
 
-- The whole loop's operating point failed with `.ic` on the control lines (gmin and source stepping, then the transient operating point). `.ic` forcing did not hold the lines, which have no DC path of their own when the pump steers into its dummies. The bench now holds the lines with sources through switches that open 1 ps into the run, and `rshunt=1e12` (1.5 pA on a line) lets the rest converge. Switches need the `on` flag, since ngspice starts a switch open and the lines float during the first iterations.
+- The whole loop's operating point failed with `.ic` on the control lines (gmin and source stepping, then the transient operating point). `.ic` forcing did not hold the lines, which have no DC path of their own when the pump steers into its dummies. The bench now holds the lines with sources through switches that open 1 ps into the run, and `rshunt=1e12` (1.5 pA on a line) lets the rest converge. The switches need the `on` flag, since ngspice starts a switch open and the lines float during the first iterations.
+- At the slow corner the loop's operating point still failed in the bias core, with the PFD's reset loop in the netlist. Alone, the PFD settles cleanly with both inputs low. The bench now solves the bias and the PFD alone first and gives their node voltages to the loop as `.nodeset`.
 - An `.ic` on the ring nodes also broke the operating point, and without it a noiseless ring sat on its balanced point for the whole run while its crossings counted numerical noise (8.3 GHz read for a ring that did not run). A 100 ps current kick into one ring node now starts it.
 - With the divider and buffers built, the ring's top band ran near 10.7 GHz with 290 mV of differential swing, twice what its own deck showed. The deck had kept 60 fF of stand-in load per node on top of the real cells. The stand-in is now a fixed 61 fF cap_cmim per node inside `ring_vco`, which restores the band table (4.24 to 5.13 GHz in band 7 at typical).
+- The first transistor loop locked at typical (14.6 ps static error, −79.7 dBc spur), but its common mode fell steadily at about 200 mV/µs, crossed the CMFB window at 530 ns and kept the CMFB on for the last 610 ns. The pump leaves 0.5 to 1.3 fC of common-mode charge per line in each locked cycle (slow PFD edges into the pump's 0.1 pF inputs made it worse), and a line had only 1.3 pF of common-mode capacitance. The PFD's output drivers were enlarged, and the filter now puts 15 pF from each C1 node to vss, with the floating C1 cut to 15 pF so that each half keeps 45 pF. A bench of PFD, pump and filter in lock showed the drift fall from 128 to 53 mV/µs with the new PFD alone.
+- The kit's VBIC self-heating network returned NaN in ngspice ("The temperature limiting function received NaN") in the divider deck at slow and in the loop's operating point. Self-heating is now off (`selft=0`) on every npn13G2, so that the bias replica and the tails it feeds are modelled alike.
 
 ## bias
 
@@ -29,6 +32,14 @@ Each note gives what failed, its cause and its fix. The block notes were met whi
 - Deck bookkeeping in ngspice. A `let` vector made before `tran` is not seen after it, because `tran` opens a new plot. Loop state is kept in `set` variables, and `mid` and `iter` could not be used as vector names.
 - With nine gates the wide window is 417 ps at fast, 620 ps at typical and 840 to 870 ps at slow. Fast is below the 500 ps floor. The chain scales like the reset pulse (about 2.05 from fast to slow), so one more gate would bring fast to about 500 ps and slow to about 1000 ps, with no margin at either end.
 - The deck exits non-zero at every corner. One bisection run per corner stops with "timestep too small" at 22 ns, the stop time. Also, the `net_*` echo lines do not come out because `$tag{$step}` is not expanded as intended.
+- The `net_*` lines were missing because ngspice does not parse `!=` in `if` (it looks for a vector named `!`), so the echo was never reached. `net_{$tag}{$step}_ps` expands as intended. The deck now avoids `!=`.
+- The "timestep too small" stops were not metastability. They came at the stop time or at a source breakpoint, with the ideal supply source's branch current named as the trouble node, and they moved with the stop time. One ohm of supply grid between the source and vddd removed every one of them.
+- The reset pulse was moved onto an rhigh and cmim RC. With the RC behind the old NAND and two inverters, the pulse was 268, 357 and 425 ps at fast, typical and slow, a spread of 1.59 because about 115 ps of it were still gates. Four inverters now delay Q ahead of the output gate, so their delay is subtracted and offsets the gates in the reset path. The pulse is 185, 234 and 258 ps.
+- A plain RC delay of act swallows every pulse shorter than the window, so a flop clocked by the delayed act never clears wide. The flop is now clocked by the end of the pulse with the RC output as D, and wide is the OR of the flop and the RC output.
+- The window first came out 140 ps above the estimate from the RC alone (890 ps against 750 ps at typical), because the flop's setup adds to it. The resistor was cut from 32 to 26 kOhm.
+- Dead zone gain of about 1.4. Three causes were found. The reset NAND on Q switched only for the later Q, and its Miller load slowed that flop's Q edge by 13 ps (the reset now comes from Q_N through a NOR). The act NAND on upn and dnn loaded the gates by state (act now comes from the outputs through a NOR, with a dummy pair on upb and dnb). At slow the gate drove the whole splitter and had not settled when rstb cut the lagging pulse, which added 30 to 65 ps at 100 ps of offset (an inv_4 now sits between the gate and the splitter). The net width is now within 8 ps of the offset from 5 ps to 3 ns at every corner.
+- With the pump's 0.1 pF on each output instead of the 10 fF stand-ins, the inv_4 outputs give up/upb skews up to 20 ps and the lagging pulse turns into a runt at slow (40 ps of excess at 100 ps). The deck keeps 10 fF. The real load needs inv_8 or larger outputs and a new match of the pass gates.
+- The 0.1 pF load was then taken into the deck. The outputs are now inv_8, the gate drives an inv_2 and inv_8 pair ahead of the splitter so that the lagging pulse settles before the reset at slow, and the pass gates were matched again (1.8 um NMOS, 4.0 um PMOS). The up/upb and dn/dnb skews are under 1.8 ps and the net width stays within 9 ps of the offset at every corner.
 
 ## charge_pump
 
@@ -75,11 +86,13 @@ Each note gives what failed, its cause and its fix. The block notes were met whi
 - In the deck a failed `meas` keeps the value from the previous run, even in a new plot, so a missing fb edge could pass as a good count. Every measured vector is now set to zero right after each `tran`, before its `meas`.
 - The mod sweep printed no verdict, because `nexp` was first made in a `tran` plot and was gone after the next `tran`. Loop vectors that outlive a run are now created before the first `tran`.
 - `&` and `<` in a `let` expression were rejected. Checks are written with `lt`, `eq` and products.
+- The 1.3 GHz run at the slow corner stopped with "timestep too small" (at 0.52 ns, later at 3.6 ns with a 10 ps step cap, 1.35 GHz too, while 1.4 GHz ran). The device named varied between the bench replica, a clock follower and a follower tail, and the log showed "The temperature limiting function received NaN". The cause is the self-heating network of the kit's VBIC model in ngspice, not the circuit. Neither trap damping, tighter tolerances, itl4 nor gear helped. Every npn13G2 in the divider, the level shifter and the bench replica now has selft=0, and the 1.3 GHz point counts 32 at slow. The self-heating left out is at most about 10 K, in the clock switches at 0.8 mA.
 
 ## level_shifter
 
 - A cross-coupled keeper between the two second-stage outputs resolved either way at DC. It resolved with out high, which left the counter clock high at DC and the whole chain without an operating point. The keeper was removed, and the second stage got a higher trip point (1.0/2.6 um against 1.0/2.0 um) so that both y nodes sit high at DC and out starts low.
 - The duty cycle first read 36 to 45%. It was measured before the coupling capacitors had settled, about 4 ns with the self-biased first stage. Measured at the end of the 3.2 GHz run it is 49.3% at typical. A trip-point replica instead of self-bias gave 49.2% but settles with 22 ns, which is too slow for the deck, so self-bias is kept.
+- The shifter's three HBTs also got selft=0, for the VBIC self-heating NaN that stopped the slow-corner 1.3 GHz run (see the divider notes). The shifter was changed together with the divider, so that no HBT in the chain keeps the self-heating network that produced the NaN.
 
 ## tspc_counter
 
