@@ -28,6 +28,10 @@ STEPS_PER_CYCLE = 50
 NOMINAL_GAIN = 40e-6 * 640e6
 
 CONTROL_POINTS = (-0.6, -0.3, 0.0, 0.3, 0.6)
+INNER_POINTS = (-0.3, 0.0, 0.3)
+# 3.2 GHz lies in band 4 or 5 at every corner, so the middle bands are swept first and the
+# others only when none of them brackets the target.
+FIRST_BANDS = (3, 4, 5, 6)
 
 
 # The ring's balanced operating point holds in a noiseless transient, so a 100 ps current kick into one
@@ -148,18 +152,18 @@ def ring_deck(points, vcm):
     control = [".control", "set num_threads=1"]
     for index, (band, vd) in enumerate(points):
         control += [f"alterparam band0={band & 1}", f"alterparam band1={band >> 1 & 1}", f"alterparam band2={band >> 2 & 1}",
-                    f"alterparam vd={vd}", "reset", "tran 4p 12n 0 4p",
-                    "meas tran ta when v(ring_i_p)=v(ring_i_n) rise=1 from=4n",
-                    "meas tran tb when v(ring_i_p)=v(ring_i_n) rise=7 from=4n",
+                    f"alterparam vd={vd}", "reset", "tran 4p 9n 0 4p",
+                    "meas tran ta when v(ring_i_p)=v(ring_i_n) rise=1 from=3n",
+                    "meas tran tb when v(ring_i_p)=v(ring_i_n) rise=7 from=3n",
                     "let f = 6/(tb-ta)",
                     f"echo ring_f_{index} = $&f"]
     control += [".endc"]
     return body + "\n".join(control)
 
 
-def ring_curves(where, vcm):
-    points = [(band, vd) for band in range(8) for vd in (-0.6, 0.6)]
-    text, cpu = ngspice(where, "ring_char", ring_deck(points, vcm))
+def ring_curves(where, vcm, bands, name):
+    points = [(band, vd) for band in bands for vd in (-0.6, 0.6)]
+    text, cpu = ngspice(where, name, ring_deck(points, vcm))
     found = values(text)
     frequency = {}
     for index, point in enumerate(points):
@@ -173,7 +177,7 @@ def ring_curves(where, vcm):
 def pick_band(frequency):
     """The band whose two extremes bracket the target with the largest margin to either edge."""
     best, margin = None, -1.0
-    for band in range(8):
+    for band in sorted({band for band, _ in frequency}):
         low, high = frequency[(band, -0.6)], frequency[(band, 0.6)]
         if low <= F_TARGET <= high:
             share = min(F_TARGET - low, high - F_TARGET) / (high - low)
@@ -184,11 +188,14 @@ def pick_band(frequency):
     return best, margin
 
 
-def band_curve(where, band, vcm):
-    points = [(band, vd) for vd in CONTROL_POINTS]
+def band_curve(where, band, vcm, frequency):
+    points = [(band, vd) for vd in INNER_POINTS]
     text, cpu = ngspice(where, "band_curve", ring_deck(points, vcm))
     found = values(text)
-    curve = [found[f"ring_f_{index}"] for index in range(len(points))]
+    if any(f"ring_f_{index}" not in found for index in range(len(points))):
+        raise RunFailed(f"band_curve: a point of band {band} gave no frequency")
+    inner = [found[f"ring_f_{index}"] for index in range(len(points))]
+    curve = [frequency[(band, -0.6)], *inner, frequency[(band, 0.6)]]
     if any(np.diff(curve) <= 0):
         raise RunFailed(f"band {band}: frequency not monotonic in the control: {curve}")
     vd = float(np.interp(F_TARGET, curve, CONTROL_POINTS))
@@ -274,12 +281,12 @@ def loop_deck(where, band, code, vcm, vd, guess, ref_start, run, reference=True)
 
 def first_fb_edge(where, band, code, vcm, vd, guess):
     """The first rising edge of fb from the same start, with no reference edge yet."""
-    ngspice(where, "loop_start", loop_deck(where, band, code, vcm, vd, guess, 0, 40e-9, reference=False))
+    ngspice(where, "loop_start", loop_deck(where, band, code, vcm, vd, guess, 0, 25e-9, reference=False))
     data = waveform.read_wrdata(where["dir"] / "loop_wave.txt", ["v(fb)"])
     rising = edges.crossings(data["time"], data["v(fb)"], where["vdd_lv"] / 2)
     rising = rising[rising > PHASE_STEP + 0.2e-9]
     if rising.size == 0:
-        raise RunFailed("loop_start: fb never rose in 40 ns")
+        raise RunFailed("loop_start: fb never rose in 25 ns")
     return float(rising[0])
 
 
@@ -325,9 +332,15 @@ def main():
     cpu = {}
 
     vcm, guess, cpu["bias"] = reference_level(where)
-    frequency, cpu["ring"] = ring_curves(where, vcm)
-    band, margin = pick_band(frequency)
-    vd, kvco, curve, cpu["band"] = band_curve(where, band, vcm)
+    frequency, cpu["ring"] = ring_curves(where, vcm, FIRST_BANDS, "ring_char")
+    try:
+        band, margin = pick_band(frequency)
+    except RunFailed:
+        others = [band for band in range(8) if band not in FIRST_BANDS]
+        more, cpu["ring_more"] = ring_curves(where, vcm, others, "ring_more")
+        frequency |= more
+        band, margin = pick_band(frequency)
+    vd, kvco, curve, cpu["band"] = band_curve(where, band, vcm, frequency)
     currents, cpu["pump"] = pump_codes(where, vcm, vd)
     code, target = pick_code(currents, kvco)
 

@@ -1,4 +1,5 @@
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -8,24 +9,32 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 
-def newest_summary(build):
-    found = sorted(Path(build).glob("**/loop/typical/loop_summary.json"), key=lambda path: path.stat().st_mtime)
+def newest(build, pattern, hint):
+    found = sorted(Path(build).glob(pattern), key=lambda path: path.stat().st_mtime)
     if not found:
-        sys.exit(f"no loop_summary.json of a typical loop run under {build}; run make loop first")
+        sys.exit(f"no {pattern} under {build}; {hint}")
     return found[-1]
 
 
-def tuning(summary, folder):
+def band_edges(log):
+    """f_lo_K and f_hi_K in GHz as the ring deck prints them."""
+    found = dict(re.findall(r"(?m)^\s*(f_(?:lo|hi)_\d)\s*=\s*([-+0-9.eE]+)", log.read_text(errors="replace")))
+    if len(found) != 16:
+        sys.exit(f"{log}: the ring deck printed {len(found)} of the 16 band edges")
+    return {name: float(value) for name, value in found.items()}
+
+
+def tuning(summary, ring, folder):
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     for band in range(8):
-        low, high = summary["extremes_ghz"][f"{band},-0.6"], summary["extremes_ghz"][f"{band},0.6"]
+        low, high = ring[f"f_lo_{band}"], ring[f"f_hi_{band}"]
         axes.plot([-0.6, 0.6], [low, high], marker="o", label=f"band {band}")
     points = [-0.6, -0.3, 0.0, 0.3, 0.6]
     axes.plot(points, summary["band_curve_ghz"], "k--", marker="x", label=f"band {summary['band']}, 5 points")
     axes.axhline(3.2, color="grey", linewidth=0.8)
     axes.set_xlabel("differential control vtp - vtn (V)")
     axes.set_ylabel("ring frequency (GHz)")
-    axes.set_title(f"ring_vco tuning, schematic with wire loads, {summary['corner']}")
+    axes.set_title("ring_vco bands (ring deck) and the loop's band (loop bench), schematic, typical", fontsize=8)
     axes.legend(fontsize=7, ncol=2)
     axes.grid(alpha=0.3)
     figure.tight_layout()
@@ -50,8 +59,9 @@ def lock_transient(summary, folder):
 def main():
     build, folder = Path(sys.argv[1]), Path(sys.argv[2])
     folder.mkdir(exist_ok=True)
-    summary = json.loads(newest_summary(build).read_text())
-    tuning(summary, folder)
+    summary = json.loads(newest(build, "**/loop/typical/loop_summary.json", "run make loop first").read_text())
+    ring = band_edges(newest(build, "**/ring/typical/run.log", "run the ring deck at typical first"))
+    tuning(summary, ring, folder)
     lock_transient(summary, folder)
 
 
