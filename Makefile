@@ -5,7 +5,7 @@ CONFIG := signoff/lunaquad.toml
 export PDK := ihp-sg13g2
 export PATH := $(CURDIR)/$(BIN):$(PATH)
 
-.PHONY: all setup loop test pytest signoff plots behavioural clean
+.PHONY: all setup loop loop-whole test pytest signoff plots behavioural clean
 
 all: test
 
@@ -19,6 +19,10 @@ $(BIN)/.done: requirements.txt
 # transistor loop at the typical corner, with its figures
 loop: setup
 	signoff sim $(CONFIG) loop --corner typical
+
+# the whole transistor loop for 1.5 us at typical (about 40 CPU minutes in a fast ngspice build, two hours in the stock one)
+loop-whole: setup
+	signoff sim $(CONFIG) loop_whole --corner typical
 
 pytest: setup
 	$(BIN)/python -m pytest -q tests

@@ -327,6 +327,134 @@ def measure_loop(where):
     return figures, trajectory
 
 
+# SETTLING RUN
+# The whole transistor loop needs about 4.7 CPU seconds a simulated ns in the stock ngspice, so 1.5 us
+# does not fit the bench's 60 minutes. The specification's two-run form serves instead: a settling run
+# with the oscillator and dividers behavioural, fitted to this corner's ring measurement, around the
+# transistor bias, PFD, pump, CMFB and filter; then ten reference cycles on transistors alone.
+SETTLING_STEP = 20e-12
+CHECK_CYCLES = 10
+CHECK_LEAD = 30e-12
+GATE_LOAD = "44f"
+
+SETTLING = """
+.func count(p) {{floor(p+0.5)-0.5+0.5*tanh((p-floor(p+0.5))*{period}/10e-12)}}
+.func clock(p) {{vdd_lv*(count(p)-count(p-0.5))}}
+.subckt settling vdda vddd vss ref fb wide icp0 icp1 icp2 icp3 preset0 preset1 cmfb_force pd
+xbias vdda vddd vss pd vbn ib_cp ib_cm ib_vco vcm_ref vpre_lo vpre_hi vwin_lo vwin_hi vin_lo vin_hi bias
+xib_vco_load vdda ib_vco ib_vco vdda sg13_hv_pmos w=2u l=2u
+xpfd vddd vss ref fb up upb dn dnb wide pfd
+xpump vdda vddd vss up upb dn dnb vcp vcn icp0 icp1 icp2 icp3 preset0 preset1 vcm_ref vpre_lo vpre_hi ib_cp charge_pump
+xcmfb vdda vddd vss vcp vcn vcm_ref vwin_lo vwin_hi vin_lo vin_hi ib_cm cmfb_force cmfb_on cmfb
+xfilter vcp vcn vtp vtn vss loop_filter
+cgate_p vtp vss {gate}
+cgate_n vtn vss {gate}
+* lead is how far the fb edges run ahead, in ns; its rate is the oscillator's relative frequency error
+blead 0 lead i = ({a0})+({a1})*v(vtp,vtn)+({a2})*v(vtp,vtn)*v(vtp,vtn) - 1
+clead lead 0 1n
+bfb fb_model 0 v = clock((time-{first}+v(lead)*1n)/{period})
+rfb fb_model fb 100
+.ends
+"""
+
+
+def settling_deck(where, code, vcm, vd, guess, fit, first, ref_start):
+    body = supplies()
+    body += SETTLING.format(period=f"{1 / F_REF:.6e}", gate=GATE_LOAD, first=f"{first:.6e}",
+                            a0=f"{fit[0]:.9e}", a1=f"{fit[1]:.9e}", a2=f"{fit[2]:.9e}")
+    period = 1 / F_REF
+    body += f"vref_source ref_source 0 pulse(0 {{vdd_lv}} {ref_start:.6e} 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})\n"
+    body += "rref ref_source ref 100\n"
+    codes = {f"icp{bit}": code >> bit & 1 for bit in range(4)} | {"preset0": 0, "preset1": 0, "cmfb_force": 0, "pd": 0}
+    for name, level in codes.items():
+        body += logic_level(name, name, level)
+    body += "xpll vdda vddd 0 ref fb wide icp0 icp1 icp2 icp3 preset0 preset1 cmfb_force pd settling\n"
+    body += "cwide_load wide 0 5f\n"
+    vcp, vcn = vcm + vd / 2, vcm - vd / 2
+    body += ".model release sw vt=0.6 vh=0.1 ron=1 roff=1e15\nvrelease release 0 pulse(1.2 0 1p 1p)\n"
+    body += f"vstart_p start_p 0 {vcp:.6f}\nsstart_p start_p xpll.vcp release 0 release on\n"
+    body += f"vstart_n start_n 0 {vcn:.6f}\nsstart_n start_n xpll.vcn release 0 release on\n"
+    body += "vlead_start lead_start 0 0\nslead_start lead_start xpll.lead release 0 release on\n"
+    body += "".join(f".nodeset v({node})={value:.6g}\n" for node, value in guess.items())
+    saved = "v(ref) v(fb) v(wide) v(xpll.lead) v(xpll.vcp) v(xpll.vcn) v(xpll.cmfb_on) i(vdda) i(vddd)"
+    control = [".control", "set num_threads=1", f"save {saved}",
+               f"tran {SETTLING_STEP:.4e} {RUN:.4e} 0 {SETTLING_STEP:.4e}",
+               "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+               f"wrdata {where['dir'] / 'settling_wave.txt'} {saved}", ".endc"]
+    return body + "\n".join(control)
+
+
+def measure_settling(where, fit):
+    names = ["v(ref)", "v(fb)", "v(wide)", "v(xpll.lead)", "v(xpll.vcp)", "v(xpll.vcn)", "v(xpll.cmfb_on)"]
+    data = waveform.read_wrdata(where["dir"] / "settling_wave.txt", names)
+    t = data["time"]
+    half = where["vdd_lv"] / 2
+    ref = edges.crossings(t, data["v(ref)"], half)
+    fb = edges.crossings(t, data["v(fb)"], half)
+    if ref.size < LOCK_CYCLES + 2:
+        raise RunFailed("settling run: too few reference edges")
+    errors = lock.phase_errors(ref, fb, 1 / F_REF)
+    window = slice(ref.size - LOCK_CYCLES - 1, ref.size - 1)
+    start, stop = ref[window][0], ref[window][0] + LOCK_CYCLES / F_REF
+    in_window = (fb >= start - 0.5 / F_REF) & (fb < stop + 0.5 / F_REF)
+    wide = edges.time_above(t, data["v(wide)"], half, start, stop)
+    figures = lock.lock_figures(errors[window], fb[in_window], 1 / F_REF, wide)
+    final = float(np.nanmean(errors[window]))
+    settled = lock.settle_time(ref, errors, final, lock.SPREAD_LIMIT)
+    after = settled if math.isfinite(settled) else start
+    figures["settle_ns"] = (settled - ref[0]) * 1e9 if math.isfinite(settled) else float("nan")
+    figures["cmfb_on_ns"] = edges.time_above(t, data["v(xpll.cmfb_on)"], half, after, t[-1]) * 1e9
+    # Output edges of the behavioural oscillator: fb runs v(lead) ns ahead of its nominal edges.
+    nominal = np.arange(math.ceil(start * F_TARGET), math.floor(stop * F_TARGET)) / F_TARGET
+    out = nominal - np.interp(nominal, t, data["v(xpll.lead)"]) * 1e-9
+    figures["spur_dbc"] = spur.ref_spur_dbc(out, F_REF, start, LOCK_CYCLES)
+    vcp, vcn = data["v(xpll.vcp)"], data["v(xpll.vcn)"]
+    late = t >= start
+    figures["vcm_end_v"] = float(np.mean((vcp + vcn)[late] / 2))
+    figures["vd_end_v"] = float(np.mean((vcp - vcn)[late]))
+    figures["error_mean_ps"] = final * 1e12
+    step = max(1, t.size // 4000)
+    trajectory = {"ref_edges": ref.tolist(), "errors": np.nan_to_num(errors, nan=0.0).tolist(),
+                  "time": t[::step].tolist(), "vd": (vcp - vcn)[::step].tolist()}
+    return figures, trajectory
+
+
+def measure_check(where, error_locked):
+    """Count and sign of the correction over the ten transistor cycles, and the power."""
+    names = ["v(ref)", "v(fb)", "v(i_p)", "v(i_n)", "v(xpll.vcp)", "v(xpll.vcn)", "i(vdda)", "i(vddd)"]
+    data = waveform.read_wrdata(where["dir"] / "loop_wave.txt", names)
+    t = data["time"]
+    half = where["vdd_lv"] / 2
+    ref = edges.crossings(t, data["v(ref)"], half)
+    fb = edges.crossings(t, data["v(fb)"], half)
+    out = edges.crossings(t, data["v(i_p)"] - data["v(i_n)"], 0.0)
+    if fb.size < CHECK_CYCLES + 2:
+        raise RunFailed(f"transistor check: {fb.size} fb edges for {CHECK_CYCLES} cycles")
+    # The period up to the second fb edge still holds the dividers' start from their operating point,
+    # where the level shifter's coupling capacitors settle, so the count starts at the second edge.
+    counts = [int(np.sum((out >= fb[k]) & (out < fb[k + 1]))) for k in range(1, fb.size - 1)]
+    errors = lock.phase_errors(ref, fb, 1 / F_REF)
+    vd = data["v(xpll.vcp)"] - data["v(xpll.vcn)"]
+    change = float(vd[-1] - np.interp(ref[0], t, vd))
+    offset = float(np.nanmean(errors) - error_locked)
+    start, stop = ref[1], ref[1] + (ref.size - 2) / F_REF
+    power = -(edges.mean_over(t, data["i(vdda)"], start, stop) * where["vdd"]
+              + edges.mean_over(t, data["i(vddd)"], start, stop) * where["vdd_lv"])
+    return {"count_ok": int(all(count == N for count in counts)), "counts_min": min(counts), "counts_max": max(counts),
+            "correction_ok": int(change * offset > 0), "check_vd_change_mv": change * 1e3,
+            "check_error_ps": float(np.nanmean(errors)) * 1e12, "check_offset_ps": offset * 1e12, "power_mw": power * 1e3}
+
+
+def whole_loop(where, band, code, vcm, vd, guess, cpu):
+    """The whole transistor loop for 1.5 us from the start point, as the make target loop-full runs it."""
+    ref_start = first_fb_edge(where, band, code, vcm, vd, guess) - PHASE_STEP
+    _, cpu["whole"] = ngspice(where, "loop", loop_deck(where, band, code, vcm, vd, guess, ref_start, RUN))
+    figures, _ = measure_loop(where)
+    for name in ("locked", "spe_ps", "spread_ps", "period_ppm", "wide_ns", "settle_ns", "spur_dbc", "power_mw", "cmfb_on_ns"):
+        print(f"whole_{name} = {figures[name]:.6g}")
+    print(f"cpu_whole_s = {cpu['whole']:.1f}")
+
+
 def main():
     where = corner()
     cpu = {}
@@ -343,17 +471,37 @@ def main():
     vd, kvco, curve, cpu["band"] = band_curve(where, band, vcm, frequency)
     currents, cpu["pump"] = pump_codes(where, vcm, vd)
     code, target = pick_code(currents, kvco)
+    fit = np.polyfit(CONTROL_POINTS, np.array(curve) / F_TARGET, 2)[::-1]
+    if "--whole" in sys.argv:
+        whole_loop(where, band, code, vcm, vd, guess, cpu)
+        return
 
-    ref_start = first_fb_edge(where, band, code, vcm, vd, guess) - PHASE_STEP
-    started = time.time()
-    _, cpu["loop"] = ngspice(where, "loop", loop_deck(where, band, code, vcm, vd, guess, ref_start, RUN))
-    wall = time.time() - started
-    figures, trajectory = measure_loop(where)
+    first = 4e-9  # fb starts low, so its first edge is a rising one and the PFD starts settled
+    deck = settling_deck(where, code, vcm, vd, guess, fit, first, first - PHASE_STEP)
+    # The transient's own operating point fails at the fast corner where a plain op converges, so the
+    # op is solved first and every node of it starts the transient as a .nodeset.
+    head, control = deck.split(".control", 1)
+    text, cpu["settling_op"] = ngspice(where, "settling_op", head + ".control\nset num_threads=1\nop\nprint all\n.endc")
+    start = "".join(f".nodeset v({node})={value:.9g}\n" for node, value in values(text).items()
+                    if not node.startswith(("n.", "q.", "b.")) and node not in ("vdda", "vddd"))
+    _, cpu["settling"] = ngspice(where, "settling", head + start + ".control" + control)
+    figures, trajectory = measure_settling(where, fit)
+
+    # Ten cycles on transistors, started from the settled lines with the reference 30 ps early.
+    vd_end, vcm_end = figures["vd_end_v"], figures["vcm_end_v"]
+    edge = first_fb_edge(where, band, code, vcm_end, vd_end, guess)
+    error_start = figures["error_mean_ps"] * 1e-12 + CHECK_LEAD
+    _, cpu["check"] = ngspice(where, "loop", loop_deck(where, band, code, vcm_end, vd_end, guess, edge - error_start,
+                                                      edge + (CHECK_CYCLES + 1.5) / F_REF))
+    check = measure_check(where, figures["error_mean_ps"] * 1e-12)
+    figures |= check
+    settled_lock = figures["locked"]
+    figures["locked"] = int(settled_lock and check["count_ok"] and check["correction_ok"])
 
     summary = {"corner": where["name"], "band": band, "band_margin": margin, "code": code, "icp_ua": currents[code] * 1e6,
-               "icp_target_ua": target * 1e6, "kvco_mhz_v": kvco / 1e6, "vd_start": vd, "vcm": vcm,
+               "icp_target_ua": target * 1e6, "kvco_mhz_v": kvco / 1e6, "vd_start": vd, "vcm": vcm, "fit": list(fit),
                "band_curve_ghz": [f / 1e9 for f in curve], "extremes_ghz": {f"{b},{v}": f / 1e9 for (b, v), f in frequency.items()},
-               "figures": figures, "cpu_s": cpu, "wall_s": wall, "trajectory": trajectory}
+               "figures": figures, "cpu_s": cpu, "trajectory": trajectory}
     (where["dir"] / "loop_summary.json").write_text(json.dumps(summary))
 
     print(f"band = {band}")
@@ -361,10 +509,13 @@ def main():
     print(f"icp_ua = {currents[code] * 1e6:.3f}")
     print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
     print(f"vd_start_v = {vd:.4f}")
-    for name in ("locked", "spe_ps", "spread_ps", "period_ppm", "wide_ns", "settle_ns", "spur_dbc", "power_mw", "cmfb_on_ns",
-                 "vcm_end_v", "vd_end_v"):
+    print(f"settling_locked = {settled_lock}")
+    for name in ("locked", "spe_ps", "spread_ps", "period_ppm", "wide_ns", "settle_ns", "spur_dbc", "cmfb_on_ns",
+                 "vcm_end_v", "vd_end_v", "count_ok", "counts_min", "counts_max", "correction_ok", "check_vd_change_mv",
+                 "check_error_ps", "check_offset_ps", "power_mw"):
         print(f"{name} = {figures[name]:.6g}")
-    print(f"loop_cpu_s = {cpu['loop']:.1f}")
+    for name, seconds in cpu.items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
     print(f"cpu_s = {sum(cpu.values()):.1f}")
 
 

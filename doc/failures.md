@@ -9,6 +9,7 @@ Each note gives what failed, its cause and its fix. The block notes were met whi
 - An `.ic` on the ring nodes also broke the operating point, and without it a noiseless ring sat on its balanced point for the whole run while its crossings counted numerical noise (8.3 GHz read for a ring that did not run). A 100 ps current kick into one ring node now starts it.
 - With the divider and buffers built, the ring's top band ran near 10.7 GHz with 290 mV of differential swing, twice what its own deck showed. The deck had kept 60 fF of stand-in load per node on top of the real cells. The stand-in is now a fixed 61 fF cap_cmim per node inside `ring_vco`, which restores the band table (4.24 to 5.13 GHz in band 7 at typical).
 - The first transistor loop locked at typical (14.6 ps static error, −79.7 dBc spur), but its common mode fell steadily at about 200 mV/µs, crossed the CMFB window at 530 ns and kept the CMFB on for the last 610 ns. The pump leaves 0.5 to 1.3 fC of common-mode charge per line in each locked cycle (slow PFD edges into the pump's 0.1 pF inputs made it worse), and a line had only 1.3 pF of common-mode capacitance. The PFD's output drivers were enlarged, and the filter now puts 15 pF from each C1 node to vss, with the floating C1 cut to 15 pF so that each half keeps 45 pF. A bench of PFD, pump and filter in lock showed the drift fall from 128 to 53 mV/µs with the new PFD alone.
+- The whole transistor loop for 1.5 µs took 37 CPU minutes at typical and 47 at fast in the session's ngspice build, and the stock build that CI runs needs 3.6 times as long (4.7 s a simulated ns), about two hours against the bench's 60 minutes. The `loop` bench now uses the specification's two-run form (a settling run with a behavioural oscillator and divider fitted to the corner's ring measurement around the transistor bias, PFD, pump, CMFB and filter, then ten reference cycles on transistors alone). The whole run stays as `make loop-whole`.
 - The kit's VBIC self-heating network returned NaN in ngspice ("The temperature limiting function received NaN") in the divider deck at slow and in the loop's operating point. Self-heating is now off (`selft=0`) on every npn13G2, so that the bias replica and the tails it feeds are modelled alike.
 
 ## bias
