@@ -20,7 +20,7 @@ $(BIN)/.done: requirements.txt
 loop: setup
 	signoff sim $(CONFIG) loop --corner typical
 
-# the whole transistor loop for 1.5 us at typical (about 40 CPU minutes in a fast ngspice build, two hours in the stock one)
+# the whole transistor loop for 1.5 us at typical (21 CPU minutes in the session build of ngspice, about 77 in the stock one)
 loop-whole: setup
 	signoff sim $(CONFIG) loop_whole --corner typical
 

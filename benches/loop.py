@@ -290,14 +290,21 @@ def first_fb_edge(where, band, code, vcm, vd, guess):
     return float(rising[0])
 
 
-def measure_loop(where):
-    names = ["v(ref)", "v(fb)", "v(i_p)", "v(i_n)", "v(wide)", "v(xpll.cmfb_on)", "v(xpll.vcp)", "v(xpll.vcn)", "i(vdda)", "i(vddd)"]
-    data = waveform.read_wrdata(where["dir"] / "loop_wave.txt", names)
+def loop_edges(where, names):
+    """The whole loop's waveform with the rising edges of ref and fb and the output's zero crossings."""
+    data = waveform.read_wrdata(where["dir"] / "loop_wave.txt", ["v(ref)", "v(fb)", "v(i_p)", "v(i_n)", *names])
     t = data["time"]
     half = where["vdd_lv"] / 2
     ref = edges.crossings(t, data["v(ref)"], half)
     fb = edges.crossings(t, data["v(fb)"], half)
     out = edges.crossings(t, data["v(i_p)"] - data["v(i_n)"], 0.0)
+    return data, ref, fb, out
+
+
+def measure_loop(where):
+    data, ref, fb, out = loop_edges(where, ["v(wide)", "v(xpll.cmfb_on)", "v(xpll.vcp)", "v(xpll.vcn)", "i(vdda)", "i(vddd)"])
+    t = data["time"]
+    half = where["vdd_lv"] / 2
     errors = lock.phase_errors(ref, fb, 1 / F_REF)
     if ref.size < LOCK_CYCLES + 1:
         raise RunFailed("too few reference edges")
@@ -328,8 +335,8 @@ def measure_loop(where):
 
 
 # SETTLING RUN
-# The whole transistor loop needs about 4.7 CPU seconds a simulated ns in the stock ngspice, so 1.5 us
-# does not fit the bench's 60 minutes. The specification's two-run form serves instead: a settling run
+# The whole transistor loop needs about 77 CPU minutes for 1.5 us in the stock ngspice, so it does not
+# fit the bench's 60 minutes. The specification's two-run form serves instead: a settling run
 # with the oscillator and dividers behavioural, fitted to this corner's ring measurement, around the
 # transistor bias, PFD, pump, CMFB and filter; then ten reference cycles on transistors alone.
 SETTLING_STEP = 20e-12
@@ -421,13 +428,8 @@ def measure_settling(where, fit):
 
 def measure_check(where, error_locked):
     """Count and sign of the correction over the ten transistor cycles, and the power."""
-    names = ["v(ref)", "v(fb)", "v(i_p)", "v(i_n)", "v(xpll.vcp)", "v(xpll.vcn)", "i(vdda)", "i(vddd)"]
-    data = waveform.read_wrdata(where["dir"] / "loop_wave.txt", names)
+    data, ref, fb, out = loop_edges(where, ["v(xpll.vcp)", "v(xpll.vcn)", "i(vdda)", "i(vddd)"])
     t = data["time"]
-    half = where["vdd_lv"] / 2
-    ref = edges.crossings(t, data["v(ref)"], half)
-    fb = edges.crossings(t, data["v(fb)"], half)
-    out = edges.crossings(t, data["v(i_p)"] - data["v(i_n)"], 0.0)
     if fb.size < CHECK_CYCLES + 2:
         raise RunFailed(f"transistor check: {fb.size} fb edges for {CHECK_CYCLES} cycles")
     # The period up to the second fb edge still holds the dividers' start from their operating point,

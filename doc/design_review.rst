@@ -79,8 +79,7 @@ First review
        fit once the block benches run in the same command.
      - serious
      - Start from the corner's measured band, pump code and lock voltage with a 0.5 ns step, and run
-       1.5 µs. The whole transistor loop needs about 4.7 CPU seconds a simulated ns in the stock ngspice
-       (two hours for 1.5 µs), so the ``loop`` bench uses the specification's two-run form: a settling run
+       1.5 µs. The whole transistor loop needs about 77 CPU minutes for 1.5 µs in the stock ngspice, so the ``loop`` bench uses the specification's two-run form: a settling run
        with the oscillator and dividers behavioural, fitted to the corner's ring measurement, then ten
        reference cycles on transistors alone, started in lock.
      - ``loop`` bench at every corner, with its CPU seconds printed. ``make loop-whole`` runs the whole

@@ -51,7 +51,8 @@ def lock_transient(summary, folder):
     bottom.set_ylabel("PFD phase error (ps)")
     bottom.set_xlabel("time (us)")
     bottom.grid(alpha=0.3)
-    top.set_title(f"transistor loop, 0.5 ns step at 3.2 GHz, schematic, {summary['corner']}")
+    top.set_title(f"loop bench settling run, 0.5 ns step at 3.2 GHz, {summary['corner']}\n"
+                  "transistor bias, PFD, pump, CMFB and filter, fitted behavioural oscillator and divider", fontsize=8)
     figure.tight_layout()
     figure.savefig(folder / "lock_transient.png")
 

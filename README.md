@@ -15,12 +15,51 @@ ref 100 MHz ──► pfd ──up/dn──► charge_pump ══vcp/vcn══�
               mod[2:0]                                        bias (bandgap) feeds every block
 ```
 
-Release 0.1 is the whole loop on first-cut transistors, locking at 3.2 GHz at the typical corner. Nothing
-is drawn yet, and the logic and the model are not written (see Status).
+Release 0.1 is the whole loop on first-cut transistors, locking at 3.2 GHz at the typical, slow and fast
+corners. Nothing is drawn yet, and the logic and the model are not written (see Status).
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic with estimated wire loads, from one `signoff run signoff/lunaquad.toml`
+in CI (stock ngspice 45). Loop figures come from the `loop` bench in the two-run form described under
+Blocks. Rows not listed here are open (see `signoff/pending`).
+
+| Row | Limit | Typical | Slow | Fast | Bench and run |
+|---|---|---|---|---|---|
+| Lowest frequency, band 0 (GHz) | ≤ 1.6 | 1.350 | 1.267 | 1.519 | `ring` deck |
+| Highest frequency, band 7 (GHz) | ≥ 3.2 | 5.130 | 4.177 | 6.332 | `ring` deck |
+| Least band overlap (%) | ≥ 10 | 30.4 | 30.1 | 31.8 | `ring` deck |
+| Lock at 3.2 GHz | 1 | 1 | 1 | 1 | `loop`, settling run and transistor check |
+| Static phase error (ps) | ≤ 80 | 0.45 | 5.18 | 0.56 | `loop`, settling run |
+| Reference spur (dBc) | ≤ −35 (stretch −45) | −87.7 | −85.4 | −90.7 | `loop`, settling run |
+| CMFB on after lock (ns) | 0 | 0 | 0 | 0 | `loop`, settling run |
+| Power (mW) | ≤ 60 | 45.4 | | | `loop`, transistor check |
+
+Behind those figures, from the same run:
+
+| Loop bench figure | Typical | Slow | Fast |
+|---|---|---|---|
+| band, `icp` code (µA) | 5, 8 (43.1) | 5, 9 (44.4) | 4, 6 (35.3) |
+| Kvco near 3.2 GHz (MHz/V) | 636 | 613 | 694 |
+| settling: 0.5 ns step settled to 10 ps (ns) | 540 | 580 | 680 |
+| settling: spread about the mean, last 20 cycles (ps) | 0.18 | 0.38 | 0.35 |
+| check: output cycles per feedback period | 32 | 32 | 32 |
+| check: mean phase error (ps) and control change (mV) | −58.8, −7.1 | −32.2, −3.1 | −91.9, −9.2 |
+| CPU seconds of the bench (stock ngspice) | 994 | 970 | 1221 |
+
+The whole transistor loop (`make loop-whole`, typical, session build of ngspice) locked from the same
+0.5 ns step: spread 0.84 ps, period within 8 ppm, 870 ns to settle, static phase error 21.7 ps, spur
+−78.9 dBc, power 45.4 mW and the CMFB never on after lock. Its 1.5 µs took 1288 CPU seconds (21 minutes)
+in that build, and takes about 3.6 times as long in the stock build, past the 60 minutes of a row's bench.
+The whole loop's static phase error (21.7 ps) is larger than the settling run's (0.45 ps). The cause has
+not been traced. The check run's mean phase error (−58.8 ps at typical, against about +30 ps at its start)
+shows the transistor ring running ahead of the fitted oscillator at the settled control.
+
+![ring tuning](plots/tuning_curves.png)
+![lock transient](plots/lock_transient.png)
+
+The plots are drawn by `scripts/plots.py` from the CI run above: the band edges of the `ring` deck and the
+settling run of the `loop` bench, both at typical.
 
 ## Running it
 
@@ -83,16 +122,28 @@ and holds no device of its own.
 
 The `loop` bench (`benches/loop.py`) measures the ring with its real loads and the pump codes at its own
 corner, picks the band that brackets 3.2 GHz with the largest margin, the pump code that sets
-`icp` × Kvco to the plan's 40 µA × 640 MHz/V, and the control voltage for 3.2 GHz. It then runs the whole
-transistor loop for 1.5 µs with the reference leading the first feedback edge by 0.5 ns. The lock,
-static phase error, spur and power are measured by `measure/`, which has its own tests in `tests/`.
+`icp` × Kvco to the plan's 40 µA × 640 MHz/V, and the control voltage for 3.2 GHz. The whole transistor
+loop needs about 77 CPU minutes for 1.5 µs in the stock ngspice, past the bench's 60 minutes, so the bench
+uses the specification's two-run form:
+
+- The settling run (1.5 µs) has the bias, PFD, pump, CMFB and filter as transistors, and a behavioural
+  oscillator and divider whose f(vd) is a quadratic fit to the corner's ring measurement with its real
+  loads. The reference leads the first feedback edge by 0.5 ns. `locked`, `spe_ps`, `spur_dbc` and
+  `cmfb_on_ns` come from this run.
+- The check run has every block as transistors for ten reference cycles, started from the settled control
+  lines with the reference 30 ps off the locked alignment. It must show 32 output cycles in every
+  feedback period and a control change of the sign of the phase error. `power_mw` comes from this run,
+  and `locked` is 1 only when both runs pass.
+
+`make loop-whole` runs the whole transistor loop for 1.5 µs instead. The lock, static phase error, spur
+and power are measured by `measure/`, which has its own tests in `tests/`.
 
 ## Status
 
 | View | Status |
 |---|---|
 | Schematics of the ten blocks | first cut, every block simulated at typical, slow and fast on its own deck |
-| Transistor loop | STATUS_LOOP |
+| Transistor loop | locks at 3.2 GHz at typical, slow and fast in the two-run form (`loop` bench) |
 | Logic (`lunaquad_control`) | not written |
 | Real-number model and noise budget | not written |
 | Layout | not drawn |
@@ -100,7 +151,27 @@ static phase error, spur and power are measured by `measure/`, which has its own
 
 ## Known issues
 
-KNOWN_ISSUES
+- The loop rows rest on the two-run form, because the whole transistor loop does not fit a row's bench in
+  the stock ngspice. `make loop-whole` runs it, and its last result is in the table above.
+- The model, the logic, the jitter and quad benches and the layout are not built, so their rows stay in
+  `signoff/pending`. `lock`, `spe_ps` and `spur_dbc` come from static 1.2 V code levels, not from the
+  calibration that the logic will run.
+- Self-heating is off on every npn13G2 (`selft=0`). The kit's VBIC self-heating network returns NaN in
+  ngspice at some operating points.
+- The control port reads 0 µA of leakage in the `ring` deck because the kit's MOS models carry no gate
+  current. The limit (0.1 µA differential, 0.4 µA common mode at 125 °C) is therefore not shown.
+- The ring swings 292 to 439 mV single-ended over bands and corners, a little outside the 300 to 400 mV
+  aim, and the top bands at slow overlap by 44%.
+- The CMFB's sensed common mode moves 3 to 4 mV with ±0.6 V of differential control.
+- The PFD's net pulse runs about 6 ps past the phase error above 200 ps, with a gain near 1.2 within
+  20 ps of lock.
+- Preset settling was 208 ns at fast process, 2.375 V and 125 °C against a 200 ns aim, and has not been
+  measured again since the filter gained its common-mode capacitors.
+- The second divider draws 2.31 mA against 2.0 mA in the budget, since one cell serves both dividers.
+- One clock buffer alone spreads a single edge by 0.50 ps sigma (0.58°) in a 200-sample hand run, most
+  of the 0.9° allowed for random quadrature error.
+- The `bias` ladder outputs are held near 0 Ω by its loop at low frequency and show 11.5 to 17.5 kΩ
+  above its bandwidth. The bias starts only once `vddd` is up.
 
 ## Documents
 
