@@ -50,7 +50,8 @@ Behind those figures, from the same run:
 The whole transistor loop (`make loop-whole`, typical, session build of ngspice) locked from the same
 0.5 ns step: spread 0.84 ps, period within 8 ppm, 870 ns to settle, static phase error 21.7 ps, spur
 −78.9 dBc, power 45.4 mW and the CMFB never on after lock. Its 1.5 µs took 1288 CPU seconds (21 minutes)
-in that build, and takes about 3.6 times as long in the stock build, past the 60 minutes of a row's bench.
+in that build, under the plan's 25 minutes, and about 77 minutes in the stock build (3.6 times as long),
+over both the 25 minutes and the 60 minutes of a row's bench.
 The whole loop's static phase error (21.7 ps) is larger than the settling run's (0.45 ps). The cause has
 not been traced. The check run's mean phase error (−58.8 ps at typical, against about +30 ps at its start)
 shows the transistor ring running ahead of the fitted oscillator at the settled control.
