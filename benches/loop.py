@@ -5,7 +5,6 @@ import os
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -242,6 +241,15 @@ def pick_code(currents, kvco):
     return code, target
 
 
+def held_lines(vcm, vd):
+    """Sources hold the control lines at the start point through switches that open 1 ps into the run
+    (1e15 Ohm after that), since an .ic on the lines makes the operating point fail."""
+    vcp, vcn = vcm + vd / 2, vcm - vd / 2
+    return (".model release sw vt=0.6 vh=0.1 ron=1 roff=1e15\nvrelease release 0 pulse(1.2 0 1p 1p)\n"
+            f"vstart_p start_p 0 {vcp:.6f}\nsstart_p start_p xpll.vcp release 0 release on\n"
+            f"vstart_n start_n 0 {vcn:.6f}\nsstart_n start_n xpll.vcn release 0 release on\n")
+
+
 # CLOSED LOOP
 def loop_deck(where, band, code, vcm, vd, guess, ref_start, run, reference=True):
     body = supplies()
@@ -263,12 +271,7 @@ def loop_deck(where, band, code, vcm, vd, guess, ref_start, run, reference=True)
     for node in ("i_p", "i_n", "q_p", "q_n"):
         body += spine(node)
     body += "cfb_load fb 0 5f\ncwide_load wide 0 5f\n"
-    # An .ic on the control lines makes the operating point fail, so sources hold the lines at the start
-    # point through switches that open 1 ps into the run (1e15 Ohm after that).
-    vcp, vcn = vcm + vd / 2, vcm - vd / 2
-    body += ".model release sw vt=0.6 vh=0.1 ron=1 roff=1e15\nvrelease release 0 pulse(1.2 0 1p 1p)\n"
-    body += f"vstart_p start_p 0 {vcp:.6f}\nsstart_p start_p xpll.vcp release 0 release on\n"
-    body += f"vstart_n start_n 0 {vcn:.6f}\nsstart_n start_n xpll.vcn release 0 release on\n"
+    body += held_lines(vcm, vd)
     body += KICK.format(node="xpll.ring_i_p")
     body += "".join(f".nodeset v({node})={value:.6g}\n" for node, value in guess.items())
     step = 1 / F_TARGET / STEPS_PER_CYCLE
@@ -377,10 +380,7 @@ def settling_deck(where, code, vcm, vd, guess, fit, first, ref_start):
         body += logic_level(name, name, level)
     body += "xpll vdda vddd 0 ref fb wide icp0 icp1 icp2 icp3 preset0 preset1 cmfb_force pd settling\n"
     body += "cwide_load wide 0 5f\n"
-    vcp, vcn = vcm + vd / 2, vcm - vd / 2
-    body += ".model release sw vt=0.6 vh=0.1 ron=1 roff=1e15\nvrelease release 0 pulse(1.2 0 1p 1p)\n"
-    body += f"vstart_p start_p 0 {vcp:.6f}\nsstart_p start_p xpll.vcp release 0 release on\n"
-    body += f"vstart_n start_n 0 {vcn:.6f}\nsstart_n start_n xpll.vcn release 0 release on\n"
+    body += held_lines(vcm, vd)
     body += "vlead_start lead_start 0 0\nslead_start lead_start xpll.lead release 0 release on\n"
     body += "".join(f".nodeset v({node})={value:.6g}\n" for node, value in guess.items())
     saved = "v(ref) v(fb) v(wide) v(xpll.lead) v(xpll.vcp) v(xpll.vcn) v(xpll.cmfb_on) i(vdda) i(vddd)"
@@ -391,7 +391,7 @@ def settling_deck(where, code, vcm, vd, guess, fit, first, ref_start):
     return body + "\n".join(control)
 
 
-def measure_settling(where, fit):
+def measure_settling(where):
     names = ["v(ref)", "v(fb)", "v(wide)", "v(xpll.lead)", "v(xpll.vcp)", "v(xpll.vcn)", "v(xpll.cmfb_on)"]
     data = waveform.read_wrdata(where["dir"] / "settling_wave.txt", names)
     t = data["time"]
@@ -487,7 +487,7 @@ def main():
     start = "".join(f".nodeset v({node})={value:.9g}\n" for node, value in values(text).items()
                     if not node.startswith(("n.", "q.", "b.")) and node not in ("vdda", "vddd"))
     _, cpu["settling"] = ngspice(where, "settling", head + start + ".control" + control)
-    figures, trajectory = measure_settling(where, fit)
+    figures, trajectory = measure_settling(where)
 
     # Ten cycles on transistors, started from the settled lines with the reference 30 ps early.
     vd_end, vcm_end = figures["vd_end_v"], figures["vcm_end_v"]
