@@ -47,7 +47,7 @@ Behind those figures, from the same run:
 | check: mean phase error (ps) and control change (mV) | −58.8, −7.1 | −32.2, −3.1 | −91.9, −9.2 |
 | CPU seconds of the bench (stock ngspice) | 994 | 970 | 1221 |
 
-The whole transistor loop (`make loop-whole`, typical, session build of ngspice) locked from the same
+The whole transistor loop (`make loop-whole`, typical, schematic, session build of ngspice) locked from the same
 0.5 ns step: spread 0.84 ps, period within 8 ppm, 870 ns to settle, static phase error 21.7 ps, spur
 −78.9 dBc, power 45.4 mW and the CMFB never on after lock. Its 1.5 µs took 1288 CPU seconds (21 minutes)
 in that build, under the plan's 25 minutes, and about 77 minutes in the stock build (3.6 times as long),
