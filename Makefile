@@ -16,9 +16,13 @@ $(BIN)/.done: requirements.txt
 	$(BIN)/pip install --quiet -r requirements.txt
 	touch $@
 
-# transistor loop at the typical corner, with its figures
+# transistor loop at the typical corner: each stage as it starts, then its figures; status 0 when it locks
+LOOP_LOG := build/signoff/lunaquad/spec/loop/typical/command.log
 loop: setup
-	signoff sim $(CONFIG) loop --corner typical
+	@rm -f $(LOOP_LOG)
+	@signoff sim $(CONFIG) loop --corner typical & run=$$!; \
+	tail -F -n +1 --pid=$$run $(LOOP_LOG) 2>/dev/null | grep --line-buffered '^loop bench:' >&2; \
+	wait $$run; grep -qx 'locked = 1' $(LOOP_LOG)
 
 # the whole transistor loop for 1.5 us at typical (21 CPU minutes in the session build of ngspice, about 77 in the stock one)
 loop-whole: setup
@@ -41,3 +45,15 @@ behavioural:
 
 clean:
 	rm -rf build $(VENV)
+
+# control logic: elaboration with every slang warning an error, then a generic synthesis to
+# simple gates (without abc, whose default script warns about a combinational network on every design)
+.PHONY: rtl logic
+rtl:
+	mkdir -p build/rtl
+	yosys -q -e "." -l build/rtl/yosys.log -p "read_slang -Weverything -Werror rtl/*.sv --top lunaquad_control; synth -flatten -noabc -top lunaquad_control; stat"
+	! grep -i warning build/rtl/yosys.log | grep -v "Build succeeded: 0 errors, 0 warnings"
+
+# logic bench: Icarus reset test, Verilator bench around the model, d_cosim decks
+logic:
+	python3 benches/logic.py
