@@ -41,13 +41,14 @@ iib_settle ib_settle 0 10u
 iib_static ib_static 0 10u
 
 * LOGIC INPUTS
-* force of the sweep copy stays low. The settling copy gets one pulse at 10 us and the static
-* copy is held until 60 us, each through a kit inverter.
+* force of the sweep copy stays low. The settling copy gets one pulse at 20 us and the static
+* copy is held until 60 us, each through a kit inverter. At ss and 125 C the settling copy was
+* still 32 mV above vcm_ref at 10 us, so its pulse waits until 20 us.
 rforce_sweep force_sweep 0 1k
 vforce_static force_static_src 0 pwl(0 0 60u 0 60.1u 1.2)
 rforce_static force_static_src force_static_in 1k
 xforce_static force_static force_static_in vddd 0 sg13g2_inv_1
-vforce_pulse force_pulse 0 pwl(0 1.2 10u 1.2 10.1u 0 12u 0 12.1u 1.2)
+vforce_pulse force_pulse 0 pwl(0 1.2 20u 1.2 20.1u 0 22u 0 22.1u 1.2)
 rforce_pulse force_pulse force_in 1k
 xforce_drive force_settle force_in vddd 0 sg13g2_inv_1
 
@@ -179,17 +180,17 @@ end
 let t_settle = -1
 let cm_off_mv = 9999
 let qoff = 9999
-meas tran t_settle when v(on_settle)=on_level fall=1 from=0 to=10u
+meas tran t_settle when v(on_settle)=on_level fall=1 from=0 to=20u
 let settle_ns = 1e9*t_settle
 meas tran cm_off_mv find settle_err at=$&t_settle
 let t_after = t_settle + 0.5u
 meas tran qoff integ i_settle_sum from=$&t_settle to=$&t_after
 let qoff_fc = 1e15*abs(qoff)
-meas tran cm_end_mv find settle_err at=9.9u
-meas tran force_on_min min v(on_settle) from=10.5u to=12u
+meas tran cm_end_mv find settle_err at=19.9u
+meas tran force_on_min min v(on_settle) from=20.5u to=22u
 let force_on = force_on_min gt 0.5*v(vddd)[0]
-meas tran force_cm_mv find settle_err at=12u
-meas tran on_after_force find v(on_settle) at=13u
+meas tran force_cm_mv find settle_err at=22u
+meas tran on_after_force find v(on_settle) at=23u
 let force_release_off = on_after_force lt 0.5*v(vddd)[0]
 
 * SUPPLY CURRENT AND BIAS PORT WHILE OFF

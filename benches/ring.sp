@@ -5,29 +5,39 @@ ring_vco band coverage, gain and control port
 .lib cornerCAP.lib cap_typ
 .lib cornerHBT.lib hbt_typ
 .param vdd=2.5 vdd_lv=1.2
+.include ../spice/bias.spice
 .include ../spice/ring_vco.spice
 .include ../spice/cml_divider.spice
 .include ../spice/clock_buffer.spice
 
 .param vd=-0.6 b0=0 b1=0 b2=0
 .option method=trap
+* With the bias cell in the deck the operating point of some bands fails in gmin and source
+* stepping. Junction gmin of 1e-11 and 100 GOhm node shunts give DC points at typical, slow, fast,
+* slow_fast_rc and fast_hot. At ff, -40 C and wcs passives the points fall back to the transient
+* operating point and one gain point still fails. The shunts put at most 18 pA on each control line,
+* which the control port figures include.
+.option gmin=1e-11 rshunt=1e11
 
 * SUPPLIES
 vsupply vdda 0 {vdd}
 vlogic vddd 0 {vdd_lv}
 
-* BIAS STAND-INS
-* 200 uA into the unit replica makes vbn, and ib_vco sinks 20 uA, as the bias cell will. The bias
-* cell buffers vbn, so the loads get their own replica to keep their base current off the ring's.
-iref 0 vbn 200u
-xqref vbn vbn eref 0 npn13G2 Nx=1 selft=0
-xrref eref 0 0 rppd w=1u l=4u
-xcref vbn 0 cap_cmim w=60u l=60u m=2
-iibvco ib_vco 0 20u
-irefload 0 vbn_load 200u
-xqrefload vbn_load vbn_load erefload 0 npn13G2 Nx=1 selft=0
-xrrefload erefload 0 0 rppd w=1u l=4u
-xcrefload vbn_load 0 cap_cmim w=60u l=60u m=2
+* BIAS
+* The bias cell itself sets the tails, so that they follow vbg over rppd as on the chip. An ideal
+* 200 uA reference left the swing to move with rppd and distorted the band table at the passive
+* corners. The bias and the loads have their own supply sources, so vsupply reads the ring alone.
+vbiassup vdda_bias 0 {vdd}
+vpd pd 0 0
+xbias vdda_bias vddd 0 pd vbn ib_cp ib_cm ib_vco vcm_ref vpre_lo vpre_hi vwin_lo vwin_hi vin_lo vin_hi bias
+rcp vdda_bias ib_cp 10k
+rcm vdda_bias ib_cm 10k
+
+* BIAS STARTING POINT
+* The bias operating point starts near its running state
+.nodeset v(xbias.vbg)=1.05 v(xbias.node_a)=0.63 v(xbias.node_b)=0.63 v(xbias.amp_out)=1.2
+.nodeset v(xbias.core_gate)={vdd-1.46} v(xbias.vtoi_gate)={vdd-1.34} v(xbias.nbias)=0.88
+.nodeset v(xbias.sink_gate)=1.5 v(xbias.replica_c)=1.65 v(vbn)=0.96
 
 * CONTROL
 * Common mode on vcm, the differential half on each line source, so the line sources read the port current
@@ -46,12 +56,11 @@ rb2 bit2 band2 1k
 xvco vdda vddd 0 vtp vtn band0 band1 band2 i_p i_n q_p q_n vbn ib_vco ring_vco
 
 * LOADS
-* First divider clocked by I with its dummy input on Q, and one clock buffer per phase. They have
-* their own supply source, so vsupply reads the ring cell alone.
+* First divider clocked by I with its dummy input on Q, and one clock buffer per phase
 vload vdda_load 0 {vdd}
-xdiv vdda_load 0 vbn_load i_p i_n q_p q_n d1ip d1in d1qp d1qn cml_divider
-xbi vdda_load 0 vbn_load i_p i_n bip bin clock_buffer
-xbq vdda_load 0 vbn_load q_p q_n bqp bqn clock_buffer
+xdiv vdda_load 0 vbn i_p i_n q_p q_n d1ip d1in d1qp d1qn cml_divider
+xbi vdda_load 0 vbn i_p i_n bip bin clock_buffer
+xbq vdda_load 0 vbn q_p q_n bqp bqn clock_buffer
 
 * SPINE STUBS
 * 60 Ohm and 150 fF per line in three sections, then 20 fF at the far end
@@ -95,6 +104,7 @@ let f_lo = 99 + 0*vector(8)
 let f_hi = 0*vector(8)
 let swing_lo = 0*vector(8)
 let swing_hi = 0*vector(8)
+let missed = 0
 
 * CONTROL PORT
 * Gate leakage is static, so the port current is read from the operating point at both extremes.
@@ -114,7 +124,8 @@ destroy all
 
 * BAND SWEEP
 * Each point starts from the kick, settles for 4 ns and is timed over the next six cycles. The step
-* keeps at least 50 points a cycle up to 6.6 GHz in the upper bands and 4 GHz in the lower ones.
+* and the stop time follow the band below, so every point keeps at least 50 steps a cycle and runs
+* only as long as its six cycles need. Band 0 at vd = -0.6 V has no band below and runs 5 ps to 14 ns.
 setplot const
 let band = 0
 while band < 8
@@ -124,27 +135,47 @@ while band < 8
   alterparam b0 = $&bit0
   alterparam b1 = $&bit1
   alterparam b2 = $&bit2
-  let tstep = 5e-12
-  if band > 3
-    let tstep = 3e-12
-  end
   let side = 0
   while side < 2
     let vdnow = 1.2*side - 0.6
     alterparam vd = $&vdnow
+    if side = 0
+      if band = 0
+        let t_step = 5e-12
+        let t_end = 14e-9
+      else
+        let t_step = 1/(55*1e9*f_hi[band-1])
+        let t_end = 4.1e-9 + 7.2e-9/f_lo[band-1]
+      end
+    else
+      let t_step = 1/(50*1.5e9*f_lo[band])
+      let t_end = 4.1e-9 + 7.2e-9/f_lo[band]
+    end
     reset
-    tran $&tstep 12n
+    tran $&t_step $&t_end
     let vdiff = v(i_p)-v(i_n)
+    let tstart = 0
+    let tstop = 0
     meas tran tstart when vdiff=0 rise=1 from=4n
     meas tran tstop when vdiff=0 rise=7 from=4n
-    meas tran ipmax max v(i_p) from=tstart to=tstop
-    meas tran ipmin min v(i_p) from=tstart to=tstop
-    meas tran qpmax max v(q_p) from=tstart to=tstop
-    meas tran qpmin min v(q_p) from=tstart to=tstop
-    let fnow = 6/(tstop-tstart)/1e9
-    let swnow = 1e3*minof(ipmax-ipmin, qpmax-qpmin)
+    let fnow = 0
+    let swnow = 0
+    if tstop > tstart
+      meas tran ipmax max v(i_p) from=tstart to=tstop
+      meas tran ipmin min v(i_p) from=tstart to=tstop
+      meas tran qpmax max v(q_p) from=tstart to=tstop
+      meas tran qpmin min v(q_p) from=tstart to=tstop
+      let fnow = 6/(tstop-tstart)/1e9
+      let swnow = 1e3*minof(ipmax-ipmin, qpmax-qpmin)
+    end
     set tranname = $curplot
     setplot const
+    let fthis = {$tranname}.fnow
+    if fthis = 0
+      let missed = 1
+      echo "band $&band at vd = $&vdnow did not give six cycles"
+      break
+    end
     if side = 0
       let f_lo[band] = {$tranname}.fnow
       let swing_lo[band] = {$tranname}.swnow
@@ -155,31 +186,39 @@ while band < 8
     destroy $tranname
     let side = side + 1
   end
+  if missed = 1
+    break
+  end
   let band = band + 1
 end
 
 * BAND FIGURES
-let fmin_ghz = f_lo[0]
-let fmax_ghz = f_hi[7]
-let overlap = vector(7)
-let k = 0
-while k < 7
-  let span = maxof(f_hi[k]-f_lo[k], f_hi[k+1]-f_lo[k+1])
-  let overlap[k] = 100*(f_hi[k]-f_lo[k+1])/span
-  let k = k + 1
+* Printed only when every point gave its six cycles
+if missed = 0
+  let fmin_ghz = f_lo[0]
+  let fmax_ghz = f_hi[7]
+  let overlap = vector(7)
+  let k = 0
+  while k < 7
+    let span = maxof(f_hi[k]-f_lo[k], f_hi[k+1]-f_lo[k+1])
+    let overlap[k] = 100*(f_hi[k]-f_lo[k+1])/span
+    let k = k + 1
+  end
+  let overlap_pct = vecmin(overlap)
+  let swing_min_mv = minof(vecmin(swing_lo), vecmin(swing_hi))
+  let swing_max_mv = maxof(vecmax(swing_lo), vecmax(swing_hi))
+  let k = 0
+  while k < 8
+    let f_lo_k = f_lo[k]
+    let f_hi_k = f_hi[k]
+    echo "f_lo_$&k = $&f_lo_k"
+    echo "f_hi_$&k = $&f_hi_k"
+    let k = k + 1
+  end
+  print fmin_ghz fmax_ghz overlap_pct swing_min_mv swing_max_mv
+else
+  echo "band sweep incomplete, no band figures"
 end
-let overlap_pct = vecmin(overlap)
-let swing_min_mv = minof(vecmin(swing_lo), vecmin(swing_hi))
-let swing_max_mv = maxof(vecmax(swing_lo), vecmax(swing_hi))
-let k = 0
-while k < 8
-  let f_lo_k = f_lo[k]
-  let f_hi_k = f_hi[k]
-  echo "f_lo_$&k = $&f_lo_k"
-  echo "f_hi_$&k = $&f_hi_k"
-  let k = k + 1
-end
-print fmin_ghz fmax_ghz overlap_pct swing_min_mv swing_max_mv
 
 * GAIN AT 3.2 GHZ
 * Take the band that brackets 3.2 GHz with the largest margin, as calibration does, and time it
@@ -187,6 +226,9 @@ print fmin_ghz fmax_ghz overlap_pct swing_min_mv swing_max_mv
 let kvco_band = -1
 let best = 0
 let k = 0
+if missed = 1
+  let k = 8
+end
 while k < 8
   let margin = minof(3.2-f_lo[k], f_hi[k]-3.2)
   if margin > best
@@ -217,18 +259,31 @@ if kvco_band >= 0
       let vdnow = vd_b
     end
     alterparam vd = $&vdnow
+    let t_step = 1/(50*1e9*f_hi[kvco_band])
+    let t_end = 4.1e-9 + 7.5e-9/f_lo[kvco_band]
     reset
-    tran 3p 12n
+    tran $&t_step $&t_end
     let vdiff = v(i_p)-v(i_n)
+    let tstart = 0
+    let tstop = 0
     meas tran tstart when vdiff=0 rise=1 from=4n
     meas tran tstop when vdiff=0 rise=7 from=4n
-    meas tran tquad when v(q_p)=v(q_n) rise=1 from=tstart
-    meas tran isupply avg i(vsupply) from=tstart to=tstop
-    let fnow = 6/(tstop-tstart)/1e9
-    let quadnow = 360*(tquad-tstart)*fnow*1e9
-    let supplynow = -1e3*isupply
+    let fnow = 0
+    if tstop > tstart
+      meas tran tquad when v(q_p)=v(q_n) rise=1 from=tstart
+      meas tran isupply avg i(vsupply) from=tstart to=tstop
+      let fnow = 6/(tstop-tstart)/1e9
+      let quadnow = 360*(tquad-tstart)*fnow*1e9
+      let supplynow = -1e3*isupply
+    end
     set tranname = $curplot
     setplot const
+    let fthis = {$tranname}.fnow
+    if fthis = 0
+      let missed = 1
+      echo "gain point at vd = $&vdnow did not give six cycles"
+      break
+    end
     if side = 0
       let f_a = {$tranname}.fnow
     else
@@ -239,8 +294,10 @@ if kvco_band >= 0
     destroy $tranname
     let side = side + 1
   end
-  let kvco_3g2_mhz_v = 1e3*(f_b-f_a)/(vd_b-vd_a)
-  print kvco_band kvco_3g2_mhz_v quad_deg supply_ma
+  if missed = 0
+    let kvco_3g2_mhz_v = 1e3*(f_b-f_a)/(vd_b-vd_a)
+    print kvco_band kvco_3g2_mhz_v quad_deg supply_ma
+  end
 else
   echo "no band brackets 3.2 GHz"
 end
@@ -256,6 +313,8 @@ while side < 2
   alterparam vd = $&vdnow
   reset
   dc vcm 0.6 2.4 0.01
+  let low_edge = 5
+  let high_edge = 0
   meas dc s_ref find v(xvco.steer_s) at=1.45
   meas dc l_ref find v(xvco.steer_l) at=1.45
   let dev_s = abs(v(xvco.steer_s)-s_ref)

@@ -109,8 +109,11 @@ xsink_line_n vcn sink_gate vss vss sg13_hv_nmos w=1.4u l=4u ad=0.48p as=0.48p pd
 
 * OFF CLAMPS
 * Clamp every mirror gate to its rail while off, so the line devices see zero gate drive and no
-* series switch sits on the lines to share charge with them.
+* series switch sits on the lines to share charge with them. The pair's common source is
+* clamped too. With the tail switch open it touched only off devices, and at -40 C their
+* leakage was too small to set it, so the operating point had no unique solution.
 xclamp_source source_d enable_b vss vss sg13_hv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.7u ps=2.7u   $ small, only holds a gate
 xclamp_sink sink_gate enable_b vss vss sg13_hv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.7u ps=2.7u
 xclamp_pgate source_pgate enable_hv vdda vdda sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.7u ps=2.7u
+xclamp_tail gm_tail enable_hv_b vss vss sg13_hv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.7u ps=2.7u   $ holds the pair off
 .ends

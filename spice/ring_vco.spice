@@ -59,7 +59,7 @@ xmtp srcp nref vss vss sg13_hv_nmos w=80u l=2u ng=4 ad=15.2p as=21.2p pd=81.52u 
 xmtn srcn nref vss vss sg13_hv_nmos w=80u l=2u ng=4 ad=15.2p as=21.2p pd=81.52u ps=122.12u
 xmip gmp vtp srcp vss sg13_hv_nmos w=20u l=0.9u ad=6.8p as=6.8p pd=40.68u ps=40.68u     $ twice minimum length for flicker
 xmin gmn vtn srcn vss sg13_hv_nmos w=20u l=0.9u ad=6.8p as=6.8p pd=40.68u ps=40.68u
-xrdeg srcp srcn vss rppd w=0.5u l=97u      $ 51 kOhm, sets a band span near 26%
+xrdeg srcp srcn vss rppd w=0.5u l=82u      $ 43 kOhm, sets band spans near 30%
 
 * STEERING MIRRORS
 xmlp gmp gmp vdda vdda sg13_hv_pmos w=12u l=0.9u ad=4.08p as=4.08p pd=24.68u ps=24.68u   $ wide, so the drains sit high for the 1.75 V gate
@@ -116,133 +116,134 @@ xmpa6 enb6 en6 vdda vdda sg13_hv_pmos w=0.5u l=0.9u ad=0.17p as=0.17p pd=1.68u p
 xmpb6 en6 enb6 vdda vdda sg13_hv_pmos w=0.5u l=0.9u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * BAND BANK
-* Thermometer segments, sized from the measured band steps so that neighbouring bands overlap by
-* about 30% at every corner. Every switch gives its segment the same R*C of about 11 ps.
+* Thermometer segments, sized from the measured band steps so that every band step is about 24% at
+* fast_cold_slow_rc, where the steps come out largest, and band 0 reaches below 1.5 GHz at slow_fast_rc,
+* where capacitance moves the ring least. Every switch gives its segment the same R*C of about 10 ps.
 * An open switch leaves its plate pulled to vdda, which keeps the drain junction small and reverse biased.
 
 * segment 0
-xcbip0 i_p plate_ip0 cap_cmim w=5.43u l=5.43u      $ 45.1 fF
-xmbip0 plate_ip0 en0 vss vss sg13_hv_nmos w=6.8u l=0.45u ng=2 ad=1.292p as=2.312p pd=7.56u ps=14.96u  $ 246 Ohm on
+xcbip0 i_p plate_ip0 cap_cmim w=6.85u l=6.85u      $ 71.5 fF
+xmbip0 plate_ip0 en0 vss vss sg13_hv_nmos w=12u l=0.45u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u  $ 139 Ohm on
 xmuip0 plate_ip0 en0 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 cwpip0 plate_ip0 vss 2f                 $ plate to switch, about 20 um
-xcbin0 i_n plate_in0 cap_cmim w=5.43u l=5.43u
-xmbin0 plate_in0 en0 vss vss sg13_hv_nmos w=6.8u l=0.45u ng=2 ad=1.292p as=2.312p pd=7.56u ps=14.96u
+xcbin0 i_n plate_in0 cap_cmim w=6.85u l=6.85u
+xmbin0 plate_in0 en0 vss vss sg13_hv_nmos w=12u l=0.45u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
 xmuin0 plate_in0 en0 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 cwpin0 plate_in0 vss 2f
-xcbqp0 q_p plate_qp0 cap_cmim w=5.43u l=5.43u
-xmbqp0 plate_qp0 en0 vss vss sg13_hv_nmos w=6.8u l=0.45u ng=2 ad=1.292p as=2.312p pd=7.56u ps=14.96u
+xcbqp0 q_p plate_qp0 cap_cmim w=6.85u l=6.85u
+xmbqp0 plate_qp0 en0 vss vss sg13_hv_nmos w=12u l=0.45u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
 xmuqp0 plate_qp0 en0 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 cwpqp0 plate_qp0 vss 2f
-xcbqn0 q_n plate_qn0 cap_cmim w=5.43u l=5.43u
-xmbqn0 plate_qn0 en0 vss vss sg13_hv_nmos w=6.8u l=0.45u ng=2 ad=1.292p as=2.312p pd=7.56u ps=14.96u
+xcbqn0 q_n plate_qn0 cap_cmim w=6.85u l=6.85u
+xmbqn0 plate_qn0 en0 vss vss sg13_hv_nmos w=12u l=0.45u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
 xmuqn0 plate_qn0 en0 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 cwpqn0 plate_qn0 vss 2f
 
 * segment 1
-xcbip1 i_p plate_ip1 cap_cmim w=5.21u l=5.21u      $ 41.5 fF
-xmbip1 plate_ip1 en1 vss vss sg13_hv_nmos w=6.2u l=0.45u ng=2 ad=1.178p as=2.108p pd=6.96u ps=13.76u  $ 269 Ohm on
+xcbip1 i_p plate_ip1 cap_cmim w=6.37u l=6.37u      $ 61.9 fF
+xmbip1 plate_ip1 en1 vss vss sg13_hv_nmos w=10.4u l=0.45u ng=4 ad=1.976p as=2.756p pd=11.92u ps=17.72u  $ 161 Ohm on
 xmuip1 plate_ip1 en1 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 cwpip1 plate_ip1 vss 2f
-xcbin1 i_n plate_in1 cap_cmim w=5.21u l=5.21u
-xmbin1 plate_in1 en1 vss vss sg13_hv_nmos w=6.2u l=0.45u ng=2 ad=1.178p as=2.108p pd=6.96u ps=13.76u
+xcbin1 i_n plate_in1 cap_cmim w=6.37u l=6.37u
+xmbin1 plate_in1 en1 vss vss sg13_hv_nmos w=10.4u l=0.45u ng=4 ad=1.976p as=2.756p pd=11.92u ps=17.72u
 xmuin1 plate_in1 en1 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 cwpin1 plate_in1 vss 2f
-xcbqp1 q_p plate_qp1 cap_cmim w=5.21u l=5.21u
-xmbqp1 plate_qp1 en1 vss vss sg13_hv_nmos w=6.2u l=0.45u ng=2 ad=1.178p as=2.108p pd=6.96u ps=13.76u
+xcbqp1 q_p plate_qp1 cap_cmim w=6.37u l=6.37u
+xmbqp1 plate_qp1 en1 vss vss sg13_hv_nmos w=10.4u l=0.45u ng=4 ad=1.976p as=2.756p pd=11.92u ps=17.72u
 xmuqp1 plate_qp1 en1 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 cwpqp1 plate_qp1 vss 2f
-xcbqn1 q_n plate_qn1 cap_cmim w=5.21u l=5.21u
-xmbqn1 plate_qn1 en1 vss vss sg13_hv_nmos w=6.2u l=0.45u ng=2 ad=1.178p as=2.108p pd=6.96u ps=13.76u
+xcbqn1 q_n plate_qn1 cap_cmim w=6.37u l=6.37u
+xmbqn1 plate_qn1 en1 vss vss sg13_hv_nmos w=10.4u l=0.45u ng=4 ad=1.976p as=2.756p pd=11.92u ps=17.72u
 xmuqn1 plate_qn1 en1 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 cwpqn1 plate_qn1 vss 2f
 
 * segment 2
-xcbip2 i_p plate_ip2 cap_cmim w=4.93u l=4.93u      $ 37.2 fF
-xmbip2 plate_ip2 en2 vss vss sg13_hv_nmos w=5.6u l=0.45u ng=2 ad=1.064p as=1.904p pd=6.36u ps=12.56u  $ 298 Ohm on
+xcbip2 i_p plate_ip2 cap_cmim w=5.79u l=5.79u      $ 51.2 fF
+xmbip2 plate_ip2 en2 vss vss sg13_hv_nmos w=8.6u l=0.45u ng=4 ad=1.634p as=2.279p pd=10.12u ps=15.02u  $ 195 Ohm on
 xmuip2 plate_ip2 en2 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 cwpip2 plate_ip2 vss 2f
-xcbin2 i_n plate_in2 cap_cmim w=4.93u l=4.93u
-xmbin2 plate_in2 en2 vss vss sg13_hv_nmos w=5.6u l=0.45u ng=2 ad=1.064p as=1.904p pd=6.36u ps=12.56u
+xcbin2 i_n plate_in2 cap_cmim w=5.79u l=5.79u
+xmbin2 plate_in2 en2 vss vss sg13_hv_nmos w=8.6u l=0.45u ng=4 ad=1.634p as=2.279p pd=10.12u ps=15.02u
 xmuin2 plate_in2 en2 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 cwpin2 plate_in2 vss 2f
-xcbqp2 q_p plate_qp2 cap_cmim w=4.93u l=4.93u
-xmbqp2 plate_qp2 en2 vss vss sg13_hv_nmos w=5.6u l=0.45u ng=2 ad=1.064p as=1.904p pd=6.36u ps=12.56u
+xcbqp2 q_p plate_qp2 cap_cmim w=5.79u l=5.79u
+xmbqp2 plate_qp2 en2 vss vss sg13_hv_nmos w=8.6u l=0.45u ng=4 ad=1.634p as=2.279p pd=10.12u ps=15.02u
 xmuqp2 plate_qp2 en2 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 cwpqp2 plate_qp2 vss 2f
-xcbqn2 q_n plate_qn2 cap_cmim w=4.93u l=4.93u
-xmbqn2 plate_qn2 en2 vss vss sg13_hv_nmos w=5.6u l=0.45u ng=2 ad=1.064p as=1.904p pd=6.36u ps=12.56u
+xcbqn2 q_n plate_qn2 cap_cmim w=5.79u l=5.79u
+xmbqn2 plate_qn2 en2 vss vss sg13_hv_nmos w=8.6u l=0.45u ng=4 ad=1.634p as=2.279p pd=10.12u ps=15.02u
 xmuqn2 plate_qn2 en2 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 cwpqn2 plate_qn2 vss 2f
 
 * segment 3
-xcbip3 i_p plate_ip3 cap_cmim w=4.68u l=4.68u      $ 33.6 fF
-xmbip3 plate_ip3 en3 vss vss sg13_hv_nmos w=5.0u l=0.45u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u  $ 334 Ohm on
+xcbip3 i_p plate_ip3 cap_cmim w=5.31u l=5.31u      $ 43.1 fF
+xmbip3 plate_ip3 en3 vss vss sg13_hv_nmos w=7.2u l=0.45u ng=2 ad=1.368p as=2.448p pd=7.96u ps=15.76u  $ 232 Ohm on
 xmuip3 plate_ip3 en3 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 cwpip3 plate_ip3 vss 2f
-xcbin3 i_n plate_in3 cap_cmim w=4.68u l=4.68u
-xmbin3 plate_in3 en3 vss vss sg13_hv_nmos w=5.0u l=0.45u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
+xcbin3 i_n plate_in3 cap_cmim w=5.31u l=5.31u
+xmbin3 plate_in3 en3 vss vss sg13_hv_nmos w=7.2u l=0.45u ng=2 ad=1.368p as=2.448p pd=7.96u ps=15.76u
 xmuin3 plate_in3 en3 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 cwpin3 plate_in3 vss 2f
-xcbqp3 q_p plate_qp3 cap_cmim w=4.68u l=4.68u
-xmbqp3 plate_qp3 en3 vss vss sg13_hv_nmos w=5.0u l=0.45u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
+xcbqp3 q_p plate_qp3 cap_cmim w=5.31u l=5.31u
+xmbqp3 plate_qp3 en3 vss vss sg13_hv_nmos w=7.2u l=0.45u ng=2 ad=1.368p as=2.448p pd=7.96u ps=15.76u
 xmuqp3 plate_qp3 en3 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 cwpqp3 plate_qp3 vss 2f
-xcbqn3 q_n plate_qn3 cap_cmim w=4.68u l=4.68u
-xmbqn3 plate_qn3 en3 vss vss sg13_hv_nmos w=5.0u l=0.45u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
+xcbqn3 q_n plate_qn3 cap_cmim w=5.31u l=5.31u
+xmbqn3 plate_qn3 en3 vss vss sg13_hv_nmos w=7.2u l=0.45u ng=2 ad=1.368p as=2.448p pd=7.96u ps=15.76u
 xmuqn3 plate_qn3 en3 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 cwpqn3 plate_qn3 vss 2f
 
 * segment 4
-xcbip4 i_p plate_ip4 cap_cmim w=4.48u l=4.48u      $ 30.8 fF
-xmbip4 plate_ip4 en4 vss vss sg13_hv_nmos w=4.6u l=0.45u ng=2 ad=0.874p as=1.564p pd=5.36u ps=10.56u  $ 363 Ohm on
+xcbip4 i_p plate_ip4 cap_cmim w=4.85u l=4.85u      $ 36.1 fF
+xmbip4 plate_ip4 en4 vss vss sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u  $ 279 Ohm on
 xmuip4 plate_ip4 en4 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 cwpip4 plate_ip4 vss 2f
-xcbin4 i_n plate_in4 cap_cmim w=4.48u l=4.48u
-xmbin4 plate_in4 en4 vss vss sg13_hv_nmos w=4.6u l=0.45u ng=2 ad=0.874p as=1.564p pd=5.36u ps=10.56u
+xcbin4 i_n plate_in4 cap_cmim w=4.85u l=4.85u
+xmbin4 plate_in4 en4 vss vss sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
 xmuin4 plate_in4 en4 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 cwpin4 plate_in4 vss 2f
-xcbqp4 q_p plate_qp4 cap_cmim w=4.48u l=4.48u
-xmbqp4 plate_qp4 en4 vss vss sg13_hv_nmos w=4.6u l=0.45u ng=2 ad=0.874p as=1.564p pd=5.36u ps=10.56u
+xcbqp4 q_p plate_qp4 cap_cmim w=4.85u l=4.85u
+xmbqp4 plate_qp4 en4 vss vss sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
 xmuqp4 plate_qp4 en4 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 cwpqp4 plate_qp4 vss 2f
-xcbqn4 q_n plate_qn4 cap_cmim w=4.48u l=4.48u
-xmbqn4 plate_qn4 en4 vss vss sg13_hv_nmos w=4.6u l=0.45u ng=2 ad=0.874p as=1.564p pd=5.36u ps=10.56u
+xcbqn4 q_n plate_qn4 cap_cmim w=4.85u l=4.85u
+xmbqn4 plate_qn4 en4 vss vss sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
 xmuqn4 plate_qn4 en4 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 cwpqn4 plate_qn4 vss 2f
 
 * segment 5
-xcbip5 i_p plate_ip5 cap_cmim w=4.3u l=4.3u      $ 28.4 fF
-xmbip5 plate_ip5 en5 vss vss sg13_hv_nmos w=4.3u l=0.45u ng=2 ad=0.817p as=1.462p pd=5.06u ps=9.96u  $ 388 Ohm on
+xcbip5 i_p plate_ip5 cap_cmim w=4.51u l=4.51u      $ 31.2 fF
+xmbip5 plate_ip5 en5 vss vss sg13_hv_nmos w=5.2u l=0.45u ng=2 ad=0.988p as=1.768p pd=5.96u ps=11.76u  $ 322 Ohm on
 xmuip5 plate_ip5 en5 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 cwpip5 plate_ip5 vss 2f
-xcbin5 i_n plate_in5 cap_cmim w=4.3u l=4.3u
-xmbin5 plate_in5 en5 vss vss sg13_hv_nmos w=4.3u l=0.45u ng=2 ad=0.817p as=1.462p pd=5.06u ps=9.96u
+xcbin5 i_n plate_in5 cap_cmim w=4.51u l=4.51u
+xmbin5 plate_in5 en5 vss vss sg13_hv_nmos w=5.2u l=0.45u ng=2 ad=0.988p as=1.768p pd=5.96u ps=11.76u
 xmuin5 plate_in5 en5 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 cwpin5 plate_in5 vss 2f
-xcbqp5 q_p plate_qp5 cap_cmim w=4.3u l=4.3u
-xmbqp5 plate_qp5 en5 vss vss sg13_hv_nmos w=4.3u l=0.45u ng=2 ad=0.817p as=1.462p pd=5.06u ps=9.96u
+xcbqp5 q_p plate_qp5 cap_cmim w=4.51u l=4.51u
+xmbqp5 plate_qp5 en5 vss vss sg13_hv_nmos w=5.2u l=0.45u ng=2 ad=0.988p as=1.768p pd=5.96u ps=11.76u
 xmuqp5 plate_qp5 en5 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 cwpqp5 plate_qp5 vss 2f
-xcbqn5 q_n plate_qn5 cap_cmim w=4.3u l=4.3u
-xmbqn5 plate_qn5 en5 vss vss sg13_hv_nmos w=4.3u l=0.45u ng=2 ad=0.817p as=1.462p pd=5.06u ps=9.96u
+xcbqn5 q_n plate_qn5 cap_cmim w=4.51u l=4.51u
+xmbqn5 plate_qn5 en5 vss vss sg13_hv_nmos w=5.2u l=0.45u ng=2 ad=0.988p as=1.768p pd=5.96u ps=11.76u
 xmuqn5 plate_qn5 en5 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 cwpqn5 plate_qn5 vss 2f
 
 * segment 6
-xcbip6 i_p plate_ip6 cap_cmim w=4.15u l=4.15u      $ 26.5 fF
-xmbip6 plate_ip6 en6 vss vss sg13_hv_nmos w=4.0u l=0.45u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ 418 Ohm on
+xcbip6 i_p plate_ip6 cap_cmim w=4.21u l=4.21u      $ 27.3 fF
+xmbip6 plate_ip6 en6 vss vss sg13_hv_nmos w=4.6u l=0.45u ng=2 ad=0.874p as=1.564p pd=5.36u ps=10.56u  $ 364 Ohm on
 xmuip6 plate_ip6 en6 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 cwpip6 plate_ip6 vss 2f
-xcbin6 i_n plate_in6 cap_cmim w=4.15u l=4.15u
-xmbin6 plate_in6 en6 vss vss sg13_hv_nmos w=4.0u l=0.45u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+xcbin6 i_n plate_in6 cap_cmim w=4.21u l=4.21u
+xmbin6 plate_in6 en6 vss vss sg13_hv_nmos w=4.6u l=0.45u ng=2 ad=0.874p as=1.564p pd=5.36u ps=10.56u
 xmuin6 plate_in6 en6 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 cwpin6 plate_in6 vss 2f
-xcbqp6 q_p plate_qp6 cap_cmim w=4.15u l=4.15u
-xmbqp6 plate_qp6 en6 vss vss sg13_hv_nmos w=4.0u l=0.45u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+xcbqp6 q_p plate_qp6 cap_cmim w=4.21u l=4.21u
+xmbqp6 plate_qp6 en6 vss vss sg13_hv_nmos w=4.6u l=0.45u ng=2 ad=0.874p as=1.564p pd=5.36u ps=10.56u
 xmuqp6 plate_qp6 en6 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 cwpqp6 plate_qp6 vss 2f
-xcbqn6 q_n plate_qn6 cap_cmim w=4.15u l=4.15u
-xmbqn6 plate_qn6 en6 vss vss sg13_hv_nmos w=4.0u l=0.45u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+xcbqn6 q_n plate_qn6 cap_cmim w=4.21u l=4.21u
+xmbqn6 plate_qn6 en6 vss vss sg13_hv_nmos w=4.6u l=0.45u ng=2 ad=0.874p as=1.564p pd=5.36u ps=10.56u
 xmuqn6 plate_qn6 en6 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 cwpqn6 plate_qn6 vss 2f
 

@@ -1,0 +1,282 @@
+ring_vco driving the divider chain at N = 32 over every band
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.lib cornerHBT.lib hbt_typ
+.param vdd=2.5 vdd_lv=1.2
+.include ../spice/ring_vco.spice
+.include ../spice/cml_divider.spice
+.include ../spice/clock_buffer.spice
+.include ../spice/level_shifter.spice
+.include ../spice/tspc_counter.spice
+.option method=trap
+
+.param first_band=0          ; a hand run may start at a later band, and then count_ok reads 0
+.csparam logic_supply={vdd_lv}
+.csparam start_band={first_band}
+
+* SUPPLIES
+vsupply vdda 0 {vdd}
+vlogic vddd 0 {vdd_lv}
+vs_chain vdda vdda_chain 0
+vs_count vddd vddd_count 0
+
+* BIAS STAND-INS
+* 200 uA into a unit replica for each group of tails, decoupled as the bias cell's buffered vbn
+* will be. The ring, its loads and the chain have a replica each, so that base current of one group
+* does not shift another.
+iref 0 vbn 200u
+xqref vbn vbn eref 0 npn13G2 Nx=1 selft=0
+xrref eref 0 0 rppd w=1u l=4u
+xcref vbn 0 cap_cmim w=60u l=60u m=2
+iibvco ib_vco 0 20u
+irefload 0 vbn_load 200u
+xqrefload vbn_load vbn_load erefload 0 npn13G2 Nx=1 selft=0
+xrrefload erefload 0 0 rppd w=1u l=4u
+xcrefload vbn_load 0 cap_cmim w=60u l=60u m=2
+irefchain 0 vbn_chain 200u
+xqrefchain vbn_chain vbn_chain erefchain 0 npn13G2 Nx=1 selft=0
+xrrefchain erefchain 0 0 rppd w=1u l=4u
+xcrefchain vbn_chain 0 cap_cmim w=60u l=60u m=2
+
+* CONTROL
+* Each line is driven through 1 kOhm onto 0.5 pF, so a step settles with 0.5 ns, well inside
+* the fb period that follows it. The control sets vd by altering the two line sources.
+vcm cm 0 1.45
+vline_p line_p cm dc -0.3
+vline_n line_n cm dc 0.3
+rline_p line_p vtp 1k
+rline_n line_n vtn 1k
+cline_p vtp 0 0.5p
+cline_n vtn 0 0.5p
+
+* BAND BITS
+vb0 bit0 0 dc 0
+vb1 bit1 0 dc 0
+vb2 bit2 0 dc 0
+rb0 bit0 band0 1k
+rb1 bit1 band1 1k
+rb2 bit2 band2 1k
+
+xvco vdda vddd 0 vtp vtn band0 band1 band2 i_p i_n q_p q_n vbn ib_vco ring_vco
+
+* RING LOADS
+xbi vdda 0 vbn_load i_p i_n bip bin clock_buffer
+xbq vdda 0 vbn_load q_p q_n bqp bqn clock_buffer
+
+* SPINE STUBS
+* 60 Ohm and 150 fF per line in three sections, then 20 fF at the far end
+rsbip1 bip sbip1 20
+csbip1 sbip1 0 50f
+rsbip2 sbip1 sbip2 20
+csbip2 sbip2 0 50f
+rsbip3 sbip2 sbip3 20
+csbip3 sbip3 0 50f
+cendbip sbip3 0 20f
+rsbin1 bin sbin1 20
+csbin1 sbin1 0 50f
+rsbin2 sbin1 sbin2 20
+csbin2 sbin2 0 50f
+rsbin3 sbin2 sbin3 20
+csbin3 sbin3 0 50f
+cendbin sbin3 0 20f
+rsbqp1 bqp sbqp1 20
+csbqp1 sbqp1 0 50f
+rsbqp2 sbqp1 sbqp2 20
+csbqp2 sbqp2 0 50f
+rsbqp3 sbqp2 sbqp3 20
+csbqp3 sbqp3 0 50f
+cendbqp sbqp3 0 20f
+rsbqn1 bqn sbqn1 20
+csbqn1 sbqn1 0 50f
+rsbqn2 sbqn1 sbqn2 20
+csbqn2 sbqn2 0 50f
+rsbqn3 sbqn2 sbqn3 20
+csbqn3 sbqn3 0 50f
+cendbqn sbqn3 0 20f
+
+* DIVIDER CHAIN
+x_div1 vdda_chain 0 vbn_chain i_p i_n q_p q_n d1ip d1in d1qp d1qn cml_divider
+x_div2 vdda_chain 0 vbn_chain d1ip d1in d1qp d1qn d2ip d2in d2qp d2qn cml_divider
+x_ls vdda_chain vddd 0 vbn_chain d2ip d2in count_clk level_shifter
+x_cnt vddd_count 0 count_clk m0 m1 m2 fb tspc_counter
+
+* MODULUS 4
+vm0 sm0 0 0
+vm1 sm1 0 0
+vm2 sm2 0 {vdd_lv}
+rm0 sm0 m0 10k
+rm1 sm1 m1 10k
+rm2 sm2 m2 10k
+
+* PFD CLOCK PIN LOAD
+x_pfd pfd_q pfd_qn fb pfd_qn vddd vddd 0 sg13g2_dfrbp_1
+cw_fb fb 0 20f
+
+* COUNTER START STATE
+* State 5 with fb low and the modulus register already holding 100, so the first fb edge comes 12
+* ring cycles after start-up and the period after it is already 32. With the clock low at DC, the
+* state nodes are held by the TSPC keepers and the register outputs by the kit flip-flops' slave
+* latches (net5 is Q), so every value below is a legal static state.
+.ic v(x_cnt.s0)={vdd_lv} v(x_cnt.s1)=0 v(x_cnt.s2)={vdd_lv} v(fb)=0
+.ic v(x_cnt.xg_m0.net5)=0 v(x_cnt.xg_m1.net5)=0 v(x_cnt.xg_m2.net5)={vdd_lv} v(x_cnt.xg_en.net5)=0
+
+* START-UP KICK
+ikick i_p 0 pulse(0 300u 20p 20p 20p 100p)
+
+.control
+set num_threads=1
+define minof(a, b) 0.5*(a+b-abs(a-b))
+let f_lo = 0*vector(8)
+let f_hi = 0*vector(8)
+let cycles_lo = 0*vector(8)
+let cycles_hi = 0*vector(8)
+let band_ok = 0*vector(8)
+let steps_per_cycle = 0*vector(8)
+let vhalf = logic_supply/2
+let vlow = 0.25*logic_supply
+let vhigh = 0.75*logic_supply
+let vline = 0.3
+
+* BANDS
+* One transient a band, stopped on fb edges. The period from the first to the second edge is
+* examined at vd = -0.6 V, the control then steps to +0.6 V, the next period settles and the one
+* after it is examined. A chain that stops counting runs to tlimit and fails its band.
+let tlimit = 150e-9
+let band = start_band
+while band < 8
+  let bit0 = logic_supply*(band - 2*floor(band/2))
+  let bit1 = logic_supply*(floor(band/2) - 2*floor(band/4))
+  let bit2 = logic_supply*floor(band/4)
+  alter vb0 dc = $&bit0
+  alter vb1 dc = $&bit1
+  alter vb2 dc = $&bit2
+  let vneg = -vline
+  alter vline_p dc = $&vneg
+  alter vline_n dc = $&vline
+
+* Step for 50 points a cycle at 1.2 times the top of the band below. Band 0 takes 8 ps, which
+* holds 50 points up to 2.5 GHz. The points a cycle at each band's top are printed.
+  let tstep = 8e-12
+  if band > 0
+    if f_hi[band-1] > 0
+      let tstep = minof(8e-12, 1/(60*f_hi[band-1]))
+    else
+      let tstep = 3e-12
+    end
+  end
+
+  delete all
+  stop when v(fb) > $&vhigh
+  tran $&tstep $&tlimit
+  let tnow = time[length(time)-1]
+  let running = tnow lt tlimit
+  let edges = running
+  while (edges gt 0)*(edges lt 4)*running
+    delete all
+    stop when v(fb) < $&vlow
+    resume
+    let tnow = time[length(time)-1]
+    if tnow ge tlimit
+      let running = 0
+    else
+      delete all
+      stop when v(fb) > $&vhigh
+      resume
+      let tnow = time[length(time)-1]
+      if tnow ge tlimit
+        let running = 0
+      else
+        let edges = edges + 1
+        if edges = 2
+          alter vline_p dc = $&vline
+          alter vline_n dc = $&vneg
+        end
+      end
+    end
+  end
+  if running
+    delete all
+    stop when v(fb) < $&vlow
+    resume
+  end
+  delete all
+
+* A failed meas keeps an old value, so every result is cleared first.
+  let e1 = 0
+  let e2 = 0
+  let e3 = 0
+  let e4 = 0
+  let a1 = 0
+  let a32 = 0
+  let a33 = 0
+  let b1 = 0
+  let b32 = 0
+  let b33 = 0
+  let vring = v(i_p) - v(i_n)
+  meas tran e1 when v(fb)=$&vhalf rise=1
+  meas tran e2 when v(fb)=$&vhalf rise=2
+  meas tran e3 when v(fb)=$&vhalf rise=3
+  meas tran e4 when v(fb)=$&vhalf rise=4
+  meas tran a1 when vring=0 rise=1 td=$&e1
+  meas tran a32 when vring=0 rise=32 td=$&e1
+  meas tran a33 when vring=0 rise=33 td=$&e1
+  meas tran b1 when vring=0 rise=1 td=$&e3
+  meas tran b32 when vring=0 rise=32 td=$&e3
+  meas tran b33 when vring=0 rise=33 td=$&e3
+  let found = (e1 gt 0)*(e2 gt e1)*(e3 gt e2)*(e4 gt e3)*(a1 gt e1)*(a32 gt a1)*(a33 gt a32)*(b1 gt e3)*(b32 gt b1)*(b33 gt b32)
+
+* Ring edges are counted in a window as long as the fb period that starts half a ring period
+* before the first ring edge after fb. Its ends then sit between ring edges, so a chain delay
+* that lands near a ring edge cannot move the count.
+  let flo = 0
+  let fhi = 0
+  let clo = 0
+  let chi = 0
+  let okband = 0
+  if found
+    let end_lo = a1 - (a32 - a1)/62 + e2 - e1
+    let end_hi = b1 - (b32 - b1)/62 + e4 - e3
+    let okband = (a32 lt end_lo)*(a33 gt end_lo)*(b32 lt end_hi)*(b33 gt end_hi)
+    let flo = 31/(a32 - a1)
+    let fhi = 31/(b32 - b1)
+    let clo = (e2 - e1)*flo
+    let chi = (e4 - e3)*fhi
+  end
+  let spc = 1/(fhi*tstep + 1e-30)
+  set tranname = $curplot
+  setplot const
+  let f_lo[band] = {$tranname}.flo
+  let f_hi[band] = {$tranname}.fhi
+  let cycles_lo[band] = {$tranname}.clo
+  let cycles_hi[band] = {$tranname}.chi
+  let band_ok[band] = {$tranname}.okband
+  let steps_per_cycle[band] = {$tranname}.spc
+  destroy $tranname
+  let band = band + 1
+end
+
+* FIGURES
+let k = 0
+while k < 8
+  let f_lo_k = f_lo[k]/1e9
+  let f_hi_k = f_hi[k]/1e9
+  let cycles_lo_k = cycles_lo[k]
+  let cycles_hi_k = cycles_hi[k]
+  let ok_k = band_ok[k]
+  echo "ring_f_lo_$&k = $&f_lo_k"
+  echo "ring_f_hi_$&k = $&f_hi_k"
+  echo "fb_cycles_lo_$&k = $&cycles_lo_k"
+  echo "fb_cycles_hi_$&k = $&cycles_hi_k"
+  echo "band_ok_$&k = $&ok_k"
+  let k = k + 1
+end
+let ring_fmin_ghz = f_lo[0]/1e9
+let ring_fmax_ghz = vecmax(f_hi)/1e9
+let steps_per_cycle_min = vecmin(steps_per_cycle)
+let count_ok = vecmin(band_ok)
+print ring_fmin_ghz ring_fmax_ghz steps_per_cycle_min
+print count_ok
+.endc
+.end
