@@ -14,6 +14,8 @@ RTL = sorted((ROOT / "rtl").glob("*.sv"))
 MODEL_PACKAGE = ROOT / "model" / "lunaquad_model_pkg.sv"
 TESTS = ROOT / "tests" / "logic"
 VLNGGEN = "/usr/local/share/ngspice/scripts/vlnggen"
+TYPICAL = ROOT / "tests" / "cases" / "model_params_typical.txt"
+TYPICAL_ORIGIN = "# Generated file, do not edit: python3 benches/model.py --params-only"
 
 # (case, parameter set) runs of the Verilator bench
 RUNS = [
@@ -124,9 +126,19 @@ def build_cosim(work):
     return cosim
 
 
+def typical_problem(path):
+    """Why the typical set cannot be used, or None. The default file must be the model bench's own."""
+    if not path.is_file():
+        return f"typical set {path} is missing"
+    if path == TYPICAL.resolve() and not path.read_text().startswith(TYPICAL_ORIGIN):
+        return f"{path} does not begin with its origin line"
+    return None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="logic bench of lunaquad_control")
-    parser.add_argument("--typical", help="parameter file of the typical set (default: the synthetic one)")
+    parser.add_argument("--typical", default=str(TYPICAL),
+                        help="parameter file of the typical set (default: the model bench's typical set)")
     args = parser.parse_args(argv)
 
     work = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
@@ -140,8 +152,12 @@ def main(argv=None):
     params = work / "params"
     run([sys.executable, TESTS / "make_params.py", params], work, work / "params.log")
     sets = {name: params / f"{name}.params" for _, name in RUNS}
-    if args.typical:
-        sets["typical"] = pathlib.Path(args.typical).resolve()
+    sets["typical"] = pathlib.Path(args.typical).resolve()
+    problem = typical_problem(sets["typical"])
+    if problem:
+        broken.append(problem)
+        failures += 1
+        print(f"FAIL typical_set {problem}")
 
     # reset test
     unknown_outputs = None
@@ -149,6 +165,8 @@ def main(argv=None):
         unknown_outputs = reset_test(work)
     except BenchError as error:
         broken.append(f"reset test: {error}")
+        failures += 1
+        print(f"FAIL reset_test did not finish: {error}")
 
     # bench around the model
     try:

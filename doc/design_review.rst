@@ -124,3 +124,111 @@ Second review
        The model takes the worst result and the sequencer's wait is set from it.
      - ``bias`` deck at every corner and at slow and cold. The model and sequencer parts are not built
        yet.
+
+Review of the first release and of the changed plan
+---------------------------------------------------
+
+The first release was run with its own decks at crossings that no signed corner covered. Two of them
+became signed corners (``slow_fast_rc`` and ``fast_hot``), and the failures became the repairs V1 to V8.
+The changed plan was then reviewed once more by reading and hand calculation (C1 to C4). Figures below
+are from the schematic, each from the run named beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - ss, 125 °C, 2.375 V with bcs passives: band 0 starts at 1.936 GHz (ff, 125 °C, 2.375 V, bcs:
+       1.821 GHz), so 1.6 GHz is out of reach. ff, −40 °C, 2.625 V with wcs passives: least overlap 9.1%.
+     - serious
+     - Band bank of 322 fF a node with switches sized for equal R·C, degeneration 43 kΩ, and the
+       ``ring`` deck on the real bias cell. fmin 0.99 to 1.45 GHz, fmax 4.08 to 6.05 GHz, overlap 18.2
+       to 22.8% at the five corners. 0.82 GHz, 4.78 GHz and 19.2% at ff, −40 °C, 2.625 V, wcs.
+     - ``ring`` rows ``range_low``, ``range_high``, ``band_overlap`` at five corners. ``make crossings``.
+   * - V2
+     - ff, 125 °C, 2.375 V, bcs: the ``divider`` deck's fb stops at 2.2 and 1.3 GHz. Its top point
+       was chosen from the supply.
+     - serious
+     - No stage miscounts. The deck's transient stopped in its own bias replica, and a stopped run was
+       read as a count. The ``divider`` deck's points no longer depend on the supply, and the new
+       ``chain`` deck counts the real ring at both ends of every band.
+     - ``chain.count_ok`` (row ``divider_count``) at five corners.
+   * - V3
+     - The settling run gives 0.45 ps of static phase error against 21.7 ps in the whole transistor
+       loop.
+     - serious
+     - fb reaches the PFD through the counter's own output stage, and the behavioural oscillator
+       carries the port's measured current and capacitance. 19.8 ps at typical. 19.3 of the 21.3 ps gap
+       is the slower real fb edge. The control port does not bear on it.
+     - ``loop`` figures ``spe_ps`` (settling run) and ``check_spe_ps`` (transistor check).
+   * - V4
+     - The check run drifts about 12 ps a cycle at fast, because the fit misses the transistor ring
+       by about 0.1%.
+     - minor
+     - The check starts from the transistor ring measured with its loads at the settled control and
+       prints its drift. The ring still runs 1271 ppm faster in the whole loop than in its own deck at
+       the same control, and the cause is open (see the failure notes).
+     - ``loop`` figures ``drift_ps_cycle`` and ``check_spe_ps``.
+   * - V5
+     - 0.5 to 1.3 fC of common-mode charge a cycle turns the CMFB on every few tens of µs in a long
+       lock.
+     - serious
+     - The locked drift is printed by the settling run and carried into the model, which prints the
+       interval and the disturbance. The drift is −5.4 to −5.9 mV/µs and the model gives a turn-on every
+       23 to 34 µs, against the aim of at most one in 100 µs. Open.
+     - ``loop`` figure ``cm_drift_mv_us``. ``model`` figures ``cmfb_interval_us``, ``cmfb_disturb_ps``.
+   * - V6
+     - Self-heating is off on every npn13G2, since the kit's network returns NaN.
+     - minor
+     - The rise was estimated from each device's dissipation and the kit's thermal resistance (3.26
+       kK/W × (4/Nx)^0.9): 4 to 5 K in the ring's pairs, up to 3.2 K in the first divider. The ``ring``
+       deck at 130 °C moved fmin by +0.5% and fmax by −0.2% at slow. The first divider's delay moved
+       from 21.90 to 22.06 ps at slow. The ``ring`` deck at 130 °C and ``slow_fast_rc`` lost its
+       operating point (open).
+     - Hand runs of the ``ring`` deck and the first divider at 130 °C.
+   * - V7
+     - The reset pulse is 392 ps at ss, −40 °C, 1.14 V and 117 ps at ff, 125 °C, bcs. At ss, 125 °C,
+       bcs no pulse reaches half the supply with coincident edges, a dead zone.
+     - serious
+     - Reset RC on rppd read by an inv_4, a stronger splitter. 171.6 to 281.0 ps with a full-swing peak
+       at the five corners and four crossings. The gain within 40 ps of lock is near twice nominal at
+       ``slow_fast_rc`` (open).
+     - ``pfd`` deck at five corners and at the crossings (``make crossings``).
+   * - V8
+     - The ``cmfb`` deck's operating point fails at ss, −40 °C, 2.375 V.
+     - minor
+     - A circuit fault. The correction pair's common source floated while the CMFB was off. It is now
+       clamped to vss while off.
+     - ``cmfb`` deck at the crossings (``make crossings``).
+   * - C1
+     - Reference-clocked sweep and lock counters count only the alias of fb: ``cal_fail`` everywhere
+       and ``locked`` never.
+     - serious
+     - The counters are clocked by fb and enabled by a window from the reference domain through a
+       synchronizer, and read after the window closes.
+     - ``logic`` bench with fb at its true rate from 30 to 200 MHz. The flow's second clock is left to
+       the next release.
+   * - C2
+     - Counting at both ends of every band in the ``ring`` deck triples it, and the CI total reaches
+       about 385 CPU minutes.
+     - serious
+     - A separate ``chain`` deck, one transient a band with the control stepped, and a CI time table.
+       Benches over 30 minutes have their own ``minutes``.
+     - The CI time table in the README.
+   * - C3
+     - One count is 50 MHz of ring frequency, so the trimmed gain lands within 0.70 to 1.38 of nominal,
+       not within 10%.
+     - minor
+     - The plan states 0.7 to 1.4. The model prints each rate's trimmed ratio, and the logic bench
+       checks it.
+     - ``model`` figures ``trim_ratio_0`` to ``trim_ratio_4`` and ``peaking_db``.
+   * - C4
+     - The jitter bench would take the power from the ``loop`` bench, and benches share no results.
+     - minor
+     - The datasheet computes the figure of merit from the two recorded figures.
+     - The datasheet, not written yet.

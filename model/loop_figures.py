@@ -65,6 +65,7 @@ class Record:
         self.fb = []
         self.cmfb_on = []
         self.cmfb_off = []
+        self.sweeps = []
 
 
 def read_trace(path):
@@ -82,6 +83,8 @@ def read_trace(path):
             current.fb.append(float(fields[1]))
         elif kind in ("cmfb_on", "cmfb_off") and current:
             getattr(current, kind).append(float(fields[1]))
+        elif kind == "sweep" and current:
+            current.sweeps.append(float(fields[1]))
         elif kind == "mark":
             current = None if fields[1] == "end" else Record(fields[1], float(fields[2]))
             if current:
@@ -92,7 +95,7 @@ def read_trace(path):
             lock_points[int(fields[1])] = (float(fields[2]), float(fields[3]))
         elif kind == "done":
             finished = True
-        elif kind not in ("ref", "fb", "cmfb_on", "cmfb_off"):
+        elif kind not in ("ref", "fb", "cmfb_on", "cmfb_off", "sweep"):
             raise TraceError(f"unknown trace line {line!r}")
     if not finished:
         raise TraceError(f"{path} ends before the last scenario")
@@ -129,10 +132,30 @@ def settle_time(ref_times, errors, periods, start, period):
 
 
 def worst_relock(times):
-    """Worst of the rate changes, keyed by (from, to). A change that never settled is the worst."""
+    """Worst of the rate changes, keyed by (from, to) or (shift, from, to). A change that never
+    settled is the worst."""
     if not times:
         raise ValueError("no rate changes")
     return max(times.items(), key=lambda item: math.inf if item[1] is None else item[1])
+
+
+def relock_figures(times, sweeps, lengths, shifts):
+    """Worst relock of each shift and over every shift, keyed by (shift, from, to). A change that
+    never settled counts as its whole record."""
+    out = {}
+
+    def worst_of(keys):
+        key, worst = worst_relock({k: times[k] for k in keys})
+        return key, 1e6 * (lengths[key] if worst is None else worst), int(worst is not None)
+
+    for shift in shifts:
+        _, out[f"relock_{shift}_us"], out[f"relock_{shift}_settled"] = worst_of(k for k in times if k[0] == shift)
+        out[f"relock_{shift}_sweeps"] = sum(n for k, n in sweeps.items() if k[0] == shift)
+    key, out["relock_us"], out["relock_settled"] = worst_of(times)
+    out["relock_worst_shift"] = shifts[key[0]]
+    out["relock_worst_from"], out["relock_worst_to"] = key[1], key[2]
+    out["relock_worst_sweeps"] = sweeps[key]
+    return out
 
 
 # PEAKING

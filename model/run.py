@@ -22,6 +22,7 @@ BLOCKS = [
 ]
 STEP = 0.5e-9          # s, as in the testbench
 STEP_CYCLES = 150
+SHIFTS = {"nominal": 1.0, "up": 1.03, "down": 0.97}   # ring frequency after calibration, as in the testbench
 
 
 def control_sources():
@@ -111,21 +112,22 @@ def evaluate(params, records, registers, lock_points, outdir):
     rate0_time = lock_time(rate0, rate0.start, period)
     out["cold_start_rate0_us"] = 1e6 * (rate0.ref[-1, 0] - rate0.start if rate0_time is None else rate0_time)
 
-    # rate changes
-    relocks = {}
-    for first in range(5):
-        for second in range(5):
-            if first != second:
-                record = records[f"relock_{first}_{second}"]
-                relocks[(first, second)] = lock_time(record, record.start, period)
-    (first, second), worst = figures.worst_relock(relocks)
+    # rate changes, at the calibration's frequencies and with the ring shifted after it
+    relocks, sweeps, lengths = {}, {}, {}
+    for shift in SHIFTS:
+        for first in range(5):
+            for second in range(5):
+                if first != second:
+                    key = (shift, first, second)
+                    record = records[f"relock_{shift}_{first}_{second}"]
+                    relocks[key] = lock_time(record, record.start, period)
+                    sweeps[key] = len(record.sweeps)
+                    lengths[key] = record.ref[-1, 0] - record.start
     (outdir / "relock.json").write_text(json.dumps(
-        {f"{a}_{b}": None if t is None else 1e6 * t for (a, b), t in relocks.items()}, indent=1))
-    window = max(r.ref[-1, 0] - r.start for key, r in records.items() if key.startswith("relock_"))
-    out["relock_us"] = 1e6 * (window if worst is None else worst)
-    out["relock_settled"] = int(worst is not None)
-    out["relock_worst_from"] = first
-    out["relock_worst_to"] = second
+        {f"{s}_{a}_{b}": {"relock_us": None if t is None else 1e6 * t, "sweeps": sweeps[(s, a, b)]}
+         for (s, a, b), t in relocks.items()}, indent=1))
+
+    out.update(figures.relock_figures(relocks, sweeps, lengths, SHIFTS))
 
     # table, trim and peaking
     # STATUS shows cal_fail of the current rate only, so an invalid entry of any rate counts too

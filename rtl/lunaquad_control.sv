@@ -49,11 +49,12 @@ module lunaquad_control #(
   logic [4:0][2:0] table_band;
   logic [4:0][3:0] table_icp;
 
-  logic            count_start;
-  logic            count_busy;
-  logic            count_done;
-  logic            count_ok;
-  logic [7:0]      count_value;
+  logic [1:0]      count_start;
+  logic [1:0]      count_busy;
+  logic [1:0]      count_closing;
+  logic [1:0]      count_done;
+  logic [1:0]      count_ok;
+  logic [1:0][7:0] count_value;
 
   logic            lock_run;
   logic            loss;
@@ -91,18 +92,21 @@ module lunaquad_control #(
     .table_write_valid(table_write_valid), .table_write_band(table_write_band),
     .table_write_icp(table_write_icp), .table_clear(table_clear),
     .table_clear_rate(table_clear_rate),
-    .count_start(count_start), .count_busy(count_busy), .count_done(count_done), .count_ok(count_ok),
-    .count_value(count_value),
+    .count_start(count_start), .count_busy(count_busy), .count_closing(count_closing),
+    .count_done(count_done), .count_ok(count_ok), .count_value(count_value),
     .lock_run(lock_run), .locked(locked), .loss(loss),
     .band(band), .icp(icp), .mod(mod), .preset(preset), .cmfb_force(cmfb_force), .pd(pd),
     .busy(busy), .cal_fail(cal_fail), .state_code(state)
   );
 
-  // FREQUENCY COUNTER FOR THE SWEEP
-  lunaquad_fb_counter #(.CYCLES(COUNT_CYCLES), .WIDTH(8)) frequency (
-    .ref_clk(ref_clk), .rst_n(ref_rst_n), .fb(fb), .start(count_start),
-    .busy(count_busy), .done(count_done), .ok(count_ok), .count(count_value)
-  );
+  // FREQUENCY COUNTERS FOR THE SWEEP
+  for (genvar k = 0; k < 2; k++) begin : g_frequency
+    lunaquad_fb_counter #(.CYCLES(COUNT_CYCLES), .WIDTH(8)) frequency (
+      .ref_clk(ref_clk), .rst_n(ref_rst_n), .fb(fb), .start(count_start[k]),
+      .busy(count_busy[k]), .closing(count_closing[k]), .done(count_done[k]), .ok(count_ok[k]),
+      .count(count_value[k])
+    );
+  end
 
   // LOCK DETECTOR
   lunaquad_lock_detect #(.LOCK_CYCLES(LOCK_CYCLES), .LOSS_CYCLES(LOSS_CYCLES)) lock (

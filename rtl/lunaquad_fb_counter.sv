@@ -9,6 +9,7 @@ module lunaquad_fb_counter #(
   input  logic             fb,
   input  logic             start,
   output logic             busy,
+  output logic             closing,   // the window request falls at the end of this cycle
   output logic             done,
   output logic             ok,     // fb answered the window, so count is a measurement
   output logic [WIDTH-1:0] count
@@ -80,6 +81,7 @@ module lunaquad_fb_counter #(
   assign ok       = answered;
   assign count    = answered ? fb_count : '0;
   assign busy     = phase != IDLE;
+  assign closing  = phase == OPEN && timer == TIMER_WIDTH'(unsigned'(CYCLES - 1));
 
   // FB SIDE
   lunaquad_reset_sync fb_reset (.clk(fb), .rst_n_in(rst_n), .rst_n_out(fb_rst_n));

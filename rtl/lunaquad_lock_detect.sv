@@ -15,6 +15,7 @@ module lunaquad_lock_detect #(
   localparam int LOSS_WIDTH  = $clog2(LOSS_CYCLES + 1);
 
   logic                   counter_busy;
+  logic                   counter_closing;   // not needed for lock
   logic                   counter_done;
   logic                   counter_ok;
   logic [COUNT_WIDTH-1:0] count;
@@ -25,7 +26,7 @@ module lunaquad_lock_detect #(
 
   lunaquad_fb_counter #(.CYCLES(LOCK_CYCLES), .WIDTH(COUNT_WIDTH)) counter (
     .ref_clk(clk), .rst_n(rst_n), .fb(fb), .start(start),
-    .busy(counter_busy), .done(counter_done), .ok(counter_ok), .count(count)
+    .busy(counter_busy), .closing(counter_closing), .done(counter_done), .ok(counter_ok), .count(count)
   );
 
   // WINDOWS

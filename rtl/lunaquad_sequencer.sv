@@ -29,12 +29,13 @@ module lunaquad_sequencer #(
   output logic            table_clear,
   output logic [2:0]      table_clear_rate,
 
-  // frequency counter
-  output logic            count_start,
-  input  logic            count_busy,
-  input  logic            count_done,
-  input  logic            count_ok,
-  input  logic [7:0]      count_value,
+  // frequency counters, taken in turn by even and odd bands
+  output logic [1:0]      count_start,
+  input  logic [1:0]      count_busy,
+  input  logic [1:0]      count_closing,
+  input  logic [1:0]      count_done,
+  input  logic [1:0]      count_ok,
+  input  logic [1:0][7:0] count_value,
 
   // lock detector
   output logic            lock_run,
@@ -91,7 +92,14 @@ module lunaquad_sequencer #(
 
   logic                    sweep_high;
   logic [2:0]              sweep_band;
+  logic                    sweep_end;    // every window of the pass has closed
   logic                    counting;
+  logic                    counter;      // counter of sweep_band
+  logic [1:0][3:0]         counted;      // pass and band of each counter's last window
+  logic                    read;
+  logic [3:0]              read_tag;
+  logic [7:0]              read_value;
+  logic                    read_ok;
   logic [7:0][7:0]         count_low;
   logic [7:0][7:0]         count_high;
   logic [7:0]              low_ok;
@@ -168,8 +176,12 @@ module lunaquad_sequencer #(
         BIAS:    if (bias_ready) next_state = CMFB;
         CMFB:    if (timer == '0) next_state = dispatch_state;
         SETTLE:  if (timer == '0) next_state = COUNT;
-        COUNT:   if (counting && count_done && sweep_band == 3'd7)
-                   next_state = state_t'(sweep_high ? CHOOSE : SETTLE);
+        // The last read of the low pass overlaps the high preset's settling. The choice waits
+        // for every read.
+        COUNT:   if (!sweep_high && counting && count_closing[counter] && sweep_band == 3'd7)
+                   next_state = SETTLE;
+                 else if (sweep_high && sweep_end && count_busy == 2'b00)
+                   next_state = CHOOSE;
         // the last entry is written one edge after its commit, so the dispatch waits for it
         CHOOSE:  if (choose_rate == 3'd5 && !table_write) next_state = dispatch_state;
         LOAD:    if (rate != active_rate) next_state = dispatch_state;
@@ -199,7 +211,9 @@ module lunaquad_sequencer #(
       retried           <= 1'b0;
       sweep_high        <= 1'b0;
       sweep_band        <= 3'd0;
+      sweep_end         <= 1'b0;
       counting          <= 1'b0;
+      counted           <= '0;
       count_low         <= '0;
       count_high        <= '0;
       low_ok            <= '0;
@@ -224,42 +238,16 @@ module lunaquad_sequencer #(
 
       // work within a step
       case (state)
-        CMFB, SETTLE:
+        CMFB, SETTLE, CHOOSE:
           if (timer != '0) timer <= timer - 1'b1;
 
         COUNT:
           if (!counting) begin
-            if (count_busy == 1'b0) counting <= 1'b1;
-          end else if (count_done) begin
-            if (sweep_high) begin
-              count_high[sweep_band] <= count_value;
-              high_ok[sweep_band]    <= count_ok;
-            end else begin
-              count_low[sweep_band] <= count_value;
-              low_ok[sweep_band]    <= count_ok;
-            end
+            if (count_start[counter]) counting <= 1'b1;
+          end else if (count_closing[counter]) begin
             counting   <= 1'b0;
             sweep_band <= sweep_band + 1'b1;
-          end
-
-        CHOOSE:
-          if (!choose_band[3]) begin
-            for (int r = 0; r < 5; r++)
-              if (brackets[r] && (!best_found[r] || margin[r] > best_margin[r])) begin
-                best_found[r]  <= 1'b1;
-                best_band[r]   <= choose_band[2:0];
-                best_margin[r] <= margin[r];
-                best_span[r]   <= high - low;
-              end
-            choose_band <= choose_band + 1'b1;
-          end else if (choose_rate != 3'd5) begin
-            table_write        <= 1'b1;
-            table_write_rate   <= choose_rate;
-            table_write_valid  <= best_found[choose_rate] && trim_in_range;
-            table_write_band   <= best_band[choose_rate];
-            table_write_icp    <= trim_code;
-            fail[choose_rate]  <= !(best_found[choose_rate] && trim_in_range);
-            choose_rate        <= choose_rate + 1'b1;
+            sweep_end  <= sweep_band == 3'd7;
           end
 
         LOAD:
@@ -275,6 +263,41 @@ module lunaquad_sequencer #(
         default: ;
       endcase
 
+      // band choice and table writes
+      if (state == CHOOSE) begin
+        if (!choose_band[3]) begin
+          for (int r = 0; r < 5; r++)
+            if (brackets[r] && (!best_found[r] || margin[r] > best_margin[r])) begin
+              best_found[r]  <= 1'b1;
+              best_band[r]   <= choose_band[2:0];
+              best_margin[r] <= margin[r];
+              best_span[r]   <= high - low;
+            end
+          choose_band <= choose_band + 1'b1;
+        end else if (choose_rate != 3'd5) begin
+          table_write       <= 1'b1;
+          table_write_rate  <= choose_rate;
+          table_write_valid <= best_found[choose_rate] && trim_in_range;
+          table_write_band  <= best_band[choose_rate];
+          table_write_icp   <= trim_code;
+          fail[choose_rate] <= !(best_found[choose_rate] && trim_in_range);
+          choose_rate       <= choose_rate + 1'b1;
+        end
+      end
+
+      // counts, stored wherever the sequencer has gone on to
+      if (count_start[0]) counted[0] <= {sweep_high, sweep_band};
+      if (count_start[1]) counted[1] <= {sweep_high, sweep_band};
+      if (read) begin
+        if (read_tag[3]) begin
+          count_high[read_tag[2:0]] <= read_value;
+          high_ok[read_tag[2:0]]    <= read_ok;
+        end else begin
+          count_low[read_tag[2:0]] <= read_value;
+          low_ok[read_tag[2:0]]    <= read_ok;
+        end
+      end
+
       // entering a step
       if (next_state != state || rate_change) begin
         case (next_state)
@@ -283,18 +306,21 @@ module lunaquad_sequencer #(
           SETTLE: begin
             sweep_high <= state == COUNT;
             sweep_band <= 3'd0;
+            sweep_end  <= 1'b0;
             timer      <= TIMER_WIDTH'(PRESET_CYCLES - 1);
           end
           COUNT:
             counting <= 1'b0;
+          // The mid preset's settling starts here and runs on through LOAD.
           CHOOSE: begin
             choose_rate <= 3'd0;
             choose_band <= 4'd0;
             best_found  <= '0;
+            timer       <= TIMER_WIDTH'(PRESET_CYCLES - 1);
           end
           LOAD: begin
             active_rate <= rate;
-            timer       <= TIMER_WIDTH'(PRESET_CYCLES - 1);
+            if (state != CHOOSE) timer <= TIMER_WIDTH'(PRESET_CYCLES - 1);
             relock      <= RELOCK_WIDTH'(RELOCK_CYCLES - 1);
           end
           ACQUIRE:
@@ -353,10 +379,26 @@ module lunaquad_sequencer #(
     end
 
   // FREQUENCY COUNT
-  // A window opens as soon as the counter is idle; a window left open by an aborted sweep must
-  // finish first. The band output register changes on the same edge as the window request,
-  // half a cycle and two fb edges before the first counted edge.
-  assign count_start = state == COUNT && !counting && !count_busy;
+  // A count is the number of fb edges between the window's reference-domain edges, since the
+  // synchronizer delays both ends alike. The band can therefore move on half a cycle after the
+  // window falls, while that count is still read back. The next window, on the other counter,
+  // opens once the band output has held the new band for a cycle, so a band costs
+  // COUNT_CYCLES + 2. A window left open by an aborted sweep finishes before its counter
+  // starts again.
+  assign counter = sweep_band[0];
+
+  // A count is read at most 32 cycles after its window closed, and the other counter's window
+  // closes 66 cycles later, so the two never read in the same cycle.
+  assign read       = count_done[0] || count_done[1];
+  assign read_tag   = count_done[1] ? counted[1] : counted[0];
+  assign read_value = count_done[1] ? count_value[1] : count_value[0];
+  assign read_ok    = count_done[1] ? count_ok[1] : count_ok[0];
+
+  always_comb begin
+    count_start = 2'b00;
+    count_start[counter] = state == COUNT && !counting && !sweep_end && band == sweep_band
+                           && !count_busy[counter];
+  end
 
   // STATUS
   assign lock_run   = state == MANUAL || state == ACQUIRE || state == LOCKED;

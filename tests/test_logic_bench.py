@@ -58,3 +58,16 @@ def test_deck_value():
         logic.deck_value("lock_cycles = nan\n", "lock_cycles")
     with pytest.raises(logic.BenchError):
         logic.deck_value("", "locked_max")
+
+
+def test_default_typical_is_the_model_bench_set():
+    assert logic.TYPICAL.name == "model_params_typical.txt"
+    assert logic.typical_problem(logic.TYPICAL.resolve()) is None
+
+
+def test_typical_set_missing_or_without_origin_fails(tmp_path, monkeypatch):
+    assert "missing" in logic.typical_problem(tmp_path / "absent.txt")
+    copy = tmp_path / "model_params_typical.txt"
+    copy.write_text("".join(line + "\n" for line in logic.TYPICAL.read_text().splitlines()[2:]))
+    monkeypatch.setattr(logic, "TYPICAL", copy)
+    assert "origin" in logic.typical_problem(copy.resolve())

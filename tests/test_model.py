@@ -103,6 +103,55 @@ def test_worst_relock_unsettled_is_worst():
     assert figures.worst_relock({(3, 2): None, (2, 3): 3.5e-6}) == ((3, 2), None)
 
 
+SHIFTS = {"nominal": 1.0, "up": 1.03, "down": 0.97}
+
+
+def shifted_relocks(down_3_1):
+    times = {("nominal", 0, 1): 2.0e-6, ("nominal", 1, 0): 1.5e-6,
+             ("up", 0, 1): 2.2e-6, ("up", 1, 0): 1.4e-6,
+             ("down", 3, 1): down_3_1, ("down", 1, 3): 1.8e-6}
+    sweeps = {key: 0 for key in times}
+    lengths = {key: 10e-6 for key in times}
+    return times, sweeps, lengths
+
+
+def test_relock_worst_over_shifts():
+    times, sweeps, lengths = shifted_relocks(1.0e-6)
+    out = figures.relock_figures(times, sweeps, lengths, SHIFTS)
+    assert out["relock_us"] == pytest.approx(2.2)
+    assert (out["relock_worst_shift"], out["relock_worst_from"], out["relock_worst_to"]) == (1.03, 0, 1)
+    assert out["relock_nominal_us"] == pytest.approx(2.0)
+    assert out["relock_up_us"] == pytest.approx(2.2)
+    assert out["relock_down_us"] == pytest.approx(1.8)
+    assert out["relock_settled"] == 1
+
+
+def test_relock_worst_picked_in_both_orders():
+    times, sweeps, lengths = shifted_relocks(1.0e-6)
+    forward = figures.relock_figures(times, sweeps, lengths, SHIFTS)
+    backward = figures.relock_figures(dict(reversed(times.items())), sweeps, lengths,
+                                      dict(reversed(SHIFTS.items())))
+    assert forward == backward
+
+
+def test_relock_with_a_sweep_is_the_worst():
+    # a shifted change that timed out after 3 us, swept and locked at 16.1 us
+    times, sweeps, lengths = shifted_relocks(16.1e-6)
+    sweeps[("down", 3, 1)] = 1
+    out = figures.relock_figures(times, sweeps, lengths, SHIFTS)
+    assert out["relock_us"] == pytest.approx(16.1)
+    assert (out["relock_worst_shift"], out["relock_worst_from"], out["relock_worst_to"]) == (0.97, 3, 1)
+    assert out["relock_worst_sweeps"] == 1 and out["relock_down_sweeps"] == 1 and out["relock_up_sweeps"] == 0
+
+
+def test_relock_never_settled_counts_its_record():
+    times, sweeps, lengths = shifted_relocks(None)
+    lengths[("down", 3, 1)] = 30e-6
+    out = figures.relock_figures(times, sweeps, lengths, SHIFTS)
+    assert out["relock_us"] == pytest.approx(30.0)
+    assert out["relock_settled"] == 0 and out["relock_down_settled"] == 0 and out["relock_up_settled"] == 1
+
+
 # PARAMETER FILE
 def test_nominal_parameters_load():
     params = figures.read_parameters(NOMINAL)

@@ -13,20 +13,35 @@ import loop_figures as figures  # noqa: E402
 NOMINAL = Path(__file__).parent / "cases" / "model_nominal.params"
 
 
-@pytest.fixture(scope="module")
-def nominal_run(tmp_path_factory):
-    outdir = tmp_path_factory.mktemp("model")
-    result = subprocess.run([sys.executable, str(ROOT / "model" / "run.py"), str(NOMINAL), str(outdir)],
+def run_model(params, outdir):
+    result = subprocess.run([sys.executable, str(ROOT / "model" / "run.py"), str(params), str(outdir)],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr[-3000:]
     lines = [line.split(" = ") for line in result.stdout.splitlines()]
-    return outdir, {name: float(value) for name, value in lines}
+    return {name: float(value) for name, value in lines}
+
+
+@pytest.fixture(scope="module")
+def nominal_run(tmp_path_factory):
+    outdir = tmp_path_factory.mktemp("model")
+    return outdir, run_model(NOMINAL, outdir)
+
+
+@pytest.fixture(scope="module")
+def drift_run(tmp_path_factory):
+    # band 5 of the drift set ends 2.5% above 3.2 GHz and band 6 starts above it
+    params = tmp_path_factory.mktemp("params")
+    result = subprocess.run([sys.executable, str(ROOT / "tests" / "logic" / "make_params.py"), str(params)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr[-3000:]
+    return run_model(params / "drift.params", tmp_path_factory.mktemp("drift"))
 
 
 def test_every_figure_printed(nominal_run):
     _, out = nominal_run
     expected = ["cold_start_us", "relock_us", "peaking_db", "cal_fail", "cmfb_interval_us", "cmfb_disturb_ps",
-                "lock_vd_v", "lock_vcm_v", "model_cpu_s"]
+                "lock_vd_v", "lock_vcm_v", "model_cpu_s", "relock_nominal_us", "relock_up_us", "relock_down_us",
+                "relock_worst_shift", "relock_worst_from", "relock_worst_to"]
     expected += [f"{name}_{rate}" for rate in range(5) for name in ("trim_ratio", "band", "icp")]
     assert [name for name in expected if name not in out] == []
 
@@ -35,6 +50,7 @@ def test_cold_start_within_stretch(nominal_run):
     _, out = nominal_run
     assert out["cold_start_settled"] == 1
     assert 5.0 < out["cold_start_us"] < 15.0
+    assert 5.0 < out["cold_start_rate0_us"] < 15.0
 
 
 def test_relock_and_peaking(nominal_run):
@@ -42,6 +58,19 @@ def test_relock_and_peaking(nominal_run):
     assert out["relock_settled"] == 1
     assert 0.3 < out["relock_us"] < 4.0
     assert 0.5 < out["peaking_db"] < 2.0
+
+
+def test_relock_over_shifts(nominal_run):
+    outdir, out = nominal_run
+    parts = [out["relock_nominal_us"], out["relock_up_us"], out["relock_down_us"]]
+    assert out["relock_us"] == pytest.approx(max(parts), abs=1e-3)
+    assert out["relock_worst_shift"] in (1.0, 1.03, 0.97)
+    assert out["relock_worst_from"] != out["relock_worst_to"]
+    relocks = json.loads((outdir / "relock.json").read_text())
+    assert len(relocks) == 60
+    name = {1.0: "nominal", 1.03: "up", 0.97: "down"}[out["relock_worst_shift"]]
+    worst = relocks[f"{name}_{int(out['relock_worst_from'])}_{int(out['relock_worst_to'])}"]
+    assert worst["relock_us"] == pytest.approx(out["relock_us"], abs=1e-3)
 
 
 def test_calibration(nominal_run):
@@ -126,3 +155,15 @@ def test_dead_zone_moves_static_error(nominal_run, tmp_path):
     assert result.returncode == 0, result.stdout[-2000:]
     assert base < 0
     assert static_error_at_3g2(trace) == pytest.approx(base - 100e-12, abs=2e-12)
+
+
+def test_shift_out_of_band_costs_a_sweep(drift_run):
+    # Shifted down 3%, band 5 no longer reaches 3.2 GHz. Each of the four changes to rate 4
+    # times out after 3 us and sweeps again.
+    out = drift_run
+    assert out["relock_nominal_sweeps"] == 0 and out["relock_up_sweeps"] == 0
+    assert out["relock_down_sweeps"] == 4
+    assert out["relock_worst_shift"] == 0.97 and out["relock_worst_to"] == 4 and out["relock_worst_sweeps"] == 1
+    assert out["relock_settled"] == 1
+    assert 3.0 + 11.0 < out["relock_us"] == out["relock_down_us"] < 20.0
+    assert out["relock_nominal_us"] < 4.0 and out["relock_up_us"] < 4.0

@@ -6,9 +6,12 @@ module lunaquad_model_tb;
   localparam int SETTLE_CYCLES = 400;      // in lock before a step
   localparam int PRE_STEP_CYCLES = 20;     // recorded ahead of a step, for the static error
   localparam int STEP_CYCLES = 160;
-  localparam int RELOCK_CYCLES = 1000;     // recorded after a rate change
+  localparam int RELOCK_CYCLES = 1000;     // recorded at least, after a rate change
+  localparam int RELOCK_LIMIT = 3000;      // reference cycles allowed for a relock with its sweep
   localparam int CMFB_LIMIT = 200000;      // reference cycles watched for two CMFB turn-ons
   localparam real STEP = 0.5e-9;           // s, reference phase step
+  localparam real SHIFTS[3] = '{1.0, 1.03, 0.97};       // ring frequency after calibration
+  localparam string SHIFT_NAMES[3] = '{"nominal", "up", "down"};
 
   logic       ref_clk = 0, rst_n = 0, reg_write = 0;
   logic [3:0] reg_addr = 0;
@@ -65,6 +68,14 @@ module lunaquad_model_tb;
     end
   end
 
+  // a sweep starts when SETTLE is entered from anywhere but COUNT
+  logic [3:0] last_state = 0;
+  always @(posedge ref_clk) begin
+    if (recording && dut.control.state == 4'd4 && last_state != 4'd4 && last_state != 4'd5)
+      $fdisplay(trace, "sweep %.15e", $realtime);
+    last_state <= dut.control.state;
+  end
+
   task automatic mark(string name, real t);
     $fdisplay(trace, "mark %s %.15e", name, t);
   endtask
@@ -109,6 +120,18 @@ module lunaquad_model_tb;
 
   task automatic change_rate(int rate, output real taken);
     write_register(4'd0, 8'h08 | 8'(rate), taken);
+  endtask
+
+  // RING SHIFT
+  // Every band of the ring moves by the same factor, as rppd does with the die temperature.
+  real calibrated[BANDS][RING_POINTS];
+
+  task automatic keep_ring();
+    foreach (calibrated[b, k]) calibrated[b][k] = dut.analog.ring_vco.frequency[b][k];
+  endtask
+
+  task automatic shift_ring(real factor);
+    foreach (calibrated[b, k]) dut.analog.ring_vco.frequency[b][k] = factor * calibrated[b][k];
   endtask
 
   // SCENARIOS
@@ -162,30 +185,42 @@ module lunaquad_model_tb;
     recording = 0;
     mark("end", $realtime);
 
-    // rate changes, each pair after its own cold start at the first rate
-    for (int first = 0; first < 5; first++)
-      for (int second = 0; second < 5; second++) if (second != first) begin
-        reset_all();
-        recording = first == 0 && second == 1;
-        change_rate(0, taken);
-        wait_power_up();
-        if (recording) mark("cold_start_0", $realtime);
-        wait_locked();
-        wait_cycles(recording ? 300 : 100);
-        if (recording) mark("end", $realtime);
-        recording = 0;
-        if (first != 0) begin
-          change_rate(first, taken);
+    // rate changes, each pair after its own cold start at rate 0
+    // The shift lands with the change to the second rate, after calibration and the first lock,
+    // as if the die had warmed since. The change presets the control, so the loop starts from
+    // the same state as after a slow drift.
+    keep_ring();
+    foreach (SHIFTS[s])
+      for (int first = 0; first < 5; first++)
+        for (int second = 0; second < 5; second++) if (second != first) begin
+          shift_ring(1.0);
+          reset_all();
+          recording = s == 0 && first == 0 && second == 1;
+          change_rate(0, taken);
+          wait_power_up();
+          if (recording) mark("cold_start_0", $realtime);
           wait_locked();
-          wait_cycles(200);
+          wait_cycles(recording ? 300 : 100);
+          if (recording) mark("end", $realtime);
+          recording = 0;
+          if (first != 0) begin
+            change_rate(first, taken);
+            wait_locked();
+            wait_cycles(200);
+          end
+          recording = 1;
+          change_rate(second, taken);
+          shift_ring(SHIFTS[s]);
+          mark($sformatf("relock_%s_%0d_%0d", SHIFT_NAMES[s], first, second), taken);
+          // the old lock drops within a few cycles of the write
+          wait_cycles(10);
+          for (int n = 10; n < RELOCK_LIMIT && !locked; n++) @(posedge ref_clk);
+          wait_cycles(300);
+          while ($realtime - taken < RELOCK_CYCLES * period) @(posedge ref_clk);
+          recording = 0;
+          mark("end", $realtime);
         end
-        recording = 1;
-        change_rate(second, taken);
-        mark($sformatf("relock_%0d_%0d", first, second), taken);
-        wait_cycles(RELOCK_CYCLES);
-        recording = 0;
-        mark("end", $realtime);
-      end
+    shift_ring(1.0);
 
     $fdisplay(trace, "done");
     $fclose(trace);

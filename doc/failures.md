@@ -1,6 +1,6 @@
 # Design failures
 
-Each note gives what failed, its cause and its fix. The block notes were met while designing each block on its own deck, the loop notes while joining the blocks in the `loop` bench.
+Each note gives what failed, its cause and its fix. The block notes were met while designing each block on its own deck, the loop notes while joining the blocks in the `loop` bench. The notes of the second release (logic, model, five corners) follow the first release's.
 
 ## Loop
 
@@ -115,3 +115,67 @@ Each note gives what failed, its cause and its fix. The block notes were met whi
 - `let error_$case[k] = ...` inside `foreach` collapsed each record to a scalar without an error, because ngspice reads `$case[k]` as an index into the list variable. The records are built in a plain vector and copied afterwards.
 - The operating point of both decks failed Newton, gmin and source stepping, and the r3_cmc models of the filter printed thousands of vmax warnings. The oscillator phase integrator and the differential control had only 1 Tohm paths to DC, so the matrix was nearly singular. The oscillator phase is now set by `.ic`, and each control line goes to vcm through 100 Mohm (a time constant of milliseconds).
 - Filter instances named `flow` and `fnominal` were read as current-controlled current sources. All wrapper instances now start with `x`.
+
+# Second release: logic, model and five corners
+
+## ring_vco
+
+- Band 0 started at 1.936 GHz at `slow_fast_rc` and 1.821 GHz at `fast_hot`, and the band 6/7 overlap at ff, −40 °C, 2.625 V with wcs passives was 9.1%. The bank had been sized at the three first corners, where capacitance moves the ring about equally. Hot and with low rppd the latch pairs regenerate weakly and the HBT delay takes a larger share of the period, so a fF of bank moves the period about half as much at ss, 125 °C with bcs passives as at ff, −40 °C with wcs passives. The segments went from 243 to 322 fF a node (71.5 down to 27.3 fF), each switch was sized for the same R·C of about 10 ps, and the degeneration went from 51 to 43 kΩ so that every band spans 28 to 34%.
+- The `ring` deck fed the tails from an ideal 200 µA reference, so the swing and the steered share followed rppd. That made `slow_fast_rc` look stiffer and the cold crossing narrower than the chip will be (overlap 9.1% with the ideal reference, 15.7% with the bias cell and the same bank). The deck now uses the `bias` cell.
+- With the bias cell in the deck, some operating points failed in gmin and source stepping with every node at NaN at `slow_fast_rc`. A `.nodeset` near the running bias with junction gmin 1e-11 and 100 GΩ node shunts converged every point at the five corners. At ff, −40 °C with wcs passives the gain point still falls back to the transient operating point (open).
+- A gain point that lost its operating point still printed 16 252 MHz/V, because the measures kept their old values. Every point now presets its crossing times in its own plot and is checked before a figure uses it. `if {$tranname}.fnow = 0` is not expanded inside an `if` and voided the run, so the value is copied into the const plot first.
+- With segment 0 at 76.5 fF the band 0/1 overlap was 13.8% at slow. Segment 0 went to 71.5 fF.
+
+## Divider chain
+
+- The `divider` deck's fb "stopped" at `fast_hot` (1.3 and 2.2 GHz) and at `slow_fast_rc` (1.3 GHz). The transient itself had stopped ("timestep too small" on the deck's own bias replica `xq_ref`), and the deck printed a count from the edges found before the stop. No stage miscounted: the `chain` deck, with the real ring, counts every band at these corners. Decoupling the replica let 50 to 60 ns hand runs count 32, but the whole `divider` deck still stops at 1.0 and 1.3 GHz when hot, with a last step near 2e-23 s that points at the breakpoints of its four pulse sources (open, outside CI).
+- The `divider` deck chose its top test frequency from the supply, so `fast_hot` (2.375 V) tested 4.8 GHz while its ring reaches 5.7 GHz. The points are now 1.0 to 7.2 GHz at every corner, and the ring's own top is counted in the `chain` deck.
+- Counting ring edges strictly between two fb edges left 7 ps of margin in band 1 at slow, because the chain delay put the fb edge just after a ring edge. The `chain` deck's window now starts half a ring period before the first ring edge after fb.
+- `(e1 > 0)` in a `let` line wrote a file named `0)*(e2`, because ngspice reads `>` as redirection. Comparisons use `gt` and `lt`.
+- `.option klu` made the divider chain's operating point diverge (NaN on `vddd`), so the `chain` deck keeps the default solver.
+- The `chain` deck takes about 25 CPU minutes a corner against the plan's 10, and the first runs were stopped at the 30-minute default. The bench has its own `minutes = 60`.
+
+## pfd
+
+- The reset pulse ran from 117 to 392 ps over the corners and crossings, and at ss, 125 °C with bcs passives no pulse reached half the supply with coincident edges, a dead zone. The reset RC was on rhigh, which moves about 2.4:1 over corner and temperature, and the outputs were too weak for the pump's 0.1 pF at slow gates. The RC is now rppd (7.7 kΩ) read by an inv_4, the splitter is doubled and the pass gates were matched again (3.1 µm NMOS, 9.2 µm PMOS). The pulse is 171.6 to 281.0 ps with a full-swing peak at every corner and crossing.
+- An inv_8 after the output NAND slowed `upn` until the pulse vanished at `slow_fast_rc`. The gate keeps an inv_4.
+- At `slow_fast_rc` the output chain still shrinks a coincident-width pulse by about 30 ps and a long one by much less, so the PFD gain within about 40 ps of lock is close to twice nominal there (net width 39, 89 and 238 ps at 20, 50 and 200 ps of offset). There is no dead zone and the lock point does not move. Two NAND2_2 in parallel into an inv_8 is the next candidate (open).
+
+## cmfb
+
+- The operating point failed at ss, −40 °C, 2.375 V, with NaN on the correction mirror gates. While the CMFB is off, the correction pair's common source touched only off devices, whose leakage at −40 °C is too small to set it, so the DC solution was not unique. This was a circuit fault. An NMOS clamps the node to vss while the CMFB is off.
+- At slow the settling copy was still 32 mV high at 10 µs, so the settling measure found nothing and the run was void. The measures moved to 20 µs.
+- At ff, −40 °C, 2.625 V with wcs passives the `on` output fell 4.3 ns after it rose at the lower threshold (`vd_shift_mv` 79 mV). The deck's 20 kΩ line drive is the likely cause and has not been checked (open).
+
+## Logic
+
+- The target count of rate 4 read 0, because `{choose_rate + 3'd4, 3'd0}` wraps in 3 bits. It is widened before the shift.
+- A cold start at rate 4 swept twice (27.8 µs), because the dispatch after the sweep read TABLE4 one cycle before its write landed. The dispatch now waits for the write, and the logic bench checks one sweep a cold start.
+- After a drift, a change to a rate unused since calibration went straight to `cal_fail`. `cal_fail` is now raised only on a second time-out before any lock.
+- After a retry, an entry cleared on the way into FAIL still read valid for one cycle, so a time-out relocked from the retired entry. FAIL ignores a valid bit that is being cleared.
+- Icarus would not elaborate an enum from a conditional operator or a variable index into a packed two-dimensional array. Both were rewritten with casts and a row multiplexer.
+- Verilator wrote C++ that did not compile for `wait fork` after `fork ... join_none` in the bench. The drift process is driven by a flag.
+- abc's default script prints a warning on every design, so `make rtl` synthesises with `-noabc` and fails on any other warning.
+
+## Model
+
+- Verilator inlined every function and unrolled the parameter loops, a 173 MB build that took 4 CPU minutes. Pure arithmetic functions are kept out of line and `--unroll-count 1` keeps the loops, so the build takes about 45 s.
+- `$sscanf` returns −1 when a line ends before its last field, so it cannot tell a short line from a good one. The parameter reader splits each line into two words and checks the number itself.
+- The 3.2 GHz step first ran at 2.8 GHz, because the testbench skipped the rate change while locked. Every step now writes its rate, and a test checks the lock point against the band table.
+- The first peaking figure was 6.02 dB, a factor of two in gain, because the step record started one cycle before the step. The record now starts at a falling reference edge.
+
+## Model bench
+
+- A whole-chain run for the divider delay (ring, dividers, shifter and counter for 18 ns) cost over 2 CPU minutes and stopped on a time step too small in the bias cell. It is split at the first divider's output, with the rest clocked by a source that copies the first divider's measured swing and edge behind 430 Ω.
+- At 125 °C some ring transients stopped on a time step too small in the kit's HBT model at particular points, and the same point passed at a shorter step. A stopped point is run again at 0.6 and then 0.35 of its step, every retry is logged, and `retried_runs` counts them.
+- The PFD charge run gave a 150 ps reset pulse at a 100 ps step, against 226 ps at 20 ps. With `trtol=1` the 100 ps run agrees with the 20 ps one within 1%.
+- The pump's line sweep first started at 0.2 V, so the low compliance limit was the sweep's. The sweep now starts at 0 V.
+- An ngspice note on stderr ("Starting dynamic gmin stepping") landed in the middle of a printed number and failed the pump sweep. Every ngspice that the benches start now writes its output line by line.
+
+## Loop
+
+- At `slow_fast_rc` the ring characterisation's operating point failed (NaN in the bias core), and the following point's measure then read the previous point's plot, so the bench printed 4.30 GHz for a transient that never ran. Every ring point now starts with no plot left, the frequency is computed in Python from its own crossing times, and a missing or disordered crossing stops the bench with the point named.
+- At `fast_hot` the transistor start stopped 0.96 ns in, in the bias core's `xqr`, when it started from the bias and PFD solved alone. It now starts from the whole loop's own operating point. It then stops in the first divider's hold pair (`xdiv1.xq_sh2`) about 11 ns in (open).
+- The settling run's static phase error was 0.45 ps against 21.7 ps in the whole transistor loop. Its fb was an ideal edge through 100 Ω (about 25 ps, 10 to 90%), while the counter's output stage gives 83 ps. The loop aligns the PFD flip-flops' switching rather than the 50% crossings, so the slower real edge must arrive earlier. With the counter's own output stage driving the PFD the settling run gives 19.8 ps at typical, which accounts for 19.3 of the 21.3 ps gap. The control port's measured current (tens of pA) and capacitance (27 fF a line) do not move the static error.
+- The check run still does not start in lock. At the settled control the ring deck puts the ring within 17 ppm of 3.2 GHz, but in the whole loop the same ring at the same control voltages runs 1271 ppm fast (−12.7 ps a cycle at typical). The operating points of the two decks agree to 0.1 mV, and driving the ring through the real filter gives the same frequency, so the difference lies in what the ring deck replaces (the counter's 5 fF stand-in, the pump and CMFB loads on the bias). The cause is open.
+- The first typical run of the new bench was stopped at its 60-minute wall limit in the transistor check. The settling run's largest step went from 20 to 40 ps, the long transients use KLU, the start run went from 25 to 14 ns, and the bench has `minutes = 90`.
