@@ -34,7 +34,7 @@ pytest: setup
 signoff: setup
 	signoff run $(CONFIG)
 
-test: pytest signoff
+test: pytest rtl signoff
 
 # plots from the last typical runs of ring and loop
 plots: setup
@@ -57,3 +57,8 @@ rtl:
 # logic bench: Icarus reset test, Verilator bench around the model, d_cosim decks
 logic:
 	python3 benches/logic.py
+
+# each block's shortest deck at the crossings of crossings/corners.toml, outside CI; writes doc/crossings_table.md
+.PHONY: crossings
+crossings: setup
+	$(BIN)/python scripts/crossings.py --jobs 4

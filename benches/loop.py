@@ -3,6 +3,7 @@ import json
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -11,132 +12,89 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
-from measure import edges, lock, spur, waveform  # noqa: E402
+import blocks  # noqa: E402
+import model  # noqa: E402
+from blocks import KICK, RunFailed, bias_lines, corner, logic_level, ngspice, spine, supplies, values  # noqa: E402
+from measure import agreement, check, edges, lock, spur, waveform  # noqa: E402
 
 F_REF = 100e6
 F_TARGET = 3.2e9
 N = 32
 MOD = N // 4 - 4
+RATE = (N - 16) // 4
 PHASE_STEP = 0.5e-9
 RUN = 1.5e-6
 LOCK_CYCLES = 20
+MODEL_CYCLES = 100
 STEPS_PER_CYCLE = 50
+REF_RAMP = 50e-12
+START_RUN = 14e-9
+CONTROL_POINTS = blocks.CONTROL_POINTS
 
-# Loop gain of the plan: 40 uA a half with 640 MHz/V at N = 32.
-NOMINAL_GAIN = 40e-6 * 640e6
+# the ring over 24 periods from 4 ns, where 10 ppm matters
+EXACT_WINDOW = (4e-9, 24, 13e-9)
 
-CONTROL_POINTS = (-0.6, -0.3, 0.0, 0.3, 0.6)
-INNER_POINTS = (-0.3, 0.0, 0.3)
-# 3.2 GHz lies in band 4 or 5 at every corner, so the middle bands are swept first and the
-# others only when none of them brackets the target.
-FIRST_BANDS = (3, 4, 5, 6)
+# KLU takes about a fifth off the long transients in this ngspice; no deck here runs .noise, which it breaks.
+SOLVER = ".option klu\n"
 
-
-# The ring's balanced operating point holds in a noiseless transient, so a 100 ps current kick into one
-# ring node starts it, as noise would. An .ic on the ring nodes makes the operating point fail.
-KICK = "ikick 0 {node} pulse(0 200u 20p 20p 20p 100p 1)\n"
+BIAS_OUTPUTS = ("vbn", "vcm_ref", "vpre_lo", "vpre_hi", "vwin_lo", "vwin_hi", "vin_lo", "vin_hi")
 
 
-class RunFailed(RuntimeError):
-    pass
+def stage(text):
+    print(f"loop bench: {text}", file=sys.stderr, flush=True)
 
 
-def corner():
-    environment = os.environ
-    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VDD_LV")
-               if name not in environment]
+def required(found, names, where):
+    missing = [name for name in names if name not in found or not math.isfinite(found[name])]
     if missing:
-        raise RunFailed(f"run through signoff: {', '.join(missing)} not set")
-    return {
-        "dir": Path(environment["SIGNOFF_DIR"]),
-        "header": environment["SIGNOFF_HEADER"],
-        "netlist": environment["SIGNOFF_NETLIST"],
-        "vdd": float(environment["SIGNOFF_VDD"]),
-        "vdd_lv": float(environment["SIGNOFF_VDD_LV"]),
-        "name": environment.get("SIGNOFF_CORNER", "hand"),
-    }
+        raise RunFailed(f"{where}: no value for {', '.join(missing)}")
+    return [found[name] for name in names]
 
 
-def ngspice(where, name, body):
-    """Run one deck in the corner's folder; return its log, or raise on any ngspice error."""
-    deck = where["dir"] / f"{name}.sp"
-    log = where["dir"] / f"{name}.log"
-    deck.write_text(f"* lunaquad {name}\n.include {where['header']}\n.include {where['netlist']}\n{body}\n.end\n")
-    started = os.times()
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT, cwd=where["dir"])
-    finished = os.times()
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines()
-           if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|failed!", line)]
-    if done.returncode or bad:
-        raise RunFailed(f"{name}: ngspice exit {done.returncode}: {bad[:2]} (see {log})")
-    cpu = (finished.children_user - started.children_user) + (finished.children_system - started.children_system)
-    return text, cpu
+def nodesets(solution, prefix=""):
+    return "".join(f".nodeset v({prefix}{node})={value:.9g}\n" for node, value in solution.items())
 
 
-def values(text):
-    found = {}
-    for name, number in re.findall(r"(?m)^\s*([\w.]+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$", text):
-        found[name.lower()] = float(number)
-    return found
+def solve_op(where, name, deck):
+    """Solve the deck's operating point alone and return every node of it as .nodeset lines.
+
+    The transients' own operating points fail at some corners where a plain op converges, so each
+    transient starts from an op solved first."""
+    head = deck.split(".control", 1)[0]
+    text, cpu = ngspice(where, name, head + ".control\nset num_threads=1\nop\nprint all\n.endc")
+    solution = {node: value for node, value in values(text).items()
+                if not node.startswith(("n.", "q.", "b.")) and "#" not in node and node not in ("vdda", "vddd")}
+    if not solution:
+        raise RunFailed(f"{name}: the operating point printed no node")
+    return nodesets(solution), cpu
 
 
-def supplies():
-    # 1 TOhm from every node (1.5 pA on a control line) lets the operating points converge, which
-    # failed in the bias core at some band and control points and for the whole loop.
-    return ".option rshunt=1e12\nvdda vdda 0 {vdd}\nvddd vddd 0 {vdd_lv}\n"
-
-
-def logic_level(name, node, value):
-    """A static 1.2 V code bit, driven through 1 kOhm like a logic output."""
-    return f"v{name} {node}_drive 0 {{{value}*vdd_lv}}\nr{name} {node}_drive {node} 1k\n"
-
-
-def spine(node):
-    """Clock-spine stub: three RC sections, 60 Ohm and 150 fF in all, into a 20 fF receiver."""
-    return (f"rs1_{node} {node} {node}_s1 20\ncs1_{node} {node}_s1 0 50f\n"
-            f"rs2_{node} {node}_s1 {node}_s2 20\ncs2_{node} {node}_s2 0 50f\n"
-            f"rs3_{node} {node}_s2 {node}_s3 20\ncs3_{node} {node}_s3 0 70f\n")
+# BIAS AT ITS CORNER
+def start_guess(where):
+    """The bias and PFD solved alone, as .nodeset lines for the loop decks (prefix xpll.) and, the bias
+    part alone, for the ring decks. The ring deck's operating point failed at slow_fast_rc with NaN in
+    the bias core when it started from nothing."""
+    _, guess, cpu = blocks.reference_level(where)
+    bias = {name[len("xpll."):]: value for name, value in guess.items()
+            if name.startswith("xpll.xbias.") or name[len("xpll."):] in BIAS_OUTPUTS}
+    return {"bias": bias, "loop": nodesets(guess)}, cpu
 
 
 # RING AT ITS CORNER
-def bias_lines():
-    body = "xbias vdda vddd 0 pd vbn ib_cp ib_cm ib_vco vcm_ref vpre_lo vpre_hi vwin_lo vwin_hi vin_lo vin_hi bias\n"
-    return body + logic_level("pd", "pd", 0)
+def ring_deck(points, vcm, bias, window, port=False):
+    """The ring with its buffers, spine stubs, dividers and level shifter, its control held by sources, at each
+    (band, vd). The counter behind the level shifter is 5 fF here.
 
-
-def reference_level(where):
-    """vcm_ref of bias at this corner, and a start guess for the whole loop's operating point.
-
-    The loop's operating point fails at the slow corner unless Newton starts from the bias core and the
-    PFD in a settled state (the PFD's reset loop has no clean DC solution of its own), so both are
-    solved alone here and their node voltages become .nodeset lines of the loop deck."""
-    body = supplies() + bias_lines()
-    for port in ("ib_cp", "ib_cm", "ib_vco"):
-        body += f"x{port}_load vdda {port} {port} vdda sg13_hv_pmos w=2u l=2u\n"
-    body += "xtail vdda vbn tail_e 0 npn13G2 Nx=1 selft=0\nxtail_r tail_e 0 0 rppd w=1u l=4u\n"
-    body += "vref_low ref_low 0 0\nrref ref_low ref 100\nvfb_low fb_low 0 0\nrfb fb_low fb 100\n"
-    body += "xpfd vddd 0 ref fb up upb dn dnb wide pfd\n"
-    body += "".join(f"c{node}_load {node} 0 100f\n" for node in ("up", "upb", "dn", "dnb"))
-    body += ".control\nset num_threads=1\nop\nprint all\nlet vcm = v(vcm_ref)\necho vcm_ref_v = $&vcm\n.endc"
-    text, cpu = ngspice(where, "bias_op", body)
-    found = values(text)
-    if "vcm_ref_v" not in found:
-        raise RunFailed("bias_op: no vcm_ref")
-    inner = ("vbn", "vcm_ref", "vpre_lo", "vpre_hi", "vwin_lo", "vwin_hi", "vin_lo", "vin_hi", "up", "upb", "dn", "dnb")
-    guess = {f"xpll.{name}": value for name, value in found.items()
-             if name.startswith(("xbias.", "xpfd.")) and "#" not in name or name in inner}
-    return found["vcm_ref_v"], guess, cpu
-
-
-def ring_deck(points, vcm):
-    """The ring with the loads it has in lunaquad, its control held by sources, at each (band, vd)."""
-    body = supplies() + bias_lines()
+    Every point starts with no plot and no measured value left from the point before, so a point whose
+    transient fails leaves its values missing instead of measuring the last good run again."""
+    start, periods, stop = window
+    body = supplies() + bias_lines() + nodesets(bias)
     body += ".param band0=0 band1=0 band2=0 vd=0\n"
     body += "xib_cp_load vdda ib_cp ib_cp vdda sg13_hv_pmos w=2u l=2u\nxib_cm_load vdda ib_cm ib_cm vdda sg13_hv_pmos w=2u l=2u\n"
-    body += f"vcontrol_p vtp 0 {{{vcm}+vd/2}}\nvcontrol_n vtn 0 {{{vcm}-vd/2}}\n"
+    excitation = " ac 1" if port else ""
+    body += f"vcontrol_p vtp 0 dc {{{vcm}+vd/2}}{excitation}\nvcontrol_n vtn 0 dc {{{vcm}-vd/2}}\n"
     for bit in range(3):
         body += logic_level(f"band{bit}", f"band{bit}", f"band{bit}")
     body += "xvco vdda vddd 0 vtp vtn band0 band1 band2 ring_i_p ring_i_n ring_q_p ring_q_n vbn ib_vco ring_vco\n"
@@ -150,116 +108,83 @@ def ring_deck(points, vcm):
     body += KICK.format(node="ring_i_p")
     control = [".control", "set num_threads=1"]
     for index, (band, vd) in enumerate(points):
-        control += [f"alterparam band0={band & 1}", f"alterparam band1={band >> 1 & 1}", f"alterparam band2={band >> 2 & 1}",
-                    f"alterparam vd={vd}", "reset", "tran 4p 9n 0 4p",
-                    "meas tran ta when v(ring_i_p)=v(ring_i_n) rise=1 from=3n",
-                    "meas tran tb when v(ring_i_p)=v(ring_i_n) rise=7 from=3n",
-                    "let f = 6/(tb-ta)",
-                    f"echo ring_f_{index} = $&f"]
+        control += ["destroy all",
+                    f"alterparam band0={band & 1}", f"alterparam band1={band >> 1 & 1}", f"alterparam band2={band >> 2 & 1}",
+                    f"alterparam vd={vd}", "reset", f"tran 4p {stop:.4e} 0 4p",
+                    f"meas tran ta_{index} when v(ring_i_p)=v(ring_i_n) rise=1 from={start:.4e}",
+                    f"meas tran tb_{index} when v(ring_i_p)=v(ring_i_n) rise={periods + 1} from={start:.4e}",
+                    f"echo ring_ta_{index} = $&ta_{index}", f"echo ring_tb_{index} = $&tb_{index}"]
+        if port:
+            # over whole periods, so that the ring's coupling into the gates averages out
+            control += [f"meas tran ip_{index} avg i(vcontrol_p) from=$&ta_{index} to=$&tb_{index}",
+                        f"meas tran in_{index} avg i(vcontrol_n) from=$&ta_{index} to=$&tb_{index}",
+                        f"echo port_ip_{index} = $&ip_{index}", f"echo port_in_{index} = $&in_{index}",
+                        "ac lin 1 10meg 10meg",
+                        f"let cself_{index} = -imag(i(vcontrol_p))/(2*pi*1e7)",
+                        f"let cmutual_{index} = imag(i(vcontrol_n))/(2*pi*1e7)",
+                        f"echo port_cself_{index} = $&cself_{index}", f"echo port_cmutual_{index} = $&cmutual_{index}"]
     control += [".endc"]
     return body + "\n".join(control)
 
 
-def ring_curves(where, vcm, bands, name):
-    points = [(band, vd) for band in bands for vd in (-0.6, 0.6)]
-    text, cpu = ngspice(where, name, ring_deck(points, vcm))
+def ring_frequencies(text, points, periods, name):
     found = values(text)
     frequency = {}
     for index, point in enumerate(points):
-        key = f"ring_f_{index}"
-        if key not in found:
-            raise RunFailed(f"ring_char: no frequency at band {point[0]}, vd {point[1]}")
-        frequency[point] = found[key]
-    return frequency, cpu
+        try:
+            ta, tb = required(found, [f"ring_ta_{index}", f"ring_tb_{index}"], name)
+        except RunFailed:
+            raise RunFailed(f"{name}: no frequency at band {point[0]}, vd {point[1]:+.4f} V") from None
+        if tb <= ta:
+            raise RunFailed(f"{name}: crossings out of order at band {point[0]}, vd {point[1]:+.4f} V")
+        frequency[point] = periods / (tb - ta)
+    return frequency, found
 
 
-def pick_band(frequency):
-    """The band whose two extremes bracket the target with the largest margin to either edge."""
-    best, margin = None, -1.0
-    for band in sorted({band for band, _ in frequency}):
-        low, high = frequency[(band, -0.6)], frequency[(band, 0.6)]
-        if low <= F_TARGET <= high:
-            share = min(F_TARGET - low, high - F_TARGET) / (high - low)
-            if share > margin:
-                best, margin = band, share
-    if best is None:
-        raise RunFailed("no band brackets 3.2 GHz at this corner")
-    return best, margin
+def ring_point(where, band, vcm, vd, bias, name, port=False):
+    """The ring at one control, over 24 periods; with port, the control port's current and capacitance too."""
+    points = [(band, vd)]
+    text, cpu = ngspice(where, name, ring_deck(points, vcm, bias, EXACT_WINDOW, port))
+    frequency, found = ring_frequencies(text, points, EXACT_WINDOW[1], name)
+    measured = {"f": frequency[(band, vd)]}
+    if port:
+        ip, i_n, cself, cmutual = required(found, ["port_ip_0", "port_in_0", "port_cself_0", "port_cmutual_0"], name)
+        if cself <= 0:
+            raise RunFailed(f"{name}: control port capacitance {cself:.3g} F is not positive")
+        # i(v) is the current into the source's positive node, so the port draws its negative
+        measured |= {"ip": -ip, "in": -i_n, "cself": cself, "cmutual": cmutual}
+    return measured, cpu
 
 
-def band_curve(where, band, vcm, frequency):
-    points = [(band, vd) for vd in INNER_POINTS]
-    text, cpu = ngspice(where, "band_curve", ring_deck(points, vcm))
-    found = values(text)
-    if any(f"ring_f_{index}" not in found for index in range(len(points))):
-        raise RunFailed(f"band_curve: a point of band {band} gave no frequency")
-    inner = [found[f"ring_f_{index}"] for index in range(len(points))]
-    curve = [frequency[(band, -0.6)], *inner, frequency[(band, 0.6)]]
-    if any(np.diff(curve) <= 0):
-        raise RunFailed(f"band {band}: frequency not monotonic in the control: {curve}")
-    vd = float(np.interp(F_TARGET, curve, CONTROL_POINTS))
-    place = int(np.clip(np.searchsorted(curve, F_TARGET), 1, len(curve) - 1))
-    kvco = (curve[place] - curve[place - 1]) / (CONTROL_POINTS[place] - CONTROL_POINTS[place - 1])
-    return vd, kvco, curve, cpu
-
-
-# PUMP AT ITS CORNER
-def pump_deck(vcm_guess, vd):
-    body = supplies()
-    body += ".param code0=0 code1=0 code2=0 code3=0\n" + bias_lines()
-    body += "xib_cm_load vdda ib_cm ib_cm vdda sg13_hv_pmos w=2u l=2u\nxib_vco_load vdda ib_vco ib_vco vdda sg13_hv_pmos w=2u l=2u\n"
-    for name, level in (("up", 1), ("upb", 0), ("dn", 0), ("dnb", 1), ("preset0", 0), ("preset1", 0)):
-        body += logic_level(name, name, level)
-    for bit in range(4):
-        body += logic_level(f"icp{bit}", f"icp{bit}", f"code{bit}")
-    # the lines held at the lock point by sources that measure the current
-    body += f"vline_p vcp 0 {vcm_guess + vd / 2}\nvline_n vcn 0 {vcm_guess - vd / 2}\n"
-    body += "xpump vdda vddd 0 up upb dn dnb vcp vcn icp0 icp1 icp2 icp3 preset0 preset1 vcm_ref vpre_lo vpre_hi ib_cp charge_pump\n"
-    control = [".control", "set num_threads=1"]
-    for code in range(16):
-        control += [f"alterparam code{bit}={code >> bit & 1}" for bit in range(4)]
-        control += ["reset", "op", "let icp = (i(vline_p) - i(vline_n))/2", f"echo pump_i_{code} = $&icp"]
-    control += [".endc"]
-    return body + "\n".join(control)
-
-
-def pump_codes(where, vcm, vd):
-    text, cpu = ngspice(where, "pump_codes", pump_deck(vcm, vd))
-    found = values(text)
-    currents = []
-    for code in range(16):
-        key = f"pump_i_{code}"
-        if key not in found:
-            raise RunFailed(f"pump_codes: no current for code {code}")
-        currents.append(abs(found[key]))
-    return currents, cpu
-
-
-def pick_code(currents, kvco):
-    target = NOMINAL_GAIN / kvco
-    code = int(np.argmin([abs(math.log(current / target)) if current > 0 else 1e9 for current in currents]))
-    return code, target
-
-
-def held_lines(vcm, vd):
-    """Sources hold the control lines at the start point through switches that open 1 ps into the run
+def held_lines(vcm, vd, release=1e-12, prefix="xpll."):
+    """Sources hold the control lines at the start point through switches that open at release
     (1e15 Ohm after that), since an .ic on the lines makes the operating point fail."""
     vcp, vcn = vcm + vd / 2, vcm - vd / 2
-    return (".model release sw vt=0.6 vh=0.1 ron=1 roff=1e15\nvrelease release 0 pulse(1.2 0 1p 1p)\n"
-            f"vstart_p start_p 0 {vcp:.6f}\nsstart_p start_p xpll.vcp release 0 release on\n"
-            f"vstart_n start_n 0 {vcn:.6f}\nsstart_n start_n xpll.vcn release 0 release on\n")
+    return (f".model release sw vt=0.6 vh=0.1 ron=1 roff=1e15\nvrelease release 0 pulse(1.2 0 {release:.6e} 1p)\n"
+            f"vstart_p start_p 0 {vcp:.6f}\nsstart_p start_p {prefix}vcp release 0 release on\n"
+            f"vstart_n start_n 0 {vcn:.6f}\nsstart_n start_n {prefix}vcn release 0 release on\n")
 
 
-# CLOSED LOOP
-def loop_deck(where, band, code, vcm, vd, guess, ref_start, run, reference=True):
-    body = supplies()
+def reference_source(where, edges_at):
+    """The 100 MHz reference through 100 Ohm, with 50 ps ramps; edges_at lists its rising edges (none: held low).
+
+    The ramp starts REF_RAMP/2 before each listed time, so that the reference crosses half supply there."""
+    if not edges_at:
+        return "vref_source ref_source 0 0\nrref ref_source ref 100\n"
+    high = where["vdd_lv"]
+    points = ["0 0"]
+    for edge in edges_at:
+        rise = edge - REF_RAMP / 2
+        fall = rise + 0.5 / F_REF
+        points += [f"{rise:.6e} 0", f"{rise + REF_RAMP:.6e} {high}", f"{fall:.6e} {high}", f"{fall + REF_RAMP:.6e} 0"]
+    return f"vref_source ref_source 0 pwl({' '.join(points)})\nrref ref_source ref 100\n"
+
+
+# CLOSED LOOP ON TRANSISTORS
+def loop_deck(where, band, code, vcm, vd, guess, edges_at, run, release=1e-12):
+    body = supplies() + SOLVER
     body += f".include {ROOT / 'spice' / 'lunaquad.spice'}\n"
-    period = 1 / F_REF
-    if reference:
-        body += f"vref_source ref_source 0 pulse(0 {{vdd_lv}} {ref_start:.6e} 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})\n"
-    else:
-        body += "vref_source ref_source 0 0\n"
-    body += "rref ref_source ref 100\n"
+    body += reference_source(where, edges_at)
     codes = {f"band{bit}": band >> bit & 1 for bit in range(3)}
     codes |= {f"icp{bit}": code >> bit & 1 for bit in range(4)}
     codes |= {f"mod{bit}": MOD >> bit & 1 for bit in range(3)}
@@ -271,9 +196,9 @@ def loop_deck(where, band, code, vcm, vd, guess, ref_start, run, reference=True)
     for node in ("i_p", "i_n", "q_p", "q_n"):
         body += spine(node)
     body += "cfb_load fb 0 5f\ncwide_load wide 0 5f\n"
-    body += held_lines(vcm, vd)
+    body += held_lines(vcm, vd, release)
     body += KICK.format(node="xpll.ring_i_p")
-    body += "".join(f".nodeset v({node})={value:.6g}\n" for node, value in guess.items())
+    body += guess
     step = 1 / F_TARGET / STEPS_PER_CYCLE
     saved = "v(ref) v(fb) v(i_p) v(i_n) v(q_p) v(q_n) v(xpll.vcp) v(xpll.vcn) v(xpll.cmfb_on) v(wide) i(vdda) i(vddd)"
     control = [".control", "set num_threads=1", f"save {saved}", f"tran {step:.4e} {run:.4e} 0 {step:.4e}",
@@ -282,15 +207,27 @@ def loop_deck(where, band, code, vcm, vd, guess, ref_start, run, reference=True)
     return body + "\n".join(control)
 
 
-def first_fb_edge(where, band, code, vcm, vd, guess):
-    """The first rising edge of fb from the same start, with no reference edge yet."""
-    ngspice(where, "loop_start", loop_deck(where, band, code, vcm, vd, guess, 0, 25e-9, reference=False))
-    data = waveform.read_wrdata(where["dir"] / "loop_wave.txt", ["v(fb)"])
+def transistor_start(where, band, code, vcm, vd, guess):
+    """The whole loop's operating point at the start point, its first fb edge with no reference edge, and
+    the whole loop's ring frequency at the start control.
+
+    The start run's transient, from the bias and PFD guess alone, stopped at fast_hot with a time step
+    too small in the bias core 1 ns in, so it starts from the loop's own solved operating point. The
+    lines stay held for the whole start run, so that its output edges give the whole loop's own ring
+    frequency at the check's start control."""
+    solved, cpu_op = solve_op(where, "loop_op", loop_deck(where, band, code, vcm, vd, guess, [], START_RUN))
+    _, cpu = ngspice(where, "loop_start", loop_deck(where, band, code, vcm, vd, solved, [], START_RUN, 2 * START_RUN))
+    data = waveform.read_wrdata(where["dir"] / "loop_wave.txt", ["v(fb)", "v(i_p)", "v(i_n)"])
     rising = edges.crossings(data["time"], data["v(fb)"], where["vdd_lv"] / 2)
     rising = rising[rising > PHASE_STEP + 0.2e-9]
     if rising.size == 0:
-        raise RunFailed("loop_start: fb never rose in 25 ns")
-    return float(rising[0])
+        raise RunFailed(f"loop_start: fb never rose in {START_RUN * 1e9:.0f} ns")
+    out = edges.crossings(data["time"], data["v(i_p)"] - data["v(i_n)"], 0.0)
+    out = out[out > 3e-9]
+    if out.size < 10:
+        raise RunFailed("loop_start: fewer than ten output cycles after 3 ns")
+    frequency = 1 / lock.mean_period(out)
+    return float(rising[0]), solved, cpu_op + cpu, frequency
 
 
 def loop_edges(where, names):
@@ -329,12 +266,8 @@ def measure_loop(where):
               + edges.mean_over(t, data["i(vddd)"], start, stop) * where["vdd_lv"])
     figures["power_mw"] = power * 1e3
     common = (data["v(xpll.vcp)"] + data["v(xpll.vcn)"]) / 2
-    figures["vcm_end_v"] = float(np.mean(common[t >= start]))
-    figures["vd_end_v"] = float(np.mean((data["v(xpll.vcp)"] - data["v(xpll.vcn)"])[t >= start]))
-    trajectory = {"ref_edges": ref.tolist(), "errors": np.nan_to_num(errors, nan=0.0).tolist(),
-                  "time": t[:: max(1, t.size // 4000)].tolist(),
-                  "vd": (data["v(xpll.vcp)"] - data["v(xpll.vcn)"])[:: max(1, t.size // 4000)].tolist()}
-    return figures, trajectory
+    figures["cm_drift_mv_us"] = lock.drift_rate(t, common, start, stop, 1 / F_REF) * 1e-3
+    return figures
 
 
 # SETTLING RUN
@@ -342,14 +275,13 @@ def measure_loop(where):
 # fit the bench's 60 minutes. The specification's two-run form serves instead: a settling run
 # with the oscillator and dividers behavioural, fitted to this corner's ring measurement, around the
 # transistor bias, PFD, pump, CMFB and filter; then ten reference cycles on transistors alone.
-SETTLING_STEP = 20e-12
-CHECK_CYCLES = 10
-CHECK_LEAD = 30e-12
-GATE_LOAD = "44f"
+SETTLING_STEP = 40e-12
+FIRST_EDGE = 4e-9
+CLOCK_EDGE = 15e-12
 
 SETTLING = """
-.func count(p) {{floor(p+0.5)-0.5+0.5*tanh((p-floor(p+0.5))*{period}/10e-12)}}
-.func clock(p) {{vdd_lv*(count(p)-count(p-0.5))}}
+.func level(p,edge) {{floor(p+0.5)-0.5+0.5*tanh((p-floor(p+0.5))*{period}/edge)}}
+{output_stage}
 .subckt settling vdda vddd vss ref fb wide icp0 icp1 icp2 icp3 preset0 preset1 cmfb_force pd
 xbias vdda vddd vss pd vbn ib_cp ib_cm ib_vco vcm_ref vpre_lo vpre_hi vwin_lo vwin_hi vin_lo vin_hi bias
 xib_vco_load vdda ib_vco ib_vco vdda sg13_hv_pmos w=2u l=2u
@@ -357,61 +289,179 @@ xpfd vddd vss ref fb up upb dn dnb wide pfd
 xpump vdda vddd vss up upb dn dnb vcp vcn icp0 icp1 icp2 icp3 preset0 preset1 vcm_ref vpre_lo vpre_hi ib_cp charge_pump
 xcmfb vdda vddd vss vcp vcn vcm_ref vwin_lo vwin_hi vin_lo vin_hi ib_cm cmfb_force cmfb_on cmfb
 xfilter vcp vcn vtp vtn vss loop_filter
-cgate_p vtp vss {gate}
-cgate_n vtn vss {gate}
-* lead is how far the fb edges run ahead, in ns; its rate is the oscillator's relative frequency error
-blead 0 lead i = ({a0})+({a1})*v(vtp,vtn)+({a2})*v(vtp,vtn)*v(vtp,vtn) - 1
+
+* CONTROL PORT OF THE RING
+* capacitance and current measured on the transistor ring at the start control
+cport_p vtp vss {cself:.6e}
+cport_n vtn vss {cself:.6e}
+{mutual}iport_p vtp vss dc {ip:.6e}
+iport_n vtn vss dc {in_:.6e}
+
+* BEHAVIOURAL OSCILLATOR AND DIVIDERS
+* lead is how far the divided edges run ahead, in ns; its rate is the oscillator's relative frequency error
+blead 0 lead i = ({a0:.12e})+({a1:.12e})*v(vtp,vtn)+({a2:.12e})*v(vtp,vtn)*v(vtp,vtn) - 1
 clead lead 0 1n
-bfb fb_model 0 v = clock((time-{first}+v(lead)*1n)/{period})
-rfb fb_model fb 100
+* The counter's clock pulses at its terminal count (fb rises), one count later (fb falls) and once
+* more with the terminal count low, which also clears an fb that the operating point left high. The
+* output stage needs no other clock edge to hold its state.
+bclock clock_model vss v = vdd_lv*(level({phase},{edge:.3e}) - level({phase}-0.0625,{edge:.3e}) + level({phase}-0.125,{edge:.3e}) - level({phase}-0.1875,{edge:.3e}) + level({phase}-0.7,{edge:.3e}) - level({phase}-0.7625,{edge:.3e}))
+rclock clock_model count_clk 100
+bterminal terminal_model vss v = vdd_lv*(level({phase}+0.1,{edge:.3e}) - level({phase}-0.05,{edge:.3e}))
+rterminal terminal_model terminal 1k
+xoutput vddd vss count_clk terminal fb counter_output
 .ends
 """
 
 
-def settling_deck(where, code, vcm, vd, guess, fit, first, ref_start):
-    body = supplies()
-    body += SETTLING.format(period=f"{1 / F_REF:.6e}", gate=GATE_LOAD, first=f"{first:.6e}",
-                            a0=f"{fit[0]:.9e}", a1=f"{fit[1]:.9e}", a2=f"{fit[2]:.9e}")
+def counter_output_stage(netlist):
+    """The MOS devices of tspc_counter that drive fb, back to the counter's clock and one internal node.
+
+    They are taken from the netlist that is simulated, as a subcircuit counter_output (vddd vss clock
+    terminal fb), so that the settling run's fb has the counter's own edge and drive."""
+    lines = []
+    inside = False
+    for raw in Path(netlist).read_text(errors="replace").splitlines():
+        line = re.split(r"\s;|\s\$\s", raw, maxsplit=1)[0].rstrip()
+        if line.startswith("+") and inside and lines:
+            lines[-1] += " " + line[1:].strip()
+            continue
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = words[1] == "tspc_counter"
+            if inside:
+                ports = line.split()[2:]
+            continue
+        if words[0].startswith(".ends"):
+            inside = False
+            continue
+        if inside:
+            lines.append(line)
+    if not lines:
+        raise RunFailed(f"{netlist}: no tspc_counter")
+    if len(ports) != 7:
+        raise RunFailed(f"tspc_counter has ports {ports}, not vddd vss clk mod0 mod1 mod2 fb")
+    supply, ground, clock, output = ports[0], ports[1], ports[2], ports[6]
+    devices = {}
+    for line in lines:
+        words = line.split()
+        if len(words) > 5 and words[0].lower().startswith(("x", "m")) and "mos" in words[5].lower():
+            devices[words[0]] = (line, words[1:5])
+    chosen, frontier, seen = [], [output], {output}
+    while frontier:
+        node = frontier.pop()
+        for name, (_, (drain, gate, source, _bulk)) in devices.items():
+            if name in chosen or node not in (drain, source):
+                continue
+            chosen.append(name)
+            for other in (drain, gate, source):
+                if other not in (supply, ground) and other not in seen:
+                    seen.add(other)
+                    frontier.append(other)
+    driven = {terminal for name in chosen for terminal in (devices[name][1][0], devices[name][1][2])}
+    inputs = sorted(node for node in seen if node not in driven)
+    others = [node for node in inputs if node != clock]
+    if clock not in inputs or len(others) != 1 or len(chosen) < 2:
+        raise RunFailed(f"tspc_counter: the stage that drives {output} has inputs {inputs}, not the clock and one node")
+    body = "".join(devices[name][0] + "\n" for name in sorted(chosen))
+    return f".subckt counter_output {supply} {ground} {clock} {others[0]} {output}\n{body}.ends\n", len(chosen)
+
+
+LOGIC_INPUTS = ("rate2", "rate1", "rate0", "icp3", "icp2", "icp1", "icp0", "band2", "band1", "band0", "rst_n", "wide", "fb", "ref")
+LOGIC_OUTPUTS = ("locked", "pd", "cmfb_force", "preset1", "preset0", "mod2", "mod1", "mod0",
+                 "icp3", "icp2", "icp1", "icp0", "band2", "band1", "band0")
+
+
+def logic_lines(where, library, band, code, rate):
+    """lunaquad_control in manual mode through d_cosim, between adc and dac bridges at 1.2 V.
+
+    The vectors are listed from their top bit down, as the Verilator shim maps them. Its outputs drive
+    the pump's icp and preset pins and the mod lines through 1 kOhm; pd and cmfb_force stay held by the
+    deck, so the bias and the CMFB see the same static levels as in the transistor check."""
+    high = where["vdd_lv"]
+    body = (f".model control d_cosim simulation=\"{library}\" delay=100p\n"
+            f".model logic_in adc_bridge in_low={0.4 * high:.4f} in_high={0.6 * high:.4f} rise_delay=10p fall_delay=10p\n"
+            f".model logic_out dac_bridge out_low=0 out_high={high:.4f} out_undef={0.5 * high:.4f} "
+            "input_load=1e-15 t_rise=50p t_fall=50p\n")
+    settings = {f"rate{bit}": rate >> bit & 1 for bit in range(3)}
+    settings |= {f"icp{bit}": code >> bit & 1 for bit in range(4)} | {f"band{bit}": band >> bit & 1 for bit in range(3)}
+    for name, level in settings.items():
+        body += logic_level(f"set_{name}", f"set_{name}", level)
+    body += "vrst_n rst_n_drive 0 pwl(0 0 1n 0 1.05n {vdd_lv})\nrrst_n rst_n_drive set_rst_n 1k\n"
+    analog = [name if name in ("wide", "fb", "ref") else f"set_{name}" for name in LOGIC_INPUTS]
+    body += f"alogic_in [{' '.join(analog)}] [{' '.join(name + '_in' for name in LOGIC_INPUTS)}] logic_in\n"
+    body += (f"acontrol [{' '.join(name + '_in' for name in LOGIC_INPUTS)}] "
+             f"[{' '.join(name + '_out' for name in LOGIC_OUTPUTS)}] control\n")
+    body += (f"alogic_out [{' '.join(name + '_out' for name in LOGIC_OUTPUTS)}] "
+             f"[{' '.join('logic_' + name for name in LOGIC_OUTPUTS)}] logic_out\n")
+    for name in ("icp3", "icp2", "icp1", "icp0", "preset1", "preset0"):
+        body += f"rlogic_{name} logic_{name} {name} 1k\n"
+    for name in ("mod2", "mod1", "mod0", "locked"):
+        body += f"rlogic_{name} logic_{name} {name}_pin 1k\nc{name}_pin {name}_pin 0 5f\n"
+    return body
+
+
+def settling_deck(where, code, vcm, vd, guess, fit, port, output_stage, edges_at, release, logic=None):
     period = 1 / F_REF
-    body += f"vref_source ref_source 0 pulse(0 {{vdd_lv}} {ref_start:.6e} 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})\n"
-    body += "rref ref_source ref 100\n"
-    codes = {f"icp{bit}": code >> bit & 1 for bit in range(4)} | {"preset0": 0, "preset1": 0, "cmfb_force": 0, "pd": 0}
-    for name, level in codes.items():
+    phase = f"(time-{FIRST_EDGE:.6e}+v(lead)*1n)/{period:.6e}"
+    mutual = f"cport_pn vtp vtn {port['cmutual']:.6e}\n" if port["cmutual"] > 0 else ""
+    body = supplies() + SOLVER
+    body += SETTLING.format(period=f"{period:.6e}", output_stage=output_stage, phase=phase, edge=CLOCK_EDGE,
+                            a0=fit[0], a1=fit[1], a2=fit[2], cself=port["cself"], mutual=mutual,
+                            ip=port["ip"], in_=port["in"])
+    body += reference_source(where, edges_at)
+    held = {"cmfb_force": 0, "pd": 0}
+    if logic:
+        body += logic_lines(where, logic["library"], logic["band"], code, logic["rate"])
+    else:
+        held |= {f"icp{bit}": code >> bit & 1 for bit in range(4)} | {"preset0": 0, "preset1": 0}
+    for name, level in held.items():
         body += logic_level(name, name, level)
     body += "xpll vdda vddd 0 ref fb wide icp0 icp1 icp2 icp3 preset0 preset1 cmfb_force pd settling\n"
-    body += "cwide_load wide 0 5f\n"
-    body += held_lines(vcm, vd)
+    body += "cfb_load fb 0 5f\ncwide_load wide 0 5f\n"
+    body += held_lines(vcm, vd, release)
     body += "vlead_start lead_start 0 0\nslead_start lead_start xpll.lead release 0 release on\n"
-    body += "".join(f".nodeset v({node})={value:.6g}\n" for node, value in guess.items())
+    body += guess
+    run = edges_at[-1] + 0.5 * period if edges_at else FIRST_EDGE + 3e-9
     saved = "v(ref) v(fb) v(wide) v(xpll.lead) v(xpll.vcp) v(xpll.vcn) v(xpll.cmfb_on) i(vdda) i(vddd)"
+    if logic:
+        saved += " " + " ".join(f"v(logic_{name})" for name in LOGIC_OUTPUTS)
     control = [".control", "set num_threads=1", f"save {saved}",
-               f"tran {SETTLING_STEP:.4e} {RUN:.4e} 0 {SETTLING_STEP:.4e}",
+               f"tran {SETTLING_STEP:.4e} {run:.4e} 0 {SETTLING_STEP:.4e}",
                "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
                f"wrdata {where['dir'] / 'settling_wave.txt'} {saved}", ".endc"]
     return body + "\n".join(control)
 
 
-def measure_settling(where):
+def reference_edges(first, cycles, shift_from=None, shift=0.0):
+    return [first + k / F_REF - (shift if shift_from is not None and k >= shift_from else 0.0) for k in range(cycles)]
+
+
+def measure_settling(where, logic=None):
     names = ["v(ref)", "v(fb)", "v(wide)", "v(xpll.lead)", "v(xpll.vcp)", "v(xpll.vcn)", "v(xpll.cmfb_on)"]
+    if logic:
+        names += [f"v(logic_{name})" for name in LOGIC_OUTPUTS]
     data = waveform.read_wrdata(where["dir"] / "settling_wave.txt", names)
     t = data["time"]
     half = where["vdd_lv"] / 2
     ref = edges.crossings(t, data["v(ref)"], half)
     fb = edges.crossings(t, data["v(fb)"], half)
-    if ref.size < LOCK_CYCLES + 2:
-        raise RunFailed("settling run: too few reference edges")
+    if ref.size < PRE_CYCLES + MODEL_CYCLES + LOCK_CYCLES:
+        raise RunFailed(f"settling run: {ref.size} reference edges")
     errors = lock.phase_errors(ref, fb, 1 / F_REF)
+    step_edge = ref[PRE_CYCLES]
     window = slice(ref.size - LOCK_CYCLES - 1, ref.size - 1)
     start, stop = ref[window][0], ref[window][0] + LOCK_CYCLES / F_REF
     in_window = (fb >= start - 0.5 / F_REF) & (fb < stop + 0.5 / F_REF)
     wide = edges.time_above(t, data["v(wide)"], half, start, stop)
     figures = lock.lock_figures(errors[window], fb[in_window], 1 / F_REF, wide)
     final = float(np.nanmean(errors[window]))
-    settled = lock.settle_time(ref, errors, final, lock.SPREAD_LIMIT)
+    settled = lock.settle_time(ref[PRE_CYCLES:], errors[PRE_CYCLES:], final, lock.SPREAD_LIMIT)
     after = settled if math.isfinite(settled) else start
-    figures["settle_ns"] = (settled - ref[0]) * 1e9 if math.isfinite(settled) else float("nan")
+    figures["settle_ns"] = (settled - step_edge) * 1e9 if math.isfinite(settled) else float("nan")
     figures["cmfb_on_ns"] = edges.time_above(t, data["v(xpll.cmfb_on)"], half, after, t[-1]) * 1e9
-    # Output edges of the behavioural oscillator: fb runs v(lead) ns ahead of its nominal edges.
+    # Output edges of the behavioural oscillator: they run v(lead) ns ahead of their nominal times.
     nominal = np.arange(math.ceil(start * F_TARGET), math.floor(stop * F_TARGET)) / F_TARGET
     out = nominal - np.interp(nominal, t, data["v(xpll.lead)"]) * 1e-9
     figures["spur_dbc"] = spur.ref_spur_dbc(out, F_REF, start, LOCK_CYCLES)
@@ -419,111 +469,273 @@ def measure_settling(where):
     late = t >= start
     figures["vcm_end_v"] = float(np.mean((vcp + vcn)[late] / 2))
     figures["vd_end_v"] = float(np.mean((vcp - vcn)[late]))
+    figures["cm_drift_mv_us"] = lock.drift_rate(t, (vcp + vcn) / 2, start, stop, 1 / F_REF) * 1e-3
     figures["error_mean_ps"] = final * 1e12
+    figures["step_ps"] = float(errors[PRE_CYCLES] - np.nanmean(errors[1:PRE_CYCLES])) * 1e12
+    if logic:
+        figures |= logic_figures(data, ref, where["vdd_lv"], logic)
     step = max(1, t.size // 4000)
-    trajectory = {"ref_edges": ref.tolist(), "errors": np.nan_to_num(errors, nan=0.0).tolist(),
-                  "time": t[::step].tolist(), "vd": (vcp - vcn)[::step].tolist()}
-    return figures, trajectory
+    trajectory = {"ref_edges": ref.tolist(), "errors": [None if math.isnan(e) else float(e) for e in errors],
+                  "step_index": PRE_CYCLES, "time": t[::step].tolist(), "vd": (vcp - vcn)[::step].tolist()}
+    return figures, trajectory, errors[PRE_CYCLES:]
 
 
-def measure_check(where, error_locked):
-    """Count and sign of the correction over the ten transistor cycles, and the power."""
+def logic_figures(data, ref, high, logic):
+    """The logic's outputs read back at the 1.2 V levels: its codes before the step, and locked at the end."""
+    t = data["time"]
+
+    def word(names, at):
+        return sum(int(np.interp(at, t, data[f"v(logic_{name})"]) > high / 2) << bit
+                   for bit, name in enumerate(reversed(names)))
+
+    before = ref[PRE_CYCLES] - 1e-9
+    codes = {"icp": word(("icp3", "icp2", "icp1", "icp0"), before), "preset": word(("preset1", "preset0"), before),
+             "mod": word(("mod2", "mod1", "mod0"), before), "band": word(("band2", "band1", "band0"), before)}
+    wanted = {"icp": logic["code"], "preset": 0, "mod": logic["rate"], "band": logic["band"]}
+    wrong = {name: (codes[name], wanted[name]) for name in wanted if codes[name] != wanted[name]}
+    if wrong:
+        raise RunFailed(f"settling run: the logic was not in manual mode at the step: {wrong} (read, wanted)")
+    return {"logic_locked": int(data["v(logic_locked)"][-1] > high / 2), "logic_mod": codes["mod"]}
+
+
+def build_logic(where):
+    """lunaquad_control with its manual-mode wrapper, compiled by Verilator for d_cosim in this run's folder."""
+    folder = where["dir"] / "cosim"
+    folder.mkdir(exist_ok=True)
+    script = Path(shutil.which("ngspice")).resolve().parent.parent / "share" / "ngspice" / "scripts" / "vlnggen"
+    sources = [ROOT / "rtl" / "cosim" / "lunaquad_cosim.sv", *sorted((ROOT / "rtl").glob("lunaquad_*.sv"))]
+    if not script.is_file() or not sources[0].is_file():
+        raise RunFailed(f"logic build: {script if not script.is_file() else sources[0]} is missing")
+    started = os.times()
+    with open(folder / "vlnggen.log", "w") as out:
+        done = subprocess.run(["ngspice", str(script), "--", "--top-module", "lunaquad_cosim", *map(str, sources)],
+                              stdout=out, stderr=subprocess.STDOUT, cwd=folder)
+    finished = os.times()
+    # vlnggen names the library after the first .v source, so .sv sources give a bare ".so"
+    library = folder / "lunaquad_cosim.so"
+    if done.returncode or not (folder / ".so").is_file():
+        raise RunFailed(f"logic build: vlnggen exit {done.returncode}, no library (see {folder / 'vlnggen.log'})")
+    (folder / ".so").replace(library)
+    cpu = (finished.children_user - started.children_user) + (finished.children_system - started.children_system)
+    return library, cpu
+
+
+# The lines are held at the start control while the logic leaves reset and takes its settings, with
+# the reference aligned to fb, and are let go 3 ns after the last of these cycles; the reference then
+# steps 0.5 ns early, as in the model's step from lock.
+PRE_CYCLES = 12
+STEP_CYCLES = 150
+
+
+def settling_run(where, code, vcm, vd, guess, fit, port, cpu, logic=None):
+    output_stage, count = counter_output_stage(where["netlist"])
+    stage(f"settling run: operating point and first fb edge ({count} devices of the counter's output stage)")
+    deck = settling_deck(where, code, vcm, vd, guess, fit, port, output_stage, [], 1e-12, logic)
+    solved, cpu["settling_op"] = solve_op(where, "settling_op", deck)
+    deck = settling_deck(where, code, vcm, vd, solved, fit, port, output_stage, [], 1e-12, logic)
+    _, cpu["settling_start"] = ngspice(where, "settling_start", deck)
+    data = waveform.read_wrdata(where["dir"] / "settling_wave.txt", ["v(fb)"])
+    rising = edges.crossings(data["time"], data["v(fb)"], where["vdd_lv"] / 2)
+    rising = rising[rising > FIRST_EDGE - 1e-9]
+    if rising.size == 0:
+        raise RunFailed("settling_start: fb never rose")
+    first = float(rising[0])
+
+    stage(f"settling run: {PRE_CYCLES} cycles held, then {STEP_CYCLES} cycles from a {PHASE_STEP * 1e9:.1f} ns step"
+          + (" with the logic through d_cosim" if logic else ""))
+    reference = reference_edges(first, PRE_CYCLES + STEP_CYCLES, PRE_CYCLES, PHASE_STEP)
+    release = first + (PRE_CYCLES - 1) / F_REF + 3e-9
+    deck = settling_deck(where, code, vcm, vd, solved, fit, port, output_stage, reference, release, logic)
+    _, cpu["settling"] = ngspice(where, "settling", deck)
+    return measure_settling(where, logic)
+
+
+# TRANSISTOR CHECK
+# Ten reference cycles on transistors alone, started in lock: the control where the transistor ring
+# runs at 3.2 GHz, and the reference at the settling run's locked alignment. The reference moves
+# 30 ps early at STEP_AT, and the control must turn the right way.
+CHECK_CYCLES = 11
+STEP_AT = 6
+CHECK_STEP = 30e-12
+
+
+def measure_check(where, first_edge, error_locked, kvco):
     data, ref, fb, out = loop_edges(where, ["v(xpll.vcp)", "v(xpll.vcn)", "i(vdda)", "i(vddd)"])
     t = data["time"]
-    if fb.size < CHECK_CYCLES + 2:
-        raise RunFailed(f"transistor check: {fb.size} fb edges for {CHECK_CYCLES} cycles")
+    fb = fb[fb > first_edge - 0.5 / F_REF]
+    if ref.size < CHECK_CYCLES or fb.size < CHECK_CYCLES:
+        raise RunFailed(f"transistor check: {ref.size} reference and {fb.size} fb edges for {CHECK_CYCLES} cycles")
+    ref, fb = ref[:CHECK_CYCLES], fb[:CHECK_CYCLES]
     # The period up to the second fb edge still holds the dividers' start from their operating point,
-    # where the level shifter's coupling capacitors settle, so the count starts at the second edge.
-    counts = [int(np.sum((out >= fb[k]) & (out < fb[k + 1]))) for k in range(1, fb.size - 1)]
+    # where the level shifter's coupling capacitors settle, so counts and drift start at the second edge.
+    counts = check.cycle_counts(out, fb)[1:]
     errors = lock.phase_errors(ref, fb, 1 / F_REF)
+    in_lock = errors[1:STEP_AT]
+    drift = check.drift_per_cycle(in_lock)
     vd = data["v(xpll.vcp)"] - data["v(xpll.vcn)"]
-    change = float(vd[-1] - np.interp(ref[0], t, vd))
-    offset = float(np.nanmean(errors) - error_locked)
-    start, stop = ref[1], ref[1] + (ref.size - 2) / F_REF
+    samples = np.interp(ref - 1e-9, t, vd)
+    before, after = check.control_rates(samples[1:], STEP_AT - 1)
+    error_change = check.step_change(errors, STEP_AT)
+    start, stop = ref[1], ref[-1]
     power = -(edges.mean_over(t, data["i(vdda)"], start, stop) * where["vdd"]
               + edges.mean_over(t, data["i(vddd)"], start, stop) * where["vdd_lv"])
     return {"count_ok": int(all(count == N for count in counts)), "counts_min": min(counts), "counts_max": max(counts),
-            "correction_ok": int(change * offset > 0), "check_vd_change_mv": change * 1e3,
-            "check_error_ps": float(np.nanmean(errors)) * 1e12, "check_offset_ps": offset * 1e12, "power_mw": power * 1e3}
+            "correction_ok": int(check.correction_ok(before, after, error_change, np.sign(kvco))),
+            "check_rate_change_mv": (after - before) * 1e3, "check_error_change_ps": error_change * 1e12,
+            "check_spe_ps": abs(float(np.mean(in_lock))) * 1e12, "check_error_ps": float(np.mean(in_lock)) * 1e12,
+            "check_offset_ps": (float(np.mean(in_lock)) - error_locked) * 1e12,
+            "drift_ps_cycle": drift * 1e12, "power_mw": power * 1e3}, errors
+
+
+def transistor_check(where, band, code, vcm, vd_settled, guess, fit, kvco, error_locked, cpu):
+    stage("ring at the settled control")
+    settled, cpu["ring_settled"] = ring_point(where, band, vcm, vd_settled, guess["bias"], "ring_settled")
+    slope = F_TARGET * (fit[1] + 2 * fit[2] * vd_settled)
+    vd = vd_settled + (F_TARGET - settled["f"]) / slope
+    figures = {"ring_settled_ppm": (settled["f"] / F_TARGET - 1) * 1e6,
+               "settled_drift_ps_cycle": (F_TARGET / settled["f"] - 1) / F_REF * 1e12, "check_vd_v": vd}
+
+    stage("transistor check: operating point and first fb edge")
+    edge, start, cpu["check_start"], frequency = transistor_start(where, band, code, vcm, vd, guess["loop"])
+    figures["start_ring_ppm"] = (frequency / F_TARGET - 1) * 1e6
+    figures["start_drift_ps_cycle"] = (F_TARGET / frequency - 1) / F_REF * 1e12
+    first = edge - error_locked
+    stage(f"transistor check: {CHECK_CYCLES - 1} reference cycles, reference {CHECK_STEP * 1e12:.0f} ps early from cycle {STEP_AT}")
+    reference = reference_edges(first, CHECK_CYCLES, STEP_AT, CHECK_STEP)
+    deck = loop_deck(where, band, code, vcm, vd, start, reference, reference[-1] + 0.6 / F_REF)
+    _, cpu["check"] = ngspice(where, "loop", deck)
+    found, errors = measure_check(where, edge, error_locked, kvco)
+    return figures | found, errors
 
 
 def whole_loop(where, band, code, vcm, vd, guess, cpu):
-    """The whole transistor loop for 1.5 us from the start point, as the make target loop-full runs it."""
-    ref_start = first_fb_edge(where, band, code, vcm, vd, guess) - PHASE_STEP
-    _, cpu["whole"] = ngspice(where, "loop", loop_deck(where, band, code, vcm, vd, guess, ref_start, RUN))
-    figures, _ = measure_loop(where)
-    for name in ("locked", "spe_ps", "spread_ps", "period_ppm", "wide_ns", "settle_ns", "spur_dbc", "power_mw", "cmfb_on_ns"):
+    """The whole transistor loop for 1.5 us from the start point, as the make target loop-whole runs it."""
+    edge, start, cpu["whole_start"], _ = transistor_start(where, band, code, vcm, vd, guess["loop"])
+    cycles = int((RUN - REF_RAMP) * F_REF) + 1
+    _, cpu["whole"] = ngspice(where, "loop", loop_deck(where, band, code, vcm, vd, start,
+                                                      reference_edges(edge - PHASE_STEP, cycles), edge + RUN))
+    figures = measure_loop(where)
+    for name in ("locked", "spe_ps", "spread_ps", "period_ppm", "wide_ns", "settle_ns", "spur_dbc", "power_mw",
+                 "cmfb_on_ns", "cm_drift_mv_us"):
         print(f"whole_{name} = {figures[name]:.6g}")
-    print(f"cpu_whole_s = {cpu['whole']:.1f}")
+    print(f"cpu_whole_s = {sum(cpu.values()):.1f}")
+
+
+def calibration(where, cpu):
+    """The model bench at this corner (block measurements, fit, model runs), and what its calibration chose
+    at 3.2 GHz: band, pump code, and the lock control of the model."""
+    stage("model bench: block measurements, parameter fit and model runs at this corner")
+    # One worker, since the five corners of this bench already run side by side.
+    model.WORKERS = 1
+    result = model.run(where)
+    cpu |= {f"model_{name}": seconds for name, seconds in result["cpu"].items()}
+    band, code = result["band"], result["code"]
+    parameters = result["params"]
+    curve = required(parameters, [f"ring_f_{band}_{k}" for k in range(len(CONTROL_POINTS))], "model parameters")
+    if any(np.diff(curve) <= 0):
+        raise RunFailed(f"band {band}: frequency not monotonic in the control: {curve}")
+    fit = np.polyfit(CONTROL_POINTS, np.array(curve) / F_TARGET, 2)[::-1]
+    return result, band, code, result["vcm"], result["lock_vd"], fit
+
+
+def model_agreement(step_file, step_errors, band, code):
+    """Largest difference of the model's and the settling run's responses to the 0.5 ns step, in % of it."""
+    data = json.loads(Path(step_file).read_text())
+    if abs(data["step_s"] - PHASE_STEP) > 1e-15 or (data["band"], data["icp"]) != (band, code):
+        raise RunFailed(f"{step_file}: a step of {data['step_s']} s at band {data['band']}, icp {data['icp']}, "
+                        f"not {PHASE_STEP} s at band {band}, icp {code}")
+    # The model gives ref minus fb; this bench takes fb minus ref, positive when fb lags.
+    modelled = -np.asarray(data["phase_error_s"], float)[:MODEL_CYCLES]
+    settled = np.asarray(step_errors, float)[:MODEL_CYCLES]
+    return agreement.step_error_pct(modelled, settled, PHASE_STEP, MODEL_CYCLES)
+
+
+def line_buffered_children():
+    """Make every ngspice that this bench starts write its stdout line by line, as stdbuf -oL does.
+
+    Written to a log, ngspice's stdout is block-buffered while its notes on stderr are not, and a note
+    landed inside a printed pump current (pump_dn_13 = 0Note: ...) in the model bench's sweep at typical."""
+    stdbuf = shutil.which("stdbuf")
+    library = Path(stdbuf).resolve().parent.parent / "libexec" / "coreutils" / "libstdbuf.so" if stdbuf else None
+    if library is None or not library.is_file():
+        raise RunFailed("stdbuf's libstdbuf.so is not installed, so ngspice's logs could interleave mid-line")
+    preload = os.environ.get("LD_PRELOAD", "")
+    os.environ["LD_PRELOAD"] = f"{library} {preload}".strip()
+    os.environ["_STDBUF_O"] = "L"
 
 
 def main():
     where = corner()
+    line_buffered_children()
     cpu = {}
-
-    vcm, guess, cpu["bias"] = reference_level(where)
-    frequency, cpu["ring"] = ring_curves(where, vcm, FIRST_BANDS, "ring_char")
-    try:
-        band, margin = pick_band(frequency)
-    except RunFailed:
-        others = [band for band in range(8) if band not in FIRST_BANDS]
-        more, cpu["ring_more"] = ring_curves(where, vcm, others, "ring_more")
-        frequency |= more
-        band, margin = pick_band(frequency)
-    vd, kvco, curve, cpu["band"] = band_curve(where, band, vcm, frequency)
-    currents, cpu["pump"] = pump_codes(where, vcm, vd)
-    code, target = pick_code(currents, kvco)
-    fit = np.polyfit(CONTROL_POINTS, np.array(curve) / F_TARGET, 2)[::-1]
+    result, band, code, vcm, vd, fit = calibration(where, cpu)
+    model.show(result["figures"])
+    model.show(result["measured"])
+    stage("bias and PFD operating point")
+    guess, cpu["bias"] = start_guess(where)
+    kvco = F_TARGET * (fit[1] + 2 * fit[2] * vd)
     if "--whole" in sys.argv:
         whole_loop(where, band, code, vcm, vd, guess, cpu)
-        return
+        return 0
 
-    first = 4e-9  # fb starts low, so its first edge is a rising one and the PFD starts settled
-    deck = settling_deck(where, code, vcm, vd, guess, fit, first, first - PHASE_STEP)
-    # The transient's own operating point fails at the fast corner where a plain op converges, so the
-    # op is solved first and every node of it starts the transient as a .nodeset.
-    head, control = deck.split(".control", 1)
-    text, cpu["settling_op"] = ngspice(where, "settling_op", head + ".control\nset num_threads=1\nop\nprint all\n.endc")
-    start = "".join(f".nodeset v({node})={value:.9g}\n" for node, value in values(text).items()
-                    if not node.startswith(("n.", "q.", "b.")) and node not in ("vdda", "vddd"))
-    _, cpu["settling"] = ngspice(where, "settling", head + start + ".control" + control)
-    figures, trajectory = measure_settling(where)
+    # The quadratic fit misses the transistor ring by about 0.1% near 3.2 GHz, which is 10 ps a
+    # reference cycle, so the fit is moved to pass through the ring measured at the start control.
+    stage("ring and its control port at the start control")
+    start, cpu["ring_start"] = ring_point(where, band, vcm, vd, guess["bias"], "ring_start", port=True)
+    fitted = float(np.polyval(fit[::-1], vd))
+    fit[0] += start["f"] / F_TARGET - fitted
 
-    # Ten cycles on transistors, started from the settled lines with the reference 30 ps early.
-    vd_end, vcm_end = figures["vd_end_v"], figures["vcm_end_v"]
-    edge = first_fb_edge(where, band, code, vcm_end, vd_end, guess)
-    error_start = figures["error_mean_ps"] * 1e-12 + CHECK_LEAD
-    _, cpu["check"] = ngspice(where, "loop", loop_deck(where, band, code, vcm_end, vd_end, guess, edge - error_start,
-                                                      edge + (CHECK_CYCLES + 1.5) / F_REF))
-    check = measure_check(where, figures["error_mean_ps"] * 1e-12)
-    figures |= check
+    stage("logic: Verilator build of lunaquad_control for d_cosim")
+    library, cpu["logic_build"] = build_logic(where)
+    logic = {"library": str(library), "band": band, "code": code, "rate": RATE}
+    figures, trajectory, step_errors = settling_run(where, code, vcm, vd, guess["loop"], fit, start, cpu, logic)
     settled_lock = figures["locked"]
-    figures["locked"] = int(settled_lock and check["count_ok"] and check["correction_ok"])
+    figures["model_error_pct"], figures["model_error_cycle"] = model_agreement(result["step_file"], step_errors,
+                                                                               band, code)
 
-    summary = {"corner": where["name"], "band": band, "band_margin": margin, "code": code, "icp_ua": currents[code] * 1e6,
-               "icp_target_ua": target * 1e6, "kvco_mhz_v": kvco / 1e6, "vd_start": vd, "vcm": vcm, "fit": list(fit),
-               "band_curve_ghz": [f / 1e9 for f in curve], "extremes_ghz": {f"{b},{v}": f / 1e9 for (b, v), f in frequency.items()},
-               "figures": figures, "cpu_s": cpu, "trajectory": trajectory}
+    checked, check_errors = transistor_check(where, band, code, figures["vcm_end_v"], figures["vd_end_v"], guess, fit,
+                                             kvco, figures["error_mean_ps"] * 1e-12, cpu)
+    figures |= checked
+    figures["locked"] = int(settled_lock and checked["count_ok"] and checked["correction_ok"])
+
+    figures["fit_start_ppm"] = (fitted * F_TARGET / start["f"] - 1) * 1e6
+    figures["port_current_p_pa"] = start["ip"] * 1e12
+    figures["port_current_n_pa"] = start["in"] * 1e12
+    figures["port_cap_ff"] = start["cself"] * 1e15
+    figures["port_mutual_ff"] = start["cmutual"] * 1e15
+    figures["cpu_s"] = sum(cpu.values())
+
+    summary = {"corner": where["name"], "band": band, "code": code, "kvco_mhz_v": kvco / 1e6, "vd_start": vd, "vcm": vcm,
+               "fit": list(fit), "band_curve_ghz": [float(np.polyval(fit[::-1], v)) * F_TARGET / 1e9 for v in CONTROL_POINTS],
+               "figures": figures, "cpu_s": cpu, "trajectory": trajectory, "model_step_file": str(result["step_file"]),
+               "check_errors_ps": [float(e) * 1e12 for e in check_errors]}
     (where["dir"] / "loop_summary.json").write_text(json.dumps(summary))
 
+    print("model_error_pct compares the model's 0.5 ns step at 3.2 GHz with the settling run's, 100 reference cycles")
     print(f"band = {band}")
     print(f"icp_code = {code}")
-    print(f"icp_ua = {currents[code] * 1e6:.3f}")
     print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
     print(f"vd_start_v = {vd:.4f}")
+    print(f"vcm_start_v = {vcm:.4f}")
     print(f"settling_locked = {settled_lock}")
-    for name in ("locked", "spe_ps", "spread_ps", "period_ppm", "wide_ns", "settle_ns", "spur_dbc", "cmfb_on_ns",
-                 "vcm_end_v", "vd_end_v", "count_ok", "counts_min", "counts_max", "correction_ok", "check_vd_change_mv",
-                 "check_error_ps", "check_offset_ps", "power_mw"):
+    names = ("locked", "logic_locked", "spe_ps", "check_spe_ps", "drift_ps_cycle", "spread_ps", "period_ppm", "wide_ns",
+             "settle_ns", "step_ps", "spur_dbc", "cmfb_on_ns", "cm_drift_mv_us", "power_mw", "model_error_pct",
+             "model_error_cycle", "vcm_end_v", "vd_end_v", "check_vd_v", "fit_start_ppm", "ring_settled_ppm",
+             "settled_drift_ps_cycle", "port_current_p_pa", "port_current_n_pa", "port_cap_ff", "port_mutual_ff",
+             "count_ok", "counts_min", "counts_max", "correction_ok", "check_rate_change_mv", "check_error_change_ps",
+             "check_error_ps", "check_offset_ps", "start_ring_ppm", "start_drift_ps_cycle", "logic_mod")
+    for name in names:
         print(f"{name} = {figures[name]:.6g}")
     for name, seconds in cpu.items():
         print(f"cpu_{name}_s = {seconds:.1f}")
-    print(f"cpu_s = {sum(cpu.values()):.1f}")
+    print(f"cpu_s = {figures['cpu_s']:.1f}")
+    stage(f"done, locked {figures['locked']}, logic_locked {figures['logic_locked']}")
+    return 0
 
 
 if __name__ == "__main__":
     try:
-        main()
+        sys.exit(main())
     except (RunFailed, waveform.WaveformError, ValueError) as problem:
         print(f"loop bench failed: {problem}", file=sys.stderr)
         sys.exit(1)

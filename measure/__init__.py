@@ -1,1 +1,1 @@
-"""Measurements of the transistor loop run: waveform reading, edges, lock, spur, power."""
+"""Measurements of the transistor loop runs: waveform reading, edges, lock, spur, power, check, agreement."""

@@ -55,3 +55,25 @@ def settle_time(times, errors, final, tolerance):
     if outside[-1] == errors.size - 1:
         return float("nan")
     return float(times[outside[-1] + 1])
+
+
+
+def drift_rate(time, value, start, stop, period):
+    """Least-squares slope of value over [start, stop], in units per second, from its mean in each period.
+
+    Means over whole periods of the reference take out its ripple, which a fit to the raw samples
+    would turn into a slope."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.shape != value.shape or time.size < 2:
+        raise ValueError("time and value must be equal arrays of two samples or more")
+    if not (time[0] <= start < stop <= time[-1] * (1 + 1e-12)):
+        raise ValueError("the window is empty or outside the waveform")
+    cycles = int(round((stop - start) / period))
+    if cycles < 3 or abs(cycles * period - (stop - start)) > 1e-3 * period:
+        raise ValueError("the window must hold a whole number of periods, three or more")
+    grid = np.linspace(start, start + cycles * period, cycles * 200 + 1)
+    sampled = np.interp(grid, time, value)
+    means = np.array([np.trapezoid(sampled[k * 200:(k + 1) * 200 + 1], grid[k * 200:(k + 1) * 200 + 1]) / period
+                      for k in range(cycles)])
+    slope, _ = np.polyfit(start + (np.arange(cycles) + 0.5) * period, means, 1)
+    return float(slope)

@@ -49,10 +49,17 @@ def main():
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--table", default="doc/crossings_table.md")
+    parser.add_argument("--decks", nargs="*", help="a subset of the decks, for a rerun")
+    parser.add_argument("--corners", nargs="*", help="a subset of the crossings, for a rerun")
     arguments = parser.parse_args()
     out = ROOT / arguments.out
     out.mkdir(parents=True, exist_ok=True)
-    jobs = [(bench, corner) for bench in DECKS.values() for corner in corners()]
+    decks = arguments.decks or list(DECKS.values())
+    crossings = arguments.corners or corners()
+    unknown = [name for name in decks if name not in DECKS.values()] + [name for name in crossings if name not in corners()]
+    if unknown:
+        parser.error(f"not a deck or crossing here: {', '.join(unknown)}")
+    jobs = [(bench, corner) for bench in decks for corner in crossings]
     with ThreadPoolExecutor(arguments.jobs) as pool:
         results = list(pool.map(lambda job: run(*job, out), jobs))
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import edges, lock, spur, waveform
+from measure import agreement, check, edges, lock, spur, waveform
 
 F_REF = 100e6
 F_OUT = 3.2e9
@@ -127,3 +127,133 @@ def test_missing_vector_fails(tmp_path):
     path.write_text(" time v(ref)\n 0 0\n 1e-11 0.6\n 2e-11 1.2\n")
     with pytest.raises(waveform.WaveformError):
         waveform.read_wrdata(path, ["v(ref)", "v(xpll.fb)"])
+
+
+# COMMON-MODE DRIFT
+@pytest.mark.parametrize("rate", [2e3, -0.5e3])
+def test_drift_rate_known_answer_under_ripple(rate):
+    time = np.linspace(0, 300e-9, 30001)
+    ripple = 5e-3 * np.sin(2 * np.pi * F_REF * time) + 2e-3 * np.sign(np.sin(2 * np.pi * F_REF * time))
+    value = 1.1 + rate * time + ripple
+    assert lock.drift_rate(time, value, 50e-9, 250e-9, 1 / F_REF) == pytest.approx(rate, rel=0.01)
+
+
+def test_drift_rate_needs_the_window_inside_the_waveform():
+    time = np.linspace(0, 100e-9, 101)
+    with pytest.raises(ValueError):
+        lock.drift_rate(time, time, 50e-9, 150e-9, 1 / F_REF)
+    with pytest.raises(ValueError):
+        lock.drift_rate(time, time[:-1], 10e-9, 50e-9, 1 / F_REF)
+    with pytest.raises(ValueError):
+        lock.drift_rate(time, time, 10e-9, 25e-9, 1 / F_REF)
+
+
+# MODEL AGREEMENT
+def step_response(cycles, step, gain=1.0, tau=20.0):
+    k = np.arange(cycles)
+    return step * np.exp(-k / (tau / gain)) * np.cos(k / (2 * tau))
+
+
+def test_agreement_known_answer():
+    first = step_response(120, 0.5e-9)
+    second = first.copy()
+    second[37] += 40e-12
+    error, worst = agreement.step_error_pct(first[:100], second[:100], 0.5e-9)
+    assert error == pytest.approx(8.0, abs=1e-9)
+    assert worst == 37
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_agreement_picks_the_worst_in_both_orders(order):
+    first = np.zeros(100)
+    second = np.zeros(100)
+    second[::order][10] = 30e-12
+    second[::order][70] = -60e-12
+    error, _ = agreement.step_error_pct(first, second, 0.5e-9)
+    assert error == pytest.approx(12.0)
+    assert agreement.step_error_pct(second, first, 0.5e-9)[0] == pytest.approx(12.0)
+
+
+def test_agreement_catches_a_factor_of_two_in_gain():
+    fast, slow = step_response(100, 0.5e-9, 2.0), step_response(100, 0.5e-9, 1.0)
+    assert agreement.step_error_pct(fast, slow, 0.5e-9)[0] > 20
+    assert agreement.step_error_pct(slow, slow * 1.05, 0.5e-9)[0] < 6
+
+
+def test_agreement_catches_a_flipped_sign():
+    response = step_response(100, 0.5e-9)
+    assert agreement.step_error_pct(response, -response, 0.5e-9)[0] == pytest.approx(200.0)
+
+
+@pytest.mark.parametrize("first, second", [(np.zeros(100), np.zeros(101)), (np.zeros(101), np.zeros(100)),
+                                           (np.zeros(80), np.zeros(80)), (np.zeros(0), np.zeros(0))])
+def test_agreement_needs_equal_and_long_enough_trajectories(first, second):
+    with pytest.raises(ValueError):
+        agreement.step_error_pct(first, second, 0.5e-9)
+
+
+def test_agreement_fails_on_a_missing_cycle_or_step():
+    response = step_response(100, 0.5e-9)
+    holed = response.copy()
+    holed[50] = np.nan
+    with pytest.raises(ValueError):
+        agreement.step_error_pct(response, holed, 0.5e-9)
+    with pytest.raises(ValueError):
+        agreement.step_error_pct(response, response, 0.0)
+
+
+# TRANSISTOR CHECK
+def test_cycle_counts_known_answer():
+    fb = np.arange(5) / F_REF
+    out = clock_edges(F_OUT, 32 * 4 + 1)
+    assert check.cycle_counts(out, fb) == [32, 32, 32, 32]
+    assert check.cycle_counts(np.delete(out, 40), fb) == [32, 31, 32, 32]
+    with pytest.raises(ValueError):
+        check.cycle_counts(out, fb[:1])
+
+
+@pytest.mark.parametrize("drift", [12e-12, -3e-12])
+def test_drift_per_cycle_known_answer(drift):
+    errors = 20e-12 + drift * np.arange(5)
+    assert check.drift_per_cycle(errors) == pytest.approx(drift, rel=1e-9)
+
+
+def test_drift_needs_whole_cycles():
+    with pytest.raises(ValueError):
+        check.drift_per_cycle([1e-12, 2e-12])
+    with pytest.raises(ValueError):
+        check.drift_per_cycle([1e-12, np.nan, 2e-12, 3e-12])
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_control_rates_and_correction_sign(sign):
+    samples = np.r_[0.1 + 1e-4 * np.arange(6), 0.1 + 5e-4 + sign * 1e-3 * np.arange(1, 5) + 1e-4 * np.arange(1, 5)]
+    before, after = check.control_rates(samples, 5)
+    assert before == pytest.approx(1e-4)
+    assert after == pytest.approx(1e-4 + sign * 1e-3)
+    assert check.correction_ok(before, after, 30e-12) == (sign > 0)
+    assert check.correction_ok(before, after, -30e-12) == (sign < 0)
+    assert check.correction_ok(before, after, 30e-12, gain_sign=-1) == (sign < 0)
+
+
+def test_correction_needs_a_step_and_samples():
+    with pytest.raises(ValueError):
+        check.correction_ok(0.0, 1e-3, 0.0)
+    with pytest.raises(ValueError):
+        check.control_rates(np.zeros(6), 4)
+
+
+@pytest.mark.parametrize("step", [30e-12, -30e-12])
+def test_step_change_stands_out_of_a_drift(step):
+    errors = -20e-12 - 6e-12 * np.arange(11)
+    errors[6:] += step
+    assert check.step_change(errors, 6) == pytest.approx(step, abs=1e-15)
+
+
+def test_step_change_needs_its_cycles():
+    with pytest.raises(ValueError):
+        check.step_change(np.zeros(5), 1)
+    holed = np.zeros(11)
+    holed[5] = np.nan
+    with pytest.raises(ValueError):
+        check.step_change(holed, 6)

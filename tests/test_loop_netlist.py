@@ -1,0 +1,30 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
+loop = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(loop)
+
+
+def test_output_stage_is_the_flip_flop_and_inverter_that_drive_fb():
+    text, count = loop.counter_output_stage(CASES / "counter_netlist.spice")
+    lines = text.splitlines()
+    assert lines[0] == ".subckt counter_output vddd vss clk tc fb"
+    assert lines[-1] == ".ends"
+    names = sorted(line.split()[0] for line in lines[1:-1])
+    assert count == 13
+    assert names == sorted(["xm_fp1", "xm_fp2", "xm_fn1", "xm_fp3", "xm_fn2", "xm_fn3", "xm_fp4", "xm_fn4", "xm_fn5",
+                            "xm_fn6", "xm_fp6", "xm_fk3", "xm_fk4"])
+    assert not any(name.startswith("xm_s0") for name in names)
+    assert "xm_fn4 qb_f clk nb_f vss sg13_lv_nmos w=0.6u" in text
+    assert ";" not in text
+
+
+@pytest.mark.parametrize("name", ["counter_netlist_cell_output.spice", "no_such_netlist.spice"])
+def test_output_stage_refuses_what_it_cannot_trace(name):
+    with pytest.raises((loop.RunFailed, OSError)):
+        loop.counter_output_stage(CASES / name)
