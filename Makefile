@@ -24,7 +24,7 @@ loop: setup
 	tail -F -n +1 --pid=$$run $(LOOP_LOG) 2>/dev/null | grep --line-buffered '^loop bench:' >&2; \
 	wait $$run; grep -qx 'locked = 1' $(LOOP_LOG)
 
-# the whole transistor loop for 1.5 us at typical (21 CPU minutes in the session build of ngspice, about 77 in the stock one)
+# the whole transistor loop for 1.5 us at typical, after the model bench (about 77 CPU minutes for the loop alone in the stock ngspice)
 loop-whole: setup
 	signoff sim $(CONFIG) loop_whole --corner typical
 
@@ -39,6 +39,8 @@ test: pytest rtl signoff
 # plots from the last typical runs of ring and loop
 plots: setup
 	$(BIN)/python scripts/plots.py build/signoff plots
+	$(BIN)/python model/run.py tests/cases/model_params_typical.txt build/model_plot > build/model_plot.log
+	$(BIN)/python scripts/model_plots.py build/model_plot "typical fit, schematic" plots
 
 behavioural:
 	cd benches/behavioural && for deck in *.sp; do ngspice -b $$deck; done

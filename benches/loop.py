@@ -63,7 +63,15 @@ def solve_op(where, name, deck):
     The transients' own operating points fail at some corners where a plain op converges, so each
     transient starts from an op solved first."""
     head = deck.split(".control", 1)[0]
-    text, cpu = ngspice(where, name, head + ".control\nset num_threads=1\nop\nprint all\n.endc")
+    try:
+        text, cpu = ngspice(where, name, head + ".control\nset num_threads=1\nop\nprint all\n.endc")
+    except RunFailed as problem:
+        # KLU lost the settling run's operating point at fast (bias core, xqa) where the default solver
+        # finds it, so the op alone is solved again without it; the transient keeps KLU.
+        if SOLVER not in head:
+            raise
+        stage(f"{name}: no operating point with KLU ({problem}), solved again with the default solver")
+        text, cpu = ngspice(where, name, head.replace(SOLVER, "") + ".control\nset num_threads=1\nop\nprint all\n.endc")
     solution = {node: value for node, value in values(text).items()
                 if not node.startswith(("n.", "q.", "b.")) and "#" not in node and node not in ("vdda", "vddd")}
     if not solution:

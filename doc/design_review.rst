@@ -33,36 +33,40 @@ First review
      - serious
      - Sweep every band at the low and high presets and keep the band that brackets the target with the
        largest margin. ``cal_fail`` when none does.
-     - The ``loop`` bench picks its band by the same rule from its own ring measurement. The logic
-       bench case is not built yet.
+     - ``logic`` bench case with a target just beyond band 4 (rate 4 takes band 5) and the case with no
+       band bracketing 3.2 GHz (``cal_fail`` rises). The model's cold start at every rate and corner.
    * - R3
      - Cold start filled only the starting rate's entry, so the first change to another rate searched and
        trimmed again (9.4 µs against 4 µs).
      - serious
      - One sweep at cold start calibrates all five rates and writes every entry.
-     - Model ``relock_us`` over the 20 rate changes. Not built yet.
+     - Model ``relock_us`` over the 20 rate changes, each after a cold start at rate 0. ``logic`` bench,
+       every ordered rate change relocks from the table without a sweep.
    * - R4
      - A band drifts about 3% after calibration. A target near the band edge rails, and a relock from the
        same stale entry repeats forever.
      - serious
      - A table relock that has not locked in 3 µs, or a loss of lock in operation, invalidates the entry
        and reruns the sweep. The ring aims at 25% band overlap or more.
-     - ``ring`` figure ``overlap_pct``. The logic bench case with a shifted curve is not built yet.
+     - ``ring`` figure ``overlap_pct``. ``logic`` bench case with the oscillator curve shifted 3% after
+       calibration: the time-out and the loss of lock each invalidate the entry, sweep again and relock.
    * - R5
      - With the trim holding the loop gain within 0.5 to 2 times nominal and R·C moving ±20%, peaking
        reaches 2.36 dB (fast) and 2.80 dB (slow).
      - serious
      - C1/C2 = 50 and a third pole at 30 MHz. Pump codes in steps of about 20%, counts of 64 cycles, gain
        within 10% of nominal after trim.
-     - The behavioural loop decks (design aid). Model ``peaking_db`` is not built yet.
+     - Model ``peaking_db`` at every rate and corner after trim, with ``trim_ratio_0`` to ``trim_ratio_4``
+       printed. The behavioural loop decks (design aid).
    * - R6
      - An npn steering pair on the control lines draws 4 to 9 µA of common mode and 2 to 4 µA of
        difference at 125 °C. At −40 °C its tail falls out of saturation.
      - serious
      - A degenerated sg13_hv transconductor on the lines. Control port at most 0.1 µA differential and
        0.4 µA common mode at 125 °C. ``vcm_ref`` raised to 1.45 V for the transconductor's tail.
-     - ``ring`` figures ``control_leak_ua`` and ``control_leak_cm_ua`` at every corner. The crossing
-       runs are not built yet.
+     - ``ring`` figures ``control_leak_ua`` and ``control_leak_cm_ua`` at every corner and at the
+       crossings. The kit's MOS models carry no gate current, so the figure reads only the convergence
+       shunts and does not show the limit.
    * - R7
      - The first divider loads only the I phase, about 30 fF on a 300 to 650 fF node, giving 2 to 4.5° of
        systematic quadrature error.
@@ -73,7 +77,7 @@ First review
      - 1° systematic and 1.3° random sigma give some one of 20 fixed samples a 19% chance to fail 4°.
      - serious
      - At most 0.5° systematic and 0.9° sigma.
-     - ``quad`` row with 20 samples. Not built yet.
+     - ``quad`` row with 20 samples. Not built yet (next release).
    * - R9
      - A 1 µs transistor run is too short for a 0.5 ns step to settle, and 30 minutes a corner does not
        fit once the block benches run in the same command.
@@ -105,7 +109,9 @@ Second review
      - serious
      - ``relock_us`` shifts the model's bands by 3% either way between calibration and the rate changes.
        The ring aims at about 40% overlap, for drift plus one count on each side.
-     - Model ``relock_us``. Not built yet.
+     - Model ``relock_us``, the worst of the 20 changes run with the ring at 1.00, 1.03 and 0.97 times its
+       calibrated frequency. The ring's overlap is 18 to 23%, not 40%, and no fitted corner needed a sweep
+       under either shift.
    * - S2
      - The window of ``wide`` had no value. A window shorter than the locked pulse (300 ps reset plus
        80 ps of error) raises ``wide`` in every locked cycle, so ``locked`` never rises and the sequencer
@@ -113,8 +119,8 @@ Second review
      - serious
      - The window is 0.5 to 1.0 ns at every corner. ``loop`` reports a loop as locked only if ``wide``
        stayed low over the 20 cycles of its lock window. The model fits the window from the PFD deck.
-     - ``pfd`` deck (``window_ps``, ``wide_at_lock``). ``loop`` figure ``wide_ns``. The model fit is not
-       built yet.
+     - ``pfd`` deck (``window_ps``, ``wide_at_lock``). ``loop`` figure ``wide_ns``. The ``model`` bench
+       measures ``wide_window_s`` at each corner.
    * - S3
      - No run released ``pd`` on transistors, yet the sequencer trusts the bias after a fixed 1 µs. A
        bandgap that needs 3 µs at one corner corrupts the first bands' counts, and one that never starts
@@ -122,8 +128,9 @@ Second review
      - serious
      - The ``bias`` deck ramps the supply and releases ``pd`` at every corner and prints ``settle_us``.
        The model takes the worst result and the sequencer's wait is set from it.
-     - ``bias`` deck at every corner and at slow and cold. The model and sequencer parts are not built
-       yet.
+     - ``bias`` deck at every corner and crossing (worst 0.477 µs at ss, −40 °C, 2.375 V). The sequencer
+       waits 1 µs (``BIAS_WAIT_CYCLES`` = 100), and the model starts its blocks ``bias_settle_s`` after
+       ``pd`` falls.
 
 Review of the first release and of the changed plan
 ---------------------------------------------------

@@ -5,76 +5,110 @@ interface. From a 100 MHz reference it makes four phases (0°, 90°, 180°, 270�
 3.2 GHz (N = 16 to 32). The loop is an integer-N type-II charge-pump PLL. A two-stage HBT CML ring gives I
 and Q directly, and a differential pump drives a differential third-order filter. The pump's common-mode
 feedback is windowed: it is off while the control common mode stays within 100 mV of its target, so a
-locked loop injects nothing at the reference rate.
+locked loop injects nothing at the reference rate. On-chip logic starts the loop, sweeps the ring's eight
+bands once for all five rates, trims the pump current so that the loop gain is the same at every rate,
+and relocks from a per-rate table on a rate change.
 
 ```
 ref 100 MHz ──► pfd ──up/dn──► charge_pump ══vcp/vcn══► loop_filter ══vtp/vtn══► ring_vco ──I,Q──► clock_buffer ──► spine
                  ▲               ▲ cmfb (windowed)                               ▲ band[2:0]   │
-                 │ fb            │ icp[3:0], preset                              │             ▼
+                 │ fb, wide      │ icp[3:0], preset                              │             ▼
             tspc_counter ◄── level_shifter ◄── cml_divider ◄── cml_divider ◄───────────────────┘
               mod[2:0]                                        bias (bandgap) feeds every block
+                 ▲
+   lunaquad_control (band sweep, gain trim, lock detect, registers, rate table), clocked by ref
 ```
 
-Release 0.1 is the whole loop on first-cut transistors, locking at 3.2 GHz at the typical, slow and fast
-corners. Nothing is drawn yet, and the logic and the model are not written (see Status).
+Release 0.2 adds the control logic, the real-number model fitted to the transistors at each corner, and
+the five corners of the locked limits. Nothing is drawn yet. Every analog figure below is from the
+schematic with estimated wire loads.
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, from one `signoff run signoff/lunaquad.toml`
-in CI (stock ngspice 45). Loop figures come from the `loop` bench in the two-run form described under
-Blocks. Rows not listed here are open (see `signoff/pending`).
+Figures from one `signoff run signoff/lunaquad.toml` of `.ci/run` on a clean clone (stock ngspice 45,
+8 cores), started at 03:28 UTC on 22 December 2026 on commit c4a0adb. That run had not ended when this page was written: its `ring`, `chain` and `model` benches had ended at all five corners, its `loop` bench at four, and the faults had not started. "model" is the real-number model fitted at that corner to the schematic by the
+`model` bench, "settling" the `loop` bench's settling run (transistor bias, PFD, pump, CMFB and filter
+around a behavioural oscillator and divider fitted at the corner), "check" its ten reference cycles of
+the whole transistor loop. Rows not listed are open (see `signoff/pending`).
 
-| Row | Limit | Typical | Slow | Fast | Bench and run |
-|---|---|---|---|---|---|
-| Lowest frequency, band 0 (GHz) | ≤ 1.6 | 1.350 | 1.267 | 1.519 | `ring` deck |
-| Highest frequency, band 7 (GHz) | ≥ 3.2 | 5.130 | 4.177 | 6.332 | `ring` deck |
-| Least band overlap (%) | ≥ 10 | 30.4 | 30.1 | 31.8 | `ring` deck |
-| Lock at 3.2 GHz | 1 | 1 | 1 | 1 | `loop`, settling run and transistor check |
-| Static phase error (ps) | ≤ 80 | 0.45 | 5.18 | 0.56 | `loop`, settling run |
-| Reference spur (dBc) | ≤ −35 (stretch −45) | −87.7 | −85.4 | −90.7 | `loop`, settling run |
-| CMFB on after lock (ns) | 0 | 0 | 0 | 0 | `loop`, settling run |
-| Power (mW) | ≤ 60 | 45.4 | | | `loop`, transistor check |
+| Row | Limit | typical | slow | fast | slow_fast_rc | fast_hot | Bench, source |
+|---|---|---|---|---|---|---|---|
+| Lowest frequency, band 0 (GHz) | ≤ 1.6 | 1.059 | 0.988 | 1.189 | 1.452 | 1.384 | `ring` deck |
+| Highest frequency, band 7 (GHz) | ≥ 3.2 | 4.979 | 4.081 | 6.048 | 5.174 | 5.662 | `ring` deck |
+| Least band overlap (%) | ≥ 10 | 19.2 | 18.2 | 22.3 | 22.8 | 21.8 | `ring` deck |
+| Chain counts 32 at both ends of every band | 1 | 1 | 1 | 1 | 1 | 1 | `chain` deck |
+| Relock after a rate change (µs) | ≤ 4 | 2.33 | 2.71 | 1.92 | 1.98 | 1.97 | model |
+| Peaking after trim, worst rate (dB) | ≤ 2 | 0.98 | 0.95 | 1.19 | 1.26 | 1.14 | model |
+| Cold start at 3.2 GHz (µs) | ≤ 15 (stretch) | 14.26 | 14.97 | 13.97 | 14.37 | 14.35 | model |
+| Lock at 3.2 GHz | 1 | 1 | stopped | stopped | stopped | not ended | settling and check |
+| Static phase error (ps) | ≤ 80 | 18.5 | stopped | stopped | stopped | not ended | settling |
+| Reference spur (dBc) | ≤ −35 (stretch −45) | -84.9 | stopped | stopped | stopped | not ended | settling |
+| CMFB on after lock (ns) | 0 | 0 | stopped | stopped | stopped | not ended | settling |
+| Model against transistors, 0.5 ns step (%) | ≤ 20 | 4.5 | stopped | stopped | stopped | not ended | model and settling |
+| Power (mW) | ≤ 60, typical only | 45.4 | | | | | check |
 
-Behind those figures, from the same run:
+"stopped" marks a `loop` run that ended with no figure, and "not ended" one still running when this page was written. At slow, `slow_fast_rc` and fast the whole loop's
+operating point (slow, `slow_fast_rc`) or the settling run's (fast) failed in the bias core with KLU. The
+bench now solves such an operating point again with the default solver, which converged by hand at slow
+and fast from the same decks; it has not been through the bench since. At `fast_hot` the transistor check
+stops on a time step too small in the first divider (see Known issues), and in this run it was still in its
+check. These rows stay in `signoff/pending`.
 
-| Loop bench figure | Typical | Slow | Fast |
-|---|---|---|---|
-| band, `icp` code (µA) | 5, 8 (43.1) | 5, 9 (44.4) | 4, 6 (35.3) |
-| Kvco near 3.2 GHz (MHz/V) | 636 | 613 | 694 |
-| settling: 0.5 ns step settled to 10 ps (ns) | 540 | 580 | 680 |
-| settling: spread about the mean, last 20 cycles (ps) | 0.18 | 0.38 | 0.35 |
-| check: output cycles per feedback period | 32 | 32 | 32 |
-| check: mean phase error (ps) and control change (mV) | −58.8, −7.1 | −32.2, −3.1 | −91.9, −9.2 |
-| CPU seconds of the bench (stock ngspice) | 994 | 970 | 1221 |
+Behind the typical `loop` figures, from the same run: band 5, `icp` code 7, Kvco 710 MHz/V near
+3.2 GHz, spread 0.93 ps over the last 20 cycles, the logic's own `locked` 1, common-mode drift
+−3.5 mV/µs, and in the transistor check 32 output cycles in every feedback period, a correction of the
+right sign, a mean phase error of 47.7 ps and a drift of −7.9 ps a cycle (it does not start in lock, see
+Known issues). The model's trimmed gain ratios over the five rates are 0.76 to 1.33 of nominal over the
+corners, and it gives a CMFB turn-on every 18.4 to 34.4 µs in a long lock.
 
-The whole transistor loop (`make loop-whole`, typical, schematic, session build of ngspice) locked from the same
-0.5 ns step: spread 0.84 ps, period within 8 ppm, 870 ns to settle, static phase error 21.7 ps, spur
-−78.9 dBc, power 45.4 mW and the CMFB never on after lock. Its 1.5 µs took 1288 CPU seconds (21 minutes)
-in that build, under the plan's 25 minutes, and about 77 minutes in the stock build (3.6 times as long),
-over both the 25 minutes and the 60 minutes of a row's bench.
-The whole loop's static phase error (21.7 ps) is larger than the settling run's (0.45 ps). The cause has
-not been traced. The check run's mean phase error (−58.8 ps at typical, against about +30 ps at its start)
-shows the transistor ring running ahead of the fitted oscillator at the settled control.
+The `ring` deck at ff, −40 °C, 2.625 V with wcs passives (a crossing, run outside CI) gives 0.817 GHz,
+4.776 GHz and 19.2% of least overlap.
 
 ![ring tuning](plots/tuning_curves.png)
 ![lock transient](plots/lock_transient.png)
+![model cold start](plots/model_cold_start.png)
+![model closed-loop transfer](plots/model_transfer.png)
 
-The plots are drawn by `scripts/plots.py` from the CI run above: the band edges of the `ring` deck and the
-settling run of the `loop` bench, both at typical.
+`scripts/plots.py` draws the tuning curves and the settling run from the typical `ring` and `loop` runs,
+and `scripts/model_plots.py` the model's cold start at 3.2 GHz and its closed-loop transfer at each rate
+from `model/run.py` on the fitted typical set (`tests/cases/model_params_typical.txt`). `make plots`
+redraws all four.
+
+## CI time
+
+CPU minutes of each bench a corner in this release, from the runs named, against the plan's estimate.
+The `model` and `loop` figures are the benches' own `cpu_s` in the CI run above, the deck figures the
+user time of `signoff sim` runs on the same netlists.
+
+| Bench | Plan (CPU min a run) | Measured (CPU min a run) | Runs in CI | `minutes` |
+|---|---|---|---|---|
+| `ring` | 8 | 5.6 to 6.9 | 5, and 5 under a fault | 30 (default) |
+| `chain` | 10 | 23.7 to 31.5 | 5 | 60 |
+| `model` | 5 | 8.8 to 17.4 | 5, and 5 under a fault | 45 |
+| `loop` | 25 | 42.3 at typical (the model part about 9) | 5 | 90 |
+| `logic` | 5 | 2.6 | 1, and 1 under a fault | 30 (default) |
+| total | about 385 | about 560 | | |
+
+signoff hands one core to each run, so the five `loop` runs start only once the decks ahead of them have
+finished, and the faults follow the main checks. In the run above the decks and the `model` benches had ended about 25 minutes in, and the typical `loop` bench about 65 minutes in. With the faults still to come, we expect the whole run near 100 minutes, inside CI's 120 minutes but well past the plan's 50; the `loop` bench's transistor check (about 15 CPU minutes) and the `chain` deck are the parts to cut.
 
 ## Running it
 
 The sign-off tool `signoff` is required (it is installed on the project's machines, not by this
-repository), together with ngspice and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line
-reads SIGNOFF PASS is signed off. Release 0.1 ends on SIGNOFF OPEN, since the open items in
-`signoff/pending` fail by design.
+repository), together with ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Yosys with
+`read_slang`, and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is
+signed off. Release 0.2 ends on SIGNOFF OPEN, since the open items in `signoff/pending` fail by design.
 
 | Command | What it does |
 |---|---|
-| `make loop` | sets up the Python environment, then runs the transistor loop at the typical corner and prints its figures |
-| `make test` | sets up, runs the measurement tests (pytest) and `signoff run signoff/lunaquad.toml` whole, at every corner |
-| `make plots` | redraws `plots/*.png` from the last typical `loop` run (`scripts/plots.py`) |
-| `make behavioural` | runs the behavioural loop decks in `benches/behavioural/` (a design aid, never signed) |
+| `make loop` | sets up the Python environment and runs the `loop` bench at typical (about 45 CPU minutes), showing each stage as it starts; it ends with status 0 when the loop locks |
+| `make test` | sets up, runs the Python tests, `make rtl` and `signoff run signoff/lunaquad.toml` whole, at every corner |
+| `make rtl` | Yosys reads the logic with every slang warning an error, then a generic synthesis |
+| `make logic` | the `logic` bench by hand: Icarus reset test, Verilator bench around the model, d_cosim decks |
+| `make crossings` | each block's shortest deck at the crossings of `crossings/corners.toml`, outside CI |
+| `make plots` | redraws `plots/*.png` |
+| `make loop-whole` | the whole transistor loop for 1.5 µs at typical, after the model bench (not run in this release) |
+| `make behavioural` | the behavioural loop decks in `benches/behavioural/` (a design aid, never signed) |
 
 `.ci/run` installs what it needs, calls `make test` and prints `signoff/pending`.
 
@@ -86,21 +120,38 @@ reads SIGNOFF PASS is signed off. Release 0.1 ends on SIGNOFF OPEN, since the op
 | `ref` | in | 1.2 V CMOS | 100 MHz reference |
 | `i_p i_n q_p q_n` | out | CML, about 400 mV differential | phases at 0°, 180°, 90°, 270°, each driving a clock-spine stub |
 | `band[2:0]` | in | 1.2 V | ring band, 0 slowest |
-| `icp[3:0]` | in | 1.2 V | pump current per half, 10 µA × about 1.19^code (10 to 152 µA) |
+| `icp[3:0]` | in | 1.2 V | pump current per half, 10 µA × {1, 1.2, 1.45, 1.75} × {1, 2.1, 4.3, 8.9} (10 to 156 µA) |
 | `mod[2:0]` | in | 1.2 V | counter modulus, N/4 − 4 |
 | `preset[1:0]` | in | 1.2 V | 0 loop closed, 1 mid, 2 low, 3 high control preset |
 | `cmfb_force`, `pd` | in | 1.2 V | hold the CMFB on, power down |
 | `fb`, `wide` | out | 1.2 V | divided clock, phase-error window flag |
 
+The analog codes come from `lunaquad_control`, whose registers are written from the reference domain:
+
+| Address | Name | Bits | Reset |
+|---|---|---|---|
+| 0 | CTRL | `[2:0]` rate (0 to 4 for N = 16 to 32), `[3]` start, `[4]` pd | 0x10 |
+| 1 | BAND | `[7]` override, `[2:0]` band | 0x00 |
+| 2 | PUMP | `[7]` override, `[3:0]` icp | 0x00 |
+| 3 | STATUS | `[7]` locked, `[6]` lost (sticky, cleared by a write), `[5]` cal_fail, `[4]` busy, `[3:0]` state | 0x00 |
+| 4 to 8 | TABLE0 to TABLE4 | `[7]` valid, `[6:4]` band, `[3:0]` icp | 0x00 |
+
 ## Key parameters
 
-| Parameter | Min | Typ | Max | Unit |
-|---|---|---|---|---|
-| Analog supply `vdda` | 2.375 | 2.5 | 2.625 | V |
-| Logic supply `vddd` | 1.14 | 1.2 | 1.26 | V |
-| Temperature | −40 | 27 | 125 | °C |
-| Reference | | 100 | | MHz |
-| Output | 1.6 | | 3.2 | GHz |
+| Parameter | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|
+| Analog supply `vdda` | 2.375 | 2.5 | 2.625 | V | |
+| Logic supply `vddd` | 1.14 | 1.2 | 1.26 | V | |
+| Temperature | −40 | 27 | 125 | °C | |
+| Reference | | 100 | | MHz | |
+| Output | 1.6 | | 3.2 | GHz | |
+| Ring range, lowest band bottom | 0.988 | 1.059 | 1.452 | GHz | `ring` deck, five corners |
+| Ring range, highest band top | 4.081 | 4.979 | 6.048 | GHz | `ring` deck, five corners |
+| Kvco at 3.2 GHz | 585 | 706 | 814 | MHz/V | `ring` deck, five corners |
+| Bias settling after `pd` | 0.269 | 0.326 | 0.402 | µs | `bias` deck, five corners |
+| PFD reset pulse | 171.6 | 213.1 | 251.8 | ps | `pfd` deck, five corners |
+| Cold start to lock at 3.2 GHz | 13.97 | 14.26 | 14.97 | µs | model, five corners |
+| Relock after a rate change | 1.92 | 2.33 | 2.71 | µs | model, five corners |
 
 ## Blocks
 
@@ -111,76 +162,103 @@ and holds no device of its own.
 | Cell | Deck | Contents |
 |---|---|---|
 | `bias` | `bias` | bandgap on npn13G2 with start-up, V-to-I on rppd, unit-tail line `vbn`, reference currents, rppd ladder for `vcm_ref`, presets and window thresholds |
-| `pfd` | `pfd` | tri-state PFD of kit flip-flops with a delayed reset and the `wide` flag |
+| `pfd` | `pfd` | tri-state PFD of kit flip-flops with a reset delay on an rppd RC and the `wide` flag |
 | `charge_pump` | `pump` | two always-biased current-mirror halves steered between the line and a buffered dummy, exponential `icp` DAC, preset buffers |
-| `cmfb` | `cmfb` | windowed common-mode feedback, on outside ±100 mV of `vcm_ref`, off inside ±25 mV, at most 0.74 µA per line |
+| `cmfb` | `cmfb` | windowed common-mode feedback, on outside ±100 mV of `vcm_ref`, off inside ±25 mV |
 | `loop_filter` | | differential third-order filter of rppd and cap_cmim (10 kΩ and 45 pF per half, C2 0.9 pF, third pole near 30 MHz) |
-| `ring_vco` | `ring` | two CML stages with tail steering from a degenerated hv transconductor, seven thermometer band segments |
-| `cml_divider` | `divider` | CML master-slave divide-by-2 with a matched dummy clock input |
-| `level_shifter` | `divider` | CML to 1.2 V CMOS |
-| `tspc_counter` | `divider` | TSPC divide by 4 to 8, modulus taken at the terminal count |
+| `ring_vco` | `ring`, `chain` | two CML stages with tail steering from a degenerated hv transconductor, seven thermometer band segments of 71.5 down to 27.3 fF a node |
+| `cml_divider` | `divider`, `chain` | CML master-slave divide-by-2 with a matched dummy clock input |
+| `level_shifter` | `divider`, `chain` | CML to 1.2 V CMOS |
+| `tspc_counter` | `divider`, `chain` | TSPC divide by 4 to 8, modulus taken at the terminal count |
 | `clock_buffer` | `buffer` | CML buffer with emitter followers into a spine stub |
 
-The `loop` bench (`benches/loop.py`) measures the ring with its real loads and the pump codes at its own
-corner, picks the band that brackets 3.2 GHz with the largest margin, the pump code that sets
-`icp` × Kvco to the plan's 40 µA × 640 MHz/V, and the control voltage for 3.2 GHz. The whole transistor
-loop needs about 77 CPU minutes for 1.5 µs in the stock ngspice, past the bench's 60 minutes, so the bench
-uses the specification's two-run form:
+The logic (`rtl/`, SystemVerilog, one module a file) is described in `doc/logic.md` and the model
+(`model/`) in `doc/model.md`.
 
-- The settling run (1.5 µs) has the bias, PFD, pump, CMFB and filter as transistors, and a behavioural
-  oscillator and divider whose f(vd) is a quadratic fit to the corner's ring measurement with its real
-  loads. The reference leads the first feedback edge by 0.5 ns. `locked`, `spe_ps`, `spur_dbc` and
-  `cmfb_on_ns` come from this run.
-- The check run has every block as transistors for ten reference cycles, started from the settled control
-  lines with the reference 30 ps off the locked alignment. It must show 32 output cycles in every
-  feedback period and a control change of the sign of the phase error. `power_mw` comes from this run,
-  and `locked` is 1 only when both runs pass.
+## Benches
 
-`make loop-whole` runs the whole transistor loop for 1.5 µs instead. The lock, static phase error, spur
-and power are measured by `measure/`, which has its own tests in `tests/`.
+| Bench | Form | Figures judged |
+|---|---|---|
+| `ring` | deck: the ring with its real loads and the bias cell, eight bands at both control extremes | `fmin_ghz`, `fmax_ghz`, `overlap_pct` |
+| `chain` | deck: the ring driving both dividers, the level shifter and the counter at N = 32, one transient a band with the control stepped between its ends | `count_ok` |
+| `model` | command (`benches/model.py`): every block measured at the corner through the schematic netlist, the parameter file, then the model built with Verilator and run | `relock_us`, `peaking_db`, `cold_start_us` |
+| `loop` | command (`benches/loop.py`): the `model` bench, then the settling run from the model's band, `icp` code and lock voltage with a 0.5 ns step and the logic in d_cosim, then ten reference cycles of the whole transistor loop | `locked`, `spe_ps`, `spur_dbc`, `cmfb_on_ns`, `power_mw`, `model_error_pct` |
+| `logic` | command, no corners (`benches/logic.py`) | `failures`, `unknown_outputs` |
+
+The settling run's fb reaches the PFD through the counter's own output stage, and its oscillator carries
+the control port's measured capacitance and current. `locked` needs the settling run locked (spread under
+10 ps and period within 100 ppm over its last 20 cycles, `wide` low) and the transistor check counting 32
+output cycles in every feedback period with a correction of the right sign. The lock, spur, CMFB and
+agreement figures are measured by `measure/`, which has its own tests in `tests/`.
+
+Three faults are planted in copies by `signoff run` and must be caught:
+
+| Fault | Patch | Row that must fail |
+|---|---|---|
+| the filter's zero resistors drawn at half their length | `tests/faults/filter_r1_half.patch` | `peaking` (model) |
+| the band bank's segment-3 capacitors drawn at twice their width | `tests/faults/band_segment_width.patch` | `band_overlap` (`ring` deck) |
+| the gain trim using the sweep's N for every rate | `tests/faults/trim_sweep_modulus.patch` | `logic_bench` |
 
 ## Status
 
 | View | Status |
 |---|---|
-| Schematics of the ten blocks | first cut, every block simulated at typical, slow and fast on its own deck |
-| Transistor loop | locks at 3.2 GHz at typical, slow and fast in the two-run form (`loop` bench) |
-| Logic (`lunaquad_control`) | not written |
-| Real-number model and noise budget | not written |
+| Schematics of the ten blocks | every block simulated on its own deck at the five corners; the `bias`, `pfd` and `cmfb` decks and the ring also at the crossings |
+| Logic (`lunaquad_control`) | written, synthesises with Yosys with no warning, self-checking bench and reset test pass |
+| Real-number model | written, fitted at each corner by the `model` bench |
+| Transistor loop | two-run form with the logic in d_cosim; locks at typical (settling run and transistor check); no figure yet at slow, fast, `slow_fast_rc` and `fast_hot` |
+| Logic through OpenROAD, jitter bench and noise budget, quad bench | not built |
 | Layout | not drawn |
-| Datasheet, integration notes | not written |
+| Datasheet, integration notes, model drop-in | not written |
 
 ## Known issues
 
-- The loop rows rest on the two-run form, because the whole transistor loop does not fit a row's bench in
-  the stock ngspice. `make loop-whole` runs it, and its last result is in the table above.
-- The model, the logic, the jitter and quad benches and the layout are not built, so their rows stay in
-  `signoff/pending`. `lock`, `spe_ps` and `spur_dbc` come from static 1.2 V code levels, not from the
-  calibration that the logic will run.
-- Self-heating is off on every npn13G2 (`selft=0`). The kit's VBIC self-heating network returns NaN in
-  ngspice at some operating points.
-- The control port reads 0 µA of leakage in the `ring` deck because the kit's MOS models carry no gate
-  current. The limit (0.1 µA differential, 0.4 µA common mode at 125 °C) is therefore not shown.
-- The ring swings 292 to 439 mV single-ended over bands and corners, a little outside the 300 to 400 mV
-  aim, and the top bands at slow overlap by 44%.
-- The CMFB's sensed common mode moves 3 to 4 mV with ±0.6 V of differential control.
-- The PFD's net pulse runs about 6 ps past the phase error above 200 ps, with a gain near 1.2 within
-  20 ps of lock.
-- Preset settling was 208 ns at fast process, 2.375 V and 125 °C against a 200 ns aim, and has not been
-  measured again since the filter gained its common-mode capacitors.
-- The second divider draws 2.31 mA against 2.0 mA in the budget, since one cell serves both dividers.
-- One clock buffer alone spreads a single edge by 0.50 ps sigma (0.58°) in a 200-sample hand run, most
-  of the 0.9° allowed for random quadrature error.
-- The `bias` ladder outputs are held near 0 Ω by its loop at low frequency and show 11.5 to 17.5 kΩ
-  above its bandwidth. The bias starts only once `vddd` is up.
+- At `fast_hot` the `loop` bench's transistor check stops about 11 ns in with a time step too small in
+  the first divider's hold pair (or the bias core), so the loop rows have no figure there. The same
+  divider runs for hundreds of ns in the `chain` deck at that corner. KLU off, gmin 1e-11, `itl4`,
+  `abstol`, gear and a 5 ps step were tried (gear moves the ring by 16 to 27 ps a cycle and was not
+  kept). The settling run at `fast_hot` locks.
+- The transistor check does not start in lock. At typical the ring runs 1271 ppm faster in the whole loop
+  than in its own deck at the same control (drift −9.0 ps a cycle). A shorter time step moves the whole
+  loop's ring by hundreds of ppm, so most of the gap may be integration error at 50 steps a cycle.
+- The CMFB turns on every 23 to 34 µs in a long lock (model, from −0.71 to −0.97 fC of common-mode charge
+  a cycle), against the aim of at most one turn-on per 100 µs. The model's CMFB is symmetric, so its
+  disturbance figure (`cmfb_disturb_ps`) is zero by construction and shows nothing of a real mismatch.
+- At `slow_fast_rc` the PFD's gain within about 40 ps of lock is close to twice nominal (the model
+  bench's PFD and pump gain reads 68 µA there against 45 to 49 µA elsewhere). There is no dead zone.
+- Kvco at 3.2 GHz is 585 to 814 MHz/V against the 640 MHz/V that the filter was designed for, because the
+  bands are wider. The gain trim absorbs it (trimmed ratios 0.76 to 1.33 of nominal in the model).
+- The model's cold start at 3.2 GHz is 14.2 to 15.0 µs, at the edge of the 15 µs stretch limit, and the
+  loop's settling after it closes now sets it.
+- The preset settles to 1 mV in 205 to 220 ns at `slow` and `fast_hot`, a little over the logic's
+  200 ns.
+- The `ring` deck at ff, −40 °C, 2.625 V with wcs passives times every band point, but its 3.2 GHz gain
+  point loses its operating point, which voids the run. The `divider` deck stops in its own bias replica
+  at 1.0 and 1.3 GHz when hot, while the `chain` deck counts every band at those corners.
+- The model bench times each ring point after 2.2 periods of start-up. One period earlier the frequency
+  differs by up to 2.7% at the first point of a band, so those points may carry an error near 1%.
+- The control port's leakage is not shown by simulation, because the kit's MOS models carry no gate
+  current. The benches read only the 1 TΩ convergence shunts (under 1 pA).
+- Self-heating is off on every npn13G2 (`selft=0`), because the kit's VBIC network returns NaN in ngspice.
+  The estimated rise is 4 to 5 K in the ring's pairs and up to 3.2 K in the first divider, which moved
+  the band edges by under 0.5% at slow.
+- The ring swings 285 to 500 mV single-ended over bands and corners, above the 300 to 400 mV aim in the
+  low bands at −40 °C.
+- The `model` bench takes 9 to 15 CPU minutes a corner and the `loop` bench about 45, against 5 and 25 in
+  the plan.
+- The second divider draws 2.3 mA against 2.0 mA in the budget, since one cell serves both dividers.
 
 ## Documents
 
-- `doc/design_review.rst`: the review of the plan, with the failing case, fix and covering run of each finding.
+- `doc/logic.md`: the control logic, its registers, states and bench.
+- `doc/model.md`: the real-number model, its equations and how it is fitted.
+- `doc/design_review.rst`: the reviews of the plan, with the failing case, fix and covering run of each finding.
 - `doc/failures.md`: design failures met so far, with cause and fix.
+- `doc/crossings.md`: the block decks at the crossings that the five corners leave out.
 - `signoff/pending`: every row not met and every part not built yet, with its reason.
 
 The circuits follow section 2.1 (the pump) and section 2.2 (the windowed CMFB) of *Frequency Synthesizer for
-On-Chip Testing and Automated Tuning* (Valero-López, Valdes-Garcia, Sánchez-Sinencio). The calibration that
-the logic will carry follows sections 3 and 4 of *A Mixed Signal Frequency Synthesiser for Configurable
-Communication Systems* (Gray, Hendry, Cambio, Ma).
+On-Chip Testing and Automated Tuning* (Valero-López, Valdes-Garcia, Sánchez-Sinencio). The calibration of
+the logic, a preloaded band register for each rate and a frequency count against the reference, follows
+sections 3 and 4 of *A Mixed Signal Frequency Synthesiser for Configurable Communication Systems* (Gray,
+Hendry, Cambio, Ma).

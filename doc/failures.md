@@ -174,8 +174,13 @@ Each note gives what failed, its cause and its fix. The block notes were met whi
 
 ## Loop
 
+- In the CI run the settling run's operating point failed at fast in the bias core (`xqa`, time step too small) with KLU, while the same deck converges with the default solver or with gmin 1e-11. The bench now solves that operating point again without KLU when the first attempt fails. The transient keeps KLU.
 - At `slow_fast_rc` the ring characterisation's operating point failed (NaN in the bias core), and the following point's measure then read the previous point's plot, so the bench printed 4.30 GHz for a transient that never ran. Every ring point now starts with no plot left, the frequency is computed in Python from its own crossing times, and a missing or disordered crossing stops the bench with the point named.
 - At `fast_hot` the transistor start stopped 0.96 ns in, in the bias core's `xqr`, when it started from the bias and PFD solved alone. It now starts from the whole loop's own operating point. It then stops in the first divider's hold pair (`xdiv1.xq_sh2`) about 11 ns in (open).
 - The settling run's static phase error was 0.45 ps against 21.7 ps in the whole transistor loop. Its fb was an ideal edge through 100 Ω (about 25 ps, 10 to 90%), while the counter's output stage gives 83 ps. The loop aligns the PFD flip-flops' switching rather than the 50% crossings, so the slower real edge must arrive earlier. With the counter's own output stage driving the PFD the settling run gives 19.8 ps at typical, which accounts for 19.3 of the 21.3 ps gap. The control port's measured current (tens of pA) and capacitance (27 fF a line) do not move the static error.
 - The check run still does not start in lock. At the settled control the ring deck puts the ring within 17 ppm of 3.2 GHz, but in the whole loop the same ring at the same control voltages runs 1271 ppm fast (−12.7 ps a cycle at typical). The operating points of the two decks agree to 0.1 mV, and driving the ring through the real filter gives the same frequency, so the difference lies in what the ring deck replaces (the counter's 5 fF stand-in, the pump and CMFB loads on the bias). The cause is open.
 - The first typical run of the new bench was stopped at its 60-minute wall limit in the transistor check. The settling run's largest step went from 20 to 40 ps, the long transients use KLU, the start run went from 25 to 14 ns, and the bench has `minutes = 90`.
+
+## Faults
+
+- The first fault on the `ring` deck put the band decoder's segment-5 gate on `band0`, which swaps bands 5 and 6. The deck then lost its timing (each point's step and stop follow the band below it) and printed no band figure, which voids the run rather than failing the row. Segment 3 drawn at half its width only moved the least overlap from 19.2% to 15.2%. The fault now draws segment 3 at twice its width, which gives −8.2% at typical.

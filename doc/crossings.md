@@ -1,0 +1,67 @@
+# Block decks at the crossings
+
+The five signed corners leave out some combinations that the specification's ranges allow. We ran each
+block's shortest deck at four of them, outside CI, through `crossings/lunaquad.toml` (the signed
+configuration plus `crossings/corners.toml`). Every figure here is from the schematic with estimated wire
+loads, and each comes from one `signoff sim crossings/lunaquad.toml DECK --corner NAME` run.
+
+| Crossing | Process | vdda, vddd (V) | Temperature (°C) | Passives, HBT |
+|---|---|---|---|---|
+| `slow_cold` | ss | 2.375, 1.14 | −40 | wcs, wcs |
+| `slow_cold_high` | ss | 2.625, 1.26 | −40 | wcs, wcs |
+| `fast_cold_slow_rc` | ff | 2.625, 1.26 | −40 | wcs, bcs |
+| `fast_hot_high` | ff | 2.625, 1.26 | 125 | bcs, bcs |
+
+`make crossings` runs the seven block decks at every crossing with `scripts/crossings.py` and writes
+`doc/crossings_table.md`. The whole set was not run in one go in this release, since it needs about three
+CPU hours. The runs below were made one deck at a time.
+
+## pfd, cmfb and bias
+
+The reset pulse keeps a full-swing peak at every crossing, and the window stays inside 0.5 to 1.0 ns.
+
+| Corner | Reset (ps) | Peak share of vddd | Net error near lock (ps) | Window up/dn (ps) | CMFB settle (µs) | CMFB vd shift (mV) | Bias settle (µs) |
+|---|---|---|---|---|---|---|---|
+| `slow_cold` | 281.0 | 1.039 | 4.8 | 964/948 | 8.99 | 3.0 | 0.477 |
+| `slow_cold_high` | 258.4 | 1.032 | 2.7 | 855/839 | 9.10 | 3.0 | 0.442 |
+| `fast_cold_slow_rc` | 231.4 | 1.023 | 1.3 | 745/745 | 8.67 | 79 | 0.360 |
+| `fast_hot_high` | 168.3 | 1.016 | 3.5 | 605/605 | 9.75 | 3.3 | 0.242 |
+
+- The `cmfb` deck's operating point, which failed at `slow_cold` in the first release, now converges
+  there (the correction pair's common source is clamped while the CMFB is off).
+- At `fast_cold_slow_rc` the CMFB's `on` output fell 4.3 ns after it rose at the lower threshold with
+  vd = −0.6 V, so `vd_shift_mv` reads 79 mV. The deck's 20 kΩ line drive is the likely cause. This is
+  open.
+- The worst bias settling, 0.477 µs at `slow_cold`, is under half the logic's 1 µs bias wait.
+
+## ring
+
+| Corner | fmin (GHz) | fmax (GHz) | Least overlap (%) | Status |
+|---|---|---|---|---|
+| `slow_cold` | 0.854 | 4.297 | 19.1 | rows met |
+| `fast_cold_slow_rc` | 0.817 | 4.776 | 19.2 | every band point timed, but the run was voided |
+
+At `fast_cold_slow_rc` all 16 band points timed their six cycles, so the band figures stand, but the
+operating point of the gain point at 3.2 GHz failed ("Transient op failed, timestep too small"), and
+signoff voids a run with any ngspice error. Its control-port reading of 1.2 µA comes from operating points
+that fell back to the transient operating point and is not a leakage. This is open.
+
+## pump, divider and buffer
+
+| Deck | Corner | Result |
+|---|---|---|
+| `pump` | `slow_cold` | ran, code 0 9.88 µA, code 8 42.2 µA, code 14 123.5 µA, up and down equal |
+| `pump` | `fast_cold_slow_rc` | ran, code 0 10.8 µA, code 8 46.0 µA, code 14 134.6 µA, up and down equal |
+| `divider` | `slow_cold` | stopped at the 30-minute limit; before that 32 counted at 1.0, 1.3, 1.6 and 3.2 GHz, first divider 2.32 mA |
+| `divider` | `fast_cold_slow_rc` | stopped by hand to free a core for CI; before that 32 counted at 1.0, 1.3, 1.6 and 3.2 GHz |
+| `buffer` | `slow_cold` | ran, 437 mV amplitude, 50% duty, 24.7 ps delay, 22.2 fF input |
+| `buffer` | `fast_cold_slow_rc` | ran, 438 mV amplitude, 50% duty, 22.2 ps delay, 19.6 fF input |
+
+The `divider` deck's top points (4.8 and 7.2 GHz) and its modulus change were not reached at either
+crossing. The `chain` deck, which counts the real ring at both ends of every band, was not run at the
+crossings.
+
+## Not run
+
+`slow_cold_high` and `fast_hot_high` have only the `pfd`, `cmfb` and `bias` decks. The `chain` deck was
+not run at any crossing.
