@@ -13,7 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 MODEL_PACKAGE = ROOT / "model" / "lunaquad_model_pkg.sv"
 TESTS = ROOT / "tests" / "logic"
-VLNGGEN = "/usr/local/share/ngspice/scripts/vlnggen"
+VLNGGEN = pathlib.Path(shutil.which("ngspice") or "ngspice").resolve().parent.parent / "share" / "ngspice" / "scripts" / "vlnggen"
 TYPICAL = ROOT / "tests" / "cases" / "model_params_typical.txt"
 TYPICAL_ORIGIN = "# Generated file, do not edit: python3 benches/model.py --params-only"
 

@@ -111,7 +111,7 @@ The vlnggen shim maps the first net of the instance list to the most significant
 
 ```
 mkdir -p build/cosim && cd build/cosim
-ngspice /usr/local/share/ngspice/scripts/vlnggen -- --top-module lunaquad_cosim \
+ngspice $(dirname $(command -v ngspice))/../share/ngspice/scripts/vlnggen -- --top-module lunaquad_cosim \
     ../../rtl/cosim/lunaquad_cosim.sv ../../rtl/lunaquad_*.sv
 mv .so lunaquad_cosim.so
 ```
