@@ -26,7 +26,7 @@ schematic with estimated wire loads.
 ## Results
 
 Figures from one `signoff run signoff/lunaquad.toml` of `.ci/run` on a clean clone (stock ngspice 45,
-8 cores), started at 03:28 UTC on 22 December 2026 on commit c4a0adb. That run had not ended when this page was written: its `ring`, `chain` and `model` benches had ended at all five corners, its `loop` bench at four, and the faults had not started. "model" is the real-number model fitted at that corner to the schematic by the
+8 cores), started at 03:28 UTC on 22 December 2026 on commit c4a0adb. Its spec check (every bench at every corner) took 74 minutes, and its faults were still running when this page was written. "model" is the real-number model fitted at that corner to the schematic by the
 `model` bench, "settling" the `loop` bench's settling run (transistor bias, PFD, pump, CMFB and filter
 around a behavioural oscillator and divider fitted at the corner), "check" its ten reference cycles of
 the whole transistor loop. Rows not listed are open (see `signoff/pending`).
@@ -40,19 +40,18 @@ the whole transistor loop. Rows not listed are open (see `signoff/pending`).
 | Relock after a rate change (µs) | ≤ 4 | 2.33 | 2.71 | 1.92 | 1.98 | 1.97 | model |
 | Peaking after trim, worst rate (dB) | ≤ 2 | 0.98 | 0.95 | 1.19 | 1.26 | 1.14 | model |
 | Cold start at 3.2 GHz (µs) | ≤ 15 (stretch) | 14.26 | 14.97 | 13.97 | 14.37 | 14.35 | model |
-| Lock at 3.2 GHz | 1 | 1 | stopped | stopped | stopped | not ended | settling and check |
-| Static phase error (ps) | ≤ 80 | 18.5 | stopped | stopped | stopped | not ended | settling |
-| Reference spur (dBc) | ≤ −35 (stretch −45) | -84.9 | stopped | stopped | stopped | not ended | settling |
-| CMFB on after lock (ns) | 0 | 0 | stopped | stopped | stopped | not ended | settling |
-| Model against transistors, 0.5 ns step (%) | ≤ 20 | 4.5 | stopped | stopped | stopped | not ended | model and settling |
+| Lock at 3.2 GHz | 1 | 1 | stopped | stopped | stopped | stopped | settling and check |
+| Static phase error (ps) | ≤ 80 | 18.5 | stopped | stopped | stopped | stopped | settling |
+| Reference spur (dBc) | ≤ −35 (stretch −45) | -84.9 | stopped | stopped | stopped | stopped | settling |
+| CMFB on after lock (ns) | 0 | 0 | stopped | stopped | stopped | stopped | settling |
+| Model against transistors, 0.5 ns step (%) | ≤ 20 | 4.5 | stopped | stopped | stopped | stopped | model and settling |
 | Power (mW) | ≤ 60, typical only | 45.4 | | | | | check |
 
-"stopped" marks a `loop` run that ended with no figure, and "not ended" one still running when this page was written. At slow, `slow_fast_rc` and fast the whole loop's
+"stopped" marks a `loop` run that ended with no figure. At slow, `slow_fast_rc` and fast the whole loop's
 operating point (slow, `slow_fast_rc`) or the settling run's (fast) failed in the bias core with KLU. The
 bench now solves such an operating point again with the default solver, which converged by hand at slow
 and fast from the same decks; it has not been through the bench since. At `fast_hot` the transistor check
-stops on a time step too small in the first divider (see Known issues), and in this run it was still in its
-check. These rows stay in `signoff/pending`.
+stopped 56.6 ns in on a time step too small in the first divider's hold pair (see Known issues). These rows stay in `signoff/pending`.
 
 Behind the typical `loop` figures, from the same run: band 5, `icp` code 7, Kvco 710 MHz/V near
 3.2 GHz, spread 0.93 ps over the last 20 cycles, the logic's own `locked` 1, common-mode drift
@@ -90,7 +89,7 @@ user time of `signoff sim` runs on the same netlists.
 | total | about 385 | about 560 | | |
 
 signoff hands one core to each run, so the five `loop` runs start only once the decks ahead of them have
-finished, and the faults follow the main checks. In the run above the decks and the `model` benches had ended about 25 minutes in, and the typical `loop` bench about 65 minutes in. With the faults still to come, we expect the whole run near 100 minutes, inside CI's 120 minutes but well past the plan's 50; the `loop` bench's transistor check (about 15 CPU minutes) and the `chain` deck are the parts to cut.
+finished, and the faults follow the main checks. In the run above the spec check took 74 minutes, with the `loop` runs at slow, fast and `slow_fast_rc` ending early on a lost operating point. Once they run to the end, and with the faults after them, we expect the whole run near 100 minutes, inside CI's 120 minutes but well past the plan's 50; the `loop` bench's transistor check (about 15 CPU minutes) and the `chain` deck are the parts to cut.
 
 ## Running it
 
