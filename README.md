@@ -68,7 +68,7 @@ The `ring` deck at ff, −40 °C, 2.625 V with wcs passives (a crossing, run out
 ![model cold start](plots/model_cold_start.png)
 ![model closed-loop transfer](plots/model_transfer.png)
 
-`scripts/plots.py` draws the tuning curves and the settling run from the typical `ring` and `loop` runs,
+`scripts/plots.py` draws the tuning curves and the settling run from the typical `ring` and `loop` runs of the CI run above,
 and `scripts/model_plots.py` the model's cold start at 3.2 GHz and its closed-loop transfer at each rate
 from `model/run.py` on the fitted typical set (`tests/cases/model_params_typical.txt`). `make plots`
 redraws all four.
