@@ -26,7 +26,7 @@ schematic with estimated wire loads.
 ## Results
 
 Figures from one `signoff run signoff/lunaquad.toml` of `.ci/run` on a clean clone (stock ngspice 45,
-8 cores), started at 03:28 UTC on 22 December 2026 on commit c4a0adb. Its spec check (every bench at every corner) took 74 minutes, and its faults were still running when this page was written. "model" is the real-number model fitted at that corner to the schematic by the
+8 cores), started at 03:28 UTC on 22 December 2026 on commit c4a0adb. Its spec check (every bench at every corner) took 74 minutes, its three faults were all caught in 19 more, and the whole run took 94.7 minutes and ended SIGNOFF OPEN with every failing row in `signoff/pending`. "model" is the real-number model fitted at that corner to the schematic by the
 `model` bench, "settling" the `loop` bench's settling run (transistor bias, PFD, pump, CMFB and filter
 around a behavioural oscillator and divider fitted at the corner), "check" its ten reference cycles of
 the whole transistor loop. Rows not listed are open (see `signoff/pending`).
