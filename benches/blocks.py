@@ -9,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import edges, fit  # noqa: E402
+from measure import edges, fit, waveform  # noqa: E402
 
 F_REF = 100e6
 F_TARGET = 3.2e9
@@ -125,23 +125,10 @@ def wanted(found, names, step):
 
 def read_table(path, names):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames; the first is the scale."""
-    path = Path(path)
-    if not path.is_file():
-        raise RunFailed(f"{path}: no such table")
-    lines = path.read_text(errors="replace").splitlines()
-    if len(lines) < 3:
-        raise RunFailed(f"{path}: fewer than two rows")
-    header = [name.lower() for name in lines[0].split()]
-    missing = [name for name in names if name.lower() not in header]
-    if missing:
-        raise RunFailed(f"{path}: no column {', '.join(missing)} in {' '.join(header)}")
     try:
-        table = np.array([[float(field) for field in line.split()] for line in lines[1:]])
-    except ValueError:
-        raise RunFailed(f"{path}: a field is not a number") from None
-    if table.ndim != 2 or table.shape[1] != len(header) or not np.all(np.isfinite(table)):
-        raise RunFailed(f"{path}: ragged or non-finite rows")
-    return {"scale": table[:, 0], **{name: table[:, header.index(name.lower())] for name in names}}
+        return waveform.read_columns(path, names)
+    except waveform.WaveformError as problem:
+        raise RunFailed(str(problem)) from None
 
 
 def wrdata(path, vectors):
@@ -261,12 +248,13 @@ def bias_settle(where):
 
 
 # RING WITH ITS LOADS
-def ring_circuit(vcm):
+def ring_circuit(vcm, gmin=STIFF_GMIN, excitation="", seed=""):
     """The ring with the loads it has in lunaquad, its control held by sources at (band, vd) parameters.
-    The level shifter drives 5 fF in place of the counter's clock input."""
-    body = supplies(STIFF_GMIN) + bias_lines() + reference_loads("ib_cp", "ib_cm")
+    The level shifter drives 5 fF in place of the counter's clock input. excitation (" ac 1") drives the
+    positive control line for a port measurement; seed holds .nodeset lines for the bias."""
+    body = supplies(gmin) + bias_lines() + seed + reference_loads("ib_cp", "ib_cm")
     body += ".param band0=0 band1=0 band2=0 vd=0\n"
-    body += f"vcontrol_p vtp 0 {{{vcm}+vd/2}}\nvcontrol_n vtn 0 {{{vcm}-vd/2}}\n"
+    body += f"vcontrol_p vtp 0 dc {{{vcm}+vd/2}}{excitation}\nvcontrol_n vtn 0 dc {{{vcm}-vd/2}}\n"
     for bit in range(3):
         body += logic_level(f"band{bit}", f"band{bit}", f"band{bit}")
     body += "xvco vdda vddd 0 vtp vtn band0 band1 band2 ring_i_p ring_i_n ring_q_p ring_q_n vbn ib_vco ring_vco\n"

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import blocks  # noqa: E402
 import model  # noqa: E402
-from blocks import KICK, RunFailed, bias_lines, corner, logic_level, ngspice, spine, supplies, values  # noqa: E402
+from blocks import KICK, RunFailed, corner, logic_level, ngspice, spine, supplies, values  # noqa: E402
 from measure import agreement, check, edges, lock, spur, waveform  # noqa: E402
 
 F_REF = 100e6
@@ -57,26 +57,76 @@ def nodesets(solution, prefix=""):
     return "".join(f".nodeset v({prefix}{node})={value:.9g}\n" for node, value in solution.items())
 
 
+def without_nodesets(deck):
+    return "".join(line for line in deck.splitlines(keepends=True) if not line.startswith(".nodeset"))
+
+
+def solver_variants(deck):
+    """The deck as written, then without KLU, without its .nodeset lines, and without both, each once."""
+    plain = deck.replace(SOLVER, "")
+    variants = [("as written", deck), ("without KLU", plain), ("without its .nodeset lines", without_nodesets(deck)),
+                ("without KLU and without its .nodeset lines", without_nodesets(plain))]
+    distinct = []
+    for how, text in variants:
+        if all(text != other for _, other in distinct):
+            distinct.append((how, text))
+    return distinct
+
+
+# The operating points of the loop decks are lost at some corners with one solver or start and found with
+# another: at fast the settling run's op with KLU (bias core, xqa) and the whole loop's op with KLU and
+# without from the bias and PFD guess, found from nothing; at slow_fast_rc the whole loop's op likewise,
+# and its start run's op from the solved op's .nodeset lines, with and without KLU, found from nothing.
+OP_LOST = "operating point could not be simulated"
+
+
+def keep_log(where, name, suffix):
+    """Keep a failed run's ngspice log beside the run that follows it, and return its name.
+
+    The note on stderr names the log rather than quoting ngspice's error, since the run that follows
+    replaces the failed one and is the only one measured."""
+    if "dir" not in where:
+        return "nothing (no run folder)"
+    log = Path(where["dir"]) / f"{name}.log"
+    kept = log.with_name(f"{name}_{suffix}.log")
+    if log.is_file():
+        shutil.copyfile(log, kept)
+    return kept.name
+
+
+def solved_somehow(where, name, deck, lost):
+    """Run the deck in each of its solver variants until one does not fail with an error that lost() accepts."""
+    variants = solver_variants(deck)
+    spent = 0.0
+    for index, (how, text) in enumerate(variants):
+        try:
+            found, cpu = ngspice(where, name, text)
+            return found, cpu + spent
+        except RunFailed as problem:
+            if not lost(str(problem)) or index == len(variants) - 1:
+                raise
+            spent += getattr(problem, "cpu", 0.0)
+            kept = keep_log(where, name, f"lost_{index}")
+            stage(f"{name}: no operating point {how} (ngspice log kept as {kept}), run again {variants[index + 1][0]}")
+
+
 def solve_op(where, name, deck):
     """Solve the deck's operating point alone and return every node of it as .nodeset lines.
 
     The transients' own operating points fail at some corners where a plain op converges, so each
     transient starts from an op solved first."""
     head = deck.split(".control", 1)[0]
-    try:
-        text, cpu = ngspice(where, name, head + ".control\nset num_threads=1\nop\nprint all\n.endc")
-    except RunFailed as problem:
-        # KLU lost the settling run's operating point at fast (bias core, xqa) where the default solver
-        # finds it, so the op alone is solved again without it; the transient keeps KLU.
-        if SOLVER not in head:
-            raise
-        stage(f"{name}: no operating point with KLU ({problem}), solved again with the default solver")
-        text, cpu = ngspice(where, name, head.replace(SOLVER, "") + ".control\nset num_threads=1\nop\nprint all\n.endc")
-    solution = {node: value for node, value in values(text).items()
+    found, cpu = solved_somehow(where, name, head + ".control\nset num_threads=1\nop\nprint all\n.endc", lambda _: True)
+    solution = {node: value for node, value in values(found).items()
                 if not node.startswith(("n.", "q.", "b.")) and "#" not in node and node not in ("vdda", "vddd")}
     if not solution:
         raise RunFailed(f"{name}: the operating point printed no node")
     return nodesets(solution), cpu
+
+
+def transient(where, name, deck):
+    """Run a transient deck; one whose own operating point is lost is run again in the other solver variants."""
+    return solved_somehow(where, name, deck, lambda problem: OP_LOST in problem)
 
 
 # BIAS AT ITS CORNER
@@ -98,27 +148,10 @@ def ring_deck(points, vcm, bias, window, port=False):
     Every point starts with no plot and no measured value left from the point before, so a point whose
     transient fails leaves its values missing instead of measuring the last good run again."""
     start, periods, stop = window
-    body = supplies() + bias_lines() + nodesets(bias)
-    body += ".param band0=0 band1=0 band2=0 vd=0\n"
-    body += "xib_cp_load vdda ib_cp ib_cp vdda sg13_hv_pmos w=2u l=2u\nxib_cm_load vdda ib_cm ib_cm vdda sg13_hv_pmos w=2u l=2u\n"
-    excitation = " ac 1" if port else ""
-    body += f"vcontrol_p vtp 0 dc {{{vcm}+vd/2}}{excitation}\nvcontrol_n vtn 0 dc {{{vcm}-vd/2}}\n"
-    for bit in range(3):
-        body += logic_level(f"band{bit}", f"band{bit}", f"band{bit}")
-    body += "xvco vdda vddd 0 vtp vtn band0 band1 band2 ring_i_p ring_i_n ring_q_p ring_q_n vbn ib_vco ring_vco\n"
-    body += "xbuf_i vdda 0 vbn ring_i_p ring_i_n i_p i_n clock_buffer\nxbuf_q vdda 0 vbn ring_q_p ring_q_n q_p q_n clock_buffer\n"
-    body += "xdiv1 vdda 0 vbn ring_i_p ring_i_n ring_q_p ring_q_n d1_i_p d1_i_n d1_q_p d1_q_n cml_divider\n"
-    body += "xdiv2 vdda 0 vbn d1_i_p d1_i_n d1_q_p d1_q_n d2_i_p d2_i_n d2_q_p d2_q_n cml_divider\n"
-    body += "xshift vdda vddd 0 vbn d2_i_p d2_i_n count_clk level_shifter\n"
-    for node in ("i_p", "i_n", "q_p", "q_n"):
-        body += spine(node)
-    body += "cshift_load count_clk 0 5f\n"
-    body += KICK.format(node="ring_i_p")
+    body = blocks.ring_circuit(vcm, gmin=None, excitation=" ac 1" if port else "", seed=nodesets(bias))
     control = [".control", "set num_threads=1"]
     for index, (band, vd) in enumerate(points):
-        control += ["destroy all",
-                    f"alterparam band0={band & 1}", f"alterparam band1={band >> 1 & 1}", f"alterparam band2={band >> 2 & 1}",
-                    f"alterparam vd={vd}", "reset", f"tran 4p {stop:.4e} 0 4p",
+        control += ["destroy all", *blocks.set_point(band, vd), f"tran 4p {stop:.4e} 0 4p",
                     f"meas tran ta_{index} when v(ring_i_p)=v(ring_i_n) rise=1 from={start:.4e}",
                     f"meas tran tb_{index} when v(ring_i_p)=v(ring_i_n) rise={periods + 1} from={start:.4e}",
                     f"echo ring_ta_{index} = $&ta_{index}", f"echo ring_tb_{index} = $&tb_{index}"]
@@ -189,7 +222,7 @@ def reference_source(where, edges_at):
 
 
 # CLOSED LOOP ON TRANSISTORS
-def loop_deck(where, band, code, vcm, vd, guess, edges_at, run, release=1e-12):
+def loop_deck(where, band, code, vcm, vd, guess, edges_at, run, release=1e-12, steps=STEPS_PER_CYCLE):
     body = supplies() + SOLVER
     body += f".include {ROOT / 'spice' / 'lunaquad.spice'}\n"
     body += reference_source(where, edges_at)
@@ -207,7 +240,7 @@ def loop_deck(where, band, code, vcm, vd, guess, edges_at, run, release=1e-12):
     body += held_lines(vcm, vd, release)
     body += KICK.format(node="xpll.ring_i_p")
     body += guess
-    step = 1 / F_TARGET / STEPS_PER_CYCLE
+    step = 1 / F_TARGET / steps
     saved = "v(ref) v(fb) v(i_p) v(i_n) v(q_p) v(q_n) v(xpll.vcp) v(xpll.vcn) v(xpll.cmfb_on) v(wide) i(vdda) i(vddd)"
     control = [".control", "set num_threads=1", f"save {saved}", f"tran {step:.4e} {run:.4e} 0 {step:.4e}",
                "set wr_singlescale", "set wr_vecnames", "option numdgt=12", f"wrdata {where['dir'] / 'loop_wave.txt'} {saved}",
@@ -215,7 +248,7 @@ def loop_deck(where, band, code, vcm, vd, guess, edges_at, run, release=1e-12):
     return body + "\n".join(control)
 
 
-def transistor_start(where, band, code, vcm, vd, guess):
+def transistor_start(where, band, code, vcm, vd, guess, steps=STEPS_PER_CYCLE):
     """The whole loop's operating point at the start point, its first fb edge with no reference edge, and
     the whole loop's ring frequency at the start control.
 
@@ -223,8 +256,8 @@ def transistor_start(where, band, code, vcm, vd, guess):
     too small in the bias core 1 ns in, so it starts from the loop's own solved operating point. The
     lines stay held for the whole start run, so that its output edges give the whole loop's own ring
     frequency at the check's start control."""
-    solved, cpu_op = solve_op(where, "loop_op", loop_deck(where, band, code, vcm, vd, guess, [], START_RUN))
-    _, cpu = ngspice(where, "loop_start", loop_deck(where, band, code, vcm, vd, solved, [], START_RUN, 2 * START_RUN))
+    solved, cpu_op = solve_op(where, "loop_op", loop_deck(where, band, code, vcm, vd, guess, [], START_RUN, steps=steps))
+    _, cpu = transient(where, "loop_start", loop_deck(where, band, code, vcm, vd, solved, [], START_RUN, 2 * START_RUN, steps))
     data = waveform.read_wrdata(where["dir"] / "loop_wave.txt", ["v(fb)", "v(i_p)", "v(i_n)"])
     rising = edges.crossings(data["time"], data["v(fb)"], where["vdd_lv"] / 2)
     rising = rising[rising > PHASE_STEP + 0.2e-9]
@@ -541,7 +574,7 @@ def settling_run(where, code, vcm, vd, guess, fit, port, cpu, logic=None):
     deck = settling_deck(where, code, vcm, vd, guess, fit, port, output_stage, [], 1e-12, logic)
     solved, cpu["settling_op"] = solve_op(where, "settling_op", deck)
     deck = settling_deck(where, code, vcm, vd, solved, fit, port, output_stage, [], 1e-12, logic)
-    _, cpu["settling_start"] = ngspice(where, "settling_start", deck)
+    _, cpu["settling_start"] = transient(where, "settling_start", deck)
     data = waveform.read_wrdata(where["dir"] / "settling_wave.txt", ["v(fb)"])
     rising = edges.crossings(data["time"], data["v(fb)"], where["vdd_lv"] / 2)
     rising = rising[rising > FIRST_EDGE - 1e-9]
@@ -554,7 +587,7 @@ def settling_run(where, code, vcm, vd, guess, fit, port, cpu, logic=None):
     reference = reference_edges(first, PRE_CYCLES + STEP_CYCLES, PRE_CYCLES, PHASE_STEP)
     release = first + (PRE_CYCLES - 1) / F_REF + 3e-9
     deck = settling_deck(where, code, vcm, vd, solved, fit, port, output_stage, reference, release, logic)
-    _, cpu["settling"] = ngspice(where, "settling", deck)
+    _, cpu["settling"] = transient(where, "settling", deck)
     return measure_settling(where, logic)
 
 
@@ -565,6 +598,8 @@ def settling_run(where, code, vcm, vd, guess, fit, port, cpu, logic=None):
 CHECK_CYCLES = 11
 STEP_AT = 6
 CHECK_STEP = 30e-12
+# A whole-loop ring further than this from 3.2 GHz at the start control (1 ps a reference cycle) is started again
+START_PPM = 100
 
 
 def measure_check(where, first_edge, error_locked, kvco):
@@ -595,6 +630,28 @@ def measure_check(where, first_edge, error_locked, kvco):
             "drift_ps_cycle": drift * 1e12, "power_mw": power * 1e3}, errors
 
 
+def check_at(where, band, code, vcm, vd, guess, slope, error_locked, cpu, figures, steps, attempt):
+    """The start run and the ten check cycles at one step; returns the first fb edge, the start control and
+    the whole loop's ring frequency there."""
+    tag = "" if attempt == 0 else f"_{steps}"
+    stage(f"transistor check: operating point and first fb edge, {steps} points a cycle")
+    edge, start, cpu[f"check_start{tag}"], frequency = transistor_start(where, band, code, vcm, vd, guess["loop"], steps)
+    figures["first_start_ring_ppm"] = (frequency / F_TARGET - 1) * 1e6
+    if abs(figures["first_start_ring_ppm"]) > START_PPM:
+        # The whole loop's ring missed its own deck by 1093 to 1271 ppm at typical, so the start control
+        # is moved once more by the whole loop's own frequency, measured at the same step as the check.
+        vd += (F_TARGET - frequency) / slope
+        stage(f"transistor check: whole-loop ring {figures['first_start_ring_ppm']:+.0f} ppm off, started again at vd {vd:+.5f} V")
+        edge, start, cpu[f"check_restart{tag}"], frequency = transistor_start(where, band, code, vcm, vd, guess["loop"],
+                                                                              steps)
+    first = edge - error_locked
+    stage(f"transistor check: {CHECK_CYCLES - 1} reference cycles, reference {CHECK_STEP * 1e12:.0f} ps early from cycle {STEP_AT}")
+    reference = reference_edges(first, CHECK_CYCLES, STEP_AT, CHECK_STEP)
+    deck = loop_deck(where, band, code, vcm, vd, start, reference, reference[-1] + 0.6 / F_REF, steps=steps)
+    _, cpu[f"check{tag}"] = transient(where, "loop", deck)
+    return edge, vd, frequency
+
+
 def transistor_check(where, band, code, vcm, vd_settled, guess, fit, kvco, error_locked, cpu):
     stage("ring at the settled control")
     settled, cpu["ring_settled"] = ring_point(where, band, vcm, vd_settled, guess["bias"], "ring_settled")
@@ -603,15 +660,26 @@ def transistor_check(where, band, code, vcm, vd_settled, guess, fit, kvco, error
     figures = {"ring_settled_ppm": (settled["f"] / F_TARGET - 1) * 1e6,
                "settled_drift_ps_cycle": (F_TARGET / settled["f"] - 1) / F_REF * 1e12, "check_vd_v": vd}
 
-    stage("transistor check: operating point and first fb edge")
-    edge, start, cpu["check_start"], frequency = transistor_start(where, band, code, vcm, vd, guess["loop"])
+    # At fast_hot the check stopped on a time step too small in the first divider's hold pair 56.6 ns in
+    # at 50 points a cycle and ran through at 83, so a check that stops so is run again whole, start run
+    # included (the step moves the ring by hundreds of ppm), at 0.6 and then 0.35 of its step.
+    for attempt, factor in enumerate(blocks.STEP_FACTORS):
+        steps = round(STEPS_PER_CYCLE / factor)
+        try:
+            edge, vd_check, frequency = check_at(where, band, code, vcm, vd, guess, slope, error_locked, cpu, figures,
+                                                 steps, attempt)
+            break
+        except RunFailed as problem:
+            if blocks.STUCK not in str(problem) or attempt == len(blocks.STEP_FACTORS) - 1:
+                raise
+            cpu[f"check_stopped_{steps}"] = getattr(problem, "cpu", 0.0)
+            kept = keep_log(where, "loop", f"stopped_{steps}")
+            stage(f"transistor check at {steps} points a cycle stopped on a time step too small in the kit's HBT model "
+                  f"(ngspice log kept as {kept}); run again whole at a shorter step")
+    figures["check_steps_per_cycle"] = steps
+    figures["check_vd_v"] = vd_check
     figures["start_ring_ppm"] = (frequency / F_TARGET - 1) * 1e6
     figures["start_drift_ps_cycle"] = (F_TARGET / frequency - 1) / F_REF * 1e12
-    first = edge - error_locked
-    stage(f"transistor check: {CHECK_CYCLES - 1} reference cycles, reference {CHECK_STEP * 1e12:.0f} ps early from cycle {STEP_AT}")
-    reference = reference_edges(first, CHECK_CYCLES, STEP_AT, CHECK_STEP)
-    deck = loop_deck(where, band, code, vcm, vd, start, reference, reference[-1] + 0.6 / F_REF)
-    _, cpu["check"] = ngspice(where, "loop", deck)
     found, errors = measure_check(where, edge, error_locked, kvco)
     return figures | found, errors
 
@@ -620,7 +688,7 @@ def whole_loop(where, band, code, vcm, vd, guess, cpu):
     """The whole transistor loop for 1.5 us from the start point, as the make target loop-whole runs it."""
     edge, start, cpu["whole_start"], _ = transistor_start(where, band, code, vcm, vd, guess["loop"])
     cycles = int((RUN - REF_RAMP) * F_REF) + 1
-    _, cpu["whole"] = ngspice(where, "loop", loop_deck(where, band, code, vcm, vd, start,
+    _, cpu["whole"] = transient(where, "loop", loop_deck(where, band, code, vcm, vd, start,
                                                       reference_edges(edge - PHASE_STEP, cycles), edge + RUN))
     figures = measure_loop(where)
     for name in ("locked", "spe_ps", "spread_ps", "period_ppm", "wide_ns", "settle_ns", "spur_dbc", "power_mw",
@@ -731,7 +799,8 @@ def main():
              "model_error_cycle", "vcm_end_v", "vd_end_v", "check_vd_v", "fit_start_ppm", "ring_settled_ppm",
              "settled_drift_ps_cycle", "port_current_p_pa", "port_current_n_pa", "port_cap_ff", "port_mutual_ff",
              "count_ok", "counts_min", "counts_max", "correction_ok", "check_rate_change_mv", "check_error_change_ps",
-             "check_error_ps", "check_offset_ps", "start_ring_ppm", "start_drift_ps_cycle", "logic_mod")
+             "check_error_ps", "check_offset_ps", "first_start_ring_ppm", "start_ring_ppm", "start_drift_ps_cycle",
+             "check_steps_per_cycle", "logic_mod")
     for name in names:
         print(f"{name} = {figures[name]:.6g}")
     for name, seconds in cpu.items():

@@ -177,10 +177,12 @@ are from the schematic, each from the run named beside it.
      - The check run drifts about 12 ps a cycle at fast, because the fit misses the transistor ring
        by about 0.1%.
      - minor
-     - The check starts from the transistor ring measured with its loads at the settled control and
-       prints its drift. The ring still runs 1271 ppm faster in the whole loop than in its own deck at
-       the same control, and the cause is open (see the failure notes).
-     - ``loop`` figures ``drift_ps_cycle`` and ``check_spe_ps``.
+     - The check starts from the transistor ring measured with its loads at the settled control, then
+       from the whole loop's own ring measured in its start run at the check's step, which ran 1093 ppm
+       faster than the ring deck at typical. The check then starts within 8 ppm of 3.2 GHz and drifts
+       0.78 ps a cycle at typical, with a mean error of 18.1 ps against the settling run's 18.5 ps.
+     - ``loop`` figures ``first_start_ring_ppm``, ``start_ring_ppm``, ``drift_ps_cycle``,
+       ``check_spe_ps`` and ``check_offset_ps``.
    * - V5
      - 0.5 to 1.3 fC of common-mode charge a cycle turns the CMFB on every few tens of µs in a long
        lock.

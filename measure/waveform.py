@@ -10,8 +10,8 @@ class WaveformError(ValueError):
     """A waveform file that is missing, garbled or lacks a wanted vector."""
 
 
-def read_wrdata(path, wanted):
-    """Return {name: array} for the time column and each wanted vector of a wrdata file."""
+def read_columns(path, wanted):
+    """Return {"scale": first column, name: array} for each wanted vector of a wrdata file."""
     path = Path(path)
     if not path.is_file():
         raise WaveformError(f"{path}: no such waveform file")
@@ -20,7 +20,7 @@ def read_wrdata(path, wanted):
         raise WaveformError(f"{path}: fewer than two samples")
 
     names = [name.lower() for name in lines[0].split()]
-    missing = [name for name in ["time", *wanted] if name.lower() not in names]
+    missing = [name for name in wanted if name.lower() not in names]
     if missing:
         raise WaveformError(f"{path}: no vector {', '.join(missing)} in the header {' '.join(names)}")
 
@@ -38,7 +38,13 @@ def read_wrdata(path, wanted):
         rows.append(values)
 
     table = np.array(rows)
-    time = table[:, names.index("time")]
+    return {"scale": table[:, 0], **{name: table[:, names.index(name.lower())] for name in wanted}}
+
+
+def read_wrdata(path, wanted):
+    """Return {name: array} for the time column and each wanted vector of a wrdata file."""
+    columns = read_columns(path, ["time", *wanted])
+    time = columns["time"]
     if np.any(np.diff(time) < 0):
         raise WaveformError(f"{path}: time runs backwards")
-    return {"time": time, **{name: table[:, names.index(name.lower())] for name in wanted}}
+    return {"time": time, **{name: columns[name] for name in wanted}}

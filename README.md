@@ -212,14 +212,13 @@ Three faults are planted in copies by `signoff run` and must be caught:
 
 ## Known issues
 
-- At `fast_hot` the `loop` bench's transistor check stops about 11 ns in with a time step too small in
-  the first divider's hold pair (or the bias core), so the loop rows have no figure there. The same
-  divider runs for hundreds of ns in the `chain` deck at that corner. KLU off, gmin 1e-11, `itl4`,
-  `abstol`, gear and a 5 ps step were tried (gear moves the ring by 16 to 27 ps a cycle and was not
-  kept). The settling run at `fast_hot` locks.
-- The transistor check does not start in lock. At typical the ring runs 1271 ppm faster in the whole loop
-  than in its own deck at the same control (drift −9.0 ps a cycle). A shorter time step moves the whole
-  loop's ring by hundreds of ppm, so most of the gap may be integration error at 50 steps a cycle.
+- At `fast_hot` the transistor check stops on a time step too small in the kit's HBT model at 50 points a
+  cycle, and the bench runs it again whole at 83 points a cycle, where it runs through. At fast and
+  `slow_fast_rc` the loop decks' operating points are found only without KLU or without the solved
+  `.nodeset` lines, which the bench tries in turn. Each retry is named on stderr with its kept log.
+- The whole loop's ring runs about 1100 ppm faster than the ring deck at the same control at typical. The
+  check now starts from the whole loop's own ring frequency, so the cause no longer bears on it, but it
+  is not traced; integration error at 50 points a cycle is the likely one.
 - The CMFB turns on every 23 to 34 µs in a long lock (model, from −0.71 to −0.97 fC of common-mode charge
   a cycle), against the aim of at most one turn-on per 100 µs. The model's CMFB is symmetric, so its
   disturbance figure (`cmfb_disturb_ps`) is zero by construction and shows nothing of a real mismatch.

@@ -176,9 +176,11 @@ Each note gives what failed, its cause and its fix. The block notes were met whi
 
 - In the CI run the settling run's operating point failed at fast in the bias core (`xqa`, time step too small) with KLU, while the same deck converges with the default solver or with gmin 1e-11. The bench now solves that operating point again without KLU when the first attempt fails. The transient keeps KLU.
 - At `slow_fast_rc` the ring characterisation's operating point failed (NaN in the bias core), and the following point's measure then read the previous point's plot, so the bench printed 4.30 GHz for a transient that never ran. Every ring point now starts with no plot left, the frequency is computed in Python from its own crossing times, and a missing or disordered crossing stops the bench with the point named.
-- At `fast_hot` the transistor start stopped 0.96 ns in, in the bias core's `xqr`, when it started from the bias and PFD solved alone. It now starts from the whole loop's own operating point. It then stops in the first divider's hold pair (`xdiv1.xq_sh2`) about 11 ns in (open).
+- At `fast_hot` the transistor start stopped 0.96 ns in, in the bias core's `xqr`, when it started from the bias and PFD solved alone. It now starts from the whole loop's own operating point. The check then stopped on a time step too small in the kit's HBT model (the first divider's hold pair `xdiv1.xq_sh2` at 56.6 ns, or the bias core's `xqr` at 57.8 ns after the start was moved), at 50 points a cycle. KLU off, gmin 1e-11, `itl4` 40, `abstol` 1e-11, gear, a 5 ps step, `trtol` 1 (stopped at 50.3 ns in `xqa`) and `cshunt` 0.1 fF (stopped at 5.4 ns in the second divider) did not help; at 83 points a cycle the same deck ran through. A check that stops so is now run again whole, start run included, at 0.6 and then 0.35 of its step, and `check_steps_per_cycle` is printed; at `fast_hot` it runs at 83 and locks.
+- At fast and `slow_fast_rc` the whole loop's operating point failed from the bias and PFD guess with KLU and without, and converged from nothing. At fast the start run's own operating point then failed with KLU from the solved op's `.nodeset` lines and passed without KLU; at `slow_fast_rc` it failed with and without KLU from those lines and passed from nothing. Every operating point and transient of the loop decks now tries, in turn, the deck as written, without KLU, without its `.nodeset` lines and without both, and names each attempt and its kept log.
+- signoff voids a command bench's run on ngspice's error text anywhere in its output, and the bench's own notes on a retried run quoted that text, so a run that had recovered was voided. The notes now name the kept log of the failed attempt instead; the measured run is always the one that completed.
 - The settling run's static phase error was 0.45 ps against 21.7 ps in the whole transistor loop. Its fb was an ideal edge through 100 Ω (about 25 ps, 10 to 90%), while the counter's output stage gives 83 ps. The loop aligns the PFD flip-flops' switching rather than the 50% crossings, so the slower real edge must arrive earlier. With the counter's own output stage driving the PFD the settling run gives 19.8 ps at typical, which accounts for 19.3 of the 21.3 ps gap. The control port's measured current (tens of pA) and capacitance (27 fF a line) do not move the static error.
-- The check run still does not start in lock. At the settled control the ring deck puts the ring within 17 ppm of 3.2 GHz, but in the whole loop the same ring at the same control voltages runs 1271 ppm fast (−12.7 ps a cycle at typical). The operating points of the two decks agree to 0.1 mV, and driving the ring through the real filter gives the same frequency, so the difference lies in what the ring deck replaces (the counter's 5 fF stand-in, the pump and CMFB loads on the bias). The cause is open.
+- The check run did not start in lock. At the settled control the ring deck puts the ring within 17 to 24 ppm of 3.2 GHz, but in the whole loop the same ring at the same control voltages runs 1093 to 1271 ppm fast at typical (−11 to −13 ps a cycle). The operating points of the two decks agree to 0.1 mV, and driving the ring through the real filter gives the same frequency; the whole loop runs at 50 points a cycle against the ring deck's 4 ps step, and a shorter step moves the whole loop's ring by hundreds of ppm. The check now measures the whole loop's own ring in its start run and, when it is more than 100 ppm off, moves the start control by that and starts again. At typical the start run then reads −7.6 ppm, the check's mean error is 18.1 ps against the settling run's 18.5 ps, and it drifts 0.78 ps a cycle.
 - The first typical run of the new bench was stopped at its 60-minute wall limit in the transistor check. The settling run's largest step went from 20 to 40 ps, the long transients use KLU, the start run went from 25 to 14 ns, and the bench has `minutes = 90`.
 
 ## Faults
