@@ -40,24 +40,27 @@ the whole transistor loop. Rows not listed are open (see `signoff/pending`).
 | Relock after a rate change (µs) | ≤ 4 | 2.33 | 2.71 | 1.92 | 1.98 | 1.97 | model |
 | Peaking after trim, worst rate (dB) | ≤ 2 | 0.98 | 0.95 | 1.19 | 1.26 | 1.14 | model |
 | Cold start at 3.2 GHz (µs) | ≤ 15 (stretch) | 14.26 | 14.97 | 13.97 | 14.37 | 14.35 | model |
-| Lock at 3.2 GHz | 1 | 1 | stopped | stopped | stopped | stopped | settling and check |
-| Static phase error (ps) | ≤ 80 | 18.5 | stopped | stopped | stopped | stopped | settling |
-| Reference spur (dBc) | ≤ −35 (stretch −45) | -84.9 | stopped | stopped | stopped | stopped | settling |
-| CMFB on after lock (ns) | 0 | 0 | stopped | stopped | stopped | stopped | settling |
-| Model against transistors, 0.5 ns step (%) | ≤ 20 | 4.5 | stopped | stopped | stopped | stopped | model and settling |
+| Lock at 3.2 GHz | 1 | 1 | 1 | 1 | 1 | 1 | settling and check |
+| Static phase error (ps) | ≤ 80 | 18.5 | 33.4 | 8.6 | 29.4 | 14.3 | settling |
+| Reference spur (dBc) | ≤ −35 (stretch −45) | -84.9 | -84.8 | -96.2 | -67.2 | -87.8 | settling |
+| CMFB on after lock (ns) | 0 | 0 | 0 | 0 | **865 (open)** | 0 | settling |
+| Model against transistors, 0.5 ns step (%) | ≤ 20 | 4.5 | 10.1 | 9.0 | 14.2 | 7.5 | model and settling |
 | Power (mW) | ≤ 60, typical only | 45.4 | | | | | check |
 
-"stopped" marks a `loop` run that ended with no figure. At slow, `slow_fast_rc` and fast the whole loop's
-operating point (slow, `slow_fast_rc`) or the settling run's (fast) failed in the bias core with KLU. The
-bench now solves such an operating point again with the default solver, which converged by hand at slow
-and fast from the same decks; it has not been through the bench since. At `fast_hot` the transistor check
-stopped 56.6 ns in on a time step too small in the first divider's hold pair (see Known issues). These rows stay in `signoff/pending`.
+The `loop` rows above are from `signoff sim signoff/lunaquad.toml loop --corner C` runs of this
+release's bench on 22 December 2026 (schematic), not from the CI run named above: typical and slow on
+the bench before its solver variants were added (neither needed them), fast, `slow_fast_rc` and
+`fast_hot` on the bench with its solver and step retries, whose notes then quoted ngspice's error text (signoff voided those three runs for it; the notes now name the kept log instead). slow ran before the check's
+restart from the whole loop's own ring, so its check started 337 ppm off and drifted −2.0 ps a cycle.
+At `slow_fast_rc` the windowed CMFB still conducts after lock (865 ns), which stays in
+`signoff/pending`. A `.ci/run` on a clean clone of commit c3a2c45 was started at 10:37 UTC and had not
+finished when this text was written.
 
 Behind the typical `loop` figures, from the same run: band 5, `icp` code 7, Kvco 710 MHz/V near
 3.2 GHz, spread 0.93 ps over the last 20 cycles, the logic's own `locked` 1, common-mode drift
 −3.5 mV/µs, and in the transistor check 32 output cycles in every feedback period, a correction of the
-right sign, a mean phase error of 47.7 ps and a drift of −7.9 ps a cycle (it does not start in lock, see
-Known issues). The model's trimmed gain ratios over the five rates are 0.76 to 1.33 of nominal over the
+right sign, a mean phase error of 18.1 ps and a drift of 0.78 ps a cycle (the check now starts from the
+whole loop's own ring; the CI run named above, before that change, gave 47.7 ps and −7.9 ps). The model's trimmed gain ratios over the five rates are 0.76 to 1.33 of nominal over the
 corners, and it gives a CMFB turn-on every 18.4 to 34.4 µs in a long lock.
 
 The `ring` deck at ff, −40 °C, 2.625 V with wcs passives (a crossing, run outside CI) gives 0.817 GHz,
