@@ -53,8 +53,11 @@ the bench before its solver variants were added (neither needed them), fast, `sl
 `fast_hot` on the bench with its solver and step retries, whose notes then quoted ngspice's error text (signoff voided those three runs for it; the notes now name the kept log instead). slow ran before the check's
 restart from the whole loop's own ring, so its check started 337 ppm off and drifted −2.0 ps a cycle.
 At `slow_fast_rc` the windowed CMFB still conducts after lock (865 ns), which stays in
-`signoff/pending`. A `.ci/run` on a clean clone of commit c3a2c45 was started at 10:37 UTC and had not
-finished when this text was written.
+`signoff/pending`. A `.ci/run` on a clean clone of commit c3a2c45 (the same bench code), started at 10:37 UTC, ended
+its spec check OPEN after 55 minutes: 14 of 20 rows passed, among them `lock`, `static_phase_error`,
+`ref_spur` and `model_agreement` at all five corners, and the six that failed are all in `signoff/pending`
+(`cmfb_quiet` at 864.961 ns at `slow_fast_rc`, and five rows that have no bench yet). Its fault runs had not
+ended when this text was written.
 
 Behind the typical `loop` figures, from the same run: band 5, `icp` code 7, Kvco 710 MHz/V near
 3.2 GHz, spread 0.93 ps over the last 20 cycles, the logic's own `locked` 1, common-mode drift
