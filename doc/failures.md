@@ -183,6 +183,8 @@ Each note gives what failed, its cause and its fix. The block notes were met whi
 - The check run did not start in lock. At the settled control the ring deck puts the ring within 17 to 24 ppm of 3.2 GHz, but in the whole loop the same ring at the same control voltages runs 1093 to 1271 ppm fast at typical (−11 to −13 ps a cycle). The operating points of the two decks agree to 0.1 mV, and driving the ring through the real filter gives the same frequency; the whole loop runs at 50 points a cycle against the ring deck's 4 ps step, and a shorter step moves the whole loop's ring by hundreds of ppm. The check now measures the whole loop's own ring in its start run and, when it is more than 100 ppm off, moves the start control by that and starts again. At typical the start run then reads −7.6 ppm, the check's mean error is 18.1 ps against the settling run's 18.5 ps, and it drifts 0.78 ps a cycle.
 - The first typical run of the new bench was stopped at its 60-minute wall limit in the transistor check. The settling run's largest step went from 20 to 40 ps, the long transients use KLU, the start run went from 25 to 14 ns, and the bench has `minutes = 90`.
 
+- At `slow_fast_rc` the settling run locks, but the windowed CMFB still conducts for 865 ns after lock (`loop` bench, schematic, the CI run on c3a2c45), against 0 ns at the four other corners. The cause is not traced yet: the common mode leaves its window there. No fix yet; the row stays in `signoff/pending`.
+
 ## Faults
 
 - The first fault on the `ring` deck put the band decoder's segment-5 gate on `band0`, which swaps bands 5 and 6. The deck then lost its timing (each point's step and stop follow the band below it) and printed no band figure, which voids the run rather than failing the row. Segment 3 drawn at half its width only moved the least overlap from 19.2% to 15.2%. The fault now draws segment 3 at twice its width, which gives −8.2% at typical.
