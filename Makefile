@@ -17,12 +17,17 @@ $(BIN)/.done: requirements.txt
 	touch $@
 
 # transistor loop at the typical corner: each stage as it starts, then its figures; status 0 when it locks
-LOOP_LOG := build/signoff/lunaquad/spec/loop/typical/command.log
+LOOP_RUN := build/signoff/lunaquad.sim.loop/spec/loop/typical
+LOOP_FIGURES := locked logic_locked spe_ps spur_dbc cmfb_on_ns power_mw model_error_pct cpu_s
 loop: setup
-	@rm -f $(LOOP_LOG)
-	@signoff sim $(CONFIG) loop --corner typical & run=$$!; \
-	tail -F -n +1 --pid=$$run $(LOOP_LOG) 2>/dev/null | grep --line-buffered '^loop bench:' >&2; \
-	wait $$run; grep -qx 'locked = 1' $(LOOP_LOG)
+	@rm -rf $(LOOP_RUN)
+	@mkdir -p build
+	@signoff sim $(CONFIG) loop --corner typical > build/loop_sim.txt 2>&1 & run=$$!; \
+	tail -F -n +1 --pid=$$run $(LOOP_RUN)/command.log 2>/dev/null | grep --line-buffered '^loop bench:'; \
+	wait $$run; status=$$?; \
+	cat build/loop_sim.txt; \
+	for name in $(LOOP_FIGURES); do grep "^$$name = " $(LOOP_RUN)/command.log; done; \
+	grep -qx 'locked = 1' $(LOOP_RUN)/command.log && [ $$status -eq 0 ]
 
 # the whole transistor loop for 1.5 us at typical, after the model bench (about 77 CPU minutes for the loop alone in the stock ngspice)
 loop-whole: setup
@@ -59,6 +64,12 @@ rtl:
 # logic bench: Icarus reset test, Verilator bench around the model, d_cosim decks
 logic:
 	python3 benches/logic.py
+
+# operating points of every deck with an npn13G2 replica at the ends of every range, outside CI; writes its
+# table into doc/crossings.md and ends with status 1 when a point does not converge
+.PHONY: bias-grid
+bias-grid: setup
+	$(BIN)/python scripts/bias_grid.py --jobs 4
 
 # each block's shortest deck at the crossings of crossings/corners.toml, outside CI; writes doc/crossings_table.md
 .PHONY: crossings

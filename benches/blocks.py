@@ -39,12 +39,12 @@ class RunFailed(RuntimeError):
     pass
 
 
-# Runs that stopped on a time step too small and passed at a shorter step, as (run, step factor)
-RETRIES = []
+# Longest time step of any transient that carries the HBT ring, its buffers or the dividers. Their CML
+# edges take about 20 ps, and a longer step than this stopped the kit's HBT model on a time step too
+# small in low bands, where a step taken from the ring period alone reached 11 to 18 ps.
+CML_STEP = 4e-12
 # Each ring point timed one period earlier too, as (run, index): relative change of the frequency
 STARTUP = {}
-STEP_FACTORS = (1.0, 0.6, 0.35)
-STUCK = "Timestep too small"
 
 
 # RUNNING NGSPICE
@@ -65,11 +65,8 @@ def corner():
     }
 
 
-def ngspice(where, name, body, tolerate_stuck=False):
-    """Run one deck in the corner's folder and return its log and the CPU seconds of that process alone.
-
-    With tolerate_stuck, a transient that stopped on a time step too small does not fail the run, because
-    the deck retries it itself and echoes a value only from a run that reached its stop time."""
+def ngspice(where, name, body):
+    """Run one deck in the corner's folder and return its log and the CPU seconds of that process alone."""
     deck = where["dir"] / f"{name}.sp"
     log = where["dir"] / f"{name}.log"
     deck.write_text(f"* lunaquad {name}\n.include {where['header']}\n.include {where['netlist']}\n{body}\n.end\n")
@@ -80,33 +77,15 @@ def ngspice(where, name, body, tolerate_stuck=False):
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")
-    stuck = r"Timestep too small|simulation\(s\) aborted"
     bad = [line for line in text.splitlines()
-           if re.search(r"^\s*(Error|ERROR|Fatal)\b|failed!|no such vector", line)
-           or not tolerate_stuck and re.search(stuck, line)]
+           if re.search(r"^\s*(Error|ERROR|Fatal)\b|failed!|no such vector|Timestep too small|simulation\(s\) aborted",
+                        line)]
     seconds = usage.ru_utime + usage.ru_stime
     if process.returncode or bad:
         error = RunFailed(f"{name}: ngspice exit {process.returncode}: {bad[:2]} (see {log})")
         error.cpu = seconds
         raise error
     return text, seconds
-
-
-def retried(where, name, build):
-    """Run the deck that build(step factor) makes, at a shorter step each time it stops on a time step too
-    small. The kit's VBIC model stops some transients at 125 C on one trajectory and passes on another."""
-    spent = 0.0
-    for factor in STEP_FACTORS:
-        try:
-            text, seconds = ngspice(where, name, build(factor))
-        except RunFailed as problem:
-            if STUCK not in str(problem) or factor == STEP_FACTORS[-1]:
-                raise
-            spent += problem.cpu
-            continue
-        if factor != 1.0:
-            RETRIES.append((name, factor))
-        return text, seconds + spent
 
 
 def values(text):
@@ -279,23 +258,17 @@ def ring_deck(where, points, vcm, first_range, leak_points=()):
     The period one earlier is echoed as ring_early_<index>, to show what a shorter start-up would change.
 
     Each point is parsed again and starts from its own operating point and the kick, waits 2.2 periods and is timed over one.
-    A transient that stops early is run again at a shorter step, which the points after it keep.
     The step and the stop time follow the frequency of the point before, so consecutive points must lie
     within about 10% of each other. A point whose edges are not both found echoes nothing, so it can never take
     the times of the point before."""
     low, high = first_range
     control = [".control", "set num_threads=1",
-               f"set tstep = {1 / (50 * high):.4e}", f"set tstart = {2.2 / low:.4e}", f"set tstop = {5 / low:.4e}",
-               "set scale = 1"]
+               f"set tstep = {min(1 / (50 * high), CML_STEP):.4e}", f"set tstart = {2.2 / low:.4e}", f"set tstop = {5 / low:.4e}"]
     for index, vd in enumerate(leak_points):
         control += ["destroy all", *set_point(4, vd), "op",
                     "let leak = (i(vcontrol_n) - i(vcontrol_p))/2", f"echo port_leak_{index} = $&leak"]
     for index, (band, vd) in enumerate(points):
         control += ["destroy all", *set_point(band, vd), "tran $tstep $tstop 0 $tstep"]
-        for factor in STEP_FACTORS[1:]:
-            control += ["if vecmax(time) < 0.999*$tstop", f"let shorter = {factor}*$tstep", 'set tretry = "$&shorter"',
-                        f"let scale = {factor}*$scale", 'set scale = "$&scale"',
-                        "destroy all", "tran $tretry $tstop 0 $tretry", f"echo ring_retry_{index} = {factor}", "end"]
         control += ["let ta = -1", "let tb = -1",
                     "meas tran ta when v(ring_i_p)=v(ring_i_n) rise=1 from=$tstart",
                     "meas tran tb when v(ring_i_p)=v(ring_i_n) rise=2 from=$tstart",
@@ -305,7 +278,8 @@ def ring_deck(where, points, vcm, first_range, leak_points=()):
                     "if ta > 0 & tb > ta & vecmax(time) >= 0.999*$tstop",
                     "let f = 1/(tb-ta)", f"echo ring_f_{index} = $&f",
                     "if te > 0 & tf > te", "let fearly = 1/(tf-te)", f"echo ring_early_{index} = $&fearly", "end",
-                    "let next = $scale/(50*1.1*f)", 'set tstep = "$&next"',
+                    "let next = 1/(50*1.1*f)", f"if next > {CML_STEP:g}", f"let next = {CML_STEP:g}", "end",
+                    'set tstep = "$&next"',
                     "let next = 2.2/f", 'set tstart = "$&next"',
                     "let next = 2.2/f + 2.5/f", 'set tstop = "$&next"',
                     "end"]
@@ -314,10 +288,8 @@ def ring_deck(where, points, vcm, first_range, leak_points=()):
 
 
 def ring_group(where, vcm, points, first_range, name, leak_points=()):
-    text, cpu = ngspice(where, name, ring_deck(where, points, vcm, first_range, leak_points), tolerate_stuck=True)
+    text, cpu = ngspice(where, name, ring_deck(where, points, vcm, first_range, leak_points))
     found = values(text)
-    RETRIES.extend((f"{name} point {key.split('_')[-1]}", factor) for key, factor in found.items()
-                   if key.startswith("ring_retry_"))
     frequencies = wanted(found, [f"ring_f_{index}" for index in range(len(points))], name)
     early = wanted(found, [f"ring_early_{index}" for index in range(len(points))], name)
     STARTUP.update({(name, index): fit.startup_change(late, soon) for index, (late, soon) in
@@ -364,12 +336,11 @@ def divider_delay(where, vcm, band, vd):
     signals = ["v(ring_i_p)", "v(ring_i_n)", "v(d1_i_p)", "v(d1_i_n)"]
     table = where["dir"] / "divider_ring.txt"
 
-    def ring_run(factor):
-        step = factor * period / 50
-        return ring_circuit(vcm) + "\n".join([".control", "set num_threads=1", *set_point(band, vd),
-                                             f"save {' '.join(signals)}", f"tran {step:.4e} 4n 0 {step:.4e}",
-                                             *wrdata(table, signals), ".endc"])
-    _, cpu["ring"] = retried(where, "divider_ring", ring_run)
+    step = min(period / 50, CML_STEP)
+    deck = ring_circuit(vcm) + "\n".join([".control", "set num_threads=1", *set_point(band, vd),
+                                          f"save {' '.join(signals)}", f"tran {step:.4e} 4n 0 {step:.4e}",
+                                          *wrdata(table, signals), ".endc"])
+    _, cpu["ring"] = ngspice(where, "divider_ring", deck)
     data = read_table(table, signals)
     time = data["scale"]
     ring = both_ways(time, data["v(ring_i_p)"] - data["v(ring_i_n)"])
@@ -408,23 +379,10 @@ def divider_delay(where, vcm, band, vd):
     # one fb edge falls in any 10 ns after the level shifter has settled
     run, settled = 6e-9 + 1.1 * N_TARGET * period, 6e-9
 
-    # The self-biased inverters of the level shifter make this operating point fragile: at fast it
-    # converged with the default gmin and failed with the ring's stiff one, elsewhere the other way round.
-    # Each is the same circuit, so the second is tried only when the first finds no operating point.
-    def count_run(gmin):
-        def deck(factor):
-            step = factor * clock / 40
-            return supplies(gmin) + body + "\n".join([".control", "set num_threads=1", f"save {' '.join(signals)}",
-                                                       f"tran {step:.4e} {run:.4e} 0 {step:.4e}", *wrdata(table, signals),
-                                                       ".endc"])
-        return deck
-    try:
-        _, cpu["count"] = retried(where, "divider_count", count_run(None))
-    except RunFailed as problem:
-        if "operating point" not in str(problem) and "op failed" not in str(problem):
-            raise
-        print(f"divider_count: no operating point with the default gmin, run again with {STIFF_GMIN:g}", file=sys.stderr)
-        _, cpu["count"] = retried(where, "divider_count", count_run(STIFF_GMIN))
+    step = min(clock / 40, CML_STEP)
+    deck = supplies() + body + "\n".join([".control", "set num_threads=1", f"save {' '.join(signals)}",
+                                         f"tran {step:.4e} {run:.4e} 0 {step:.4e}", *wrdata(table, signals), ".endc"])
+    _, cpu["count"] = ngspice(where, "divider_count", deck)
     data = read_table(table, signals)
     time = data["scale"]
     half = where["vdd_lv"] / 2
@@ -535,7 +493,7 @@ def clock_pwl(first, offsets):
     return f"pwl({' '.join(points)})"
 
 
-def pfd_deck(where, vcm, vd, offsets, first, factor=1.0):
+def pfd_deck(where, vcm, vd, offsets, first):
     # A tight truncation-error limit lets the step grow between edges: at 100 ps and trtol=1 the reset
     # pulse, the gain and the charges agree within 1% with a run at a 20 ps step, at 0.7 of its CPU.
     body = supplies() + ".option trtol=1\n" + bias_lines() + reference_loads("ib_cm", "ib_vco")
@@ -552,7 +510,7 @@ def pfd_deck(where, vcm, vd, offsets, first, factor=1.0):
     signals = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(wide)", "i(vline_p)", "i(vline_n)"]
     stop = first + len(offsets) / F_REF
     control = [".control", "set num_threads=1", f"save {' '.join(signals)}",
-               f"tran 1p {stop:.6e} 0 {factor * PFD_STEP:.3e}", *wrdata(where["dir"] / "pfd_pump.txt", signals), ".endc"]
+               f"tran 1p {stop:.6e} 0 {PFD_STEP:.3e}", *wrdata(where["dir"] / "pfd_pump.txt", signals), ".endc"]
     return body + "\n".join(control), signals
 
 
@@ -560,8 +518,8 @@ def pfd_charge(where, vcm, vd):
     """Reset pulse, dead zone, common-mode charge and wide window of the PFD with the pump as its load."""
     offsets = pfd_schedule()
     first = 5e-9
-    _, signals = pfd_deck(where, vcm, vd, offsets, first)
-    _, cpu = retried(where, "pfd_pump", lambda factor: pfd_deck(where, vcm, vd, offsets, first, factor)[0])
+    deck, signals = pfd_deck(where, vcm, vd, offsets, first)
+    _, cpu = ngspice(where, "pfd_pump", deck)
     data = read_table(where["dir"] / "pfd_pump.txt", signals)
     time = data["scale"]
     half = where["vdd_lv"] / 2

@@ -156,12 +156,13 @@ while band < 8
   alter vline_p dc = $&vneg
   alter vline_n dc = $&vline
 
-* Step for 50 points a cycle at 1.2 times the top of the band below. Band 0 takes 8 ps, which
-* holds 50 points up to 2.5 GHz. The points a cycle at each band's top are printed.
-  let tstep = 8e-12
+* Step for 50 points a cycle at 1.2 times the top of the band below, and never over 4 ps, because
+* the dividers' CML edges take about 20 ps and longer steps in the low bands stopped the kit's HBT
+* model on a time step too small. The points a cycle at each band's top are printed.
+  let tstep = 4e-12
   if band > 0
     if f_hi[band-1] > 0
-      let tstep = minof(8e-12, 1/(60*f_hi[band-1]))
+      let tstep = minof(4e-12, 1/(60*f_hi[band-1]))
     else
       let tstep = 3e-12
     end

@@ -28,7 +28,8 @@ PHASE_STEP = 0.5e-9
 RUN = 1.5e-6
 LOCK_CYCLES = 20
 MODEL_CYCLES = 100
-STEPS_PER_CYCLE = 50
+# the whole loop carries the CML ring and dividers, so its step is theirs (79 points a 3.2 GHz cycle)
+STEPS_PER_CYCLE = math.ceil(1 / (F_TARGET * blocks.CML_STEP))
 REF_RAMP = 50e-12
 START_RUN = 14e-9
 CONTROL_POINTS = blocks.CONTROL_POINTS
@@ -37,6 +38,7 @@ CONTROL_POINTS = blocks.CONTROL_POINTS
 EXACT_WINDOW = (4e-9, 24, 13e-9)
 
 # KLU takes about a fifth off the long transients in this ngspice; no deck here runs .noise, which it breaks.
+# Operating points solved alone take the default solver (solve_op).
 SOLVER = ".option klu\n"
 
 BIAS_OUTPUTS = ("vbn", "vcm_ref", "vpre_lo", "vpre_hi", "vwin_lo", "vwin_hi", "vin_lo", "vin_hi")
@@ -57,76 +59,19 @@ def nodesets(solution, prefix=""):
     return "".join(f".nodeset v({prefix}{node})={value:.9g}\n" for node, value in solution.items())
 
 
-def without_nodesets(deck):
-    return "".join(line for line in deck.splitlines(keepends=True) if not line.startswith(".nodeset"))
-
-
-def solver_variants(deck):
-    """The deck as written, then without KLU, without its .nodeset lines, and without both, each once."""
-    plain = deck.replace(SOLVER, "")
-    variants = [("as written", deck), ("without KLU", plain), ("without its .nodeset lines", without_nodesets(deck)),
-                ("without KLU and without its .nodeset lines", without_nodesets(plain))]
-    distinct = []
-    for how, text in variants:
-        if all(text != other for _, other in distinct):
-            distinct.append((how, text))
-    return distinct
-
-
-# The operating points of the loop decks are lost at some corners with one solver or start and found with
-# another: at fast the settling run's op with KLU (bias core, xqa) and the whole loop's op with KLU and
-# without from the bias and PFD guess, found from nothing; at slow_fast_rc the whole loop's op likewise,
-# and its start run's op from the solved op's .nodeset lines, with and without KLU, found from nothing.
-OP_LOST = "operating point could not be simulated"
-
-
-def keep_log(where, name, suffix):
-    """Keep a failed run's ngspice log beside the run that follows it, and return its name.
-
-    The note on stderr names the log rather than quoting ngspice's error, since the run that follows
-    replaces the failed one and is the only one measured."""
-    if "dir" not in where:
-        return "nothing (no run folder)"
-    log = Path(where["dir"]) / f"{name}.log"
-    kept = log.with_name(f"{name}_{suffix}.log")
-    if log.is_file():
-        shutil.copyfile(log, kept)
-    return kept.name
-
-
-def solved_somehow(where, name, deck, lost):
-    """Run the deck in each of its solver variants until one does not fail with an error that lost() accepts."""
-    variants = solver_variants(deck)
-    spent = 0.0
-    for index, (how, text) in enumerate(variants):
-        try:
-            found, cpu = ngspice(where, name, text)
-            return found, cpu + spent
-        except RunFailed as problem:
-            if not lost(str(problem)) or index == len(variants) - 1:
-                raise
-            spent += getattr(problem, "cpu", 0.0)
-            kept = keep_log(where, name, f"lost_{index}")
-            stage(f"{name}: no operating point {how} (ngspice log kept as {kept}), run again {variants[index + 1][0]}")
-
-
 def solve_op(where, name, deck):
     """Solve the deck's operating point alone and return every node of it as .nodeset lines.
 
     The transients' own operating points fail at some corners where a plain op converges, so each
-    transient starts from an op solved first."""
-    head = deck.split(".control", 1)[0]
-    found, cpu = solved_somehow(where, name, head + ".control\nset num_threads=1\nop\nprint all\n.endc", lambda _: True)
+    transient starts from an op solved first. The op takes ngspice's default solver: with KLU the whole
+    loop's op failed at fast from nothing and at slow from the bias guess, without it every corner converged."""
+    head = deck.split(".control", 1)[0].replace(SOLVER, "")
+    found, cpu = ngspice(where, name, head + ".control\nset num_threads=1\nop\nprint all\n.endc")
     solution = {node: value for node, value in values(found).items()
                 if not node.startswith(("n.", "q.", "b.")) and "#" not in node and node not in ("vdda", "vddd")}
     if not solution:
         raise RunFailed(f"{name}: the operating point printed no node")
     return nodesets(solution), cpu
-
-
-def transient(where, name, deck):
-    """Run a transient deck; one whose own operating point is lost is run again in the other solver variants."""
-    return solved_somehow(where, name, deck, lambda problem: OP_LOST in problem)
 
 
 # BIAS AT ITS CORNER
@@ -146,12 +91,12 @@ def ring_deck(points, vcm, bias, window, port=False):
     (band, vd). The counter behind the level shifter is 5 fF here.
 
     Every point starts with no plot and no measured value left from the point before, so a point whose
-    transient fails leaves its values missing instead of measuring the last good run again."""
+    transient fails leaves its values missing instead of reading the values of the point before."""
     start, periods, stop = window
     body = blocks.ring_circuit(vcm, gmin=None, excitation=" ac 1" if port else "", seed=nodesets(bias))
     control = [".control", "set num_threads=1"]
     for index, (band, vd) in enumerate(points):
-        control += ["destroy all", *blocks.set_point(band, vd), f"tran 4p {stop:.4e} 0 4p",
+        control += ["destroy all", *blocks.set_point(band, vd), f"tran {blocks.CML_STEP:g} {stop:.4e} 0 {blocks.CML_STEP:g}",
                     f"meas tran ta_{index} when v(ring_i_p)=v(ring_i_n) rise=1 from={start:.4e}",
                     f"meas tran tb_{index} when v(ring_i_p)=v(ring_i_n) rise={periods + 1} from={start:.4e}",
                     f"echo ring_ta_{index} = $&ta_{index}", f"echo ring_tb_{index} = $&tb_{index}"]
@@ -248,16 +193,18 @@ def loop_deck(where, band, code, vcm, vd, guess, edges_at, run, release=1e-12, s
     return body + "\n".join(control)
 
 
-def transistor_start(where, band, code, vcm, vd, guess, steps=STEPS_PER_CYCLE):
+def transistor_start(where, band, code, vcm, vd, steps=STEPS_PER_CYCLE):
     """The whole loop's operating point at the start point, its first fb edge with no reference edge, and
     the whole loop's ring frequency at the start control.
 
+    The operating point is solved from nothing. Started from the bias and PFD solved alone it failed at
+    slow (and at fast and slow_fast_rc in release 0.2), while from nothing it converged at every corner.
     The start run's transient, from the bias and PFD guess alone, stopped at fast_hot with a time step
     too small in the bias core 1 ns in, so it starts from the loop's own solved operating point. The
     lines stay held for the whole start run, so that its output edges give the whole loop's own ring
     frequency at the check's start control."""
-    solved, cpu_op = solve_op(where, "loop_op", loop_deck(where, band, code, vcm, vd, guess, [], START_RUN, steps=steps))
-    _, cpu = transient(where, "loop_start", loop_deck(where, band, code, vcm, vd, solved, [], START_RUN, 2 * START_RUN, steps))
+    solved, cpu_op = solve_op(where, "loop_op", loop_deck(where, band, code, vcm, vd, "", [], START_RUN, steps=steps))
+    _, cpu = ngspice(where, "loop_start", loop_deck(where, band, code, vcm, vd, solved, [], START_RUN, 2 * START_RUN, steps))
     data = waveform.read_wrdata(where["dir"] / "loop_wave.txt", ["v(fb)", "v(i_p)", "v(i_n)"])
     rising = edges.crossings(data["time"], data["v(fb)"], where["vdd_lv"] / 2)
     rising = rising[rising > PHASE_STEP + 0.2e-9]
@@ -574,7 +521,7 @@ def settling_run(where, code, vcm, vd, guess, fit, port, cpu, logic=None):
     deck = settling_deck(where, code, vcm, vd, guess, fit, port, output_stage, [], 1e-12, logic)
     solved, cpu["settling_op"] = solve_op(where, "settling_op", deck)
     deck = settling_deck(where, code, vcm, vd, solved, fit, port, output_stage, [], 1e-12, logic)
-    _, cpu["settling_start"] = transient(where, "settling_start", deck)
+    _, cpu["settling_start"] = ngspice(where, "settling_start", deck)
     data = waveform.read_wrdata(where["dir"] / "settling_wave.txt", ["v(fb)"])
     rising = edges.crossings(data["time"], data["v(fb)"], where["vdd_lv"] / 2)
     rising = rising[rising > FIRST_EDGE - 1e-9]
@@ -587,7 +534,7 @@ def settling_run(where, code, vcm, vd, guess, fit, port, cpu, logic=None):
     reference = reference_edges(first, PRE_CYCLES + STEP_CYCLES, PRE_CYCLES, PHASE_STEP)
     release = first + (PRE_CYCLES - 1) / F_REF + 3e-9
     deck = settling_deck(where, code, vcm, vd, solved, fit, port, output_stage, reference, release, logic)
-    _, cpu["settling"] = transient(where, "settling", deck)
+    _, cpu["settling"] = ngspice(where, "settling", deck)
     return measure_settling(where, logic)
 
 
@@ -630,25 +577,23 @@ def measure_check(where, first_edge, error_locked, kvco):
             "drift_ps_cycle": drift * 1e12, "power_mw": power * 1e3}, errors
 
 
-def check_at(where, band, code, vcm, vd, guess, slope, error_locked, cpu, figures, steps, attempt):
+def check_at(where, band, code, vcm, vd, slope, error_locked, cpu, figures, steps):
     """The start run and the ten check cycles at one step; returns the first fb edge, the start control and
     the whole loop's ring frequency there."""
-    tag = "" if attempt == 0 else f"_{steps}"
     stage(f"transistor check: operating point and first fb edge, {steps} points a cycle")
-    edge, start, cpu[f"check_start{tag}"], frequency = transistor_start(where, band, code, vcm, vd, guess["loop"], steps)
+    edge, start, cpu["check_start"], frequency = transistor_start(where, band, code, vcm, vd, steps)
     figures["first_start_ring_ppm"] = (frequency / F_TARGET - 1) * 1e6
     if abs(figures["first_start_ring_ppm"]) > START_PPM:
         # The whole loop's ring missed its own deck by 1093 to 1271 ppm at typical, so the start control
         # is moved once more by the whole loop's own frequency, measured at the same step as the check.
         vd += (F_TARGET - frequency) / slope
         stage(f"transistor check: whole-loop ring {figures['first_start_ring_ppm']:+.0f} ppm off, started again at vd {vd:+.5f} V")
-        edge, start, cpu[f"check_restart{tag}"], frequency = transistor_start(where, band, code, vcm, vd, guess["loop"],
-                                                                              steps)
+        edge, start, cpu["check_restart"], frequency = transistor_start(where, band, code, vcm, vd, steps)
     first = edge - error_locked
     stage(f"transistor check: {CHECK_CYCLES - 1} reference cycles, reference {CHECK_STEP * 1e12:.0f} ps early from cycle {STEP_AT}")
     reference = reference_edges(first, CHECK_CYCLES, STEP_AT, CHECK_STEP)
     deck = loop_deck(where, band, code, vcm, vd, start, reference, reference[-1] + 0.6 / F_REF, steps=steps)
-    _, cpu[f"check{tag}"] = transient(where, "loop", deck)
+    _, cpu["check"] = ngspice(where, "loop", deck)
     return edge, vd, frequency
 
 
@@ -660,22 +605,8 @@ def transistor_check(where, band, code, vcm, vd_settled, guess, fit, kvco, error
     figures = {"ring_settled_ppm": (settled["f"] / F_TARGET - 1) * 1e6,
                "settled_drift_ps_cycle": (F_TARGET / settled["f"] - 1) / F_REF * 1e12, "check_vd_v": vd}
 
-    # At fast_hot the check stopped on a time step too small in the first divider's hold pair 56.6 ns in
-    # at 50 points a cycle and ran through at 83, so a check that stops so is run again whole, start run
-    # included (the step moves the ring by hundreds of ppm), at 0.6 and then 0.35 of its step.
-    for attempt, factor in enumerate(blocks.STEP_FACTORS):
-        steps = round(STEPS_PER_CYCLE / factor)
-        try:
-            edge, vd_check, frequency = check_at(where, band, code, vcm, vd, guess, slope, error_locked, cpu, figures,
-                                                 steps, attempt)
-            break
-        except RunFailed as problem:
-            if blocks.STUCK not in str(problem) or attempt == len(blocks.STEP_FACTORS) - 1:
-                raise
-            cpu[f"check_stopped_{steps}"] = getattr(problem, "cpu", 0.0)
-            kept = keep_log(where, "loop", f"stopped_{steps}")
-            stage(f"transistor check at {steps} points a cycle stopped on a time step too small in the kit's HBT model "
-                  f"(ngspice log kept as {kept}); run again whole at a shorter step")
+    steps = STEPS_PER_CYCLE
+    edge, vd_check, frequency = check_at(where, band, code, vcm, vd, slope, error_locked, cpu, figures, steps)
     figures["check_steps_per_cycle"] = steps
     figures["check_vd_v"] = vd_check
     figures["start_ring_ppm"] = (frequency / F_TARGET - 1) * 1e6
@@ -684,11 +615,11 @@ def transistor_check(where, band, code, vcm, vd_settled, guess, fit, kvco, error
     return figures | found, errors
 
 
-def whole_loop(where, band, code, vcm, vd, guess, cpu):
+def whole_loop(where, band, code, vcm, vd, cpu):
     """The whole transistor loop for 1.5 us from the start point, as the make target loop-whole runs it."""
-    edge, start, cpu["whole_start"], _ = transistor_start(where, band, code, vcm, vd, guess["loop"])
+    edge, start, cpu["whole_start"], _ = transistor_start(where, band, code, vcm, vd)
     cycles = int((RUN - REF_RAMP) * F_REF) + 1
-    _, cpu["whole"] = transient(where, "loop", loop_deck(where, band, code, vcm, vd, start,
+    _, cpu["whole"] = ngspice(where, "loop", loop_deck(where, band, code, vcm, vd, start,
                                                       reference_edges(edge - PHASE_STEP, cycles), edge + RUN))
     figures = measure_loop(where)
     for name in ("locked", "spe_ps", "spread_ps", "period_ppm", "wide_ns", "settle_ns", "spur_dbc", "power_mw",
@@ -751,7 +682,7 @@ def main():
     guess, cpu["bias"] = start_guess(where)
     kvco = F_TARGET * (fit[1] + 2 * fit[2] * vd)
     if "--whole" in sys.argv:
-        whole_loop(where, band, code, vcm, vd, guess, cpu)
+        whole_loop(where, band, code, vcm, vd, cpu)
         return 0
 
     # The quadratic fit misses the transistor ring by about 0.1% near 3.2 GHz, which is 10 ps a

@@ -138,13 +138,6 @@ def measured_figures(parameters, summary):
     }
 
 
-def show_retries():
-    for run, factor in blocks.RETRIES:
-        print(f"model bench: {run} stopped on a time step too small and passed at {factor} of its step",
-              file=sys.stderr)
-    print(f"retried_runs = {len(blocks.RETRIES)}")
-
-
 def check(summary):
     problems = []
     if summary["failing_bands"]:
@@ -248,7 +241,6 @@ def main():
     where = blocks.corner()
     parameters, summary, cpu = measure(where)
     show(measured_figures(parameters, summary))
-    show_retries()
     problems = check(summary)
     if problems:
         write_parameters(where, parameters, "model_params_unchecked.txt")

@@ -125,7 +125,9 @@ destroy all
 * BAND SWEEP
 * Each point starts from the kick, settles for 4 ns and is timed over the next six cycles. The step
 * and the stop time follow the band below, so every point keeps at least 50 steps a cycle and runs
-* only as long as its six cycles need. Band 0 at vd = -0.6 V has no band below and runs 5 ps to 14 ns.
+* only as long as its six cycles need. Band 0 at vd = -0.6 V has no band below and runs to 14 ns.
+* No step is longer than 4 ps, because the dividers' and buffers' CML edges take about 20 ps and
+* longer steps in the low bands stopped the kit's HBT model on a time step too small.
 setplot const
 let band = 0
 while band < 8
@@ -150,6 +152,9 @@ while band < 8
     else
       let t_step = 1/(50*1.5e9*f_lo[band])
       let t_end = 4.1e-9 + 7.2e-9/f_lo[band]
+    end
+    if t_step > 4e-12
+      let t_step = 4e-12
     end
     reset
     tran $&t_step $&t_end
@@ -260,6 +265,9 @@ if kvco_band >= 0
     end
     alterparam vd = $&vdnow
     let t_step = 1/(50*1e9*f_hi[kvco_band])
+    if t_step > 4e-12
+      let t_step = 4e-12
+    end
     let t_end = 4.1e-9 + 7.5e-9/f_lo[kvco_band]
     reset
     tran $&t_step $&t_end

@@ -241,3 +241,91 @@ are from the schematic, each from the run named beside it.
      - minor
      - The datasheet computes the figure of merit from the two recorded figures.
      - The datasheet, not written yet.
+
+Review of release 0.2
+---------------------
+
+Release 0.2 was read as landed and run from a fresh clone, with its own decks at crossings that no signed
+corner covers (W1 to W7). The budgets were then recomputed against the measured CPU times (B1 to B5).
+Figures below are from the schematic, each from the run named beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Diode-connected npn13G2 devices lose the operating point at crossings (``ring`` deck at tt,
+       125 °C, 2.375 V, bcs passives; ``loop`` at ss, −40 °C, 2.375 V, bcs passives, wcs HBTs;
+       ``divider`` deck at sf, 125 °C, 2.375 V), and transients stop on a time step too small at
+       ``fast``, ``slow_fast_rc`` and ``fast_hot``.
+     - serious
+     - Transients: the step, not the device, was the common cause. Every transient that carries the
+       ring, its buffers or a divider takes at most 4 ps (``CML_STEP``). Operating points from nothing:
+       open. Gmin stepping stops where the bias cell's shunt-held off state ends, and the 240-point grid
+       still fails at 2 points of the ``bias`` deck and 4 of the ``ring`` deck at vcm = 0.6 V.
+     - ``loop``, ``model``, ``ring`` and ``chain`` at five corners with no rerun; ``make bias-grid``
+       (``review_w1_operating_points`` in ``signoff/pending``).
+   * - W2
+     - A failed ngspice run inside the ``loop`` and ``model`` benches is run again in another solver
+       variant or at a shorter step, with its error text kept off the output.
+     - serious
+     - The solver variants, the step retries of the check and of the block measurements, and the
+       second gmin of ``divider_count`` are gone. Every deck runs once, and an ngspice error fails the
+       bench.
+     - ``loop`` bench at five corners; tests in ``tests/test_loop_netlist.py``.
+   * - W3
+     - ``make loop`` follows a log that ``signoff sim`` never writes, shows no stage and ends in a
+       make error although the loop locks.
+     - serious
+     - It follows ``build/signoff/lunaquad.sim.loop/spec/loop/typical/command.log``, prints each stage
+       and the figures, and ends with status 0 exactly when ``locked = 1``.
+     - A fresh-clone ``make loop`` (README).
+   * - W4
+     - The sign-off took 66 of CI's 120 minutes with the drawn blocks, quadrature, jitter and flow
+       still to come.
+     - serious
+     - Not met in this release. The 4 ps step rule of W1 makes the ring, chain, model and check runs
+       longer, and the bench budgets were not reached (README, CI time).
+     - CI time table in the README (``review_w4_budget`` in ``signoff/pending``).
+   * - W5
+     - ``cmfb_quiet`` misses at ``slow_fast_rc`` (865 ns on after lock), and the pump leaves −0.71 fC
+       of common-mode charge a cycle at typical.
+     - serious
+     - The CMFB sat in its hysteresis with less correction (72 nA a line) than the pump's locked
+       common-mode current (86 nA). The pump's sink kicks were cut from 84 to 80 fF, which takes the
+       charge to +0.09 fC at typical and −0.52 fC at ``slow_fast_rc``. The 0.18 fC aim is still missed
+       at the hot corners (``review_v5_cmfb_interval``).
+     - ``loop.cmfb_on_ns`` at five corners, ``model.cmfb_interval_us``.
+   * - W6
+     - The PFD's gain within 50 ps of lock is 1.3 to 1.45 times nominal at three crossings and about
+       twice at ``slow_fast_rc``.
+     - minor
+     - Kept with its figures for the jitter budget.
+     - ``review_pfd_gain`` in ``signoff/pending``.
+   * - W7
+     - At ss, −40 °C, 2.375 V, bcs passives, wcs HBTs band 7 reaches 5.48 GHz and the ``chain`` deck
+       reads ``divider_count`` = 0.
+     - serious
+     - The limit is the TSPC counter (exact to 5.1 GHz of ring rate there, 1.31 GHz at its clock), not
+       the dividers, which divide to 9.5 GHz. The fixed node capacitors go from 61 to 86.5 fF, so band
+       7 tops out at 4.58 GHz there and at 3.39 GHz at ``slow``.
+     - ``chain`` and ``ring`` decks at five corners and at ``slow_cold_fast_rc``.
+   * - B1 to B4
+     - The plan's bench budgets and wall targets did not hold against the measured ``loop`` breakdown
+       (model part 5, settling run 9, check 9 CPU minutes at typical) and quoted three wall targets.
+     - serious
+     - One budget table a release in the plan (``loop`` 25, ``chain`` 10, ``model`` 8, ``ring`` 4,
+       ``logic`` 3 CPU minutes; 45 minutes on 8 cores for this release). Not reached yet (W4).
+     - CI time table in the README.
+   * - B5
+     - Once the ring is drawn, the ``band_segment_width`` fault patches a schematic that no row
+       simulates.
+     - serious
+     - For release 0.3, which draws the ring. Nothing is drawn in this release, so the fault still
+       reaches the ``ring`` deck (band overlap −5.1% at typical with the fault, 23.0% without).
+     - Faults in CI.

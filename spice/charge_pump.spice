@@ -102,6 +102,11 @@ xdrive_dn_low_sink dn_low_sink dn vddd vss sg13g2_inv_16  $ as the up drive
 * Each steering gate is a compensated divider from a 1.2 V drive. The resistors set the DC level and the kick
 * capacitor against trim plus gate sets the same ratio for the edge. A mismatch of the two ratios shows as a slow
 * tail on the pump current, so retrim the kick capacitors when a switch is resized.
+* The sink kicks also set the common-mode charge that each locked cycle leaves on the lines. A gate that lands off
+* its DC level after an edge shifts the conducting switch's source node, and the line takes that node's charge while
+* the pulse lasts. At 84 fF the sink kicks left -0.5 to -1.2 fC a cycle on each line, more than the CMFB corrects
+* near its inner threshold at slow_fast_rc. They are cut to 80 fF, and 1 fF of sink kick moves the charge by
+* about 0.2 fC, so retrim them against the pump deck's lock_cm_fc.
 xdivider_top_gate_line_p up_low gate_line_p vss rppd w=0.5u l=190u  $ the two 100 kOhm set the gate to (drive + vdda)/2 at DC
 xdivider_bottom_gate_line_p gate_line_p vdda vss rppd w=0.5u l=190u  $ 100 kOhm
 xdivider_kick_gate_line_p up_low gate_line_p cap_cmim w=10u l=10u  $ 150 fF = trim + about 86 fF of switch gate, for a ratio of 1/2 at every frequency
@@ -112,11 +117,11 @@ xdivider_kick_gate_dummy_p up_high gate_dummy_p cap_cmim w=10u l=10u  $ 150 fF
 xdivider_trim_gate_dummy_p gate_dummy_p vdda cap_cmim w=6.5u l=6.5u  $ 63 fF
 xdivider_top_up_sink_line up_high_sink up_sink_line vss rppd w=0.5u l=190u  $ the gate sits at (drive + vddd)/2, so it swings from vddd/2 to vddd
 xdivider_bottom_up_sink_line up_sink_line vddd vss rppd w=0.5u l=190u  $ 100 kOhm
-xdivider_kick_up_sink_line up_high_sink up_sink_line cap_cmim w=7.5u l=7.5u  $ 84 fF = trim + about 46 fF of switch gate
+xdivider_kick_up_sink_line up_high_sink up_sink_line cap_cmim w=7.3u l=7.3u  $ 80 fF, 4 fF under trim + about 46 fF of switch gate to null the common-mode charge
 xdivider_trim_up_sink_line up_sink_line vddd cap_cmim w=5u l=5u  $ 38 fF
 xdivider_top_up_sink_dummy up_low_sink up_sink_dummy vss rppd w=0.5u l=190u  $ 100 kOhm
 xdivider_bottom_up_sink_dummy up_sink_dummy vddd vss rppd w=0.5u l=190u  $ 100 kOhm
-xdivider_kick_up_sink_dummy up_low_sink up_sink_dummy cap_cmim w=7.5u l=7.5u  $ 84 fF
+xdivider_kick_up_sink_dummy up_low_sink up_sink_dummy cap_cmim w=7.3u l=7.3u  $ 80 fF
 xdivider_trim_up_sink_dummy up_sink_dummy vddd cap_cmim w=5u l=5u  $ 38 fF
 
 * GATE DIVIDERS N
@@ -130,11 +135,11 @@ xdivider_kick_gate_dummy_n dn_high gate_dummy_n cap_cmim w=10u l=10u  $ as in ha
 xdivider_trim_gate_dummy_n gate_dummy_n vdda cap_cmim w=6.5u l=6.5u  $ as in half P
 xdivider_top_dn_sink_line dn_high_sink dn_sink_line vss rppd w=0.5u l=190u  $ 100 kOhm
 xdivider_bottom_dn_sink_line dn_sink_line vddd vss rppd w=0.5u l=190u  $ 100 kOhm
-xdivider_kick_dn_sink_line dn_high_sink dn_sink_line cap_cmim w=7.5u l=7.5u  $ 84 fF
+xdivider_kick_dn_sink_line dn_high_sink dn_sink_line cap_cmim w=7.3u l=7.3u  $ 80 fF
 xdivider_trim_dn_sink_line dn_sink_line vddd cap_cmim w=5u l=5u  $ 38 fF
 xdivider_top_dn_sink_dummy dn_low_sink dn_sink_dummy vss rppd w=0.5u l=190u  $ 100 kOhm
 xdivider_bottom_dn_sink_dummy dn_sink_dummy vddd vss rppd w=0.5u l=190u  $ 100 kOhm
-xdivider_kick_dn_sink_dummy dn_low_sink dn_sink_dummy cap_cmim w=7.5u l=7.5u  $ 84 fF
+xdivider_kick_dn_sink_dummy dn_low_sink dn_sink_dummy cap_cmim w=7.3u l=7.3u  $ 80 fF
 xdivider_trim_dn_sink_dummy dn_sink_dummy vddd cap_cmim w=5u l=5u  $ 38 fF
 
 * PRESET OUTPUT BIAS

@@ -248,12 +248,13 @@ xmuqn6 plate_qn6 en6 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=
 cwpqn6 plate_qn6 vss 2f
 
 * FIXED NODE CAPACITANCE
-* 60 fF a node sets the top band with the real divider and buffer inputs on the nodes, which
-* together present only about 40 fF. Without it band 7 ran near 10 GHz with 290 mV of swing.
-xcfip i_p vss cap_cmim w=6.3u l=6.3u      $ 61 fF
-xcfin i_n vss cap_cmim w=6.3u l=6.3u
-xcfqp q_p vss cap_cmim w=6.3u l=6.3u
-xcfqn q_n vss cap_cmim w=6.3u l=6.3u
+* 86.5 fF a node sets the top band, with the divider and buffer inputs adding about 40 fF. The
+* feedback counter stops near 5.2 GHz of ring rate at ss, -40 C and 1.14 V, so band 7 is held to
+* about 4.6 GHz there, while the slow corner keeps it above 3.2 GHz.
+xcfip i_p vss cap_cmim w=7.54u l=7.54u      $ 86.5 fF
+xcfin i_n vss cap_cmim w=7.54u l=7.54u
+xcfqp q_p vss cap_cmim w=7.54u l=7.54u
+xcfqn q_n vss cap_cmim w=7.54u l=7.54u
 
 * WIRE LOADS
 cwi_p i_p vss 10f                          $ ring node to both loads and the bank, about 150 um

@@ -45,57 +45,25 @@ def fake_ngspice(fail_first):
     return run, decks
 
 
-@pytest.mark.parametrize("fail_first, klu, nodeset", [(0, True, True), (1, False, True), (2, True, False),
-                                                      (3, False, False)])
-def test_operating_point_is_solved_again_without_klu_then_without_nodesets(monkeypatch, fail_first, klu, nodeset):
-    run, decks = fake_ngspice(fail_first)
+def test_operating_point_is_solved_once_and_given_back_as_nodesets(monkeypatch):
+    run, decks = fake_ngspice(0)
     monkeypatch.setattr(loop, "ngspice", run)
     lines, cpu = loop.solve_op({}, "op", DECK)
     assert lines == ".nodeset v(a)=0.5\n" and cpu == 1.0
-    assert len(decks) == fail_first + 1
-    assert all(".control\nset num_threads=1\nop\nprint all\n.endc" in deck and "tran" not in deck for deck in decks)
-    assert (loop.SOLVER in decks[-1]) == klu
-    assert (".nodeset" in decks[-1]) == nodeset
+    assert len(decks) == 1
+    assert ".control\nset num_threads=1\nop\nprint all\n.endc" in decks[0] and "tran" not in decks[0]
+    assert loop.SOLVER not in decks[0] and ".nodeset v(a)=1" in decks[0]
 
 
-def test_operating_point_that_never_converges_fails(monkeypatch):
-    run, decks = fake_ngspice(4)
-    monkeypatch.setattr(loop, "ngspice", run)
-    with pytest.raises(loop.RunFailed):
-        loop.solve_op({}, "op", DECK)
-    assert len(decks) == 4
-
-
-def test_a_deck_with_nothing_to_drop_is_tried_once(monkeypatch):
+def test_operating_point_that_fails_fails_the_bench_without_another_try(monkeypatch):
     run, decks = fake_ngspice(1)
     monkeypatch.setattr(loop, "ngspice", run)
     with pytest.raises(loop.RunFailed):
-        loop.solve_op({}, "op", "r1 a 0 1k\n")
+        loop.solve_op({}, "op", DECK)
     assert len(decks) == 1
 
 
-def test_transient_that_loses_its_operating_point_with_klu_runs_again_without(monkeypatch):
-    decks = []
-
-    def run(where, name, body):
-        decks.append(body)
-        if len(decks) == 1:
-            raise loop.RunFailed(f"{name}: ['Error: The {loop.OP_LOST} successfully.']")
-        return "done", 2.0
-
-    monkeypatch.setattr(loop, "ngspice", run)
-    assert loop.transient({}, "loop", DECK) == ("done", 2.0)
-    assert loop.SOLVER in decks[0] and loop.SOLVER not in decks[1] and ".nodeset" in decks[1] and len(decks) == 2
-
-
-def test_transient_that_stops_for_another_reason_fails_at_once(monkeypatch):
-    decks = []
-
-    def run(where, name, body):
-        decks.append(body)
-        raise loop.RunFailed(f"{name}: ['doAnalyses: TRAN:  Timestep too small; time = 5.6e-08']")
-
-    monkeypatch.setattr(loop, "ngspice", run)
+def test_operating_point_with_no_node_fails(monkeypatch):
+    monkeypatch.setattr(loop, "ngspice", lambda where, name, body: ("vdda = 2.5\nq.x1 = 3\n", 1.0))
     with pytest.raises(loop.RunFailed):
-        loop.transient({}, "loop", DECK)
-    assert len(decks) == 1
+        loop.solve_op({}, "op", DECK)

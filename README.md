@@ -106,11 +106,12 @@ signed off. Release 0.2 ends on SIGNOFF OPEN, since the open items in `signoff/p
 
 | Command | What it does |
 |---|---|
-| `make loop` | sets up the Python environment and runs the `loop` bench at typical (about 45 CPU minutes), showing each stage as it starts; it ends with status 0 when the loop locks |
+| `make loop` | sets up the Python environment and runs the `loop` bench at typical (about 27 CPU minutes), printing each stage as it starts and the loop's figures at the end; it ends with status 0 exactly when the loop locks |
 | `make test` | sets up, runs the Python tests, `make rtl` and `signoff run signoff/lunaquad.toml` whole, at every corner |
 | `make rtl` | Yosys reads the logic with every slang warning an error, then a generic synthesis |
 | `make logic` | the `logic` bench by hand: Icarus reset test, Verilator bench around the model, d_cosim decks |
 | `make crossings` | each block's shortest deck at the crossings of `crossings/corners.toml`, outside CI |
+| `make bias-grid` | the operating point from nothing of every deck with an npn13G2 replica at the 240 ends of the ranges, outside CI; writes its table into `doc/crossings.md` |
 | `make plots` | redraws `plots/*.png` |
 | `make loop-whole` | the whole transistor loop for 1.5 µs at typical, after the model bench (not run in this release) |
 | `make behavioural` | the behavioural loop decks in `benches/behavioural/` (a design aid, never signed) |

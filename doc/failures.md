@@ -184,7 +184,17 @@ Each note gives what failed, its cause and its fix. The block notes were met whi
 - The first typical run of the new bench was stopped at its 60-minute wall limit in the transistor check. The settling run's largest step went from 20 to 40 ps, the long transients use KLU, the start run went from 25 to 14 ns, and the bench has `minutes = 90`.
 
 - At `slow_fast_rc` the settling run locks, but the windowed CMFB still conducts for 865 ns after lock (`loop` bench, schematic, the CI run on c3a2c45), against 0 ns at the four other corners. The cause is not traced yet: the common mode leaves its window there. No fix yet; the row stays in `signoff/pending`.
+- Cause of that miss: the model bench put the lock common mode 29 mV below `vcm_ref`, inside the window's hysteresis, where the settling run's operating point has the CMFB on. There the CMFB corrects only 72 nA a line, while the pump left 86 nA a line against it (−0.86 fC a cycle), so it could never reach its inner threshold and turn off. Split with ideal edges at code 8, the charge comes from the sink switches: during the reset overlap the sink draws about 3.9 µA more than the source (−0.41 fC), the two edges net −0.27 fC, and the slow tail after them −0.19 fC. A steering gate whose edge lands off its DC level moves the conducting switch's source node, and the line takes that node's charge while the pulse lasts. Because the switch gate is MOS and the kick capacitors are MIM, the error moves with the corner. A 0.15 µA a line boost of the CMFB outside its inner window (first attempt) gave 0 ns but stopped the `cmfb` deck's transient at fast, so it was not kept. Fix (second attempt): the four sink-gate kick capacitors go from 84 to 80 fF. The model's common-mode charge goes from −0.71 to +0.09 fC a cycle at typical and to −0.52 fC at `slow_fast_rc`, and `cmfb_on_ns` is 0 at both (hand `loop` runs on the release 0.2 bench with only the pump changed, 23 December). The pump deck's `lock_cm_fc` is +0.32, +0.26, −0.01, −0.14 and −0.34 fC at typical, slow, fast, `slow_fast_rc` and `fast_hot` (−0.54 to −1.08 fC before).
+- Side effect of that trim, open: the mismatched divider ratio brings back a slow tail on the pump current at low codes. Code 0 turns on in 98 ps at slow (the plan asks 100 ps there), but in 353 to 379 ps at fast and 233 to 266 ps at `fast_hot` (75 to 80 ps before), and code 8 by 10 to 20 ps more. The 0.18 fC aim is also still missed at `slow_fast_rc` and `fast_hot`, because one kick trim cannot follow the MOS gate over the corners. A larger MIM share in the divider would be the second knob.
 
 ## Faults
 
 - The first fault on the `ring` deck put the band decoder's segment-5 gate on `band0`, which swaps bands 5 and 6. The deck then lost its timing (each point's step and stop follow the band below it) and printed no band figure, which voids the run rather than failing the row. Segment 3 drawn at half its width only moved the least overlap from 19.2% to 15.2%. The fault now draws segment 3 at twice its width, which gives −8.2% at typical.
+
+## Operating points and time steps
+
+- The block measurements and the `loop` bench ran a transient that stopped on a time step too small again at 0.6 and then 0.35 of its step, and ran a lost operating point again without KLU or without its `.nodeset` lines. With those reruns taken out, the `loop` bench at typical stopped in its ring sweep (`ring_lower`, band 0 at vd = 0 V) on a time step too small 0.92 ns in, ngspice naming the first divider's tail `xdiv1.xq_mt`. Run alone from the same deck the point passes, so the failure depends on the exact step sequence, and no tolerance, `itl4`, `gmin`, `cshunt`, KLU or gear setting cleared the smallest reproducing deck (the ring with its loads at `fast_hot`, band 0, which failed in every variant). Cause: the sweep took its step from the ring period, 11 to 18 ps in the low bands, while the CML edges of the dividers and buffers in the same deck take about 20 ps. Removing the second divider's clock followers, so that it never toggled, cleared the failure, and so did any maximum step of 6.7 ps or less. Fix: every transient that carries the ring, its buffers or a divider takes at most 4 ps a step (`CML_STEP`), and the whole loop runs at 79 points a 3.2 GHz cycle. The ring sweep of the `loop` bench stopped at 2, 19, 0, 6 and 20 of its 20 lower points at typical, slow, fast, `slow_fast_rc` and `fast_hot` with the old step. With the new one, 47 of those points were run (typical 13, slow 10, fast 8, `slow_fast_rc` 5, `fast_hot` 11, until the runs were stopped to free the cores) and none stopped (hand runs of the `loop` bench's `ring_lower` deck at each corner, control common mode held at its typical value).
+- The operating point from nothing still fails at a few range ends. Over the 240 ends of process (tt, ss, ff, sf, fs), supply, temperature, passives and HBT corner, the `bias` deck fails at 2 (tt, 2.375 V, −40 °C, bcs resistors, wcs HBTs, both capacitor corners) and the `ring` deck at vcm = 0.6 V at 4 of the 8 points at ss and fs, 2.375 V, 125 °C with bcs resistors. Direct Newton fails, and dynamic gmin stepping stops at a turning point near a node shunt of 1 to 2 µS, where the bias cell's off state, held by the shunts, ends. Source stepping and the transient operating point then go to NaN, and ngspice names the first npn13G2 of the netlist (`xbias.xqa`), which is not the device at fault. A start-up pull-down five times stronger cleared those 4 ring points but broke 2 others. This is open (`make bias-grid`).
+- `make loop` followed a log under `build/signoff/lunaquad/spec/`, while `signoff sim` writes under `build/signoff/lunaquad.sim.loop/spec/`, so it showed no stage and ended in an error although the loop locked. It now follows the folder that `signoff sim` writes.
+- At ss, −40 °C, 2.375 V, bcs passives and wcs HBTs the `chain` deck saw fewer than three fb edges in band 7 (5.48 GHz there). Driven alone by a 360 mV sine through 316 Ω, both dividers divide to 9.5 GHz and the level shifter keeps up to 5.4 GHz, but the TSPC counter counts exactly only up to 5.1 GHz of ring rate (a 1.31 GHz clock at 1.14 V and −40 °C) and gives no fb edge from 5.5 GHz. The fixed node capacitors went from 61 to 86.5 fF, which holds band 7 to 4.58 GHz there and 3.39 GHz at slow. A first try at 100 fF put band 7 at slow at 3.12 GHz, under the 3.2 GHz row. A faster counter would let the top band go back up.
+- A `chain` deck with one transient a point, at up to 10 ps a step, stopped on a time step too small at 10 of its 16 points at slow. The deck keeps one transient a band, now with the 4 ps cap of every deck that carries the CML dividers.

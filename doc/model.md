@@ -127,17 +127,17 @@ Every deck shunts each node with 1 TΩ (`rshunt`), which the operating points of
 |---|---|---|
 | `ring_lower`, `ring_upper`, `divider_ring` | 1e-11 | none |
 | `presets` | 1e-11 | `.nodeset` of the bias core near its running state |
-| `divider_count` | default, then 1e-11 only when no operating point is found | `.nodeset` of the bias core, and of the level shifter's inner nodes at half `vddd` |
+| `divider_count` | default | `.nodeset` of the bias core, and of the level shifter's inner nodes at half `vddd` |
 | `bias_op`, `bias_settle`, `pump_codes`, `pfd_pump`, `filter_ac`, `cmfb_sweep` | default | none |
 
 The reasons are these:
 
 - Without the junction gmin the ring's balanced point is unstable at `slow_fast_rc`. Gmin and source stepping fail, and the transient operating point starts the ring oscillating and ends on a time step too small. With 1e-11 every one of the 40 ring points converges there.
 - The pump decks keep the default gmin because with 1e-11 the pump's operating points at `fast` fall back to the transient operating point and fail at codes 7, 8 and 15. Where that fallback did pass it gave 43.28 µA at code 7 up against 42.15 µA from gmin stepping, so a DC current from the transient operating point should not be trusted.
-- The level shifter's self-biased inverters make the `divider_count` operating point fragile. At `fast` it converged with the default gmin and failed with 1e-11, and at other corners the other way round. Both runs are the same circuit, so the second is tried only when the first finds no operating point, and the log says so.
+- The level shifter's self-biased inverters make the `divider_count` operating point fragile. At `fast` it converged with the default gmin and failed with 1e-11 in release 0.2, so the deck keeps the default.
 - A kick current held on at DC and released at 20 ps converged every ring point at `slow_fast_rc`, but at `fast` one point failed and the port current read 0.12 to 0.6 µA, so the ring decks keep the kick from rest.
 
-A ring point, divider run or PFD run that stops on a time step too small is run again at 0.6 and then 0.35 of its step, and the ring deck keeps the shorter step for the points after it. Every retry is logged and counted in `retried_runs`. A failed operating point still fails the bench: the error lines of ngspice fail the deck, a ring point echoes a frequency only when its transient reached its stop time and both edges were found, and a missing value fails the bench, so a failed measurement never leaves an earlier value in place.
+Every deck runs once. Each transient that carries the ring, its buffers or a divider takes at most 4 ps a step (`CML_STEP`), because the CML edges take about 20 ps and longer steps stopped the kit's HBT model on a time step too small in the low bands. A deck that stops on an ngspice error fails the bench: the error lines of ngspice fail the deck, a ring point echoes a frequency only when its transient reached its stop time and both edges were found, and a missing value fails the bench, so a failed measurement never leaves an earlier value in place.
 
 Each ring point also times the period that starts at 1.2 periods, one earlier than the measured one, and the bench prints the largest relative change as `ring_startup_change_pct`. It is 1.3% at typical and 2.4 to 2.7% at the other corners that ran, always at the first point of a band or at vd = +0.6 V, and below 0.13% elsewhere. The 2.2 periods of start-up may therefore leave an error near 1% at those points.
 
