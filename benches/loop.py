@@ -37,8 +37,8 @@ CONTROL_POINTS = blocks.CONTROL_POINTS
 # the ring over 24 periods from 4 ns, where 10 ppm matters
 EXACT_WINDOW = (4e-9, 24, 13e-9)
 
-# KLU takes about a fifth off the long transients in this ngspice; no deck here runs .noise, which it breaks.
-# Operating points solved alone take the default solver (solve_op).
+# KLU takes about a fifth off the settling run in this ngspice; no deck here runs .noise, which it breaks.
+# Operating points solved alone and the whole transistor loop take the default solver.
 SOLVER = ".option klu\n"
 
 BIAS_OUTPUTS = ("vbn", "vcm_ref", "vpre_lo", "vpre_hi", "vwin_lo", "vwin_hi", "vin_lo", "vin_hi")
@@ -167,8 +167,11 @@ def reference_source(where, edges_at):
 
 
 # CLOSED LOOP ON TRANSISTORS
-def loop_deck(where, band, code, vcm, vd, guess, edges_at, run, release=1e-12, steps=STEPS_PER_CYCLE):
-    body = supplies() + SOLVER
+def loop_deck(where, band, code, vcm, vd, edges_at, run, release=1e-12, steps=STEPS_PER_CYCLE):
+    """The whole transistor loop, started from nothing on ngspice's default solver. With KLU its operating
+    point failed at fast, and from the solved operating point's .nodeset lines the start run's failed at
+    slow_fast_rc; from nothing on the default solver it converged at every corner."""
+    body = supplies()
     body += f".include {ROOT / 'spice' / 'lunaquad.spice'}\n"
     body += reference_source(where, edges_at)
     codes = {f"band{bit}": band >> bit & 1 for bit in range(3)}
@@ -184,7 +187,6 @@ def loop_deck(where, band, code, vcm, vd, guess, edges_at, run, release=1e-12, s
     body += "cfb_load fb 0 5f\ncwide_load wide 0 5f\n"
     body += held_lines(vcm, vd, release)
     body += KICK.format(node="xpll.ring_i_p")
-    body += guess
     step = 1 / F_TARGET / steps
     saved = "v(ref) v(fb) v(i_p) v(i_n) v(q_p) v(q_n) v(xpll.vcp) v(xpll.vcn) v(xpll.cmfb_on) v(wide) i(vdda) i(vddd)"
     control = [".control", "set num_threads=1", f"save {saved}", f"tran {step:.4e} {run:.4e} 0 {step:.4e}",
@@ -194,17 +196,11 @@ def loop_deck(where, band, code, vcm, vd, guess, edges_at, run, release=1e-12, s
 
 
 def transistor_start(where, band, code, vcm, vd, steps=STEPS_PER_CYCLE):
-    """The whole loop's operating point at the start point, its first fb edge with no reference edge, and
-    the whole loop's ring frequency at the start control.
+    """The whole loop's first fb edge with no reference edge, and its ring frequency at the start control.
 
-    The operating point is solved from nothing. Started from the bias and PFD solved alone it failed at
-    slow (and at fast and slow_fast_rc in release 0.2), while from nothing it converged at every corner.
-    The start run's transient, from the bias and PFD guess alone, stopped at fast_hot with a time step
-    too small in the bias core 1 ns in, so it starts from the loop's own solved operating point. The
-    lines stay held for the whole start run, so that its output edges give the whole loop's own ring
+    The lines stay held for the whole start run, so that its output edges give the whole loop's own ring
     frequency at the check's start control."""
-    solved, cpu_op = solve_op(where, "loop_op", loop_deck(where, band, code, vcm, vd, "", [], START_RUN, steps=steps))
-    _, cpu = ngspice(where, "loop_start", loop_deck(where, band, code, vcm, vd, solved, [], START_RUN, 2 * START_RUN, steps))
+    _, cpu = ngspice(where, "loop_start", loop_deck(where, band, code, vcm, vd, [], START_RUN, 2 * START_RUN, steps))
     data = waveform.read_wrdata(where["dir"] / "loop_wave.txt", ["v(fb)", "v(i_p)", "v(i_n)"])
     rising = edges.crossings(data["time"], data["v(fb)"], where["vdd_lv"] / 2)
     rising = rising[rising > PHASE_STEP + 0.2e-9]
@@ -215,7 +211,7 @@ def transistor_start(where, band, code, vcm, vd, steps=STEPS_PER_CYCLE):
     if out.size < 10:
         raise RunFailed("loop_start: fewer than ten output cycles after 3 ns")
     frequency = 1 / lock.mean_period(out)
-    return float(rising[0]), solved, cpu_op + cpu, frequency
+    return float(rising[0]), cpu, frequency
 
 
 def loop_edges(where, names):
@@ -581,18 +577,18 @@ def check_at(where, band, code, vcm, vd, slope, error_locked, cpu, figures, step
     """The start run and the ten check cycles at one step; returns the first fb edge, the start control and
     the whole loop's ring frequency there."""
     stage(f"transistor check: operating point and first fb edge, {steps} points a cycle")
-    edge, start, cpu["check_start"], frequency = transistor_start(where, band, code, vcm, vd, steps)
+    edge, cpu["check_start"], frequency = transistor_start(where, band, code, vcm, vd, steps)
     figures["first_start_ring_ppm"] = (frequency / F_TARGET - 1) * 1e6
     if abs(figures["first_start_ring_ppm"]) > START_PPM:
         # The whole loop's ring missed its own deck by 1093 to 1271 ppm at typical, so the start control
         # is moved once more by the whole loop's own frequency, measured at the same step as the check.
         vd += (F_TARGET - frequency) / slope
         stage(f"transistor check: whole-loop ring {figures['first_start_ring_ppm']:+.0f} ppm off, started again at vd {vd:+.5f} V")
-        edge, start, cpu["check_restart"], frequency = transistor_start(where, band, code, vcm, vd, steps)
+        edge, cpu["check_restart"], frequency = transistor_start(where, band, code, vcm, vd, steps)
     first = edge - error_locked
     stage(f"transistor check: {CHECK_CYCLES - 1} reference cycles, reference {CHECK_STEP * 1e12:.0f} ps early from cycle {STEP_AT}")
     reference = reference_edges(first, CHECK_CYCLES, STEP_AT, CHECK_STEP)
-    deck = loop_deck(where, band, code, vcm, vd, start, reference, reference[-1] + 0.6 / F_REF, steps=steps)
+    deck = loop_deck(where, band, code, vcm, vd, reference, reference[-1] + 0.6 / F_REF, steps=steps)
     _, cpu["check"] = ngspice(where, "loop", deck)
     return edge, vd, frequency
 
@@ -617,9 +613,9 @@ def transistor_check(where, band, code, vcm, vd_settled, guess, fit, kvco, error
 
 def whole_loop(where, band, code, vcm, vd, cpu):
     """The whole transistor loop for 1.5 us from the start point, as the make target loop-whole runs it."""
-    edge, start, cpu["whole_start"], _ = transistor_start(where, band, code, vcm, vd)
+    edge, cpu["whole_start"], _ = transistor_start(where, band, code, vcm, vd)
     cycles = int((RUN - REF_RAMP) * F_REF) + 1
-    _, cpu["whole"] = ngspice(where, "loop", loop_deck(where, band, code, vcm, vd, start,
+    _, cpu["whole"] = ngspice(where, "loop", loop_deck(where, band, code, vcm, vd,
                                                       reference_edges(edge - PHASE_STEP, cycles), edge + RUN))
     figures = measure_loop(where)
     for name in ("locked", "spe_ps", "spread_ps", "period_ppm", "wide_ns", "settle_ns", "spur_dbc", "power_mw",

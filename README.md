@@ -212,23 +212,22 @@ Three faults are planted in copies by `signoff run` and must be caught:
 | Schematics of the ten blocks | every block simulated on its own deck at the five corners; the `bias`, `pfd` and `cmfb` decks and the ring also at the crossings |
 | Logic (`lunaquad_control`) | written, synthesises with Yosys with no warning, self-checking bench and reset test pass |
 | Real-number model | written, fitted at each corner by the `model` bench |
-| Transistor loop | two-run form with the logic in d_cosim; locks at typical (settling run and transistor check); no figure yet at slow, fast, `slow_fast_rc` and `fast_hot` |
+| Transistor loop | two-run form with the logic in d_cosim (settling run and transistor check), every deck run once |
 | Logic through OpenROAD, jitter bench and noise budget, quad bench | not built |
 | Layout | not drawn |
 | Datasheet, integration notes, model drop-in | not written |
 
 ## Known issues
 
-- At `fast_hot` the transistor check stops on a time step too small in the kit's HBT model at 50 points a
-  cycle, and the bench runs it again whole at 83 points a cycle, where it runs through. At fast and
-  `slow_fast_rc` the loop decks' operating points are found only without KLU or without the solved
-  `.nodeset` lines, which the bench tries in turn. Each retry is named on stderr with its kept log.
-- The whole loop's ring runs about 1100 ppm faster than the ring deck at the same control at typical. The
-  check now starts from the whole loop's own ring frequency, so the cause no longer bears on it, but it
-  is not traced; integration error at 50 points a cycle is the likely one.
-- The CMFB turns on every 23 to 34 µs in a long lock (model, from −0.71 to −0.97 fC of common-mode charge
-  a cycle), against the aim of at most one turn-on per 100 µs. The model's CMFB is symmetric, so its
-  disturbance figure (`cmfb_disturb_ps`) is zero by construction and shows nothing of a real mismatch.
+- Every deck runs once. A transient that carries the ring, its buffers or a divider takes at most 4 ps a
+  step, because longer steps in the low bands stopped the kit's HBT model on a time step too small; the
+  ring, chain, model and check runs cost more for it. The operating point from nothing still fails at a few
+  ends of the ranges outside the signed corners (`review_w1_operating_points` in `signoff/pending`).
+- With the pump's sink kicks at 80 fF the CMFB stays off after lock at every corner, but the model gives
+  a turn-on every 28 to 36 µs in a long lock at `slow_fast_rc` and `fast_hot` (−0.58 and −0.38 fC of
+  common-mode charge a cycle), against the aim of one per 100 µs. The trim also slows the pump's turn-on
+  at code 0 to 353 to 379 ps at fast (98 ps at slow, where the plan asks 100 ps). The model's CMFB is
+  symmetric, so its disturbance figure (`cmfb_disturb_ps`) is zero by construction.
 - At `slow_fast_rc` the PFD's gain within about 40 ps of lock is close to twice nominal (the model
   bench's PFD and pump gain reads 68 µA there against 45 to 49 µA elsewhere). There is no dead zone.
 - Kvco at 3.2 GHz is 585 to 814 MHz/V against the 640 MHz/V that the filter was designed for, because the
@@ -237,9 +236,11 @@ Three faults are planted in copies by `signoff run` and must be caught:
   loop's settling after it closes now sets it.
 - The preset settles to 1 mV in 205 to 220 ns at `slow` and `fast_hot`, a little over the logic's
   200 ns.
-- The `ring` deck at ff, −40 °C, 2.625 V with wcs passives times every band point, but its 3.2 GHz gain
-  point loses its operating point, which voids the run. The `divider` deck stops in its own bias replica
-  at 1.0 and 1.3 GHz when hot, while the `chain` deck counts every band at those corners.
+- The top band is held within the TSPC counter's reach at ss, −40 °C, 1.14 V (about 5.1 GHz of ring
+  rate), which leaves band 7 at 3.39 GHz at slow, 6% above the top rate. A faster counter would give that
+  margin back.
+- The `divider` deck stops in its own bias replica at 1.0 and 1.3 GHz when hot, while the `chain` deck
+  counts every band at those corners.
 - The model bench times each ring point after 2.2 periods of start-up. One period earlier the frequency
   differs by up to 2.7% at the first point of a band, so those points may carry an error near 1%.
 - The control port's leakage is not shown by simulation, because the kit's MOS models carry no gate
@@ -249,8 +250,7 @@ Three faults are planted in copies by `signoff run` and must be caught:
   the band edges by under 0.5% at slow.
 - The ring swings 285 to 500 mV single-ended over bands and corners, above the 300 to 400 mV aim in the
   low bands at −40 °C.
-- The `model` bench takes 9 to 15 CPU minutes a corner and the `loop` bench about 45, against 5 and 25 in
-  the plan.
+- The benches are over the plan's CPU budgets and the whole CI run over its 45 minutes (see CI time).
 - The second divider draws 2.3 mA against 2.0 mA in the budget, since one cell serves both dividers.
 
 ## Documents

@@ -61,7 +61,39 @@ The `divider` deck's top points (4.8 and 7.2 GHz) and its modulus change were no
 crossing. The `chain` deck, which counts the real ring at both ends of every band, was not run at the
 crossings.
 
-## Not run
+## Not run in release 0.2
 
 `slow_cold_high` and `fast_hot_high` have only the `pfd`, `cmfb` and `bias` decks. The `chain` deck was
 not run at any crossing.
+
+## Ring and chain after the top band was pulled in
+
+The fixed node capacitors of the ring went from 61 to 86.5 fF, so that band 7 stays within the feedback
+counter's reach at `slow_cold_fast_rc` (ss, −40 °C, 2.375 V and 1.14 V, bcs passives, wcs HBTs), the
+crossing where the `chain` deck read 0 in release 0.2. Every transient of both decks now takes at most
+4 ps a step. The runs below are `signoff sim` runs of 23 December on the schematic, at the five signed
+corners and at that crossing (through `crossings/lunaquad.toml`).
+
+| Corner | fmin (GHz) | fmax (GHz) | Least overlap (%) | `count_ok` | chain CPU (min) |
+|---|---|---|---|---|---|
+| typical | 0.992 | 4.115 | 23.0 | 1 | 19.5 |
+| slow | 0.920 | 3.390 | 21.5 | 1 | 20.8 |
+| fast | 1.115 | 4.989 | 26.3 | 1 | 19.6 |
+| `slow_fast_rc` | 1.350 | 4.384 | 25.7 | 1 | 15.2 |
+| `fast_hot` | 1.290 | 4.736 | 24.9 | 1 | 15.4 |
+| `slow_cold_fast_rc` | 1.172 | 4.579 | 26.3 | 1 | 24.6 |
+
+Driven alone by a 360 mV sine through 316 Ω at `slow_cold_fast_rc`, both dividers divide by 2 up to
+9.5 GHz and the level shifter keeps up to 5.4 GHz, but the TSPC counter counts exactly only up to
+5.1 GHz of ring rate. Band 7 now tops out 10% under that.
+
+The `ring` deck's control common-mode sweep at tt, 125 °C, 2.375 V with bcs passives still stops on its
+first point (vcm = 0.6 V), and the `divider` and `loop` decks were not run at the crossings in this
+release. Both are open with the operating point from nothing (`review_w1_operating_points`).
+
+<!-- bias-grid start -->
+The whole grid of `make bias-grid` has not been run yet. Partial runs on the release 0.2 netlists: the
+`bias` deck failed at 2 of 240 points (tt, 2.375 V, −40 °C, bcs resistors, wcs HBTs, both capacitor
+corners), the `divider` deck converged at the 73 points that ran, and the `ring` deck at vcm = 0.6 V,
+vd = −0.6 V failed at 4 of the 8 points at ss and fs, 2.375 V, 125 °C with bcs resistors.
+<!-- bias-grid end -->
