@@ -265,8 +265,9 @@ Figures below are from the schematic, each from the run named beside it.
        ``fast``, ``slow_fast_rc`` and ``fast_hot``.
      - serious
      - Transients: the step, not the device, was the common cause. Every transient that carries the
-       ring, its buffers or a divider takes at most 4 ps (``CML_STEP``). Operating points from nothing:
-       open. Gmin stepping stops where the bias cell's shunt-held off state ends, and the 240-point grid
+       ring, its buffers or a divider takes at most 4 ps (``CML_STEP``). The whole transistor loop
+       starts from nothing on the default solver, where it converged at every corner. Operating points
+       of the decks from nothing at the range ends: open. Gmin stepping stops where the bias cell's shunt-held off state ends, and the 240-point grid
        still fails at 2 points of the ``bias`` deck and 4 of the ``ring`` deck at vcm = 0.6 V.
      - ``loop``, ``model``, ``ring`` and ``chain`` at five corners with no rerun; ``make bias-grid``
        (``review_w1_operating_points`` in ``signoff/pending``).

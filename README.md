@@ -19,55 +19,73 @@ ref 100 MHz ──► pfd ──up/dn──► charge_pump ══vcp/vcn══�
    lunaquad_control (band sweep, gain trim, lock detect, registers, rate table), clocked by ref
 ```
 
-Release 0.2 adds the control logic, the real-number model fitted to the transistors at each corner, and
-the five corners of the locked limits. Nothing is drawn yet. Every analog figure below is from the
-schematic with estimated wire loads.
+Release 0.2.1 keeps the blocks, logic and model of release 0.2 and mends what the review of that release
+found: every deck now runs once, with no solver variant or step retry, the top band stays within the
+feedback counter's reach at the cold crossing, and the windowed CMFB stays off after lock at every corner.
+Nothing is drawn yet. Every analog figure below is from the schematic with estimated wire loads.
 
 ## Results
 
-Figures from one `signoff run signoff/lunaquad.toml` of `.ci/run` on a clean clone (stock ngspice 45,
-8 cores), started at 03:28 UTC on 22 December 2026 on commit c4a0adb. Its spec check (every bench at every corner) took 74 minutes, its three faults were all caught in 19 more, and the whole run took 94.7 minutes and ended SIGNOFF OPEN with every failing row in `signoff/pending`. "model" is the real-number model fitted at that corner to the schematic by the
-`model` bench, "settling" the `loop` bench's settling run (transistor bias, PFD, pump, CMFB and filter
-around a behavioural oscillator and divider fitted at the corner), "check" its ten reference cycles of
-the whole transistor loop. Rows not listed are open (see `signoff/pending`).
+Figures from the `.ci/run` of commit 4aa0910 on a clean clone (empty HOME, stock ngspice 45, 8 cores),
+started at 17:42 UTC on 23 December 2026. Its spec check took 64 minutes and its three faults were
+all caught in 23 more, 88.7 minutes in all with other runs on the machine. Every row passed at every
+corner except the `loop` rows at `slow_fast_rc`, where the transistor check's start run lost its
+operating point, so its spec check ended in error and the run in SIGNOFF FAIL. The final commit (f793d45) starts the whole
+transistor loop from nothing on the default solver to mend it; the `slow_fast_rc` column of the `loop`
+rows comes from a `signoff sim` run of that commit (see below). "model" is the real-number model fitted
+at that corner to the schematic by the `model` bench, "settling" the `loop` bench's settling run
+(transistor bias, PFD, pump, CMFB and filter around a behavioural oscillator and divider fitted at the
+corner), "check" its ten reference cycles of the whole transistor loop.
 
 | Row | Limit | typical | slow | fast | slow_fast_rc | fast_hot | Bench, source |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency, band 0 (GHz) | ≤ 1.6 | 1.059 | 0.988 | 1.189 | 1.452 | 1.384 | `ring` deck |
-| Highest frequency, band 7 (GHz) | ≥ 3.2 | 4.979 | 4.081 | 6.048 | 5.174 | 5.662 | `ring` deck |
-| Least band overlap (%) | ≥ 10 | 19.2 | 18.2 | 22.3 | 22.8 | 21.8 | `ring` deck |
+| Lowest frequency, band 0 (GHz) | ≤ 1.6 | 0.992 | 0.920 | 1.115 | 1.350 | 1.290 | `ring` deck |
+| Highest frequency, band 7 (GHz) | ≥ 3.2 | 4.115 | 3.390 | 4.989 | 4.384 | 4.736 | `ring` deck |
+| Least band overlap (%) | ≥ 10 | 23.0 | 21.5 | 26.3 | 25.7 | 24.9 | `ring` deck |
 | Chain counts 32 at both ends of every band | 1 | 1 | 1 | 1 | 1 | 1 | `chain` deck |
-| Relock after a rate change (µs) | ≤ 4 | 2.33 | 2.71 | 1.92 | 1.98 | 1.97 | model |
-| Peaking after trim, worst rate (dB) | ≤ 2 | 0.98 | 0.95 | 1.19 | 1.26 | 1.14 | model |
-| Cold start at 3.2 GHz (µs) | ≤ 15 (stretch) | 14.26 | 14.97 | 13.97 | 14.37 | 14.35 | model |
+| Relock after a rate change (µs) | ≤ 4 | 2.08 | 2.81 | 1.77 | 1.99 | 1.96 | model |
+| Peaking after trim, worst rate (dB) | ≤ 2 | 1.06 | 0.95 | 1.08 | 1.35 | 1.19 | model |
+| Cold start at 3.2 GHz (µs) | ≤ 15 (stretch) | 13.87 | 14.41 | 14.07 | 14.23 | 14.16 | model |
 | Lock at 3.2 GHz | 1 | 1 | 1 | 1 | 1 | 1 | settling and check |
-| Static phase error (ps) | ≤ 80 | 18.5 | 33.4 | 8.6 | 29.4 | 14.3 | settling |
-| Reference spur (dBc) | ≤ −35 (stretch −45) | -84.9 | -84.8 | -96.2 | -67.2 | -87.8 | settling |
-| CMFB on after lock (ns) | 0 | 0 | 0 | 0 | **865 (open)** | 0 | settling |
-| Model against transistors, 0.5 ns step (%) | ≤ 20 | 4.5 | 10.1 | 9.0 | 14.2 | 7.5 | model and settling |
+| Static phase error (ps) | ≤ 80 | 20.7 | 32.3 | 10.3 | 30.3 | 14.7 | settling |
+| Reference spur (dBc) | ≤ −35 (stretch −45) | −87.4 | −87.2 | −84.7 | −70.0 | −95.9 | settling |
+| CMFB on after lock (ns) | 0 | 0 | 0 | 0 | 0 | 0 | settling |
+| Model against transistors, 0.5 ns step (%) | ≤ 20 | 6.7 | 11.8 | 2.4 | 15.0 | 6.9 | model and settling |
 | Power (mW) | ≤ 60, typical only | 45.4 | | | | | check |
 
-The `loop` rows above are from `signoff sim signoff/lunaquad.toml loop --corner C` runs of this
-release's bench on 22 December 2026 (schematic), not from the CI run named above: typical and slow on
-the bench before its solver variants were added (neither needed them), fast, `slow_fast_rc` and
-`fast_hot` on the bench with its solver and step retries, whose notes then quoted ngspice's error text (signoff voided those three runs for it; the notes now name the kept log instead). slow ran before the check's
-restart from the whole loop's own ring, so its check started 337 ppm off and drifted −2.0 ps a cycle.
-At `slow_fast_rc` the windowed CMFB still conducts after lock (865 ns), which stays in
-`signoff/pending`. A `.ci/run` on a clean clone of commit c3a2c45 (the same bench code), started at 10:37 UTC, ended
-its spec check OPEN after 55 minutes: 14 of 20 rows passed, among them `lock`, `static_phase_error`,
-`ref_spur` and `model_agreement` at all five corners, and the six that failed are all in `signoff/pending`
-(`cmfb_quiet` at 864.961 ns at `slow_fast_rc`, and five rows that have no bench yet). Its three faults were all
-caught in 10 more minutes, and the whole run took 66.3 minutes and ended SIGNOFF OPEN with status 0.
+The `slow_fast_rc` column of the `loop` rows is from `signoff sim signoff/lunaquad.toml loop --corner
+slow_fast_rc` on commit f793d45 (23 December, 34.0 CPU minutes): band 5, `icp` code 8, the logic's own
+`locked` 1, check drift 1.52 ps a cycle, and no CMFB conduction after lock. The other
+four corners of that commit's `loop` bench were not run before this release was handed in.
 
-Behind the typical `loop` figures, from the same run: band 5, `icp` code 7, Kvco 710 MHz/V near
-3.2 GHz, spread 0.93 ps over the last 20 cycles, the logic's own `locked` 1, common-mode drift
-−3.5 mV/µs, and in the transistor check 32 output cycles in every feedback period, a correction of the
-right sign, a mean phase error of 18.1 ps and a drift of 0.78 ps a cycle (the check now starts from the
-whole loop's own ring; the CI run named above, before that change, gave 47.7 ps and −7.9 ps). The model's trimmed gain ratios over the five rates are 0.76 to 1.33 of nominal over the
-corners, and it gives a CMFB turn-on every 18.4 to 34.4 µs in a long lock.
+Behind the `loop` figures of that run: bands 6, 7, 5 and 4 and `icp` codes 7, 9, 7 and 7 at typical,
+slow, fast and `fast_hot`, Kvco 643, 489, 740 and 714 MHz/V near 3.2 GHz, the logic's own `locked` 1, 32
+output cycles in every feedback period of the check with a correction of the right sign, and a check
+drift of 0.71 to 1.21 ps a cycle. The check starts within 43 ppm of 3.2 GHz at every corner, since it now
+runs at the ring deck's own 4 ps step. The model gives a CMFB turn-on every 136, 741 and 205 µs in a long
+lock at typical, slow and fast, but every 28 and 36 µs at `slow_fast_rc` and `fast_hot`
+(`cmfb_interval_us`, from +0.09, +0.02, −0.06, −0.58 and −0.38 fC of common-mode charge a cycle).
 
-The `ring` deck at ff, −40 °C, 2.625 V with wcs passives (a crossing, run outside CI) gives 0.817 GHz,
-4.776 GHz and 19.2% of least overlap.
+At the crossing `slow_cold_fast_rc` (ss, −40 °C, 2.375 V, bcs passives, wcs HBTs) the `ring` deck gives
+1.172 to 4.579 GHz with 26.3% of least overlap and the `chain` deck counts every band (`signoff sim`
+runs of 23 December, `doc/crossings.md`).
+
+`make loop` on a fresh clone (empty HOME, commit 4aa0910, beside other runs) set up the Python
+environment, printed its nine stages, and ended with status 0 after 38 minutes:
+
+```
+loop bench: transistor check: 10 reference cycles, reference 30 ps early from cycle 6
+loop bench: done, locked 1, logic_locked 1
+...
+locked = 1
+logic_locked = 1
+spe_ps = 20.6649
+spur_dbc = -87.3865
+cmfb_on_ns = 0
+power_mw = 45.3597
+model_error_pct = 6.67848
+cpu_s = 1968.8
+```
 
 ![ring tuning](plots/tuning_curves.png)
 ![lock transient](plots/lock_transient.png)
@@ -81,21 +99,23 @@ redraws all four.
 
 ## CI time
 
-CPU minutes of each bench a corner in this release, from the runs named, against the plan's estimate.
-The `model` and `loop` figures are the benches' own `cpu_s` in the CI run above, the deck figures the
-user time of `signoff sim` runs on the same netlists.
+CPU minutes of each bench a run, against the plan's budget for this release. The `loop`, `model` and
+`logic` figures are the benches' own `cpu_s` in the CI run on 4aa0910, where eight runs shared the eight
+cores. The `chain` figures are the user time of `signoff sim` runs of the same netlists on 23 December.
 
-| Bench | Plan (CPU min a run) | Measured (CPU min a run) | Runs in CI | `minutes` |
+| Bench | Budget (CPU min a run) | Measured (CPU min a run) | Runs in CI | `minutes` |
 |---|---|---|---|---|
-| `ring` | 8 | 5.6 to 6.9 | 5, and 5 under a fault | 30 (default) |
-| `chain` | 10 | 23.7 to 31.5 | 5 | 60 |
-| `model` | 5 | 8.8 to 17.4 | 5, and 5 under a fault | 45 |
-| `loop` | 25 | 42.3 at typical (the model part about 9) | 5 | 90 |
-| `logic` | 5 | 2.6 | 1, and 1 under a fault | 30 (default) |
-| total | about 385 | about 560 | | |
+| `loop` | 25 | 34.6 to 43.8 (typical 34.6, fast 43.8), and 26.6 at typical on a lightly loaded machine | 5 | 90 |
+| `chain` | 10 | 15.2 to 20.8 | 5 | 60 |
+| `model` | 8 | 6.2 to 10.9 | 5, and 5 under a fault | 45 |
+| `ring` | 4 | not timed in this release | 5, and 5 under a fault | 30 (default) |
+| `logic` | 3 | 1.8 | 1, and 1 under a fault | 30 (default) |
 
-signoff hands one core to each run, so the five `loop` runs start only once the decks ahead of them have
-finished, and the faults follow the main checks. In the run above the spec check took 74 minutes, with the `loop` runs at slow, fast and `slow_fast_rc` ending early on a lost operating point. Once they run to the end, and with the faults after them, we expect the whole run near 100 minutes, inside CI's 120 minutes but well past the plan's 50; the `loop` bench's transistor check (about 15 CPU minutes) and the `chain` deck are the parts to cut.
+The spec check of that run took 64 minutes on 8 cores and the whole run 88.7 minutes, against the plan's
+45 for the whole run with its faults, so the budgets are not met (`review_w4_budget`). Every transient that carries the CML ring or
+dividers now takes at most 4 ps a step, which the ring sweeps, the `chain` deck and the transistor check
+pay for. The whole loop's check at 79 points a cycle is now the largest part of the `loop` bench
+(528 CPU s of 1596 at typical, the settling run 578 s, the model part 374 s).
 
 ## Running it
 
@@ -151,13 +171,13 @@ The analog codes come from `lunaquad_control`, whose registers are written from 
 | Temperature | −40 | 27 | 125 | °C | |
 | Reference | | 100 | | MHz | |
 | Output | 1.6 | | 3.2 | GHz | |
-| Ring range, lowest band bottom | 0.988 | 1.059 | 1.452 | GHz | `ring` deck, five corners |
-| Ring range, highest band top | 4.081 | 4.979 | 6.048 | GHz | `ring` deck, five corners |
-| Kvco at 3.2 GHz | 585 | 706 | 814 | MHz/V | `ring` deck, five corners |
+| Ring range, lowest band bottom | 0.920 | 0.992 | 1.350 | GHz | `ring` deck, five corners |
+| Ring range, highest band top | 3.390 | 4.115 | 4.989 | GHz | `ring` deck, five corners |
+| Kvco at 3.2 GHz | 490 | 642 | 738 | MHz/V | `ring` deck, five corners |
 | Bias settling after `pd` | 0.269 | 0.326 | 0.402 | µs | `bias` deck, five corners |
 | PFD reset pulse | 171.6 | 213.1 | 251.8 | ps | `pfd` deck, five corners |
-| Cold start to lock at 3.2 GHz | 13.97 | 14.26 | 14.97 | µs | model, five corners |
-| Relock after a rate change | 1.92 | 2.33 | 2.71 | µs | model, five corners |
+| Cold start to lock at 3.2 GHz | 13.87 | 13.87 | 14.41 | µs | model, five corners |
+| Relock after a rate change | 1.77 | 2.08 | 2.81 | µs | model, five corners |
 
 ## Blocks
 
@@ -230,10 +250,9 @@ Three faults are planted in copies by `signoff run` and must be caught:
   symmetric, so its disturbance figure (`cmfb_disturb_ps`) is zero by construction.
 - At `slow_fast_rc` the PFD's gain within about 40 ps of lock is close to twice nominal (the model
   bench's PFD and pump gain reads 68 µA there against 45 to 49 µA elsewhere). There is no dead zone.
-- Kvco at 3.2 GHz is 585 to 814 MHz/V against the 640 MHz/V that the filter was designed for, because the
-  bands are wider. The gain trim absorbs it (trimmed ratios 0.76 to 1.33 of nominal in the model).
-- The model's cold start at 3.2 GHz is 14.2 to 15.0 µs, at the edge of the 15 µs stretch limit, and the
-  loop's settling after it closes now sets it.
+- Kvco at 3.2 GHz is 490 to 738 MHz/V against the 640 MHz/V that the filter was designed for, because the
+  bands are wider. The gain trim absorbs it (trimmed ratios 0.77 to 1.31 of nominal in the model).
+- The model's cold start at 3.2 GHz is 13.9 to 14.4 µs, close to the 15 µs stretch limit.
 - The preset settles to 1 mV in 205 to 220 ns at `slow` and `fast_hot`, a little over the logic's
   200 ns.
 - The top band is held within the TSPC counter's reach at ss, −40 °C, 1.14 V (about 5.1 GHz of ring

@@ -199,3 +199,4 @@ Each note gives what failed, its cause and its fix. The block notes were met whi
 - At ss, −40 °C, 2.375 V, bcs passives and wcs HBTs the `chain` deck saw fewer than three fb edges in band 7 (5.48 GHz there). Driven alone by a 360 mV sine through 316 Ω, both dividers divide to 9.5 GHz and the level shifter keeps up to 5.4 GHz, but the TSPC counter counts exactly only up to 5.1 GHz of ring rate (a 1.31 GHz clock at 1.14 V and −40 °C) and gives no fb edge from 5.5 GHz. The fixed node capacitors went from 61 to 86.5 fF, which holds band 7 to 4.58 GHz there and 3.39 GHz at slow. A first try at 100 fF put band 7 at slow at 3.12 GHz, under the 3.2 GHz row. A faster counter would let the top band go back up.
 - A `chain` deck with one transient a point, at up to 10 ps a step, stopped on a time step too small at 10 of its 16 points at slow. The deck keeps one transient a band, now with the 4 ps cap of every deck that carries the CML dividers.
 - The whole loop's ring ran 1093 to 1271 ppm faster at typical than the ring deck at the same control, with the loop at 50 points a cycle and the ring deck at 4 ps. With the whole loop at 79 points a cycle (3.96 ps), its start run lands −14 ppm from 3.2 GHz at typical and −1.6 ppm at `fast_hot` (hand `loop` runs of 23 December), so the step was the cause.
+- With every rerun gone, the whole loop's operating point at slow failed from the bias and PFD guess with KLU, and at fast from nothing with KLU, while from nothing on the default solver it converged at all five corners (hand op runs of the `loop_op` deck). In the CI run on 4aa0910 the operating point, solved that way, then failed again at `slow_fast_rc` as the start run's `.nodeset` lines with KLU, as it had in release 0.2. The whole transistor loop (start run, check and `loop-whole`) now starts from nothing on the default solver, and only the settling run keeps KLU. The check costs about a fifth more for it.
