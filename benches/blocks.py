@@ -115,18 +115,8 @@ def wrdata(path, vectors):
 
 
 # COMMON PARTS
-def supplies(gmin=None):
-    # 1 TOhm from every node (1.5 pA on a control line) lets the operating points converge, which
-    # failed in the bias core at some band and control points and for the whole loop.
-    option = ".option rshunt=1e12" + (f" gmin={gmin:g}" if gmin else "")
-    return option + "\nvdda vdda 0 {vdd}\nvddd vddd 0 {vdd_lv}\n"
-
-
-# Junction gmin for the decks whose operating point needs it: without it the ring points failed at
-# slow_fast_rc with every node NaN. With it the pump's operating points at fast fall back to the
-# transient operating point and fail at some codes, so the pump, PFD, filter, CMFB and bias decks keep
-# the default.
-STIFF_GMIN = 1e-11
+def supplies():
+    return "vdda vdda 0 {vdd}\nvddd vddd 0 {vdd_lv}\n"
 
 
 def logic_level(name, node, value):
@@ -149,17 +139,9 @@ def spine(node):
             f"rs3_{node} {node}_s2 {node}_s3 20\ncs3_{node} {node}_s3 0 70f\n")
 
 
-# Start guess of the bias core near its running state. The operating points of the presets run at slow
-# and of the second divider and counter at fast failed without it (gmin stepping, source stepping and the
-# transient operating point).
-BIAS_NODESET = (".nodeset v(xbias.vbg)=1.05 v(xbias.node_a)=0.63 v(xbias.node_b)=0.63 v(xbias.amp_out)=1.2\n"
-                ".nodeset v(xbias.core_gate)={vdd-1.46} v(xbias.vtoi_gate)={vdd-1.34} v(xbias.nbias)=0.88\n"
-                ".nodeset v(xbias.sink_gate)=1.5 v(xbias.replica_c)=1.65 v(vbn)=0.96\n")
-
-
-def bias_lines(pd_drive=None, seeded=False):
+def bias_lines(pd_drive=None):
     body = "xbias vdda vddd 0 pd vbn ib_cp ib_cm ib_vco vcm_ref vpre_lo vpre_hi vwin_lo vwin_hi vin_lo vin_hi bias\n"
-    return body + (pd_drive or logic_level("pd", "pd", 0)) + (BIAS_NODESET if seeded else "")
+    return body + (pd_drive or logic_level("pd", "pd", 0))
 
 
 def reference_loads(*ports):
@@ -177,24 +159,13 @@ def control_load():
 
 # BIAS
 def reference_level(where):
-    """vcm_ref of bias at this corner, and a start guess for the whole loop's operating point.
-
-    The loop's operating point fails at the slow corner unless Newton starts from the bias core and the
-    PFD in a settled state (the PFD's reset loop has no clean DC solution of its own), so both are
-    solved alone here and their node voltages become .nodeset lines of the loop deck."""
+    """vcm_ref of bias at this corner, with a unit tail on vbn."""
     body = supplies() + bias_lines() + reference_loads("ib_cp", "ib_cm", "ib_vco")
     body += "xtail vdda vbn tail_e 0 npn13G2 Nx=1 selft=0\nxtail_r tail_e 0 0 rppd w=1u l=4u\n"
-    body += "vref_low ref_low 0 0\nrref ref_low ref 100\nvfb_low fb_low 0 0\nrfb fb_low fb 100\n"
-    body += "xpfd vddd 0 ref fb up upb dn dnb wide pfd\n"
-    body += "".join(f"c{node}_load {node} 0 100f\n" for node in ("up", "upb", "dn", "dnb"))
-    body += ".control\nset num_threads=1\nop\nprint all\nlet vcm = v(vcm_ref)\necho vcm_ref_v = $&vcm\n.endc"
+    body += ".control\nset num_threads=1\nop\nlet vcm = v(vcm_ref)\necho vcm_ref_v = $&vcm\n.endc"
     text, cpu = ngspice(where, "bias_op", body)
-    found = values(text)
-    (vcm,) = wanted(found, ["vcm_ref_v"], "bias_op")
-    inner = ("vbn", "vcm_ref", "vpre_lo", "vpre_hi", "vwin_lo", "vwin_hi", "vin_lo", "vin_hi", "up", "upb", "dn", "dnb")
-    guess = {f"xpll.{name}": value for name, value in found.items()
-             if name.startswith(("xbias.", "xpfd.")) and "#" not in name or name in inner}
-    return vcm, guess, cpu
+    (vcm,) = wanted(values(text), ["vcm_ref_v"], "bias_op")
+    return vcm, cpu
 
 
 def bias_settle(where):
@@ -227,11 +198,11 @@ def bias_settle(where):
 
 
 # RING WITH ITS LOADS
-def ring_circuit(vcm, gmin=STIFF_GMIN, excitation="", seed=""):
+def ring_circuit(vcm, excitation=""):
     """The ring with the loads it has in lunaquad, its control held by sources at (band, vd) parameters.
     The level shifter drives 5 fF in place of the counter's clock input. excitation (" ac 1") drives the
-    positive control line for a port measurement; seed holds .nodeset lines for the bias."""
-    body = supplies(gmin) + bias_lines() + seed + reference_loads("ib_cp", "ib_cm")
+    positive control line for a port measurement."""
+    body = supplies() + bias_lines() + reference_loads("ib_cp", "ib_cm")
     body += ".param band0=0 band1=0 band2=0 vd=0\n"
     body += f"vcontrol_p vtp 0 dc {{{vcm}+vd/2}}{excitation}\nvcontrol_n vtn 0 dc {{{vcm}-vd/2}}\n"
     for bit in range(3):
@@ -363,8 +334,7 @@ def divider_delay(where, vcm, band, vd):
     # SECOND DIVIDER TO FB
     clock = 2 * period
     width = clock / 2 - ramp
-    body = bias_lines(seeded=True) + reference_loads("ib_cp", "ib_cm", "ib_vco")
-    body += "".join(f".nodeset v(xshift.{node})={where['vdd_lv'] / 2:.3f}\n" for node in ("gp", "gn", "xp", "xn"))
+    body = bias_lines() + reference_loads("ib_cp", "ib_cm", "ib_vco")
     for name, start, levels in (("ckp", 0.0, (low, high)), ("ckn", 0.0, (high, low)),
                                 ("dckp", clock / 4, (low, high)), ("dckn", clock / 4, (high, low))):
         body += (f"v{name} {name}_source 0 pulse({levels[0]:.4f} {levels[1]:.4f} {start:.4e} {ramp:.4e} {ramp:.4e} "
@@ -619,7 +589,7 @@ def presets(where, vcm):
     """Differential control at the low preset (operating point) and at the high preset after a switch
     from low, and the time the control takes to settle within 1 mV of it."""
     switch, run = 20e-9, 600e-9
-    body = supplies(STIFF_GMIN) + bias_lines(seeded=True) + reference_loads("ib_cm")
+    body = supplies() + bias_lines() + reference_loads("ib_cm")
     for name, level in (("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1), ("preset1", 1)):
         body += logic_level(name, name, level)
     for bit in range(4):

@@ -38,10 +38,8 @@ CONTROL_POINTS = blocks.CONTROL_POINTS
 EXACT_WINDOW = (4e-9, 24, 13e-9)
 
 # KLU takes about a fifth off the settling run in this ngspice; no deck here runs .noise, which it breaks.
-# Operating points solved alone and the whole transistor loop take the default solver.
+# The whole transistor loop takes the default solver.
 SOLVER = ".option klu\n"
-
-BIAS_OUTPUTS = ("vbn", "vcm_ref", "vpre_lo", "vpre_hi", "vwin_lo", "vwin_hi", "vin_lo", "vin_hi")
 
 
 def stage(text):
@@ -55,45 +53,15 @@ def required(found, names, where):
     return [found[name] for name in names]
 
 
-def nodesets(solution, prefix=""):
-    return "".join(f".nodeset v({prefix}{node})={value:.9g}\n" for node, value in solution.items())
-
-
-def solve_op(where, name, deck):
-    """Solve the deck's operating point alone and return every node of it as .nodeset lines.
-
-    The transients' own operating points fail at some corners where a plain op converges, so each
-    transient starts from an op solved first. The op takes ngspice's default solver: with KLU the whole
-    loop's op failed at fast from nothing and at slow from the bias guess, without it every corner converged."""
-    head = deck.split(".control", 1)[0].replace(SOLVER, "")
-    found, cpu = ngspice(where, name, head + ".control\nset num_threads=1\nop\nprint all\n.endc")
-    solution = {node: value for node, value in values(found).items()
-                if not node.startswith(("n.", "q.", "b.")) and "#" not in node and node not in ("vdda", "vddd")}
-    if not solution:
-        raise RunFailed(f"{name}: the operating point printed no node")
-    return nodesets(solution), cpu
-
-
-# BIAS AT ITS CORNER
-def start_guess(where):
-    """The bias and PFD solved alone, as .nodeset lines for the loop decks (prefix xpll.) and, the bias
-    part alone, for the ring decks. The ring deck's operating point failed at slow_fast_rc with NaN in
-    the bias core when it started from nothing."""
-    _, guess, cpu = blocks.reference_level(where)
-    bias = {name[len("xpll."):]: value for name, value in guess.items()
-            if name.startswith("xpll.xbias.") or name[len("xpll."):] in BIAS_OUTPUTS}
-    return {"bias": bias, "loop": nodesets(guess)}, cpu
-
-
 # RING AT ITS CORNER
-def ring_deck(points, vcm, bias, window, port=False):
+def ring_deck(points, vcm, window, port=False):
     """The ring with its buffers, spine stubs, dividers and level shifter, its control held by sources, at each
     (band, vd). The counter behind the level shifter is 5 fF here.
 
     Every point starts with no plot and no measured value left from the point before, so a point whose
     transient fails leaves its values missing instead of reading the values of the point before."""
     start, periods, stop = window
-    body = blocks.ring_circuit(vcm, gmin=None, excitation=" ac 1" if port else "", seed=nodesets(bias))
+    body = blocks.ring_circuit(vcm, excitation=" ac 1" if port else "")
     control = [".control", "set num_threads=1"]
     for index, (band, vd) in enumerate(points):
         control += ["destroy all", *blocks.set_point(band, vd), f"tran {blocks.CML_STEP:g} {stop:.4e} 0 {blocks.CML_STEP:g}",
@@ -127,10 +95,10 @@ def ring_frequencies(text, points, periods, name):
     return frequency, found
 
 
-def ring_point(where, band, vcm, vd, bias, name, port=False):
+def ring_point(where, band, vcm, vd, name, port=False):
     """The ring at one control, over 24 periods; with port, the control port's current and capacitance too."""
     points = [(band, vd)]
-    text, cpu = ngspice(where, name, ring_deck(points, vcm, bias, EXACT_WINDOW, port))
+    text, cpu = ngspice(where, name, ring_deck(points, vcm, EXACT_WINDOW, port))
     frequency, found = ring_frequencies(text, points, EXACT_WINDOW[1], name)
     measured = {"f": frequency[(band, vd)]}
     if port:
@@ -168,9 +136,7 @@ def reference_source(where, edges_at):
 
 # CLOSED LOOP ON TRANSISTORS
 def loop_deck(where, band, code, vcm, vd, edges_at, run, release=1e-12, steps=STEPS_PER_CYCLE):
-    """The whole transistor loop, started from nothing on ngspice's default solver. With KLU its operating
-    point failed at fast, and from the solved operating point's .nodeset lines the start run's failed at
-    slow_fast_rc; from nothing on the default solver it converged at every corner."""
+    """The whole transistor loop, started from nothing on ngspice's default solver."""
     body = supplies()
     body += f".include {ROOT / 'spice' / 'lunaquad.spice'}\n"
     body += reference_source(where, edges_at)
@@ -386,7 +352,7 @@ def logic_lines(where, library, band, code, rate):
     return body
 
 
-def settling_deck(where, code, vcm, vd, guess, fit, port, output_stage, edges_at, release, logic=None):
+def settling_deck(where, code, vcm, vd, fit, port, output_stage, edges_at, release, logic=None):
     period = 1 / F_REF
     phase = f"(time-{FIRST_EDGE:.6e}+v(lead)*1n)/{period:.6e}"
     mutual = f"cport_pn vtp vtn {port['cmutual']:.6e}\n" if port["cmutual"] > 0 else ""
@@ -406,7 +372,6 @@ def settling_deck(where, code, vcm, vd, guess, fit, port, output_stage, edges_at
     body += "cfb_load fb 0 5f\ncwide_load wide 0 5f\n"
     body += held_lines(vcm, vd, release)
     body += "vlead_start lead_start 0 0\nslead_start lead_start xpll.lead release 0 release on\n"
-    body += guess
     run = edges_at[-1] + 0.5 * period if edges_at else FIRST_EDGE + 3e-9
     saved = "v(ref) v(fb) v(wide) v(xpll.lead) v(xpll.vcp) v(xpll.vcn) v(xpll.cmfb_on) i(vdda) i(vddd)"
     if logic:
@@ -511,12 +476,10 @@ PRE_CYCLES = 12
 STEP_CYCLES = 150
 
 
-def settling_run(where, code, vcm, vd, guess, fit, port, cpu, logic=None):
+def settling_run(where, code, vcm, vd, fit, port, cpu, logic=None):
     output_stage, count = counter_output_stage(where["netlist"])
     stage(f"settling run: operating point and first fb edge ({count} devices of the counter's output stage)")
-    deck = settling_deck(where, code, vcm, vd, guess, fit, port, output_stage, [], 1e-12, logic)
-    solved, cpu["settling_op"] = solve_op(where, "settling_op", deck)
-    deck = settling_deck(where, code, vcm, vd, solved, fit, port, output_stage, [], 1e-12, logic)
+    deck = settling_deck(where, code, vcm, vd, fit, port, output_stage, [], 1e-12, logic)
     _, cpu["settling_start"] = ngspice(where, "settling_start", deck)
     data = waveform.read_wrdata(where["dir"] / "settling_wave.txt", ["v(fb)"])
     rising = edges.crossings(data["time"], data["v(fb)"], where["vdd_lv"] / 2)
@@ -529,7 +492,7 @@ def settling_run(where, code, vcm, vd, guess, fit, port, cpu, logic=None):
           + (" with the logic through d_cosim" if logic else ""))
     reference = reference_edges(first, PRE_CYCLES + STEP_CYCLES, PRE_CYCLES, PHASE_STEP)
     release = first + (PRE_CYCLES - 1) / F_REF + 3e-9
-    deck = settling_deck(where, code, vcm, vd, solved, fit, port, output_stage, reference, release, logic)
+    deck = settling_deck(where, code, vcm, vd, fit, port, output_stage, reference, release, logic)
     _, cpu["settling"] = ngspice(where, "settling", deck)
     return measure_settling(where, logic)
 
@@ -593,9 +556,9 @@ def check_at(where, band, code, vcm, vd, slope, error_locked, cpu, figures, step
     return edge, vd, frequency
 
 
-def transistor_check(where, band, code, vcm, vd_settled, guess, fit, kvco, error_locked, cpu):
+def transistor_check(where, band, code, vcm, vd_settled, fit, kvco, error_locked, cpu):
     stage("ring at the settled control")
-    settled, cpu["ring_settled"] = ring_point(where, band, vcm, vd_settled, guess["bias"], "ring_settled")
+    settled, cpu["ring_settled"] = ring_point(where, band, vcm, vd_settled, "ring_settled")
     slope = F_TARGET * (fit[1] + 2 * fit[2] * vd_settled)
     vd = vd_settled + (F_TARGET - settled["f"]) / slope
     figures = {"ring_settled_ppm": (settled["f"] / F_TARGET - 1) * 1e6,
@@ -674,8 +637,6 @@ def main():
     result, band, code, vcm, vd, fit = calibration(where, cpu)
     model.show(result["figures"])
     model.show(result["measured"])
-    stage("bias and PFD operating point")
-    guess, cpu["bias"] = start_guess(where)
     kvco = F_TARGET * (fit[1] + 2 * fit[2] * vd)
     if "--whole" in sys.argv:
         whole_loop(where, band, code, vcm, vd, cpu)
@@ -684,19 +645,19 @@ def main():
     # The quadratic fit misses the transistor ring by about 0.1% near 3.2 GHz, which is 10 ps a
     # reference cycle, so the fit is moved to pass through the ring measured at the start control.
     stage("ring and its control port at the start control")
-    start, cpu["ring_start"] = ring_point(where, band, vcm, vd, guess["bias"], "ring_start", port=True)
+    start, cpu["ring_start"] = ring_point(where, band, vcm, vd, "ring_start", port=True)
     fitted = float(np.polyval(fit[::-1], vd))
     fit[0] += start["f"] / F_TARGET - fitted
 
     stage("logic: Verilator build of lunaquad_control for d_cosim")
     library, cpu["logic_build"] = build_logic(where)
     logic = {"library": str(library), "band": band, "code": code, "rate": RATE}
-    figures, trajectory, step_errors = settling_run(where, code, vcm, vd, guess["loop"], fit, start, cpu, logic)
+    figures, trajectory, step_errors = settling_run(where, code, vcm, vd, fit, start, cpu, logic)
     settled_lock = figures["locked"]
     figures["model_error_pct"], figures["model_error_cycle"] = model_agreement(result["step_file"], step_errors,
                                                                                band, code)
 
-    checked, check_errors = transistor_check(where, band, code, figures["vcm_end_v"], figures["vd_end_v"], guess, fit,
+    checked, check_errors = transistor_check(where, band, code, figures["vcm_end_v"], figures["vd_end_v"], fit,
                                              kvco, figures["error_mean_ps"] * 1e-12, cpu)
     figures |= checked
     figures["locked"] = int(settled_lock and checked["count_ok"] and checked["correction_ok"])

@@ -29,7 +29,7 @@ WORKERS = int(os.environ.get("LUNAQUAD_MODEL_WORKERS", "2"))
 def measure(where):
     """Every parameter of the model at this corner, the fit checks, and the CPU seconds of each step."""
     cpu = {}
-    vcm, _, cpu["bias_op"] = blocks.reference_level(where)
+    vcm, cpu["bias_op"] = blocks.reference_level(where)
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         rings = {name: pool.submit(blocks.ring_group, where, vcm, points, first, name, leak)

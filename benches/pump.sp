@@ -7,7 +7,7 @@ charge_pump bench: code table, compliance, leakage, turn-on, lock pulses and pre
 .param vdd=2.5 vdd_lv=1.2
 .include ../spice/charge_pump.spice
 .include ../spice/loop_filter.spice
-.option method=trap rshunt=1e12
+.option method=trap
 
 * SUPPLIES
 vdda_a vdda_a 0 {vdd}

@@ -12,12 +12,6 @@ ring_vco band coverage, gain and control port
 
 .param vd=-0.6 b0=0 b1=0 b2=0
 .option method=trap
-* With the bias cell in the deck the operating point of some bands fails in gmin and source
-* stepping. Junction gmin of 1e-11 and 100 GOhm node shunts give DC points at typical, slow, fast,
-* slow_fast_rc and fast_hot. At ff, -40 C and wcs passives the points fall back to the transient
-* operating point and one gain point still fails. The shunts put at most 18 pA on each control line,
-* which the control port figures include.
-.option gmin=1e-11 rshunt=1e11
 
 * SUPPLIES
 vsupply vdda 0 {vdd}
@@ -32,12 +26,6 @@ vpd pd 0 0
 xbias vdda_bias vddd 0 pd vbn ib_cp ib_cm ib_vco vcm_ref vpre_lo vpre_hi vwin_lo vwin_hi vin_lo vin_hi bias
 rcp vdda_bias ib_cp 10k
 rcm vdda_bias ib_cm 10k
-
-* BIAS STARTING POINT
-* The bias operating point starts near its running state
-.nodeset v(xbias.vbg)=1.05 v(xbias.node_a)=0.63 v(xbias.node_b)=0.63 v(xbias.amp_out)=1.2
-.nodeset v(xbias.core_gate)={vdd-1.46} v(xbias.vtoi_gate)={vdd-1.34} v(xbias.nbias)=0.88
-.nodeset v(xbias.sink_gate)=1.5 v(xbias.replica_c)=1.65 v(vbn)=0.96
 
 * CONTROL
 * Common mode on vcm, the differential half on each line source, so the line sources read the port current

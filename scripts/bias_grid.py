@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Solves the operating point of every deck that holds an npn13G2 replica at the ends of every range."""
+"""Solves the operating point of every block deck and of the whole loop at the ends of every range."""
 import argparse
 import itertools
 import os
@@ -23,6 +23,8 @@ PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
 SUPPLIES = [(2.375, 1.14), (2.625, 1.26)]
 TEMPERATURES = [-40, 27, 125]
 PASSIVES = ["wcs", "bcs"]
+CELLS = ["bias", "pfd", "charge_pump", "cmfb", "loop_filter", "ring_vco", "cml_divider", "level_shifter", "tspc_counter",
+         "clock_buffer"]
 HBTS = ["wcs", "bcs"]
 VBG_LOW, VBG_HIGH = 0.95, 1.15
 
@@ -30,9 +32,9 @@ VBG_LOW, VBG_HIGH = 0.95, 1.15
 @dataclass
 class Deck:
     name: str
-    path: str
+    path: str  # a bench deck, or None for the whole loop
     setup: list = field(default_factory=list)  # control lines before op
-    has_bias: bool = False
+    vbg: str = ""  # the bias cell's vbg node, where the deck holds the cell
 
 
 @dataclass
@@ -52,13 +54,14 @@ class Point:
 
 def decks():
     # The bias deck ramps its supply from 0 V, so the pulse is held at vdd for the operating point.
-    found = [Deck("bias", "benches/bias.sp", ["alter @vsupply[pulse] = [ {vdd} {vdd} 0 1n 1n 1 2 ]"], True)]
+    found = [Deck("bias", "benches/bias.sp", ["alter @vsupply[pulse] = [ {vdd} {vdd} 0 1n 1n 1 2 ]"], "xbias.vbg")]
     for vcm, vd in itertools.product([0.6, 1.45, 2.4], [-0.6, 0.6]):
         setup = [f"alterparam vd = {vd}", "reset", f"alter vcm dc = {vcm}"]
-        found.append(Deck(f"ring vcm {vcm} vd {vd}", "benches/ring.sp", setup, True))
+        found.append(Deck(f"ring vcm {vcm} vd {vd}", "benches/ring.sp", setup, "xbias.vbg"))
     found.append(Deck("divider", "benches/divider.sp"))
     found.append(Deck("chain", "benches/chain.sp"))
     found.append(Deck("buffer", "benches/buffer.sp"))
+    found.append(Deck("loop", None, [], "xpll.xbias.vbg"))
     return found
 
 
@@ -98,6 +101,15 @@ def circuit(deck_path):
     return "\n".join(body)
 
 
+def loop_circuit():
+    """The whole loop as the loop bench starts it (band 4, code 8, lines held at 1.45 V), with every cell."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import loop
+    cells = "".join(f".include {ROOT / 'spice' / name}.spice\n" for name in CELLS)
+    text = loop.loop_deck({"vdd_lv": 1.2, "dir": Path(".")}, 4, 8, 1.45, 0.0, [], 1e-9)
+    return cells + text.split(".control", 1)[0]
+
+
 def deck_text(deck, point, body, models, options):
     corner_libs = [("cornerMOSlv.lib", f"mos_{point.process}"), ("cornerMOShv.lib", f"mos_{point.process}"),
                    ("cornerRES.lib", f"res_{point.res}"), ("cornerCAP.lib", f"cap_{point.cap}"),
@@ -113,8 +125,8 @@ def deck_text(deck, point, body, models, options):
     control = [".control", "set num_threads=1"]
     control += [line.format(vdd=point.vdd, vdd_lv=point.vdd_lv) for line in deck.setup]
     control += ["op"]
-    if deck.has_bias:
-        control += ["let vbg = v(xbias.vbg)", "print vbg"]
+    if deck.vbg:
+        control += [f"let vbg = v({deck.vbg})", "print vbg"]
     control += ["echo bias-grid point done", ".endc"]
     tail = [f".param vdd={point.vdd} vdd_lv={point.vdd_lv}"]
     return "\n".join(header + [body] + tail + control + [".end", ""])
@@ -156,7 +168,7 @@ def run_point(deck, point, body, folder, models, options):
                           env=dict(os.environ, PDK="ihp-sg13g2"), stdin=subprocess.DEVNULL)
     log = done.stdout + done.stderr
     (folder / f"{stem}.log").write_text(log)
-    converged, through_tran, reason = check_log(log, deck.has_bias)
+    converged, through_tran, reason = check_log(log, bool(deck.vbg))
     if done.returncode != 0 and converged:
         converged, reason = False, f"ngspice exit {done.returncode}"
     return deck.name, point.name, converged, through_tran, reason
@@ -216,7 +228,7 @@ def main():
     folder = (ROOT / arguments.out).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(models.parent / ".spiceinit", folder / ".spiceinit")
-    bodies = {deck.path: circuit(ROOT / deck.path) for deck in chosen}
+    bodies = {deck.path: circuit(ROOT / deck.path) if deck.path else loop_circuit() for deck in chosen}
 
     # RUN EVERY POINT
     jobs = [(deck, point) for deck in chosen for point in grid]

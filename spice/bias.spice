@@ -6,10 +6,10 @@
 * POWER-DOWN LEVEL SHIFT
 xinvp pdb_lv pd vddd vddd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; minimum inverter, drives two gates
 xinvn pdb_lv pd vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xlsn1 pdb_hv pd vss vss sg13_hv_nmos w=4u l=0.45u ad=2.4p as=2.4p pd=9.2u ps=9.2u  ; must overpower the latch pmos at vddd 1.14 V
-xlsn2 pd_hv pdb_lv vss vss sg13_hv_nmos w=4u l=0.45u ad=2.4p as=2.4p pd=9.2u ps=9.2u  ; as xlsn1
-xlsp1 pdb_hv pd_hv vdda vdda sg13_hv_pmos w=0.5u l=2u ad=0.3p as=0.3p pd=2.2u ps=2.2u  ; weak latch
-xlsp2 pd_hv pdb_hv vdda vdda sg13_hv_pmos w=0.5u l=2u ad=0.3p as=0.3p pd=2.2u ps=2.2u  ; weak latch
+xlsn1 pdb_hv pd vss vss sg13_hv_nmos w=8u l=0.45u ad=4.8p as=4.8p pd=17.2u ps=17.2u  ; must overpower the latch pmos at vddd 1.14 V
+xlsn2 pd_hv pdb_lv vss vss sg13_hv_nmos w=8u l=0.45u ad=4.8p as=4.8p pd=17.2u ps=17.2u  ; as xlsn1
+xlsp1 pdb_hv pd_hv vdda vdda sg13_hv_pmos w=0.5u l=0.9u ad=0.3p as=0.3p pd=2.2u ps=2.2u  ; latch, about 10 uA, so that no leakage path can hold the cell in power-down
+xlsp2 pd_hv pdb_hv vdda vdda sg13_hv_pmos w=0.5u l=0.9u ad=0.3p as=0.3p pd=2.2u ps=2.2u  ; as xlsp1
 
 * BANDGAP CORE
 * Every core pmos is the 10 uA unit with W/L 2, which leaves headroom at -40 C and vdda 2.375 V.

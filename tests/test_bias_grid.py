@@ -123,12 +123,22 @@ def test_unclosed_control_block_is_refused(tmp_path):
 
 
 def test_deck_puts_corner_supplies_last():
-    deck = bias_grid.Deck("bias", "benches/bias.sp", ["alter @vsupply[pulse] = [ {vdd} {vdd} 0 1n 1n 1 2 ]"], True)
+    deck = bias_grid.Deck("bias", "benches/bias.sp", ["alter @vsupply[pulse] = [ {vdd} {vdd} 0 1n 1n 1 2 ]"], "xbias.vbg")
     point = bias_grid.Point("ss", 2.375, 1.14, 125, "bcs", "wcs", "wcs")
     text = bias_grid.deck_text(deck, point, ".param vdd=2.5 vdd_lv=1.2", "kit_models", "method=trap")
     assert text.rindex(".param vdd=2.375 vdd_lv=1.14") > text.index(".param vdd=2.5 vdd_lv=1.2")
     assert ".lib kit_models/cornerHBT.lib hbt_wcs" in text and ".lib kit_models/cornerRES.lib res_bcs" in text
     assert ".temp 125" in text and "alter @vsupply[pulse] = [ 2.375 2.375 0 1n 1n 1 2 ]" in text
+    assert "let vbg = v(xbias.vbg)" in text
+
+
+def test_whole_loop_is_a_deck_with_every_cell_and_no_control():
+    (whole,) = [deck for deck in bias_grid.decks() if deck.name == "loop"]
+    assert whole.path is None and whole.vbg == "xpll.xbias.vbg"
+    text = bias_grid.loop_circuit()
+    assert all(f"{name}.spice" in text for name in bias_grid.CELLS)
+    assert "lunaquad.spice" in text and "xpll vdda vddd 0 ref" in text
+    assert ".control" not in text and ".nodeset" not in text
 
 
 # DOCUMENT

@@ -30,40 +30,8 @@ def test_output_stage_refuses_what_it_cannot_trace(name):
         loop.counter_output_stage(CASES / name)
 
 
-DECK = loop.SOLVER + ".nodeset v(a)=1\nr1 a 0 1k\n.control\ntran 1p 1n\n.endc"
-
-
-def fake_ngspice(fail_first):
-    decks = []
-
-    def run(where, name, body):
-        decks.append(body)
-        if len(decks) <= fail_first:
-            raise loop.RunFailed(f"{name}: no operating point")
-        return "a = 0.5\nvdda = 2.5\nq.x1 = 3\n", 1.0
-
-    return run, decks
-
-
-def test_operating_point_is_solved_once_and_given_back_as_nodesets(monkeypatch):
-    run, decks = fake_ngspice(0)
-    monkeypatch.setattr(loop, "ngspice", run)
-    lines, cpu = loop.solve_op({}, "op", DECK)
-    assert lines == ".nodeset v(a)=0.5\n" and cpu == 1.0
-    assert len(decks) == 1
-    assert ".control\nset num_threads=1\nop\nprint all\n.endc" in decks[0] and "tran" not in decks[0]
-    assert loop.SOLVER not in decks[0] and ".nodeset v(a)=1" in decks[0]
-
-
-def test_operating_point_that_fails_fails_the_bench_without_another_try(monkeypatch):
-    run, decks = fake_ngspice(1)
-    monkeypatch.setattr(loop, "ngspice", run)
-    with pytest.raises(loop.RunFailed):
-        loop.solve_op({}, "op", DECK)
-    assert len(decks) == 1
-
-
-def test_operating_point_with_no_node_fails(monkeypatch):
-    monkeypatch.setattr(loop, "ngspice", lambda where, name, body: ("vdda = 2.5\nq.x1 = 3\n", 1.0))
-    with pytest.raises(loop.RunFailed):
-        loop.solve_op({}, "op", DECK)
+def test_whole_loop_deck_starts_from_nothing():
+    where = {"vdd_lv": 1.2, "dir": Path("/nonexistent")}
+    deck = loop.loop_deck(where, 5, 8, 1.45, 0.1, [1e-8, 2e-8], 3e-8)
+    assert ".nodeset" not in deck and ".ic" not in deck and "uic" not in deck
+    assert ".option" not in deck

@@ -92,8 +92,21 @@ first point (vcm = 0.6 V), and the `divider` and `loop` decks were not run at th
 release. Both are open with the operating point from nothing (`review_w1_operating_points`).
 
 <!-- bias-grid start -->
-The whole grid of `make bias-grid` has not been run yet. Partial runs on the release 0.2 netlists: the
-`bias` deck failed at 2 of 240 points (tt, 2.375 V, −40 °C, bcs resistors, wcs HBTs, both capacitor
-corners), the `divider` deck converged at the 73 points that ran, and the `ring` deck at vcm = 0.6 V,
-vd = −0.6 V failed at 4 of the 8 points at ss and fs, 2.375 V, 125 °C with bcs resistors.
+## Bias operating point at the range ends
+
+Schematic operating points from `make bias-grid` on commit ae848a0 with uncommitted changes. Every point solves from nothing at one end of every range (process, supplies, temperature, resistor, capacitor and HBT corner), with the bias in its running state (vbg from 0.95 to 1.15 V) where the deck holds it. A point counts as failed on any ngspice error.
+
+| Deck | Points | Converged | Through transient op | Failed |
+|---|---|---|---|---|
+| `bias` | 240 | 240 | 0 | none |
+| `ring vcm 0.6 vd -0.6` | 240 | 240 | 0 | none |
+| `ring vcm 0.6 vd 0.6` | 240 | 240 | 0 | none |
+| `ring vcm 1.45 vd -0.6` | 240 | 240 | 0 | none |
+| `ring vcm 1.45 vd 0.6` | 240 | 240 | 0 | none |
+| `ring vcm 2.4 vd -0.6` | 240 | 240 | 0 | none |
+| `ring vcm 2.4 vd 0.6` | 240 | 240 | 0 | none |
+| `divider` | 240 | 240 | 0 | none |
+| `chain` | 240 | 240 | 0 | none |
+| `buffer` | 240 | 240 | 0 | none |
+| `loop` | 240 | 240 | 0 | none |
 <!-- bias-grid end -->
