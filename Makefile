@@ -71,6 +71,12 @@ logic:
 bias-grid: setup
 	$(BIN)/python scripts/bias_grid.py --jobs 4
 
+# the loop bench at typical over fixed-seed mismatch samples 1 to 4, outside CI; writes its table into
+# doc/crossings.md and ends with status 1 when a sample does not lock
+.PHONY: loop-mismatch
+loop-mismatch: setup
+	$(BIN)/python scripts/loop_mismatch.py --samples 4
+
 # each block's shortest deck at the crossings of crossings/corners.toml, outside CI; writes doc/crossings_table.md
 .PHONY: crossings
 crossings: setup

@@ -37,8 +37,8 @@ CONTROL_POINTS = blocks.CONTROL_POINTS
 # the ring over 24 periods from 4 ns, where 10 ppm matters
 EXACT_WINDOW = (4e-9, 24, 13e-9)
 
-# KLU takes about a fifth off the settling run in this ngspice; no deck here runs .noise, which it breaks.
-# The whole transistor loop takes the default solver.
+# KLU takes about a fifth off the settling run and the whole loop in this ngspice; no deck here runs
+# .noise, which it breaks.
 SOLVER = ".option klu\n"
 
 
@@ -136,8 +136,8 @@ def reference_source(where, edges_at):
 
 # CLOSED LOOP ON TRANSISTORS
 def loop_deck(where, band, code, vcm, vd, edges_at, run, release=1e-12, steps=STEPS_PER_CYCLE):
-    """The whole transistor loop, started from nothing on ngspice's default solver."""
-    body = supplies()
+    """The whole transistor loop, started from nothing."""
+    body = supplies() + SOLVER
     body += f".include {ROOT / 'spice' / 'lunaquad.spice'}\n"
     body += reference_source(where, edges_at)
     codes = {f"band{bit}": band >> bit & 1 for bit in range(3)}
@@ -591,8 +591,6 @@ def calibration(where, cpu):
     """The model bench at this corner (block measurements, fit, model runs), and what its calibration chose
     at 3.2 GHz: band, pump code, and the lock control of the model."""
     stage("model bench: block measurements, parameter fit and model runs at this corner")
-    # One worker, since the five corners of this bench already run side by side.
-    model.WORKERS = 1
     result = model.run(where)
     cpu |= {f"model_{name}": seconds for name, seconds in result["cpu"].items()}
     band, code = result["band"], result["code"]

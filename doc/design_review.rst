@@ -265,12 +265,8 @@ Figures below are from the schematic, each from the run named beside it.
        ``fast``, ``slow_fast_rc`` and ``fast_hot``.
      - serious
      - Transients: the step, not the device, was the common cause. Every transient that carries the
-       ring, its buffers or a divider takes at most 4 ps (``CML_STEP``). The whole transistor loop
-       starts from nothing on the default solver, where it converged at every corner. Operating points
-       of the decks from nothing at the range ends: open. Gmin stepping stops where the bias cell's shunt-held off state ends, and the 240-point grid
-       still fails at 2 points of the ``bias`` deck and 4 of the ``ring`` deck at vcm = 0.6 V.
-     - ``loop``, ``model``, ``ring`` and ``chain`` at five corners with no rerun; ``make bias-grid``
-       (``review_w1_operating_points`` in ``signoff/pending``).
+       ring, its buffers or a divider takes at most 4 ps (``CML_STEP``). Operating points: see M1.
+     - ``loop``, ``model``, ``ring`` and ``chain`` at five corners with no rerun; ``make bias-grid``.
    * - W2
      - A failed ngspice run inside the ``loop`` and ``model`` benches is run again in another solver
        variant or at a shorter step, with its error text kept off the output.
@@ -299,8 +295,8 @@ Figures below are from the schematic, each from the run named beside it.
      - serious
      - The CMFB sat in its hysteresis with less correction (72 nA a line) than the pump's locked
        common-mode current (86 nA). The pump's sink kicks were cut from 84 to 80 fF, which takes the
-       charge to +0.09 fC at typical and −0.52 fC at ``slow_fast_rc``. The 0.18 fC aim is still missed
-       at the hot corners (``review_v5_cmfb_interval``).
+       charge to +0.09 fC at typical and −0.52 fC at ``slow_fast_rc``. The 0.18 fC aim was withdrawn
+       (W5b).
      - ``loop.cmfb_on_ns`` at five corners, ``model.cmfb_interval_us``.
    * - W6
      - The PFD's gain within 50 ps of lock is 1.3 to 1.45 times nominal at three crossings and about
@@ -330,3 +326,56 @@ Figures below are from the schematic, each from the run named beside it.
      - For release 0.3, which draws the ring. Nothing is drawn in this release, so the fault still
        reaches the ``ring`` deck (band overlap −5.1% at typical with the fault, 23.0% without).
      - Faults in CI.
+
+Review of release 0.2.1, first landing
+--------------------------------------
+
+The first landing of release 0.2.1 was run from a clean clone and under fixed-seed mismatch, and the
+transistor PFD with pump was measured near lock (M1, P1, G1, W5b).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The whole loop's operating point at typical under mismatch sample 1 is lost after gmin stepping,
+       source stepping and the transient operating point, while samples 2 to 4 lock. A signed corner
+       passes only while the operating point happens to solve.
+     - serious
+     - Three causes, each mended in the circuit or by one solver setting for every deck. The
+       power-down level shifter's latch is strong enough that no node conductance can hold the bias cell
+       in power-down. The level shifter's second stage sits 4.0/1.0 against 2.0/1.0, so the counter clock
+       is low at DC under mismatch and the TSPC stages are static. Every operating point is found by gmin
+       stepping from nothing down to a 10 GΩ floor that stays in place. The start guesses, junction gmin
+       and per-deck shunts are gone (``doc/failures.md``).
+     - ``make bias-grid``: 2640 of 2640 points over eleven decks, the whole loop among them.
+       ``make loop-mismatch``: samples 1 to 4 at typical (``doc/crossings.md``).
+   * - P1
+     - The wall time of CI is set by the longest sequential path: the ``loop`` bench takes 28.5 to 38.0
+       CPU minutes in one thread, and the ``model`` fault's five reruns add 12.3 minutes after the rows.
+     - serious
+     - The ``loop`` bench's model part runs its block measurements on two workers, and the whole
+       loop takes KLU (18% less CPU in a 20 ns run at typical). Operating points now solve at once,
+       with no failed homotopy before them.
+     - CI time table in the README.
+   * - G1
+     - Near lock the PFD and pump's gain is 1.05 to 1.15 times the large-signal gain at typical and
+       ``fast`` but 1.68 to 1.75 times at ``slow_fast_rc``, which moves the jitter estimate's noise
+       shaping.
+     - minor for ``peaking``, serious for ``jitter``
+     - The jitter budget takes the gain measured within ±20 ps at its corner and code. Not built in this
+       release.
+     - ``jitter`` bench (``review_pfd_gain`` in ``signoff/pending``).
+   * - W5b
+     - The 0.18 fC aim (one CMFB turn-on per 100 µs) is missed at ``slow_fast_rc`` and ``fast_hot``,
+       and the kick trim that reached it elsewhere slowed code 0's turn-on at ``fast``.
+     - minor
+     - The aim is withdrawn. ``cmfb_quiet`` stays met at every corner, and the README gives the interval
+       and the disturbance of a turn-on at each corner.
+     - ``model`` figures ``cmfb_interval_us`` and ``cmfb_disturb_ps``.
+

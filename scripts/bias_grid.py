@@ -191,11 +191,11 @@ def table(results, deck_names, commit):
     return "\n".join(lines)
 
 
-def write_doc(path, block):
+def write_doc(path, block, start=START, end=END):
     text = path.read_text() if path.exists() else ""
-    section = f"{START}\n{block}\n{END}"
-    if START in text and END in text and text.index(START) < text.index(END):
-        text = text[:text.index(START)] + section + text[text.index(END) + len(END):]
+    section = f"{start}\n{block}\n{end}"
+    if start in text and end in text and text.index(start) < text.index(end):
+        text = text[:text.index(start)] + section + text[text.index(end) + len(end):]
     else:
         text = text.rstrip("\n") + "\n\n" + section + "\n"
     path.write_text(text)

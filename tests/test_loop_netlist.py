@@ -34,4 +34,4 @@ def test_whole_loop_deck_starts_from_nothing():
     where = {"vdd_lv": 1.2, "dir": Path("/nonexistent")}
     deck = loop.loop_deck(where, 5, 8, 1.45, 0.1, [1e-8, 2e-8], 3e-8)
     assert ".nodeset" not in deck and ".ic" not in deck and "uic" not in deck
-    assert ".option" not in deck
+    assert ".option klu" in deck and ".option rshunt" not in deck

@@ -194,9 +194,19 @@ Each note gives what failed, its cause and its fix. The block notes were met whi
 ## Operating points and time steps
 
 - The block measurements and the `loop` bench ran a transient that stopped on a time step too small again at 0.6 and then 0.35 of its step, and ran a lost operating point again without KLU or without its `.nodeset` lines. With those reruns taken out, the `loop` bench at typical stopped in its ring sweep (`ring_lower`, band 0 at vd = 0 V) on a time step too small 0.92 ns in, ngspice naming the first divider's tail `xdiv1.xq_mt`. Run alone from the same deck the point passes, so the failure depends on the exact step sequence, and no tolerance, `itl4`, `gmin`, `cshunt`, KLU or gear setting cleared the smallest reproducing deck (the ring with its loads at `fast_hot`, band 0, which failed in every variant). Cause: the sweep took its step from the ring period, 11 to 18 ps in the low bands, while the CML edges of the dividers and buffers in the same deck take about 20 ps. Removing the second divider's clock followers, so that it never toggled, cleared the failure, and so did any maximum step of 6.7 ps or less. Fix: every transient that carries the ring, its buffers or a divider takes at most 4 ps a step (`CML_STEP`), and the whole loop runs at 79 points a 3.2 GHz cycle. The ring sweep of the `loop` bench stopped at 2, 19, 0, 6 and 20 of its 20 lower points at typical, slow, fast, `slow_fast_rc` and `fast_hot` with the old step. With the new one, 47 of those points were run (typical 13, slow 10, fast 8, `slow_fast_rc` 5, `fast_hot` 11, until the runs were stopped to free the cores) and none stopped (hand runs of the `loop` bench's `ring_lower` deck at each corner, control common mode held at its typical value).
-- The operating point from nothing still fails at a few range ends. Over the 240 ends of process (tt, ss, ff, sf, fs), supply, temperature, passives and HBT corner, the `bias` deck fails at 2 (tt, 2.375 V, −40 °C, bcs resistors, wcs HBTs, both capacitor corners) and the `ring` deck at vcm = 0.6 V at 4 of the 8 points at ss and fs, 2.375 V, 125 °C with bcs resistors. Direct Newton fails, and dynamic gmin stepping stops at a turning point near a node shunt of 1 to 2 µS, where the bias cell's off state, held by the shunts, ends. Source stepping and the transient operating point then go to NaN, and ngspice names the first npn13G2 of the netlist (`xbias.xqa`), which is not the device at fault. A start-up pull-down five times stronger cleared those 4 ring points but broke 2 others. This is open (`make bias-grid`).
+- The operating point from nothing still fails at a few range ends. Over the 240 ends of process (tt, ss, ff, sf, fs), supply, temperature, passives and HBT corner, the `bias` deck fails at 2 (tt, 2.375 V, −40 °C, bcs resistors, wcs HBTs, both capacitor corners) and the `ring` deck at vcm = 0.6 V at 4 of the 8 points at ss and fs, 2.375 V, 125 °C with bcs resistors. Direct Newton fails, and dynamic gmin stepping stops at a turning point near a node shunt of 1 to 2 µS, where the bias cell's off state, held by the shunts, ends. Source stepping and the transient operating point then go to NaN, and ngspice names the first npn13G2 of the netlist (`xbias.xqa`), which is not the device at fault. A start-up pull-down five times stronger cleared those 4 ring points but broke 2 others. The causes and the repair are in the next section.
 - `make loop` followed a log under `build/signoff/lunaquad/spec/`, while `signoff sim` writes under `build/signoff/lunaquad.sim.loop/spec/`, so it showed no stage and ended in an error although the loop locked. It now follows the folder that `signoff sim` writes.
 - At ss, −40 °C, 2.375 V, bcs passives and wcs HBTs the `chain` deck saw fewer than three fb edges in band 7 (5.48 GHz there). Driven alone by a 360 mV sine through 316 Ω, both dividers divide to 9.5 GHz and the level shifter keeps up to 5.4 GHz, but the TSPC counter counts exactly only up to 5.1 GHz of ring rate (a 1.31 GHz clock at 1.14 V and −40 °C) and gives no fb edge from 5.5 GHz. The fixed node capacitors went from 61 to 86.5 fF, which holds band 7 to 4.58 GHz there and 3.39 GHz at slow. A first try at 100 fF put band 7 at slow at 3.12 GHz, under the 3.2 GHz row. A faster counter would let the top band go back up.
 - A `chain` deck with one transient a point, at up to 10 ps a step, stopped on a time step too small at 10 of its 16 points at slow. The deck keeps one transient a band, now with the 4 ps cap of every deck that carries the CML dividers.
 - The whole loop's ring ran 1093 to 1271 ppm faster at typical than the ring deck at the same control, with the loop at 50 points a cycle and the ring deck at 4 ps. With the whole loop at 79 points a cycle (3.96 ps), its start run lands −14 ppm from 3.2 GHz at typical and −1.6 ppm at `fast_hot` (hand `loop` runs of 23 December), so the step was the cause.
 - With every rerun gone, the whole loop's operating point at slow failed from the bias and PFD guess with KLU, and at fast from nothing with KLU, while from nothing on the default solver it converged at all five corners (hand op runs of the `loop_op` deck). In the CI run on 4aa0910 the operating point, solved that way, then failed again at `slow_fast_rc` as the start run's `.nodeset` lines with KLU, as it had in release 0.2. The whole transistor loop (start run, check and `loop-whole`) now starts from nothing on the default solver, and only the settling run keeps KLU. The check costs about a fifth more for it.
+
+## Operating points from nothing
+
+- The whole grid of `make bias-grid` on the first landing of release 0.2.1 failed at 72 of 2400 points: `bias` 2, `ring` 34 (at all three common modes, among them tt, 2.375 V, 27 °C), `divider` 16 and `chain` 16 (sf, 125 °C and −40 °C), `buffer` none. The hand-made start guesses did not help. Without the `ring` deck's bias `.nodeset` lines, or without its junction gmin of 1e-11, one failing point passed and others failed, and a 1 GΩ node shunt cleared some points and broke others. A trace of gmin stepping (`set ngdebug`) showed three distinct causes.
+- Turning point near 1.2 µS (the `ring` deck at `slow_fast_rc`). The power-down level shifter's latch pmos (0.5/2 µm, about 2 µA) lost to the homotopy's node conductance, which held `pdb_hv` low and the cell in power-down, so the continuation followed that off state until it ended at 1.2 µS. The latch pmos are now 0.5/0.9 µm (about 10 µA) and the nmos 8 µm, so no conductance that the homotopy passes through can hold the cell.
+- Turning point at 1.8 pS, or a failed last step from 1 pS to none (the `divider` and `chain` decks at sf). A node whose DC value is set by leakage alone has no operating point near zero conductance. Every operating point is now found by gmin stepping from nothing (`noopiter`) down to a floor of 10 GΩ from every node (`gshunt=1e-10`), which stays in place in every analysis. It adds about 30 pA of differential current at the control port at vd = ±0.6 V and 29 nA to the bias cell's power-down current (the `bias` deck at typical, 24 December).
+- Turning point at 1.56 nS in the whole loop under mismatch (sample 1 at typical, the M1 case). The TSPC counter's first stage has a dynamic y node while its clock is high, and in that sample the level shifter's output, the counter clock, sat high at DC, because the second stage's trip-point margin (pmos 2.6 against 2.0 µm in the first stage) was smaller than the mismatch. One in 60 samples sat high at each of tt 27 °C, sf −40 °C and fs 125 °C (level shifter alone, operating point). The second stage's pmos are now 4 µm, and out stayed within 3 mV of ground in all 1000 samples (200 at each of tt, ff and sf at −40 °C, fs and ss at 125 °C).
+- Tried and taken back: nmos keepers that hold the TSPC nodes at both clock levels. The keeper that holds x low while y is high discharged x at the rising clock edge before y could evaluate, and the counter stopped (fb never rose at typical).
+- Tried and not used: the transient operating point with the supplies ramped, as the chip starts. It stopped on a time step too small wherever the CML tails came on at its coarse step, with trap and with gear, as the kit's HBT model does above about 6.7 ps (the 4 ps rule above). At the 4 ps step a ramped start costs the bias cell's 0.4 µs of settling, about 100,000 steps in every deck.
+- With the three repairs and the start guesses, junction gmin and per-deck shunts removed, every point of the grid converges: 2640 of 2640 over eleven decks, the whole loop among them (`make bias-grid`, 24 December, 22.7 minutes on 4 jobs). The whole loop's operating point solves at the five corners and at typical under samples 1 to 6, in 8 to 15 CPU s, and with KLU as well.
