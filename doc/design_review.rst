@@ -349,8 +349,8 @@ transistor PFD with pump was measured near lock (M1, P1, G1, W5b).
      - serious
      - Three causes, each mended in the circuit or by one solver setting for every deck. The
        power-down level shifter's latch is strong enough that no node conductance can hold the bias cell
-       in power-down. The level shifter's second stage sits 4.0/1.0 against 2.0/1.0, so the counter clock
-       is low at DC under mismatch and the TSPC stages are static. Every operating point is found by gmin
+       in power-down. Each TSPC stage holds its y node low as well as high while the clock is high, so the
+       counter has a static state with its clock at either level. Every operating point is found by gmin
        stepping from nothing down to a 10 GΩ floor that stays in place. The start guesses, junction gmin
        and per-deck shunts are gone (``doc/failures.md``).
      - ``make bias-grid``: 2640 of 2640 points over eleven decks, the whole loop among them.

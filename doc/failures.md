@@ -206,7 +206,7 @@ Each note gives what failed, its cause and its fix. The block notes were met whi
 - The whole grid of `make bias-grid` on the first landing of release 0.2.1 failed at 72 of 2400 points: `bias` 2, `ring` 34 (at all three common modes, among them tt, 2.375 V, 27 °C), `divider` 16 and `chain` 16 (sf, 125 °C and −40 °C), `buffer` none. The hand-made start guesses did not help. Without the `ring` deck's bias `.nodeset` lines, or without its junction gmin of 1e-11, one failing point passed and others failed, and a 1 GΩ node shunt cleared some points and broke others. A trace of gmin stepping (`set ngdebug`) showed three distinct causes.
 - Turning point near 1.2 µS (the `ring` deck at `slow_fast_rc`). The power-down level shifter's latch pmos (0.5/2 µm, about 2 µA) lost to the homotopy's node conductance, which held `pdb_hv` low and the cell in power-down, so the continuation followed that off state until it ended at 1.2 µS. The latch pmos are now 0.5/0.9 µm (about 10 µA) and the nmos 8 µm, so no conductance that the homotopy passes through can hold the cell.
 - Turning point at 1.8 pS, or a failed last step from 1 pS to none (the `divider` and `chain` decks at sf). A node whose DC value is set by leakage alone has no operating point near zero conductance. Every operating point is now found by gmin stepping from nothing (`noopiter`) down to a floor of 10 GΩ from every node (`gshunt=1e-10`), which stays in place in every analysis. It adds about 30 pA of differential current at the control port at vd = ±0.6 V and 29 nA to the bias cell's power-down current (the `bias` deck at typical, 24 December).
-- Turning point at 1.56 nS in the whole loop under mismatch (sample 1 at typical, the M1 case). The TSPC counter's first stage has a dynamic y node while its clock is high, and in that sample the level shifter's output, the counter clock, sat high at DC, because the second stage's trip-point margin (pmos 2.6 against 2.0 µm in the first stage) was smaller than the mismatch. One in 60 samples sat high at each of tt 27 °C, sf −40 °C and fs 125 °C (level shifter alone, operating point). The second stage's pmos are now 4 µm, and out stayed within 3 mV of ground in all 1000 samples (200 at each of tt, ff and sf at −40 °C, fs and ss at 125 °C).
-- Tried and taken back: nmos keepers that hold the TSPC nodes at both clock levels. The keeper that holds x low while y is high discharged x at the rising clock edge before y could evaluate, and the counter stopped (fb never rose at typical).
+- Turning point at 1.56 nS in the whole loop under mismatch (sample 1 at typical, the M1 case). The TSPC counter's y nodes are held only while high when the clock is high, and in that sample the level shifter's output, the counter clock, sat high at DC, because the second stage's trip-point margin over the first (pmos 2.6 against 2.0 µm) is about as large as the mismatch. One in 60 samples sat high at each of tt 27 °C, sf −40 °C and fs 125 °C (level shifter alone, operating point). Each TSPC stage now has a weak nmos keeper (0.15/2 µm, gate on qb) that holds y low while qb is high, so every y node is held at either level while the clock is high.
+- Tried and taken back: a 4 µm second-stage pmos in the level shifter. It held out within 3 mV of ground in all 1000 samples (200 at each of tt, ff and sf at −40 °C, fs and ss at 125 °C), but the chain lost its top band at `slow_cold_fast_rc`: band 7 stopped counting at 4.58 GHz, since a skewed trip point narrows the counter clock's high time when the first stage no longer swings rail to rail (the shifter alone kept 0.84 V of its 1.14 V swing at 5 GHz of ring rate, against 1.16 V before). A 3 µm pmos left 2 of 200 samples high. Also taken back: an nmos keeper that holds x low while y is high, which stopped the counter (fb never rose at typical) at every length tried from 0.5 to 8 µm.
 - Tried and not used: the transient operating point with the supplies ramped, as the chip starts. It stopped on a time step too small wherever the CML tails came on at its coarse step, with trap and with gear, as the kit's HBT model does above about 6.7 ps (the 4 ps rule above). At the 4 ps step a ramped start costs the bias cell's 0.4 µs of settling, about 100,000 steps in every deck.
 - With the three repairs and the start guesses, junction gmin and per-deck shunts removed, every point of the grid converges: 2640 of 2640 over eleven decks, the whole loop among them (`make bias-grid`, 24 December, 22.7 minutes on 4 jobs). The whole loop's operating point solves at the five corners and at typical under samples 1 to 6, in 8 to 15 CPU s, and with KLU as well.
