@@ -37,8 +37,10 @@ CONTROL_POINTS = blocks.CONTROL_POINTS
 # the ring over 24 periods from 4 ns, where 10 ppm matters
 EXACT_WINDOW = (4e-9, 24, 13e-9)
 
-# KLU takes about a fifth off the settling run and the whole loop in this ngspice; no deck here runs
-# .noise, which it breaks.
+# KLU takes about a fifth off the settling run in this ngspice; no deck here runs .noise, which it
+# breaks. The whole loop keeps the default solver: there KLU found the matrix singular within gmin
+# stepping at two ends of the ranges (fs, 2.375 V, 125 C, wcs resistors and HBTs), where the default
+# solver steps through.
 SOLVER = ".option klu\n"
 
 
@@ -137,7 +139,7 @@ def reference_source(where, edges_at):
 # CLOSED LOOP ON TRANSISTORS
 def loop_deck(where, band, code, vcm, vd, edges_at, run, release=1e-12, steps=STEPS_PER_CYCLE):
     """The whole transistor loop, started from nothing."""
-    body = supplies() + SOLVER
+    body = supplies()
     body += f".include {ROOT / 'spice' / 'lunaquad.spice'}\n"
     body += reference_source(where, edges_at)
     codes = {f"band{bit}": band >> bit & 1 for bit in range(3)}
@@ -227,7 +229,11 @@ def measure_loop(where):
 # transistor bias, PFD, pump, CMFB and filter; then ten reference cycles on transistors alone.
 SETTLING_STEP = 40e-12
 FIRST_EDGE = 4e-9
-CLOCK_EDGE = 15e-12
+# The behavioural counter clock and terminal count have tanh edges of this scale (about 90 ps from 10
+# to 90%), as long as a settling step. With 15 ps edges the 40 ps step fell anywhere across an edge, so
+# fb moved by up to 16 ps from one cycle to the next and the spread over the last 20 cycles failed the
+# lock test at slow and slow_fast_rc (10.8 and 11.9 ps, CI run of f98724b).
+CLOCK_EDGE = 40e-12
 
 SETTLING = """
 .func level(p,edge) {{floor(p+0.5)-0.5+0.5*tanh((p-floor(p+0.5))*{period}/edge)}}
@@ -536,6 +542,16 @@ def measure_check(where, first_edge, error_locked, kvco):
             "drift_ps_cycle": drift * 1e12, "power_mw": power * 1e3}, errors
 
 
+def held_until(reference):
+    """When the check and the whole-loop run open the lines: 1 ns before the first reference ramp.
+
+    Up to then such a run has the start run's circuit and sources, so the ring and both dividers leave
+    their operating point as they did there: at slow_fast_rc the first fb edge came at 9.5657 ns in
+    both. With the lines opened at 1 ps, the dividers left their operating point the other way there
+    and fb came two ring periods (622 ps) late (CI run of f98724b)."""
+    return reference[0] - REF_RAMP / 2 - 1e-9
+
+
 def check_at(where, band, code, vcm, vd, slope, error_locked, cpu, figures, steps):
     """The start run and the ten check cycles at one step; returns the first fb edge, the start control and
     the whole loop's ring frequency there."""
@@ -551,7 +567,7 @@ def check_at(where, band, code, vcm, vd, slope, error_locked, cpu, figures, step
     first = edge - error_locked
     stage(f"transistor check: {CHECK_CYCLES - 1} reference cycles, reference {CHECK_STEP * 1e12:.0f} ps early from cycle {STEP_AT}")
     reference = reference_edges(first, CHECK_CYCLES, STEP_AT, CHECK_STEP)
-    deck = loop_deck(where, band, code, vcm, vd, reference, reference[-1] + 0.6 / F_REF, steps=steps)
+    deck = loop_deck(where, band, code, vcm, vd, reference, reference[-1] + 0.6 / F_REF, held_until(reference), steps)
     _, cpu["check"] = ngspice(where, "loop", deck)
     return edge, vd, frequency
 
@@ -578,8 +594,9 @@ def whole_loop(where, band, code, vcm, vd, cpu):
     """The whole transistor loop for 1.5 us from the start point, as the make target loop-whole runs it."""
     edge, cpu["whole_start"], _ = transistor_start(where, band, code, vcm, vd)
     cycles = int((RUN - REF_RAMP) * F_REF) + 1
-    _, cpu["whole"] = ngspice(where, "loop", loop_deck(where, band, code, vcm, vd,
-                                                      reference_edges(edge - PHASE_STEP, cycles), edge + RUN))
+    reference = reference_edges(edge - PHASE_STEP, cycles)
+    _, cpu["whole"] = ngspice(where, "loop", loop_deck(where, band, code, vcm, vd, reference, edge + RUN,
+                                                      held_until(reference)))
     figures = measure_loop(where)
     for name in ("locked", "spe_ps", "spread_ps", "period_ppm", "wide_ns", "settle_ns", "spur_dbc", "power_mw",
                  "cmfb_on_ns", "cm_drift_mv_us"):

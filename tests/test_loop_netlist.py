@@ -34,4 +34,12 @@ def test_whole_loop_deck_starts_from_nothing():
     where = {"vdd_lv": 1.2, "dir": Path("/nonexistent")}
     deck = loop.loop_deck(where, 5, 8, 1.45, 0.1, [1e-8, 2e-8], 3e-8)
     assert ".nodeset" not in deck and ".ic" not in deck and "uic" not in deck
-    assert ".option klu" in deck and ".option rshunt" not in deck
+    assert ".option klu" not in deck and ".option rshunt" not in deck
+
+
+def test_check_holds_the_lines_until_1_ns_before_the_first_reference_ramp():
+    reference = loop.reference_edges(9.6e-9, 3)
+    assert loop.held_until(reference) == pytest.approx(9.6e-9 - 25e-12 - 1e-9, abs=1e-15)
+    deck = loop.loop_deck({"vdd_lv": 1.2, "dir": Path("/nonexistent")}, 5, 8, 1.45, 0.1, reference, 4e-8,
+                          loop.held_until(reference))
+    assert "pulse(1.2 0 8.575000e-09 1p)" in deck
