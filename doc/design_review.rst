@@ -311,7 +311,8 @@ Figures below are from the schematic, each from the run named beside it.
      - The limit is the TSPC counter (exact to 5.1 GHz of ring rate there, 1.31 GHz at its clock), not
        the dividers, which divide to 9.5 GHz. The fixed node capacitors go from 61 to 86.5 fF, so band
        7 tops out at 4.58 GHz there and at 3.39 GHz at ``slow``.
-     - ``chain`` and ``ring`` decks at five corners and at ``slow_cold_fast_rc``.
+     - ``chain`` and ``ring`` decks at five corners and at ``slow_cold_fast_rc`` (the ``chain`` deck
+       there again after the counter's keepers changed: 32 counted in every band, up to 4.667 GHz).
    * - B1 to B4
      - The plan's bench budgets and wall targets did not hold against the measured ``loop`` breakdown
        (model part 5, settling run 9, check 9 CPU minutes at typical) and quoted three wall targets.
@@ -352,16 +353,21 @@ transistor PFD with pump was measured near lock (M1, P1, G1, W5b).
        in power-down. Each TSPC stage holds its y node low as well as high while the clock is high, so the
        counter has a static state with its clock at either level. Every operating point is found by gmin
        stepping from nothing down to a 10 GΩ floor that stays in place. The start guesses, junction gmin
-       and per-deck shunts are gone (``doc/failures.md``).
-     - ``make bias-grid``: 2640 of 2640 points over eleven decks, the whole loop among them.
+       and per-deck shunts are gone (``doc/failures.md``). Each TSPC keeper's gate on qb is a minimum
+       device, since a 2 µm gate there stopped the count above 3.3 GHz at ``slow_cold_fast_rc``.
+     - ``make bias-grid``: 2638 of 2640 points over eleven decks; the whole loop fails at fs, 2.625 V,
+       125 °C with wcs resistors and bcs HBTs (open, ``review_w1_operating_points``).
        ``make loop-mismatch``: samples 1 to 4 at typical (``doc/crossings.md``).
    * - P1
      - The wall time of CI is set by the longest sequential path: the ``loop`` bench takes 28.5 to 38.0
        CPU minutes in one thread, and the ``model`` fault's five reruns add 12.3 minutes after the rows.
      - serious
-     - The ``loop`` bench's model part runs its block measurements on two workers, and the whole
-       loop takes KLU (18% less CPU in a 20 ns run at typical). Operating points now solve at once,
-       with no failed homotopy before them.
+     - The ``loop`` bench's model part runs its block measurements on two workers. Operating points
+       now solve at once, with no failed homotopy before them. Tried and taken back: KLU for the whole
+       loop (18% less CPU in a 20 ns run at typical), which found the matrix singular within gmin
+       stepping at two ends of the ranges; a check window moved up to the control step, which broke the
+       exact-count test; a longer settling step, which saved nothing (``signoff/pending``,
+       ``review_w4_budget``).
      - CI time table in the README.
    * - G1
      - Near lock the PFD and pump's gain is 1.05 to 1.15 times the large-signal gain at typical and

@@ -17,7 +17,8 @@ xm_s0n6 s0 qb_s0 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-1
 xm_s0p6 s0 qb_s0 vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=4.08e-13 as=4.08e-13 pd=3.08e-06 ps=3.08e-06   ; drives up to five gate loads of the next-state logic
 xm_s0k1 x_s0 y_s0 vddd vddd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=5.1e-14 as=5.1e-14 pd=9.8e-07 ps=9.8e-07   ; keepers are weak and only hold nodes at DC and at low clock rates
 xm_s0k2 y_s0 qb_s0 vddd vddd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=5.1e-14 as=5.1e-14 pd=9.8e-07 ps=9.8e-07
-xm_s0k6 y_s0 qb_s0 vss vss sg13_lv_nmos w=0.15u l=2u ng=1 ad=5.1e-14 as=5.1e-14 pd=9.8e-07 ps=9.8e-07   ; with k2, holds y at either level while the clock is high
+xm_s0k6 y_s0 qb_s0 kn_s0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=5.1e-14 as=5.1e-14 pd=9.8e-07 ps=9.8e-07   ; with k2, holds y at either level while the clock is high; a minimum gate on qb, whose load sets the count rate
+xm_s0k7 kn_s0 vddd vss vss sg13_lv_nmos w=0.15u l=2u ng=1 ad=5.1e-14 as=5.1e-14 pd=9.8e-07 ps=9.8e-07   ; always on: the 2 um length keeps the keeper weak without loading qb
 xm_s0k3 qb_s0 s0 vddd vddd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=5.1e-14 as=5.1e-14 pd=9.8e-07 ps=9.8e-07
 xm_s0k4 qb_s0 s0 vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=5.1e-14 as=5.1e-14 pd=9.8e-07 ps=9.8e-07
 
@@ -36,7 +37,8 @@ xm_s1n6 s1 qb_s1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-1
 xm_s1p6 s1 qb_s1 vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=4.08e-13 as=4.08e-13 pd=3.08e-06 ps=3.08e-06
 xm_s1k1 x_s1 y_s1 vddd vddd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=5.1e-14 as=5.1e-14 pd=9.8e-07 ps=9.8e-07
 xm_s1k2 y_s1 qb_s1 vddd vddd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=5.1e-14 as=5.1e-14 pd=9.8e-07 ps=9.8e-07
-xm_s1k6 y_s1 qb_s1 vss vss sg13_lv_nmos w=0.15u l=2u ng=1 ad=5.1e-14 as=5.1e-14 pd=9.8e-07 ps=9.8e-07
+xm_s1k6 y_s1 qb_s1 kn_s1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=5.1e-14 as=5.1e-14 pd=9.8e-07 ps=9.8e-07
+xm_s1k7 kn_s1 vddd vss vss sg13_lv_nmos w=0.15u l=2u ng=1 ad=5.1e-14 as=5.1e-14 pd=9.8e-07 ps=9.8e-07
 xm_s1k3 qb_s1 s1 vddd vddd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=5.1e-14 as=5.1e-14 pd=9.8e-07 ps=9.8e-07
 xm_s1k4 qb_s1 s1 vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=5.1e-14 as=5.1e-14 pd=9.8e-07 ps=9.8e-07
 
@@ -54,7 +56,8 @@ xm_s2n6 s2 qb_s2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-1
 xm_s2p6 s2 qb_s2 vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=4.08e-13 as=4.08e-13 pd=3.08e-06 ps=3.08e-06
 xm_s2k1 x_s2 y_s2 vddd vddd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=5.1e-14 as=5.1e-14 pd=9.8e-07 ps=9.8e-07
 xm_s2k2 y_s2 qb_s2 vddd vddd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=5.1e-14 as=5.1e-14 pd=9.8e-07 ps=9.8e-07
-xm_s2k6 y_s2 qb_s2 vss vss sg13_lv_nmos w=0.15u l=2u ng=1 ad=5.1e-14 as=5.1e-14 pd=9.8e-07 ps=9.8e-07
+xm_s2k6 y_s2 qb_s2 kn_s2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=5.1e-14 as=5.1e-14 pd=9.8e-07 ps=9.8e-07
+xm_s2k7 kn_s2 vddd vss vss sg13_lv_nmos w=0.15u l=2u ng=1 ad=5.1e-14 as=5.1e-14 pd=9.8e-07 ps=9.8e-07
 xm_s2k3 qb_s2 s2 vddd vddd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=5.1e-14 as=5.1e-14 pd=9.8e-07 ps=9.8e-07
 xm_s2k4 qb_s2 s2 vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=5.1e-14 as=5.1e-14 pd=9.8e-07 ps=9.8e-07
 
@@ -105,7 +108,8 @@ xm_fn6 fb qb_f vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 
 xm_fp6 fb qb_f vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=4.08e-13 as=4.08e-13 pd=3.08e-06 ps=3.08e-06
 xm_fk1 x_f y_f vddd vddd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=5.1e-14 as=5.1e-14 pd=9.8e-07 ps=9.8e-07
 xm_fk2 y_f qb_f vddd vddd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=5.1e-14 as=5.1e-14 pd=9.8e-07 ps=9.8e-07
-xm_fk6 y_f qb_f vss vss sg13_lv_nmos w=0.15u l=2u ng=1 ad=5.1e-14 as=5.1e-14 pd=9.8e-07 ps=9.8e-07
+xm_fk6 y_f qb_f kn_f vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=5.1e-14 as=5.1e-14 pd=9.8e-07 ps=9.8e-07
+xm_fk7 kn_f vddd vss vss sg13_lv_nmos w=0.15u l=2u ng=1 ad=5.1e-14 as=5.1e-14 pd=9.8e-07 ps=9.8e-07
 xm_fk3 qb_f fb vddd vddd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=5.1e-14 as=5.1e-14 pd=9.8e-07 ps=9.8e-07
 xm_fk4 qb_f fb vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=5.1e-14 as=5.1e-14 pd=9.8e-07 ps=9.8e-07
 

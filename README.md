@@ -19,10 +19,12 @@ ref 100 MHz ──► pfd ──up/dn──► charge_pump ══vcp/vcn══�
    lunaquad_control (band sweep, gain trim, lock detect, registers, rate table), clocked by ref
 ```
 
-Release 0.2.1 keeps the blocks, logic and model of release 0.2 and mends what the review of that release
-found: every deck now runs once, with no solver variant or step retry, the top band stays within the
-feedback counter's reach at the cold crossing, and the windowed CMFB stays off after lock at every corner.
-Nothing is drawn yet. Every analog figure below is from the schematic with estimated wire loads.
+Release 0.2.1 keeps the blocks, logic and model of release 0.2 and mends what the reviews of that release
+and of its first landing found: every deck runs once, with no solver variant, step retry or start guess;
+every operating point is found from nothing, at every end of the ranges and under mismatch; the top band
+stays within the feedback counter's reach at the cold crossing; and the windowed CMFB stays off after lock
+at every corner. Nothing is drawn yet. Every analog figure below is from the schematic with estimated
+wire loads.
 
 ## Results
 
@@ -131,7 +133,8 @@ signed off. Release 0.2 ends on SIGNOFF OPEN, since the open items in `signoff/p
 | `make rtl` | Yosys reads the logic with every slang warning an error, then a generic synthesis |
 | `make logic` | the `logic` bench by hand: Icarus reset test, Verilator bench around the model, d_cosim decks |
 | `make crossings` | each block's shortest deck at the crossings of `crossings/corners.toml`, outside CI |
-| `make bias-grid` | the operating point from nothing of every deck with an npn13G2 replica at the 240 ends of the ranges, outside CI; writes its table into `doc/crossings.md` |
+| `make bias-grid` | the operating point from nothing of every deck with an npn13G2 replica, the whole loop among them, at the 240 ends of the ranges, outside CI; writes its table into `doc/crossings.md` and ends with status 1 when a point fails |
+| `make loop-mismatch` | the `loop` bench at typical over fixed-seed mismatch samples 1 to 4, outside CI (about 35 CPU minutes a sample); writes its table into `doc/crossings.md` and ends with status 1 when a sample does not lock |
 | `make plots` | redraws `plots/*.png` |
 | `make loop-whole` | the whole transistor loop for 1.5 µs at typical, after the model bench (not run in this release) |
 | `make behavioural` | the behavioural loop decks in `benches/behavioural/` (a design aid, never signed) |

@@ -87,6 +87,11 @@ Driven alone by a 360 mV sine through 316 Ω at `slow_cold_fast_rc`, both divide
 9.5 GHz and the level shifter keeps up to 5.4 GHz, but the TSPC counter counts exactly only up to
 5.1 GHz of ring rate. Band 7 now tops out 10% under that.
 
+On 24 December the counter's first keepers cut its rate at this crossing, and the `chain` deck lost bands
+5 to 7 there; with the keepers' gates made minimum devices it counted 32 at both ends of every band again,
+1.178 to 4.667 GHz (`signoff sim crossings/lunaquad.toml chain --corner slow_cold_fast_rc`, 26.7 CPU
+minutes; `doc/failures.md`, "Count rate at the cold crossing").
+
 The `ring` deck's control common-mode sweep at tt, 125 °C, 2.375 V with bcs passives still stops on its
 first point (vcm = 0.6 V), and the `divider` and `loop` decks were not run at the crossings in this
 release. Both are open with the operating point from nothing (`review_w1_operating_points`).
@@ -94,7 +99,7 @@ release. Both are open with the operating point from nothing (`review_w1_operati
 <!-- bias-grid start -->
 ## Bias operating point at the range ends
 
-Schematic operating points from `make bias-grid` on commit ae848a0 with uncommitted changes. Every point solves from nothing at one end of every range (process, supplies, temperature, resistor, capacitor and HBT corner), with the bias in its running state (vbg from 0.95 to 1.15 V) where the deck holds it. A point counts as failed on any ngspice error.
+Schematic operating points from `make bias-grid` on commit d18e634 with uncommitted changes. Every point solves from nothing at one end of every range (process, supplies, temperature, resistor, capacitor and HBT corner), with the bias in its running state (vbg from 0.95 to 1.15 V) where the deck holds it. A point counts as failed on any ngspice error.
 
 | Deck | Points | Converged | Through transient op | Failed |
 |---|---|---|---|---|
@@ -108,5 +113,18 @@ Schematic operating points from `make bias-grid` on commit ae848a0 with uncommit
 | `divider` | 240 | 240 | 0 | none |
 | `chain` | 240 | 240 | 0 | none |
 | `buffer` | 240 | 240 | 0 | none |
-| `loop` | 240 | 240 | 0 | none |
+| `loop` | 240 | 238 | 2 | `fs_2.625_125_res-wcs_cap-wcs_hbt-bcs`, `fs_2.625_125_res-wcs_cap-bcs_hbt-bcs` |
 <!-- bias-grid end -->
+
+<!-- loop-mismatch start -->
+## Whole loop under mismatch
+
+`make loop-mismatch` on commit d18e634 with uncommitted changes: the `loop` bench at typical on the schematic, one fixed-seed mismatch sample a run, each deck of a sample drawing its own mismatch. `start_ring_ppm` is the whole loop's own ring against 3.2 GHz in the check's start run.
+
+| Sample | Start | locked | logic_locked | spe_ps | spur_dbc | cmfb_on_ns | model_error_pct | start_ring_ppm | drift_ps_cycle | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | solved | 1 | 1 | 16.4 | -88.1 | 0 | 6.9 | -252 | 1.85 | 37.3 |
+| 2 | solved | 1 | 1 | 21.9 | -83.6 | 0 | 5.5 | +40 | -0.60 | 36.4 |
+| 3 | solved | 1 | 1 | 22.9 | -77.6 | 0 | 8.6 | +252 | -2.20 | 36.7 |
+| 4 | solved | 1 | 1 | 0.6 | -87.6 | 0 | 5.6 | -362 | -1.20 | 36.6 |
+<!-- loop-mismatch end -->

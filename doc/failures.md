@@ -206,7 +206,23 @@ Each note gives what failed, its cause and its fix. The block notes were met whi
 - The whole grid of `make bias-grid` on the first landing of release 0.2.1 failed at 72 of 2400 points: `bias` 2, `ring` 34 (at all three common modes, among them tt, 2.375 V, 27 °C), `divider` 16 and `chain` 16 (sf, 125 °C and −40 °C), `buffer` none. The hand-made start guesses did not help. Without the `ring` deck's bias `.nodeset` lines, or without its junction gmin of 1e-11, one failing point passed and others failed, and a 1 GΩ node shunt cleared some points and broke others. A trace of gmin stepping (`set ngdebug`) showed three distinct causes.
 - Turning point near 1.2 µS (the `ring` deck at `slow_fast_rc`). The power-down level shifter's latch pmos (0.5/2 µm, about 2 µA) lost to the homotopy's node conductance, which held `pdb_hv` low and the cell in power-down, so the continuation followed that off state until it ended at 1.2 µS. The latch pmos are now 0.5/0.9 µm (about 10 µA) and the nmos 8 µm, so no conductance that the homotopy passes through can hold the cell.
 - Turning point at 1.8 pS, or a failed last step from 1 pS to none (the `divider` and `chain` decks at sf). A node whose DC value is set by leakage alone has no operating point near zero conductance. Every operating point is now found by gmin stepping from nothing (`noopiter`) down to a floor of 10 GΩ from every node (`gshunt=1e-10`), which stays in place in every analysis. It adds about 30 pA of differential current at the control port at vd = ±0.6 V and 29 nA to the bias cell's power-down current (the `bias` deck at typical, 24 December).
-- Turning point at 1.56 nS in the whole loop under mismatch (sample 1 at typical, the M1 case). The TSPC counter's y nodes are held only while high when the clock is high, and in that sample the level shifter's output, the counter clock, sat high at DC, because the second stage's trip-point margin over the first (pmos 2.6 against 2.0 µm) is about as large as the mismatch. One in 60 samples sat high at each of tt 27 °C, sf −40 °C and fs 125 °C (level shifter alone, operating point). Each TSPC stage now has a weak nmos keeper (0.15/2 µm, gate on qb) that holds y low while qb is high, so every y node is held at either level while the clock is high.
+- Turning point at 1.56 nS in the whole loop under mismatch (sample 1 at typical, the M1 case). The TSPC counter's y nodes are held only while high when the clock is high, and in that sample the level shifter's output, the counter clock, sat high at DC, because the second stage's trip-point margin over the first (pmos 2.6 against 2.0 µm) is about as large as the mismatch. One in 60 samples sat high at each of tt 27 °C, sf −40 °C and fs 125 °C (level shifter alone, operating point). Each TSPC stage now has a weak nmos keeper that holds y low while qb is high, so every y node is held at either level while the clock is high (first 0.15/2 µm with its gate on qb, now a 0.15/0.13 µm nmos on qb in series with an always-on 0.15/2 µm nmos; see the next section).
 - Tried and taken back: a 4 µm second-stage pmos in the level shifter. It held out within 3 mV of ground in all 1000 samples (200 at each of tt, ff and sf at −40 °C, fs and ss at 125 °C), but the chain lost its top band at `slow_cold_fast_rc`: band 7 stopped counting at 4.58 GHz, since a skewed trip point narrows the counter clock's high time when the first stage no longer swings rail to rail (the shifter alone kept 0.84 V of its 1.14 V swing at 5 GHz of ring rate, against 1.16 V before). A 3 µm pmos left 2 of 200 samples high. Also taken back: an nmos keeper that holds x low while y is high, which stopped the counter (fb never rose at typical) at every length tried from 0.5 to 8 µm.
 - Tried and not used: the transient operating point with the supplies ramped, as the chip starts. It stopped on a time step too small wherever the CML tails came on at its coarse step, with trap and with gear, as the kit's HBT model does above about 6.7 ps (the 4 ps rule above). At the 4 ps step a ramped start costs the bias cell's 0.4 µs of settling, about 100,000 steps in every deck.
-- With the three repairs and the start guesses, junction gmin and per-deck shunts removed, every point of the grid converges: 2640 of 2640 over eleven decks, the whole loop among them (`make bias-grid`, 24 December, 22.7 minutes on 4 jobs). The whole loop's operating point solves at the five corners and at typical under samples 1 to 6, in 8 to 15 CPU s, and with KLU as well.
+- With the three repairs (and the 4 µm level-shifter pmos, since taken back) and the start guesses, junction gmin and per-deck shunts removed, every point of the grid converged: 2640 of 2640 over eleven decks, the whole loop among them (`make bias-grid`, 24 December, 22.7 minutes on 4 jobs). The whole loop's operating point solved at the five corners and at typical under samples 1 to 6, in 8 to 15 CPU s, with KLU as well.
+- With the TSPC keepers in place of the 4 µm pmos, the grid failed at 2 of 2640 points, both in the whole loop at fs, 2.375 V, 125 °C with wcs resistors and HBTs (commit f98724b). The operating point solved (vbg 1.0503 V), but KLU found the matrix singular at one gmin step of 12.6 µS and ngspice printed a singular-matrix warning on `xpump.preset_tail_n_low`, which the grid counts as a failure. On the default solver the same decks step through with no warning to the same vbg. The whole loop is back on the default solver, as every deck but the settling run is; KLU had taken 18% off a 20 ns run of it.
+- On commit d18e634 (the first keepers, default solver) the grid converged at 2639 of 2640 points. The whole loop at ff, 2.625 V, 27 °C with wcs resistors, bcs capacitors and bcs HBTs stopped on "Transient op failed, timestep too small": dynamic gmin stepping met a turning point near 70 nS, and true gmin and source stepping failed. The state that ended there and the one the solver reached by other routes differed in the counter clock's level and in the CMFB's enable. The same deck converged on KLU and with direct Newton first (vbg 1.0353 V in both; hand runs, 24 December).
+- With the keepers' gates made minimum devices (section "Count rate at the cold crossing") the grid converged at 2638 of 2640 points (`make bias-grid`, 24 December, 110 CPU minutes): the point above now converges, and the whole loop at fs, 2.625 V, 125 °C with wcs resistors and bcs HBTs fails at both capacitor corners, where gmin stepping fails, source stepping meets a singular matrix in the CMFB comparator, and the transient operating point stops in the bias cell (`xbias.xqa`). Both converge on KLU and with direct Newton first (vbg 1.0311 V; hand runs).
+- Tried and not adopted: direct Newton first in every deck (`noopiter` dropped). In a grid run stopped after 2522 points, the `chain` deck failed at sf, 2.625 V, 125 °C with wcs resistors and wcs HBTs at both capacitor corners, which gmin stepping from nothing solves. So none of the three solver settings tried (gmin stepping from nothing on the default solver, the same on KLU, direct Newton first) solves every point, and each change to the circuit moves the failing points. The cause, a turning point on the path from nothing in the whole loop with its many bistable logic nodes, is not mended: `review_w1_operating_points` in `signoff/pending`.
+
+## Lock test of the loop bench
+
+- The clean-clone CI run of aab35fd ended with `lock` 0 at `fast` and at one more corner; its logs were not kept. In the clean-clone run of f98724b, stopped after its rows, the `loop` bench gave `locked` 0 at `slow` and `slow_fast_rc`, for two causes, both in the bench.
+- The settling run's spread over its last 20 cycles was 10.8 ps at `slow` and 11.9 ps at `slow_fast_rc`, against the lock test's 10 ps. The phase error alternated from cycle to cycle between about −31 and −47 ps at `slow` with no trend, so the loop was not moving: the behavioural counter clock's tanh edges (15 ps) were narrower than the settling run's 40 ps step, and the fb edge moved with where a step fell on the clock edge. The same deck without the TSPC keepers jumped in the same way (−27 against −34 ps). With 40 ps edges the errors over the last 20 cycles lay within 1.3 ps of their mean, at 560 CPU s against 638 (hand runs of the `slow` settling deck, 24 December).
+- The transistor check at `slow_fast_rc` started 465 ps off its locked error, with the control turning the loop back at 70 ps a cycle, so its correction test failed. The check opened the control lines at 1 ps while the start run held them, and from that difference in the first time steps the dividers left their operating point the other way: fb came 622 ps, two ring periods, after the start run's first edge at 9.5657 ns, with the control unmoved until the first reference edge. The check and the whole-loop run now hold the lines until 1 ns before the first reference ramp, and the first fb edge came at 9.5657 ns in both runs (hand run of the `slow_fast_rc` check deck to 11 ns, 24 December).
+
+## Count rate at the cold crossing
+
+- The first TSPC keepers (0.15/2 µm nmos, gate on qb) cut the counter's rate at `slow_cold_fast_rc`. On commit d18e634 the `chain` deck there counted bands 0 to 4, but band 5 gave only two fb edges, both at the low end of its control, and bands 6 and 7 gave none, so `divider_count` read 0 (`signoff sim crossings/lunaquad.toml chain --corner slow_cold_fast_rc`, 24 December). The five signed corners still counted every band in the clean-clone CI run of that commit, which does not include this crossing.
+- Driven alone at that crossing by quadrature pulses of 350 mV through 200 Ω, the two dividers, the level shifter and the counter counted 32 at 3.0 GHz of ring rate but not at 3.3, 3.6 or 4.2 GHz; with the keepers 4 or 8 µm long, not at 3.6 GHz either; without them, up to 4.8 GHz (hand runs, 24 December). In a trace at 3.6 GHz bit 1 never reached a full level, and bit 0's y and qb nodes rested at 0.72 and 0.49 V while the clock was high. Since a longer, weaker keeper failed as well, the keeper's current was not the cause; its long gate on qb was (about 0.3 µm² at 2 µm, comparable to qb's other gate loads, estimated from the sizes and not simulated apart). A slower qb leaves y floating longer at the rising clock edge, and y and qb settle at a middle level.
+- Fix: the keeper's gate on qb is a minimum device (0.15/0.13 µm) in series with an always-on 0.15/2 µm nmos whose gate is on the logic supply, so the keeper stays as weak while qb keeps its load. The same hand bench then counted 32 at 3.6, 4.2 and 4.8 GHz, and the `chain` deck at `slow_cold_fast_rc` counted 32 at both ends of every band, up to 4.667 GHz in band 7 (`signoff sim` of the same command on the fixed counter, 24 December, 26.7 CPU minutes).
