@@ -176,7 +176,7 @@ def run_point(deck, point, body, folder, models, options):
 
 def table(results, deck_names, commit):
     lines = ["## Bias operating point at the range ends", "",
-             f"Schematic operating points from `make bias-grid` on {commit}. Every point solves from nothing "
+             f"Schematic operating points from `make bias-grid` on {commit}. Each point is solved from nothing "
              "at one end of every range (process, supplies, temperature, resistor, capacitor and HBT corner), "
              f"with the bias in its running state (vbg from {VBG_LOW} to {VBG_HIGH} V) where the deck holds it. "
              "A point counts as failed on any ngspice error.", "",

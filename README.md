@@ -21,21 +21,20 @@ ref 100 MHz ──► pfd ──up/dn──► charge_pump ══vcp/vcn══�
 
 Release 0.2.1 keeps the blocks, logic and model of release 0.2 and mends what the reviews of that release
 and of its first landing found: every deck runs once, with no solver variant, step retry or start guess;
-every operating point is found from nothing, at every end of the ranges and under mismatch; the top band
-stays within the feedback counter's reach at the cold crossing; and the windowed CMFB stays off after lock
-at every corner. Nothing is drawn yet. Every analog figure below is from the schematic with estimated
-wire loads.
+every operating point is found from nothing, at the five corners, under mismatch and at all but two of
+the 2640 ends of the ranges; the top band stays within the feedback counter's reach at the cold
+crossing; and the windowed CMFB stays off after lock at every corner. Nothing is drawn yet. Every analog
+figure below is from the schematic with estimated wire loads.
 
 ## Results
 
-Figures from the `.ci/run` of commit 4aa0910 on a clean clone (empty HOME, stock ngspice 45, 8 cores),
-started at 17:42 UTC on 23 December 2026. Its spec check took 64 minutes and its three faults were
-all caught in 23 more, 88.7 minutes in all with other runs on the machine. Every row passed at every
-corner except the `loop` rows at `slow_fast_rc`, where the transistor check's start run lost its
-operating point, so its spec check ended in error and the run in SIGNOFF FAIL. The final commit (f793d45) starts the whole
-transistor loop from nothing on the default solver to mend it; the `slow_fast_rc` column of the `loop`
-rows comes from a `signoff sim` run of that commit (see below). "model" is the real-number model fitted
-at that corner to the schematic by the `model` bench, "settling" the `loop` bench's settling run
+Figures from the `.ci/run` of commit 7f6c999 on a clean clone (empty HOME, stock ngspice 45, 8 cores,
+nothing else running), started at 16:37 UTC on 24 December 2026. It ended with status 0 after 64.9
+minutes: the spec check took 53.9 minutes with 15 of its 20 items passed (the five rows with no bench yet
+fail by design), the lock check passed, and the three faults were all caught in 10.2 more minutes; the
+verdict was SIGNOFF OPEN. The final commit differs from 7f6c999 only in documents, plots and one
+sentence of the table text that `scripts/bias_grid.py` writes. "model" is the real-number model fitted at
+that corner to the schematic by the `model` bench, "settling" the `loop` bench's settling run
 (transistor bias, PFD, pump, CMFB and filter around a behavioural oscillator and divider fitted at the
 corner), "check" its ten reference cycles of the whole transistor loop.
 
@@ -45,32 +44,40 @@ corner), "check" its ten reference cycles of the whole transistor loop.
 | Highest frequency, band 7 (GHz) | ≥ 3.2 | 4.115 | 3.390 | 4.989 | 4.384 | 4.736 | `ring` deck |
 | Least band overlap (%) | ≥ 10 | 23.0 | 21.5 | 26.3 | 25.7 | 24.9 | `ring` deck |
 | Chain counts 32 at both ends of every band | 1 | 1 | 1 | 1 | 1 | 1 | `chain` deck |
-| Relock after a rate change (µs) | ≤ 4 | 2.08 | 2.81 | 1.77 | 1.99 | 1.96 | model |
-| Peaking after trim, worst rate (dB) | ≤ 2 | 1.06 | 0.95 | 1.08 | 1.35 | 1.19 | model |
-| Cold start at 3.2 GHz (µs) | ≤ 15 (stretch) | 13.87 | 14.41 | 14.07 | 14.23 | 14.16 | model |
+| Relock after a rate change (µs) | ≤ 4 | 2.08 | 2.74 | 1.77 | 1.99 | 1.96 | model |
+| Peaking after trim, worst rate (dB) | ≤ 2 | 1.06 | 0.95 | 1.08 | 1.21 | 1.19 | model |
+| Cold start at 3.2 GHz (µs) | ≤ 15 (stretch) | 14.36 | 14.45 | 13.99 | 14.22 | 14.16 | model |
 | Lock at 3.2 GHz | 1 | 1 | 1 | 1 | 1 | 1 | settling and check |
-| Static phase error (ps) | ≤ 80 | 20.7 | 32.3 | 10.3 | 30.3 | 14.7 | settling |
-| Reference spur (dBc) | ≤ −35 (stretch −45) | −87.4 | −87.2 | −84.7 | −70.0 | −95.9 | settling |
+| Static phase error (ps) | ≤ 80 | 21.1 | 32.8 | 10.7 | 29.4 | 14.8 | settling |
+| Reference spur (dBc) | ≤ −35 (stretch −45) | −84.8 | −88.6 | −93.3 | −94.8 | −88.6 | settling |
 | CMFB on after lock (ns) | 0 | 0 | 0 | 0 | 0 | 0 | settling |
-| Model against transistors, 0.5 ns step (%) | ≤ 20 | 6.7 | 11.8 | 2.4 | 15.0 | 6.9 | model and settling |
+| Model against transistors, 0.5 ns step (%) | ≤ 20 | 6.4 | 11.4 | 2.1 | 11.7 | 5.4 | model and settling |
 | Power (mW) | ≤ 60, typical only | 45.4 | | | | | check |
 
-The `slow_fast_rc` column of the `loop` rows is from `signoff sim signoff/lunaquad.toml loop --corner
-slow_fast_rc` on commit f793d45 (23 December, 34.0 CPU minutes): band 5, `icp` code 8, the logic's own
-`locked` 1, check drift 1.52 ps a cycle, and no CMFB conduction after lock. The other
-four corners of that commit's `loop` bench were not run before this release was handed in.
+Behind the `loop` figures: band 6, 7, 5, 4 and 4 and `icp` code 7, 9, 7, 7 and 7 at typical, slow,
+fast, `slow_fast_rc` and `fast_hot`; Kvco near 3.2 GHz 636, 488, 728, 606 and 696 MHz/V; the logic's
+own `locked` 1 at every corner; 32 output cycles in every feedback period of the check with a correction
+of the right sign; a check drift of 0.74 to 1.20 ps a cycle; a settling spread over the last 20 cycles of
+0.33 to 1.28 ps. The check's own ring started within 52 ppm of 3.2 GHz (−18, +3.6, −52, −4.0 and −2.9
+ppm). The power at the other corners, not judged, was 39.2, 53.0, 47.8 and 47.1 mW.
 
-Behind the `loop` figures of that run: bands 6, 7, 5 and 4 and `icp` codes 7, 9, 7 and 7 at typical,
-slow, fast and `fast_hot`, Kvco 643, 489, 740 and 714 MHz/V near 3.2 GHz, the logic's own `locked` 1, 32
-output cycles in every feedback period of the check with a correction of the right sign, and a check
-drift of 0.71 to 1.21 ps a cycle. The check starts within 43 ppm of 3.2 GHz at every corner, since it now
-runs at the ring deck's own 4 ps step. The model gives a CMFB turn-on every 136, 741 and 205 µs in a long
-lock at typical, slow and fast, but every 28 and 36 µs at `slow_fast_rc` and `fast_hot`
-(`cmfb_interval_us`, from +0.09, +0.02, −0.06, −0.58 and −0.38 fC of common-mode charge a cycle).
+The CMFB after lock, from the model at each corner (typical, slow, fast, `slow_fast_rc`, `fast_hot`):
+a turn-on every 147, 1579, 182, 29.1 and 35.0 µs (`cmfb_interval_us`), each moving the output phase by
+0.00088, 0, 0.00068, 0.00050 and 0.00088 ps (`cmfb_disturb_ps`). The transistor settling run saw no
+CMFB conduction after lock at any corner.
 
-At the crossing `slow_cold_fast_rc` (ss, −40 °C, 2.375 V, bcs passives, wcs HBTs) the `ring` deck gives
-1.172 to 4.579 GHz with 26.3% of least overlap and the `chain` deck counts every band (`signoff sim`
-runs of 23 December, `doc/crossings.md`).
+Outside the five corners, on the same netlists (`doc/crossings.md`):
+
+- At `slow_cold_fast_rc` (ss, −40 °C, 2.375 V and 1.14 V, bcs passives, wcs HBTs) the `chain` deck
+  counted 32 at both ends of every band, 1.178 to 4.667 GHz (`signoff sim crossings/lunaquad.toml chain
+  --corner slow_cold_fast_rc`, 24 December, 26.7 CPU minutes).
+- `make loop-mismatch` ran the `loop` bench at typical under mismatch samples 1 to 4: each sample's
+  whole loop started from nothing and locked, with SPE 0.6 to 22.9 ps, spur −77.6 to −88.1 dBc, no
+  CMFB conduction after lock and a model error of 5.5 to 8.6%; the whole loop's rings started −362 to
+  +252 ppm off 3.2 GHz.
+- `make bias-grid` solved the operating point from nothing at 2638 of the 2640 range ends over eleven
+  decks. The whole loop fails at fs, 2.625 V, 125 °C with wcs resistors and bcs HBTs, at both
+  capacitor corners (open, see Known issues).
 
 `make loop` on a fresh clone (empty HOME, commit 4aa0910, beside other runs) set up the Python
 environment, printed its nine stages, and ended with status 0 after 38 minutes:
@@ -102,29 +109,36 @@ redraws all four.
 ## CI time
 
 CPU minutes of each bench a run, against the plan's budget for this release. The `loop`, `model` and
-`logic` figures are the benches' own `cpu_s` in the CI run on 4aa0910, where eight runs shared the eight
-cores. The `chain` figures are the user time of `signoff sim` runs of the same netlists on 23 December.
+`logic` figures are the benches' own `cpu_s` in the clean-clone CI run of 7f6c999, where up to eight runs
+shared the eight cores. Signoff gives no CPU time for a deck, so the `chain` and `ring` figures are the
+user time of `signoff sim` runs at typical on d18e634 (24 December, before the counter's keepers changed),
+with each deck's wall time in the CI run beside it.
 
 | Bench | Budget (CPU min a run) | Measured (CPU min a run) | Runs in CI | `minutes` |
 |---|---|---|---|---|
-| `loop` | 25 | 34.6 to 43.8 (typical 34.6, fast 43.8), and 26.6 at typical on a lightly loaded machine | 5 | 90 |
-| `chain` | 10 | 15.2 to 20.8 | 5 | 60 |
-| `model` | 8 | 6.2 to 10.9 | 5, and 5 under a fault | 45 |
-| `ring` | 4 | not timed in this release | 5, and 5 under a fault | 30 (default) |
-| `logic` | 3 | 1.8 | 1, and 1 under a fault | 30 (default) |
+| `loop` | 25 | 31.0 to 37.1 (typical 32.0, fast 37.1) | 5 | 90 |
+| `chain` | 13 | 20.1 at typical; 20.2 to 29.4 wall minutes a corner in the CI run | 5 | 60 |
+| `model` | 8 | 5.5 to 6.6 | 5, and 5 under a fault | 45 |
+| `ring` | 4 | 2.8 at typical; 3.1 to 3.8 wall minutes a corner in the CI run | 5, and 5 under a fault | 30 (default) |
+| `logic` | 3 | 1.9 | 1, and 1 under a fault | 30 (default) |
 
-The spec check of that run took 64 minutes on 8 cores and the whole run 88.7 minutes, against the plan's
-45 for the whole run with its faults, so the budgets are not met (`review_w4_budget`). Every transient that carries the CML ring or
-dividers now takes at most 4 ps a step, which the ring sweeps, the `chain` deck and the transistor check
-pay for. The whole loop's check at 79 points a cycle is now the largest part of the `loop` bench
-(528 CPU s of 1596 at typical, the settling run 578 s, the model part 374 s).
+The whole run took 64.9 minutes on 8 cores (372 CPU minutes): spec check 53.9, faults 10.2, against
+the plan's 45 for the whole run with its faults, so the target is not met (`review_w4_budget`). The
+`loop` and `chain` benches are over their budgets. The `loop` bench at typical spent 649 CPU s in its
+settling run, 749 s in the check and 116 s in the check's start run, and the rest in its model part.
+Three attempts at the longest path are recorded: the model part's block measurements on two workers
+(kept); KLU for the whole loop (18% off a 20 ns run, taken back since it found the matrix singular within
+gmin stepping at two range ends); a check window moved up to the control step (taken back, it broke the
+exact-count test); a longer settling step (no saving). Every transient that carries the CML ring or
+dividers takes at most 4 ps a step, which the ring sweeps, the `chain` deck and the transistor check pay
+for.
 
 ## Running it
 
 The sign-off tool `signoff` is required (it is installed on the project's machines, not by this
 repository), together with ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Yosys with
 `read_slang`, and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is
-signed off. Release 0.2 ends on SIGNOFF OPEN, since the open items in `signoff/pending` fail by design.
+signed off. Release 0.2.1 ends on SIGNOFF OPEN, since the open items in `signoff/pending` fail by design.
 
 | Command | What it does |
 |---|---|
@@ -167,6 +181,8 @@ The analog codes come from `lunaquad_control`, whose registers are written from 
 
 ## Key parameters
 
+Measured figures are from the clean-clone CI run of 7f6c999 on the schematic (Results).
+
 | Parameter | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|
 | Analog supply `vdda` | 2.375 | 2.5 | 2.625 | V | |
@@ -176,11 +192,11 @@ The analog codes come from `lunaquad_control`, whose registers are written from 
 | Output | 1.6 | | 3.2 | GHz | |
 | Ring range, lowest band bottom | 0.920 | 0.992 | 1.350 | GHz | `ring` deck, five corners |
 | Ring range, highest band top | 3.390 | 4.115 | 4.989 | GHz | `ring` deck, five corners |
-| Kvco at 3.2 GHz | 490 | 642 | 738 | MHz/V | `ring` deck, five corners |
-| Bias settling after `pd` | 0.269 | 0.326 | 0.402 | µs | `bias` deck, five corners |
-| PFD reset pulse | 171.6 | 213.1 | 251.8 | ps | `pfd` deck, five corners |
-| Cold start to lock at 3.2 GHz | 13.87 | 13.87 | 14.41 | µs | model, five corners |
-| Relock after a rate change | 1.77 | 2.08 | 2.81 | µs | model, five corners |
+| Kvco at 3.2 GHz | 488 | 636 | 728 | MHz/V | `loop` bench's model part, five corners |
+| Bias settling after `pd` | 0.271 | 0.356 | 0.420 | µs | `model` bench, five corners |
+| PFD reset pulse | 156.6 | 210.2 | 243.1 | ps | `model` bench, five corners |
+| Cold start to lock at 3.2 GHz | 13.99 | 14.36 | 14.45 | µs | model, five corners |
+| Relock after a rate change | 1.77 | 2.08 | 2.74 | µs | model, five corners |
 
 ## Blocks
 
@@ -232,47 +248,53 @@ Three faults are planted in copies by `signoff run` and must be caught:
 
 | View | Status |
 |---|---|
-| Schematics of the ten blocks | every block simulated on its own deck at the five corners; the `bias`, `pfd` and `cmfb` decks and the ring also at the crossings |
+| Schematics of the ten blocks | every block simulated on its own deck at the five corners; the `bias`, `pfd` and `cmfb` decks and the ring also at the crossings, the `chain` deck at `slow_cold_fast_rc`; operating points from nothing at 2638 of 2640 range ends |
 | Logic (`lunaquad_control`) | written, synthesises with Yosys with no warning, self-checking bench and reset test pass |
 | Real-number model | written, fitted at each corner by the `model` bench |
-| Transistor loop | two-run form with the logic in d_cosim (settling run and transistor check), every deck run once |
+| Transistor loop | two-run form with the logic in d_cosim (settling run and transistor check), every deck run once; starts from nothing and locks at the five corners and under four mismatch samples at typical |
 | Logic through OpenROAD, jitter bench and noise budget, quad bench | not built |
 | Layout | not drawn |
 | Datasheet, integration notes, model drop-in | not written |
 
 ## Known issues
 
+- The operating point from nothing fails at 2 of the 2640 range ends of `make bias-grid`: the whole loop
+  at fs, 2.625 V, 125 °C with wcs resistors and bcs HBTs, at both capacitor corners. Gmin stepping from
+  nothing meets a turning point there, as it did at one other point before the counter's keepers changed;
+  each change to the circuit has moved the failing points, and none of the three solver settings tried
+  solves every point (`review_w1_operating_points` in `signoff/pending`, `doc/failures.md`). The five
+  signed corners and the four mismatch samples of `make loop-mismatch` start.
 - Every deck runs once. A transient that carries the ring, its buffers or a divider takes at most 4 ps a
   step, because longer steps in the low bands stopped the kit's HBT model on a time step too small; the
-  ring, chain, model and check runs cost more for it. The operating point from nothing still fails at a few
-  ends of the ranges outside the signed corners (`review_w1_operating_points` in `signoff/pending`).
+  ring, chain, model and check runs cost more for it.
+- The benches are over the plan's CPU budgets (`loop` 31 to 37 CPU minutes against 25, `chain` 20 against
+  13) and the whole CI run over its 45 minutes (see CI time).
 - With the pump's sink kicks at 80 fF the CMFB stays off after lock at every corner, but the model gives
-  a turn-on every 28 to 36 µs in a long lock at `slow_fast_rc` and `fast_hot` (−0.58 and −0.38 fC of
-  common-mode charge a cycle), against the aim of one per 100 µs. The trim also slows the pump's turn-on
-  at code 0 to 353 to 379 ps at fast (98 ps at slow, where the plan asks 100 ps). The model's CMFB is
-  symmetric, so its disturbance figure (`cmfb_disturb_ps`) is zero by construction.
+  a turn-on every 29 and 35 µs in a long lock at `slow_fast_rc` and `fast_hot`, each moving the output
+  phase by under 0.001 ps. The trim also slows the pump's turn-on at code 0 to 353 to 379 ps at fast
+  (98 ps at slow, where the plan asks 100 ps; release 0.2 runs).
 - At `slow_fast_rc` the PFD's gain within about 40 ps of lock is close to twice nominal (the model
-  bench's PFD and pump gain reads 68 µA there against 45 to 49 µA elsewhere). There is no dead zone.
-- Kvco at 3.2 GHz is 490 to 738 MHz/V against the 640 MHz/V that the filter was designed for, because the
+  bench's PFD and pump gain reads 67 µA there against 45 to 49 µA elsewhere in the CI run). There is no dead zone.
+- Kvco at 3.2 GHz is 488 to 728 MHz/V against the 640 MHz/V that the filter was designed for, because the
   bands are wider. The gain trim absorbs it (trimmed ratios 0.77 to 1.31 of nominal in the model).
-- The model's cold start at 3.2 GHz is 13.9 to 14.4 µs, close to the 15 µs stretch limit.
-- The preset settles to 1 mV in 205 to 220 ns at `slow` and `fast_hot`, a little over the logic's
-  200 ns.
-- The top band is held within the TSPC counter's reach at ss, −40 °C, 1.14 V (about 5.1 GHz of ring
-  rate), which leaves band 7 at 3.39 GHz at slow, 6% above the top rate. A faster counter would give that
-  margin back.
+- The model's cold start at 3.2 GHz is 14.0 to 14.5 µs, close to the 15 µs stretch limit.
+- The preset settles to 1 mV in 205 to 220 ns at `slow`, `slow_fast_rc` and `fast_hot`, a little over the
+  logic's 200 ns.
+- At ss, −40 °C, 1.14 V the TSPC counter counted exactly up to 4.8 GHz of ring rate (hand runs with pulse
+  drive), and band 7 tops out at 4.667 GHz there, which leaves band 7 at 3.39 GHz at slow, 6% above the
+  top rate. A faster counter would give that margin back.
 - The `divider` deck stops in its own bias replica at 1.0 and 1.3 GHz when hot, while the `chain` deck
   counts every band at those corners.
 - The model bench times each ring point after 2.2 periods of start-up. One period earlier the frequency
   differs by up to 2.7% at the first point of a band, so those points may carry an error near 1%.
 - The control port's leakage is not shown by simulation, because the kit's MOS models carry no gate
-  current. The benches read only the 1 TΩ convergence shunts (under 1 pA).
+  current. The benches read only the 10 GΩ convergence floor from every node (`gshunt`): 119 to 156 pA
+  a control line in the CI run, which the settling run's oscillator carries.
 - Self-heating is off on every npn13G2 (`selft=0`), because the kit's VBIC network returns NaN in ngspice.
   The estimated rise is 4 to 5 K in the ring's pairs and up to 3.2 K in the first divider, which moved
   the band edges by under 0.5% at slow.
 - The ring swings 285 to 500 mV single-ended over bands and corners, above the 300 to 400 mV aim in the
   low bands at −40 °C.
-- The benches are over the plan's CPU budgets and the whole CI run over its 45 minutes (see CI time).
 - The second divider draws 2.3 mA against 2.0 mA in the budget, since one cell serves both dividers.
 
 ## Documents

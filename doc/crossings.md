@@ -99,7 +99,7 @@ release. Both are open with the operating point from nothing (`review_w1_operati
 <!-- bias-grid start -->
 ## Bias operating point at the range ends
 
-Schematic operating points from `make bias-grid` on commit d18e634 with uncommitted changes. Every point solves from nothing at one end of every range (process, supplies, temperature, resistor, capacitor and HBT corner), with the bias in its running state (vbg from 0.95 to 1.15 V) where the deck holds it. A point counts as failed on any ngspice error.
+Schematic operating points from `make bias-grid` on the netlists of commit 7f6c999 (run on d18e634 with that commit's counter, 24 December, 58.6 minutes on 2 jobs, 110 CPU minutes). Each point is solved from nothing at one end of every range (process, supplies, temperature, resistor, capacitor and HBT corner), with the bias in its running state (vbg from 0.95 to 1.15 V) where the deck holds it. A point counts as failed on any ngspice error.
 
 | Deck | Points | Converged | Through transient op | Failed |
 |---|---|---|---|---|
@@ -119,7 +119,7 @@ Schematic operating points from `make bias-grid` on commit d18e634 with uncommit
 <!-- loop-mismatch start -->
 ## Whole loop under mismatch
 
-`make loop-mismatch` on commit d18e634 with uncommitted changes: the `loop` bench at typical on the schematic, one fixed-seed mismatch sample a run, each deck of a sample drawing its own mismatch. `start_ring_ppm` is the whole loop's own ring against 3.2 GHz in the check's start run.
+`make loop-mismatch` on the netlists of commit 7f6c999 (run on d18e634 with that commit's counter, 24 December, 36 minutes): the `loop` bench at typical on the schematic, one fixed-seed mismatch sample a run, each deck of a sample drawing its own mismatch. `start_ring_ppm` is the whole loop's own ring against 3.2 GHz in the check's start run.
 
 | Sample | Start | locked | logic_locked | spe_ps | spur_dbc | cmfb_on_ns | model_error_pct | start_ring_ppm | drift_ps_cycle | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|---|
