@@ -354,7 +354,8 @@ transistor PFD with pump was measured near lock (M1, P1, G1, W5b).
        counter has a static state with its clock at either level. Every operating point is found by gmin
        stepping from nothing down to a 10 GΩ floor that stays in place. The start guesses, junction gmin
        and per-deck shunts are gone (``doc/failures.md``). Each TSPC keeper's gate on qb is a minimum
-       device, since a 2 µm gate there stopped the count above 3.3 GHz at ``slow_cold_fast_rc``.
+       device, since a 2 µm gate there stopped the count from 3.3 GHz of ring rate up at
+       ``slow_cold_fast_rc``.
      - ``make bias-grid``: 2638 of 2640 points over eleven decks; the whole loop fails at fs, 2.625 V,
        125 °C with wcs resistors and bcs HBTs (open, ``review_w1_operating_points``).
        ``make loop-mismatch``: samples 1 to 4 at typical (``doc/crossings.md``).

@@ -225,4 +225,4 @@ Each note gives what failed, its cause and its fix. The block notes were met whi
 
 - The first TSPC keepers (0.15/2 µm nmos, gate on qb) cut the counter's rate at `slow_cold_fast_rc`. On commit d18e634 the `chain` deck there counted bands 0 to 4, but band 5 gave only two fb edges, both at the low end of its control, and bands 6 and 7 gave none, so `divider_count` read 0 (`signoff sim crossings/lunaquad.toml chain --corner slow_cold_fast_rc`, 24 December). The five signed corners still counted every band in the clean-clone CI run of that commit, which does not include this crossing.
 - Driven alone at that crossing by quadrature pulses of 350 mV through 200 Ω, the two dividers, the level shifter and the counter counted 32 at 3.0 GHz of ring rate but not at 3.3, 3.6 or 4.2 GHz; with the keepers 4 or 8 µm long, not at 3.6 GHz either; without them, up to 4.8 GHz (hand runs, 24 December). In a trace at 3.6 GHz bit 1 never reached a full level, and bit 0's y and qb nodes rested at 0.72 and 0.49 V while the clock was high. Since a longer, weaker keeper failed as well, the keeper's current was not the cause; its long gate on qb was (about 0.3 µm² at 2 µm, comparable to qb's other gate loads, estimated from the sizes and not simulated apart). A slower qb leaves y floating longer at the rising clock edge, and y and qb settle at a middle level.
-- Fix: the keeper's gate on qb is a minimum device (0.15/0.13 µm) in series with an always-on 0.15/2 µm nmos whose gate is on the logic supply, so the keeper stays as weak while qb keeps its load. The same hand bench then counted 32 at 3.6, 4.2 and 4.8 GHz, and the `chain` deck at `slow_cold_fast_rc` counted 32 at both ends of every band, up to 4.667 GHz in band 7 (`signoff sim` of the same command on the fixed counter, 24 December, 26.7 CPU minutes).
+- Fix: the keeper's gate on qb is a minimum device (0.15/0.13 µm) in series with an always-on 0.15/2 µm nmos whose gate is on the logic supply, so the keeper is as weak as before and adds only a minimum gate to qb. The same hand bench then counted 32 at 3.6, 4.2 and 4.8 GHz, and the `chain` deck at `slow_cold_fast_rc` counted 32 at both ends of every band, up to 4.667 GHz in band 7 (`signoff sim` of the same command on the fixed counter, 24 December, 26.7 CPU minutes).
