@@ -24,13 +24,15 @@ xm_n1n xn gn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.6
 xm_p1n xn gn vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06
 
 * SECOND STAGE
-* Its trip point sits above that of the first stage, so at DC both y nodes are high and out
-* starts low, unless mismatch of the two trip points outweighs the margin. A wider margin
-* narrows the counter clock's high time at the top band.
-xm_n2p yp xp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06
-xm_p2p yp xp vddd vddd sg13_lv_pmos w=2.6u l=0.13u ng=1 ad=8.84e-13 as=8.84e-13 pd=5.88e-06 ps=5.88e-06   ; 2.6/1.0 against 2.0/1.0 in the first stage
-xm_n2n yn xn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06
-xm_p2n yn xn vddd vddd sg13_lv_pmos w=2.6u l=0.13u ng=1 ad=8.84e-13 as=8.84e-13 pd=5.88e-06 ps=5.88e-06
+* Its trip point sits below that of the first stage (nmos 1.3 against 1.0 um, pmos 2.0 in both),
+* so at DC both y nodes are low and out starts high, where the counter's keepers hold every
+* node. Gmin stepping from nothing pulls gp down and so xp up, which pushes out the same way,
+* so the counter clock stays high along the whole path and never passes through the counter's
+* switching region. A wider margin narrows the counter clock's low time at the top band.
+xm_n2p yp xp vss vss sg13_lv_nmos w=1.3u l=0.13u ng=1 ad=4.42e-13 as=4.42e-13 pd=3.28e-06 ps=3.28e-06
+xm_p2p yp xp vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06   ; 2.0/1.3 against 2.0/1.0 in the first stage
+xm_n2n yn xn vss vss sg13_lv_nmos w=1.3u l=0.13u ng=1 ad=4.42e-13 as=4.42e-13 pd=3.28e-06 ps=3.28e-06
+xm_p2n yn xn vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06
 
 * OUTPUT DRIVER
 xm_no out yn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06   ; 50 fF of counter clock and wire in about 40 ps
