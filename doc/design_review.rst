@@ -355,9 +355,13 @@ transistor PFD with pump was measured near lock (M1, P1, G1, W5b).
        stepping from nothing down to a 10 GΩ floor that stays in place. The start guesses, junction gmin
        and per-deck shunts are gone (``doc/failures.md``). Each TSPC keeper's gate on qb is a minimum
        device, since a 2 µm gate there stopped the count from 3.3 GHz of ring rate up at
-       ``slow_cold_fast_rc``.
-     - ``make bias-grid``: 2638 of 2640 points over eleven decks; the whole loop fails at fs, 2.625 V,
-       125 °C with wcs resistors and bcs HBTs (open, ``review_w1_operating_points``).
+       ``slow_cold_fast_rc``. The level shifter's second stage trips below its first, so the counter
+       clock sits high at DC, the state towards which the node conductance of gmin stepping pushes it,
+       and no path from nothing passes through the counter's switching region, where the last turning
+       points were.
+     - ``make bias-grid``: 2640 of 2640 points over eleven decks (commit 29283dc).
+       ``signoff sim crossings/lunaquad.toml chain --corner slow_cold_fast_rc``: 32 counted in every
+       band up to 4.667 GHz.
        ``make loop-mismatch``: samples 1 to 4 at typical (``doc/crossings.md``).
    * - P1
      - The wall time of CI is set by the longest sequential path: the ``loop`` bench takes 28.5 to 38.0

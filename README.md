@@ -70,14 +70,13 @@ Outside the five corners, on the same netlists (`doc/crossings.md`):
 
 - At `slow_cold_fast_rc` (ss, −40 °C, 2.375 V and 1.14 V, bcs passives, wcs HBTs) the `chain` deck
   counted 32 at both ends of every band, 1.178 to 4.667 GHz (`signoff sim crossings/lunaquad.toml chain
-  --corner slow_cold_fast_rc`, 24 December, 26.7 CPU minutes).
-- `make loop-mismatch` ran the `loop` bench at typical under mismatch samples 1 to 4: each sample's
-  whole loop started from nothing and locked, with SPE 0.6 to 22.9 ps, spur −77.6 to −88.1 dBc, no
-  CMFB conduction after lock and a model error of 5.5 to 8.6%; the whole loop's rings started −362 to
-  +252 ppm off 3.2 GHz.
-- `make bias-grid` solved the operating point from nothing at 2638 of the 2640 range ends over eleven
-  decks. The whole loop fails at fs, 2.625 V, 125 °C with wcs resistors and bcs HBTs, at both
-  capacitor corners (open, see Known issues).
+  --corner slow_cold_fast_rc` on commit 29283dc, 24 December, 29.9 CPU minutes beside other runs).
+- `make loop-mismatch` ran the `loop` bench at typical under mismatch samples 1 to 4 (commit 29283dc):
+  each sample's whole loop started from nothing and locked, with SPE 0.6 to 23.2 ps, spur −80.8 to
+  −88.1 dBc, no CMFB conduction after lock and a model error of 5.6 to 8.6%; the whole loop's rings
+  started −362 to +252 ppm off 3.2 GHz.
+- `make bias-grid` solved the operating point from nothing at all 2640 range ends over eleven decks, the
+  whole loop among them (clean clone of commit 29283dc, 24 December, 92.7 CPU minutes).
 
 `make loop` on a fresh clone (empty HOME, commit 4aa0910, beside other runs) set up the Python
 environment, printed its nine stages, and ended with status 0 after 38 minutes:
@@ -248,7 +247,7 @@ Three faults are planted in copies by `signoff run` and must be caught:
 
 | View | Status |
 |---|---|
-| Schematics of the ten blocks | every block simulated on its own deck at the five corners; the `bias`, `pfd` and `cmfb` decks and the ring also at the crossings, the `chain` deck at `slow_cold_fast_rc`; operating points from nothing at 2638 of 2640 range ends |
+| Schematics of the ten blocks | every block simulated on its own deck at the five corners; the `bias`, `pfd` and `cmfb` decks and the ring also at the crossings, the `chain` deck at `slow_cold_fast_rc`; operating points from nothing at all 2640 range ends |
 | Logic (`lunaquad_control`) | written, synthesises with Yosys with no warning, self-checking bench and reset test pass |
 | Real-number model | written, fitted at each corner by the `model` bench |
 | Transistor loop | two-run form with the logic in d_cosim (settling run and transistor check), every deck run once; starts from nothing and locks at the five corners and under four mismatch samples at typical |
@@ -258,12 +257,6 @@ Three faults are planted in copies by `signoff run` and must be caught:
 
 ## Known issues
 
-- The operating point from nothing fails at 2 of the 2640 range ends of `make bias-grid`: the whole loop
-  at fs, 2.625 V, 125 °C with wcs resistors and bcs HBTs, at both capacitor corners. Gmin stepping from
-  nothing meets a turning point there, as it did at one other point before the counter's keepers changed;
-  each change to the circuit has moved the failing points, and none of the three solver settings tried
-  solves every point (`review_w1_operating_points` in `signoff/pending`, `doc/failures.md`). The five
-  signed corners and the four mismatch samples of `make loop-mismatch` start.
 - Every deck runs once. A transient that carries the ring, its buffers or a divider takes at most 4 ps a
   step, because longer steps in the low bands stopped the kit's HBT model on a time step too small; the
   ring, chain, model and check runs cost more for it.

@@ -90,16 +90,19 @@ Driven alone by a 360 mV sine through 316 Ω at `slow_cold_fast_rc`, both divide
 On 24 December the counter's first keepers cut its rate at this crossing, and the `chain` deck lost bands
 5 to 7 there; with the keepers' gates made minimum devices it counted 32 at both ends of every band again,
 1.178 to 4.667 GHz (`signoff sim crossings/lunaquad.toml chain --corner slow_cold_fast_rc`, 26.7 CPU
-minutes; `doc/failures.md`, "Count rate at the cold crossing").
+minutes; `doc/failures.md`, "Count rate at the cold crossing"). With the level shifter's second stage
+tripping below its first (commit 29283dc) the same command counted 32 at both ends of every band again, up
+to 4.667 GHz (29.9 CPU minutes beside other runs).
 
-The `ring` deck's control common-mode sweep at tt, 125 °C, 2.375 V with bcs passives still stops on its
-first point (vcm = 0.6 V), and the `divider` and `loop` decks were not run at the crossings in this
-release. Both are open with the operating point from nothing (`review_w1_operating_points`).
+In an earlier run the `ring` deck's control common-mode sweep at tt, 125 °C, 2.375 V with bcs passives
+stopped on its first point (vcm = 0.6 V). `make bias-grid` now solves that deck's operating point there
+at all three common modes, but the sweep itself was not run again. The `divider` and `loop` decks were not
+run at the crossings in this release.
 
 <!-- bias-grid start -->
 ## Bias operating point at the range ends
 
-Schematic operating points from `make bias-grid` on the netlists of commit 7f6c999 (run on d18e634 with that commit's counter, 24 December, 58.6 minutes on 2 jobs, 110 CPU minutes). Each point is solved from nothing at one end of every range (process, supplies, temperature, resistor, capacitor and HBT corner), with the bias in its running state (vbg from 0.95 to 1.15 V) where the deck holds it. A point counts as failed on any ngspice error.
+Schematic operating points from `make bias-grid` on commit 29283dc. Each point is solved from nothing at one end of every range (process, supplies, temperature, resistor, capacitor and HBT corner), with the bias in its running state (vbg from 0.95 to 1.15 V) where the deck holds it. A point counts as failed on any ngspice error.
 
 | Deck | Points | Converged | Through transient op | Failed |
 |---|---|---|---|---|
@@ -113,18 +116,18 @@ Schematic operating points from `make bias-grid` on the netlists of commit 7f6c9
 | `divider` | 240 | 240 | 0 | none |
 | `chain` | 240 | 240 | 0 | none |
 | `buffer` | 240 | 240 | 0 | none |
-| `loop` | 240 | 238 | 2 | `fs_2.625_125_res-wcs_cap-wcs_hbt-bcs`, `fs_2.625_125_res-wcs_cap-bcs_hbt-bcs` |
+| `loop` | 240 | 240 | 0 | none |
 <!-- bias-grid end -->
 
 <!-- loop-mismatch start -->
 ## Whole loop under mismatch
 
-`make loop-mismatch` on the netlists of commit 7f6c999 (run on d18e634 with that commit's counter, 24 December, 36 minutes): the `loop` bench at typical on the schematic, one fixed-seed mismatch sample a run, each deck of a sample drawing its own mismatch. `start_ring_ppm` is the whole loop's own ring against 3.2 GHz in the check's start run.
+`make loop-mismatch` on commit 29283dc (its working tree differed in documents only; 24 December, about 40 minutes beside a bias-grid run): the `loop` bench at typical on the schematic, one fixed-seed mismatch sample a run, each deck of a sample drawing its own mismatch. `start_ring_ppm` is the whole loop's own ring against 3.2 GHz in the check's start run.
 
 | Sample | Start | locked | logic_locked | spe_ps | spur_dbc | cmfb_on_ns | model_error_pct | start_ring_ppm | drift_ps_cycle | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | solved | 1 | 1 | 16.4 | -88.1 | 0 | 6.9 | -252 | 1.85 | 37.3 |
-| 2 | solved | 1 | 1 | 21.9 | -83.6 | 0 | 5.5 | +40 | -0.60 | 36.4 |
-| 3 | solved | 1 | 1 | 22.9 | -77.6 | 0 | 8.6 | +252 | -2.20 | 36.7 |
-| 4 | solved | 1 | 1 | 0.6 | -87.6 | 0 | 5.6 | -362 | -1.20 | 36.6 |
+| 1 | solved | 1 | 1 | 16.4 | -88.1 | 0 | 6.9 | -251 | 1.82 | 36.4 |
+| 2 | solved | 1 | 1 | 22.1 | -82.3 | 0 | 5.6 | +39 | -0.54 | 36.4 |
+| 3 | solved | 1 | 1 | 23.2 | -80.8 | 0 | 8.6 | +252 | -2.16 | 36.7 |
+| 4 | solved | 1 | 1 | 0.6 | -87.6 | 0 | 5.6 | -362 | -1.32 | 36.8 |
 <!-- loop-mismatch end -->

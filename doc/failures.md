@@ -213,7 +213,11 @@ Each note gives what failed, its cause and its fix. The block notes were met whi
 - With the TSPC keepers in place of the 4 µm pmos, the grid failed at 2 of 2640 points, both in the whole loop at fs, 2.375 V, 125 °C with wcs resistors and HBTs (commit f98724b). The operating point solved (vbg 1.0503 V), but KLU found the matrix singular at one gmin step of 12.6 µS and ngspice printed a singular-matrix warning on `xpump.preset_tail_n_low`, which the grid counts as a failure. On the default solver the same decks step through with no warning to the same vbg. The whole loop is back on the default solver, as every deck but the settling run is; KLU had taken 18% off a 20 ns run of it.
 - On commit d18e634 (the first keepers, default solver) the grid converged at 2639 of 2640 points. The whole loop at ff, 2.625 V, 27 °C with wcs resistors, bcs capacitors and bcs HBTs stopped on "Transient op failed, timestep too small": dynamic gmin stepping met a turning point near 70 nS, and true gmin and source stepping failed. The state that ended there and the one the solver reached by other routes differed in the counter clock's level and in the CMFB's enable. The same deck converged on KLU and with direct Newton first (vbg 1.0353 V in both; hand runs, 24 December).
 - With the keepers' gates made minimum devices (section "Count rate at the cold crossing") the grid converged at 2638 of 2640 points (`make bias-grid`, 24 December, 110 CPU minutes): the point above now converges, and the whole loop at fs, 2.625 V, 125 °C with wcs resistors and bcs HBTs fails at both capacitor corners, where gmin stepping fails, source stepping meets a singular matrix in the CMFB comparator, and the transient operating point stops in the bias cell (`xbias.xqa`). Both converge on KLU and with direct Newton first (vbg 1.0311 V; hand runs).
-- Tried and not adopted: direct Newton first in every deck (`noopiter` dropped). In a grid run stopped after 2522 points, the `chain` deck failed at sf, 2.625 V, 125 °C with wcs resistors and wcs HBTs at both capacitor corners, which gmin stepping from nothing solves. So none of the three solver settings tried (gmin stepping from nothing on the default solver, the same on KLU, direct Newton first) solves every point, and each change to the circuit moves the failing points. The cause, a turning point on the path from nothing in the whole loop with its many bistable logic nodes, is not mended: `review_w1_operating_points` in `signoff/pending`.
+- Tried and not adopted: direct Newton first in every deck (`noopiter` dropped). In a grid run stopped after 2522 points, the `chain` deck failed at sf, 2.625 V, 125 °C with wcs resistors and wcs HBTs at both capacitor corners, which gmin stepping from nothing solves. So none of the three solver settings tried (gmin stepping from nothing on the default solver, the same on KLU, direct Newton first) solves every point, and each change to the circuit moves the failing points. The cause, a turning point on the path from nothing in the whole loop with its many bistable logic nodes, was then traced as follows.
+- Cause. A trace of gmin stepping (`set ngdebug`) at fs, 2.625 V, 125 °C, wcs resistors and capacitors, bcs HBTs ended at a turning point at 79.6 nS. Operating points solved with the node floor held at 1 µS, 85 nS and 80 nS (`gshunt`) showed what moved on the way: the counter clock fell from 1.24 to 0.99 to 0.77 V, and the first TSPC stage's y node rose from 0 to 0.44 V, with the CMFB comparators' inner nodes following. At DC the dividers sit at their balanced point, so each inverter of the AC-coupled level shifter sits at its own trip point, and the state of the counter clock is set only by the second stage's small trip margin. The node conductance of gmin stepping pulls the first stage's input node down through its 100 kΩ feedback resistor, so its output up, which drove the counter clock high at large gmin; the trip margin (second-stage pmos 2.6 against 2.0 µm) drove it low at none. So on every path from nothing the counter clock passed through the counter's switching region, where the TSPC stages turn over, and wherever that happened at a fold the path ended. This also explains why each change to the counter moved the failing points.
+- Fix: the second stage's trip point now sits below the first's (nmos 1.3 against 1.0 µm, pmos 2.0 µm in both), so the counter clock is high at DC, the same state that the node conductance pushes it towards, and it stays high from the first gmin step to the last. The counter's keepers hold every node with its clock high. The grid then converged at every point (`make bias-grid` on a clean clone of commit 29283dc, 24 December, 31.6 minutes on 3 jobs, 92.7 CPU minutes; `doc/crossings.md`), and the `chain` deck at `slow_cold_fast_rc` counted 32 at both ends of every band, up to 4.667 GHz (`signoff sim crossings/lunaquad.toml chain --corner slow_cold_fast_rc`, 24 December, 29.9 CPU minutes beside other runs).
+- The level shifter alone under mismatch (operating point only, 60 fixed seeds at each of tt 27 °C 1.2 V, sf −40 °C 1.14 and 1.26 V, fs 125 °C 1.14 and 1.26 V, ss 125 °C 1.14 V, ff −40 °C 1.26 V and tt −40 °C 1.14 V, typical passives and HBTs, 20 fF load; hand runs, 24 December): with the new margin the output sat below 90% of `vddd` in 0 to 4 of 60 samples at each point, 13 of 480 in all; with the old margin it sat above 10% of `vddd` in 3 to 9 of 60, 46 of 480 in all. A sample whose counter clock sits against the node conductance may still meet a turning point, so `make loop-mismatch` stays the test of the whole loop under mismatch.
+
 
 ## Lock test of the loop bench
 
