@@ -372,7 +372,9 @@ transistor PFD with pump was measured near lock (M1, P1, G1, W5b).
        loop (18% less CPU in a 20 ns run at typical), which found the matrix singular within gmin
        stepping at two ends of the ranges; a check window moved up to the control step, which broke the
        exact-count test; a longer settling step, which saved nothing (``signoff/pending``,
-       ``review_w4_budget``).
+       ``review_w4_budget``). The level shifter's new trip margin (M1) lengthened the ``chain`` deck
+       from 20.1 to 28.2 CPU minutes at typical, since each band's first fb edge comes one feedback
+       period later; the whole CI run of b359a39 took 66.8 minutes.
      - CI time table in the README.
    * - G1
      - Near lock the PFD and pump's gain is 1.05 to 1.15 times the large-signal gain at typical and

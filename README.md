@@ -21,19 +21,19 @@ ref 100 MHz ──► pfd ──up/dn──► charge_pump ══vcp/vcn══�
 
 Release 0.2.1 keeps the blocks, logic and model of release 0.2 and mends what the reviews of that release
 and of its first landing found: every deck runs once, with no solver variant, step retry or start guess;
-every operating point is found from nothing, at the five corners, under mismatch and at all but two of
-the 2640 ends of the ranges; the top band stays within the feedback counter's reach at the cold
+every operating point is found from nothing, at the five corners, under mismatch and at all 2640 ends
+of the ranges; the top band stays within the feedback counter's reach at the cold
 crossing; and the windowed CMFB stays off after lock at every corner. Nothing is drawn yet. Every analog
 figure below is from the schematic with estimated wire loads.
 
 ## Results
 
-Figures from the `.ci/run` of commit 7f6c999 on a clean clone (empty HOME, stock ngspice 45, 8 cores,
-nothing else running), started at 16:37 UTC on 24 December 2026. It ended with status 0 after 64.9
-minutes: the spec check took 53.9 minutes with 15 of its 20 items passed (the five rows with no bench yet
-fail by design), the lock check passed, and the three faults were all caught in 10.2 more minutes; the
-verdict was SIGNOFF OPEN. The final commit differs from 7f6c999 only in documents, plots and one
-sentence of the table text that `scripts/bias_grid.py` writes. "model" is the real-number model fitted at
+Figures from the `.ci/run` of commit b359a39 on a clean clone (empty HOME, stock ngspice 45, 8 cores,
+nothing else running), started at 22:18 UTC on 24 December 2026. It ended with status 0 after 66.8
+minutes: the spec check took 55.2 minutes with 15 of its 20 items passed (the five rows with no bench yet
+fail by design), the lock check passed, and the three faults were all caught in 10.7 more minutes; the
+verdict was SIGNOFF OPEN. The final commit differs from b359a39 only in documents and in the two plots
+redrawn from this run. "model" is the real-number model fitted at
 that corner to the schematic by the `model` bench, "settling" the `loop` bench's settling run
 (transistor bias, PFD, pump, CMFB and filter around a behavioural oscillator and divider fitted at the
 corner), "check" its ten reference cycles of the whole transistor loop.
@@ -44,26 +44,26 @@ corner), "check" its ten reference cycles of the whole transistor loop.
 | Highest frequency, band 7 (GHz) | ≥ 3.2 | 4.115 | 3.390 | 4.989 | 4.384 | 4.736 | `ring` deck |
 | Least band overlap (%) | ≥ 10 | 23.0 | 21.5 | 26.3 | 25.7 | 24.9 | `ring` deck |
 | Chain counts 32 at both ends of every band | 1 | 1 | 1 | 1 | 1 | 1 | `chain` deck |
-| Relock after a rate change (µs) | ≤ 4 | 2.08 | 2.74 | 1.77 | 1.99 | 1.96 | model |
+| Relock after a rate change (µs) | ≤ 4 | 2.08 | 2.73 | 1.77 | 1.95 | 1.96 | model |
 | Peaking after trim, worst rate (dB) | ≤ 2 | 1.06 | 0.95 | 1.08 | 1.21 | 1.19 | model |
 | Cold start at 3.2 GHz (µs) | ≤ 15 (stretch) | 14.36 | 14.45 | 13.99 | 14.22 | 14.16 | model |
 | Lock at 3.2 GHz | 1 | 1 | 1 | 1 | 1 | 1 | settling and check |
-| Static phase error (ps) | ≤ 80 | 21.1 | 32.8 | 10.7 | 29.4 | 14.8 | settling |
-| Reference spur (dBc) | ≤ −35 (stretch −45) | −84.8 | −88.6 | −93.3 | −94.8 | −88.6 | settling |
+| Static phase error (ps) | ≤ 80 | 21.2 | 33.2 | 10.7 | 29.4 | 14.9 | settling |
+| Reference spur (dBc) | ≤ −35 (stretch −45) | −84.5 | −86.1 | −93.4 | −94.8 | −88.7 | settling |
 | CMFB on after lock (ns) | 0 | 0 | 0 | 0 | 0 | 0 | settling |
-| Model against transistors, 0.5 ns step (%) | ≤ 20 | 6.4 | 11.4 | 2.1 | 11.7 | 5.4 | model and settling |
+| Model against transistors, 0.5 ns step (%) | ≤ 20 | 6.6 | 11.4 | 2.1 | 11.7 | 5.4 | model and settling |
 | Power (mW) | ≤ 60, typical only | 45.4 | | | | | check |
 
 Behind the `loop` figures: band 6, 7, 5, 4 and 4 and `icp` code 7, 9, 7, 7 and 7 at typical, slow,
 fast, `slow_fast_rc` and `fast_hot`; Kvco near 3.2 GHz 636, 488, 728, 606 and 696 MHz/V; the logic's
 own `locked` 1 at every corner; 32 output cycles in every feedback period of the check with a correction
-of the right sign; a check drift of 0.74 to 1.20 ps a cycle; a settling spread over the last 20 cycles of
-0.33 to 1.28 ps. The check's own ring started within 52 ppm of 3.2 GHz (−18, +3.6, −52, −4.0 and −2.9
+of the right sign; a check drift of 0.70 to 1.18 ps a cycle; a settling spread over the last 20 cycles of
+0.31 to 1.28 ps. The check's own ring started within 52 ppm of 3.2 GHz (−18, −0.2, −51, −3.6 and −5.2
 ppm). The power at the other corners, not judged, was 39.2, 53.0, 47.8 and 47.1 mW.
 
 The CMFB after lock, from the model at each corner (typical, slow, fast, `slow_fast_rc`, `fast_hot`):
 a turn-on every 147, 1579, 182, 29.1 and 35.0 µs (`cmfb_interval_us`), each moving the output phase by
-0.00088, 0, 0.00068, 0.00050 and 0.00088 ps (`cmfb_disturb_ps`). The transistor settling run saw no
+0.00088, 0, 0.00068, 0.00052 and 0.00090 ps (`cmfb_disturb_ps`). The transistor settling run saw no
 CMFB conduction after lock at any corner.
 
 Outside the five corners, on the same netlists (`doc/crossings.md`):
@@ -108,23 +108,29 @@ redraws all four.
 ## CI time
 
 CPU minutes of each bench a run, against the plan's budget for this release. The `loop`, `model` and
-`logic` figures are the benches' own `cpu_s` in the clean-clone CI run of 7f6c999, where up to eight runs
+`logic` figures are the benches' own `cpu_s` in the clean-clone CI run of b359a39, where up to eight runs
 shared the eight cores. Signoff gives no CPU time for a deck, so the `chain` and `ring` figures are the
-user time of `signoff sim` runs at typical on d18e634 (24 December, before the counter's keepers changed),
-with each deck's wall time in the CI run beside it.
+user time of `signoff sim` runs at typical on b359a39 with nothing else running (24 December), with each
+deck's wall time in the CI run beside it.
 
 | Bench | Budget (CPU min a run) | Measured (CPU min a run) | Runs in CI | `minutes` |
 |---|---|---|---|---|
-| `loop` | 25 | 31.0 to 37.1 (typical 32.0, fast 37.1) | 5 | 90 |
-| `chain` | 13 | 20.1 at typical; 20.2 to 29.4 wall minutes a corner in the CI run | 5 | 60 |
-| `model` | 8 | 5.5 to 6.6 | 5, and 5 under a fault | 45 |
-| `ring` | 4 | 2.8 at typical; 3.1 to 3.8 wall minutes a corner in the CI run | 5, and 5 under a fault | 30 (default) |
-| `logic` | 3 | 1.9 | 1, and 1 under a fault | 30 (default) |
+| `loop` | 25 | 27.5 to 35.2 (typical 32.0, fast 35.2) | 5 | 90 |
+| `chain` | 13 | 28.2 at typical; 25.6 to 34.1 wall minutes a corner in the CI run | 5 | 60 |
+| `model` | 8 | 6.1 to 7.2 | 5, and 5 under a fault | 45 |
+| `ring` | 4 | 3.2 at typical; 3.2 to 3.6 wall minutes a corner in the CI run | 5, and 5 under a fault | 30 (default) |
+| `logic` | 3 | 1.7 | 1, and 1 under a fault | 30 (default) |
 
-The whole run took 64.9 minutes on 8 cores (372 CPU minutes): spec check 53.9, faults 10.2, against
-the plan's 45 for the whole run with its faults, so the target is not met (`review_w4_budget`). The
-`loop` and `chain` benches are over their budgets. The `loop` bench at typical spent 649 CPU s in its
-settling run, 749 s in the check and 116 s in the check's start run, and the rest in its model part.
+The whole run took 66.8 minutes on 8 cores: spec check 55.2, faults 10.7, against the plan's 45 for the
+whole run with its faults, so the target is not met (`review_w4_budget`); its total CPU time was not
+measured. The `loop` and `chain` benches are over their budgets. The `loop` bench at typical spent 643
+CPU s in its settling run, 736 s in the check and 101 s in the check's start run, and the rest in its
+model part. The `chain` deck costs more than before (20.1 CPU minutes at typical on d18e634; 23.4 against
+31.8 wall minutes at typical in the clean-clone CI runs of ceb29c1 and b359a39): with the level shifter's
+new trip margin the counter clock starts high, and each band's first fb edge comes about one feedback
+period later (32.5 against 8.4 ns in band 0 at typical), so every band runs about a quarter longer in
+simulated time. The `loop` runs at
+`slow_fast_rc` and `fast_hot` start when a `chain` run ends, so this lengthens the longest path.
 Three attempts at the longest path are recorded: the model part's block measurements on two workers
 (kept); KLU for the whole loop (18% off a 20 ns run, taken back since it found the matrix singular within
 gmin stepping at two range ends); a check window moved up to the control step (taken back, it broke the
@@ -180,7 +186,7 @@ The analog codes come from `lunaquad_control`, whose registers are written from 
 
 ## Key parameters
 
-Measured figures are from the clean-clone CI run of 7f6c999 on the schematic (Results).
+Measured figures are from the clean-clone CI run of b359a39 on the schematic (Results).
 
 | Parameter | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|
@@ -195,7 +201,7 @@ Measured figures are from the clean-clone CI run of 7f6c999 on the schematic (Re
 | Bias settling after `pd` | 0.271 | 0.356 | 0.420 | µs | `model` bench, five corners |
 | PFD reset pulse | 156.6 | 210.2 | 243.1 | ps | `model` bench, five corners |
 | Cold start to lock at 3.2 GHz | 13.99 | 14.36 | 14.45 | µs | model, five corners |
-| Relock after a rate change | 1.77 | 2.08 | 2.74 | µs | model, five corners |
+| Relock after a rate change | 1.77 | 2.08 | 2.73 | µs | model, five corners |
 
 ## Blocks
 
@@ -260,8 +266,8 @@ Three faults are planted in copies by `signoff run` and must be caught:
 - Every deck runs once. A transient that carries the ring, its buffers or a divider takes at most 4 ps a
   step, because longer steps in the low bands stopped the kit's HBT model on a time step too small; the
   ring, chain, model and check runs cost more for it.
-- The benches are over the plan's CPU budgets (`loop` 31 to 37 CPU minutes against 25, `chain` 20 against
-  13) and the whole CI run over its 45 minutes (see CI time).
+- The benches are over the plan's CPU budgets (`loop` 27.5 to 35.2 CPU minutes against 25, `chain` 28.2
+  at typical against 13) and the whole CI run over its 45 minutes, at 66.8 (see CI time).
 - With the pump's sink kicks at 80 fF the CMFB stays off after lock at every corner, but the model gives
   a turn-on every 29 and 35 µs in a long lock at `slow_fast_rc` and `fast_hot`, each moving the output
   phase by under 0.001 ps. The trim also slows the pump's turn-on at code 0 to 353 to 379 ps at fast

@@ -215,7 +215,7 @@ Each note gives what failed, its cause and its fix. The block notes were met whi
 - With the keepers' gates made minimum devices (section "Count rate at the cold crossing") the grid converged at 2638 of 2640 points (`make bias-grid`, 24 December, 110 CPU minutes): the point above now converges, and the whole loop at fs, 2.625 V, 125 °C with wcs resistors and bcs HBTs fails at both capacitor corners, where gmin stepping fails, source stepping meets a singular matrix in the CMFB comparator, and the transient operating point stops in the bias cell (`xbias.xqa`). Both converge on KLU and with direct Newton first (vbg 1.0311 V; hand runs).
 - Tried and not adopted: direct Newton first in every deck (`noopiter` dropped). In a grid run stopped after 2522 points, the `chain` deck failed at sf, 2.625 V, 125 °C with wcs resistors and wcs HBTs at both capacitor corners, which gmin stepping from nothing solves. So none of the three solver settings tried (gmin stepping from nothing on the default solver, the same on KLU, direct Newton first) solves every point, and each change to the circuit moves the failing points. The cause, a turning point on the path from nothing in the whole loop with its many bistable logic nodes, was then traced as follows.
 - Cause. A trace of gmin stepping (`set ngdebug`) at fs, 2.625 V, 125 °C, wcs resistors and capacitors, bcs HBTs ended at a turning point at 79.6 nS. Operating points solved with the node floor held at 1 µS, 85 nS and 80 nS (`gshunt`) showed what moved on the way: the counter clock fell from 1.24 to 0.99 to 0.77 V, and the first TSPC stage's y node rose from 0 to 0.44 V, with the CMFB comparators' inner nodes following. At DC the dividers sit at their balanced point, so each inverter of the AC-coupled level shifter sits at its own trip point, and the state of the counter clock is set only by the second stage's small trip margin. The node conductance of gmin stepping pulls the first stage's input node down through its 100 kΩ feedback resistor, so its output up, which drove the counter clock high at large gmin; the trip margin (second-stage pmos 2.6 against 2.0 µm) drove it low at none. So on every path from nothing the counter clock passed through the counter's switching region, where the TSPC stages turn over, and wherever that happened at a fold the path ended. This also explains why each change to the counter moved the failing points.
-- Fix: the second stage's trip point now sits below the first's (nmos 1.3 against 1.0 µm, pmos 2.0 µm in both), so the counter clock is high at DC, the same state that the node conductance pushes it towards, and it stays high from the first gmin step to the last. The counter's keepers hold every node with its clock high. The grid then converged at every point (`make bias-grid` on a clean clone of commit 29283dc, 24 December, 31.6 minutes on 3 jobs, 92.7 CPU minutes; `doc/crossings.md`), and the `chain` deck at `slow_cold_fast_rc` counted 32 at both ends of every band, up to 4.667 GHz (`signoff sim crossings/lunaquad.toml chain --corner slow_cold_fast_rc`, 24 December, 29.9 CPU minutes beside other runs).
+- Fix: the second stage's trip point now sits below the first's (nmos 1.3 against 1.0 µm, pmos 2.0 µm in both), so the counter clock is high at DC, the same state that the node conductance pushes it towards, and it stays high from the first gmin step to the last. The counter's keepers hold every node with its clock high. The grid then converged at every point (`make bias-grid` on a clean clone of commit 29283dc, 24 December, 31.6 minutes on 3 jobs, 92.7 CPU minutes; `doc/crossings.md`), and the `chain` deck at `slow_cold_fast_rc` counted 32 at both ends of every band, up to 4.667 GHz (`signoff sim crossings/lunaquad.toml chain --corner slow_cold_fast_rc`, 24 December, 29.9 CPU minutes beside other runs). The cost: the counter starts with its clock high, and each band of the `chain` deck gives its first fb edge about one feedback period later (32.5 against 8.4 ns in band 0 at typical), so the deck took 28.2 CPU minutes at typical against 20.1 before (`signoff sim signoff/lunaquad.toml chain --corner typical` on b359a39 and d18e634), and 25.6 to 34.1 wall minutes a corner in the clean-clone CI run of b359a39.
 - The level shifter alone under mismatch (operating point only, 60 fixed seeds at each of tt 27 °C 1.2 V, sf −40 °C 1.14 and 1.26 V, fs 125 °C 1.14 and 1.26 V, ss 125 °C 1.14 V, ff −40 °C 1.26 V and tt −40 °C 1.14 V, typical passives and HBTs, 20 fF load; hand runs, 24 December): with the new margin the output sat below 90% of `vddd` in 0 to 4 of 60 samples at each point, 13 of 480 in all; with the old margin it sat above 10% of `vddd` in 3 to 9 of 60, 46 of 480 in all. A sample whose counter clock sits against the node conductance may still meet a turning point, so `make loop-mismatch` stays the test of the whole loop under mismatch.
 
 
