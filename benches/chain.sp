@@ -115,10 +115,10 @@ x_pfd pfd_q pfd_qn fb pfd_qn vddd vddd 0 sg13g2_dfrbp_1
 cw_fb fb 0 20f
 
 * COUNTER START STATE
-* State 5 with fb low and the modulus register already holding 100, so the first fb edge comes 12
-* ring cycles after start-up and the period after it is already 32. With the clock low at DC, the
-* state nodes are held by the TSPC keepers and the register outputs by the kit flip-flops' slave
-* latches (net5 is Q), so every value below is a legal static state.
+* State 5 with fb low and the modulus register already holding 100. This start was chosen when the
+* counter clock was low at DC, so that the first fb edge came 12 ring cycles after start-up. The
+* level shifter now leaves the clock high at DC, where qb_s0 sits high against s0 = 1 (tt, 27 C),
+* so this start no longer holds as written and the first fb edge comes about one feedback period later.
 .ic v(x_cnt.s0)={vdd_lv} v(x_cnt.s1)=0 v(x_cnt.s2)={vdd_lv} v(fb)=0
 .ic v(x_cnt.xg_m0.net5)=0 v(x_cnt.xg_m1.net5)=0 v(x_cnt.xg_m2.net5)={vdd_lv} v(x_cnt.xg_en.net5)=0
 

@@ -129,7 +129,9 @@ model part. The `chain` deck costs more than before (20.1 CPU minutes at typical
 31.8 wall minutes at typical in the clean-clone CI runs of ceb29c1 and b359a39): with the level shifter's
 new trip margin the counter clock starts high, and each band's first fb edge comes about one feedback
 period later (32.5 against 8.4 ns in band 0 at typical), so every band runs about a quarter longer in
-simulated time. The `loop` runs at
+simulated time. The deck's `.ic` start state (state 5) was written for a clock low at DC and no
+longer holds with the clock high; a start state that is static with the clock high is not written yet.
+A second clean-clone run, of 58eccab, gave the same row figures in 73.0 minutes (spec 60.4, faults 11.6). The `loop` runs at
 `slow_fast_rc` and `fast_hot` start when a `chain` run ends, so this lengthens the longest path.
 Three attempts at the longest path are recorded: the model part's block measurements on two workers
 (kept); KLU for the whole loop (18% off a 20 ns run, taken back since it found the matrix singular within
