@@ -41,11 +41,15 @@ signoff: setup
 
 test: pytest rtl signoff
 
-# plots from the last typical runs of ring and loop
+# plots from the typical runs of one sign-off run, whose name goes into every title:
+# make plots RUN=build/signoff/lunaquad LABEL="clean-clone CI run of <commit>, schematic"
+RUN ?= build/signoff/lunaquad
 plots: setup
-	$(BIN)/python scripts/plots.py build/signoff plots
-	$(BIN)/python model/run.py tests/cases/model_params_typical.txt build/model_plot > build/model_plot.log
-	$(BIN)/python scripts/model_plots.py build/model_plot "typical fit, schematic" plots
+	@[ -n "$(LABEL)" ] || { echo "LABEL must name the run in $(RUN)" >&2; exit 1; }
+	$(BIN)/python scripts/plots.py $(RUN) "$(LABEL)" plots
+	@mkdir -p build
+	$(BIN)/python model/run.py $(RUN)/spec/model/typical/model_params.txt build/model_plot > build/model_plot.log
+	$(BIN)/python scripts/model_plots.py build/model_plot "typical fit of the $(LABEL)" plots
 
 behavioural:
 	cd benches/behavioural && for deck in *.sp; do ngspice -b $$deck; done

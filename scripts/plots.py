@@ -9,11 +9,22 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 
-def newest(build, pattern, hint):
-    found = sorted(Path(build).glob(pattern), key=lambda path: path.stat().st_mtime)
-    if not found:
-        sys.exit(f"no {pattern} under {build}; {hint}")
-    return found[-1]
+def spec_folder(run):
+    """The spec folder of one sign-off run. A planted fault's rerun is refused."""
+    run = Path(run).resolve()
+    if "faults" in run.parts:
+        sys.exit(f"{run}: a fault's rerun, not a sign-off run")
+    spec = run / "spec"
+    if not spec.is_dir():
+        sys.exit(f"{run}: no spec folder, so not a signoff run or sim folder")
+    return spec
+
+
+def run_file(spec, relative):
+    path = spec / relative
+    if not path.is_file():
+        sys.exit(f"{spec.parent}: no {relative} in its spec folder")
+    return path
 
 
 def band_edges(log):
@@ -24,7 +35,7 @@ def band_edges(log):
     return {name: float(value) for name, value in found.items()}
 
 
-def tuning(summary, ring, folder):
+def tuning(summary, ring, label, folder):
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     for band in range(8):
         low, high = ring[f"f_lo_{band}"], ring[f"f_hi_{band}"]
@@ -34,14 +45,14 @@ def tuning(summary, ring, folder):
     axes.axhline(3.2, color="grey", linewidth=0.8)
     axes.set_xlabel("differential control vtp - vtn (V)")
     axes.set_ylabel("ring frequency (GHz)")
-    axes.set_title("ring_vco bands (ring deck) and the loop's band (loop bench), schematic, typical", fontsize=8)
+    axes.set_title(f"ring_vco bands (ring deck) and the loop's band (loop bench), typical\n{label}", fontsize=8)
     axes.legend(fontsize=7, ncol=2)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(folder / "tuning_curves.png")
 
 
-def lock_transient(summary, folder):
+def lock_transient(summary, label, folder):
     trajectory = summary["trajectory"]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
     top.plot([t * 1e6 for t in trajectory["time"]], trajectory["vd"])
@@ -51,19 +62,21 @@ def lock_transient(summary, folder):
     bottom.set_ylabel("PFD phase error (ps)")
     bottom.set_xlabel("time (us)")
     bottom.grid(alpha=0.3)
-    top.set_title(f"loop bench settling run, 0.5 ns step at 3.2 GHz, {summary['corner']}\n"
+    top.set_title(f"loop bench settling run, 0.5 ns step at 3.2 GHz, {summary['corner']}, {label}\n"
                   "transistor bias, PFD, pump, CMFB and filter, fitted behavioural oscillator and divider", fontsize=8)
     figure.tight_layout()
     figure.savefig(folder / "lock_transient.png")
 
 
 def main():
-    build, folder = Path(sys.argv[1]), Path(sys.argv[2])
+    if len(sys.argv) != 4:
+        sys.exit("usage: plots.py RUN_FOLDER LABEL PLOT_FOLDER")
+    spec, label, folder = spec_folder(sys.argv[1]), sys.argv[2], Path(sys.argv[3])
+    summary = json.loads(run_file(spec, "loop/typical/loop_summary.json").read_text())
+    ring = band_edges(run_file(spec, "ring/typical/run.log"))
     folder.mkdir(exist_ok=True)
-    summary = json.loads(newest(build, "**/loop/typical/loop_summary.json", "run make loop first").read_text())
-    ring = band_edges(newest(build, "**/ring/typical/run.log", "run the ring deck at typical first"))
-    tuning(summary, ring, folder)
-    lock_transient(summary, folder)
+    tuning(summary, ring, label, folder)
+    lock_transient(summary, label, folder)
 
 
 if __name__ == "__main__":
