@@ -115,11 +115,14 @@ x_pfd pfd_q pfd_qn fb pfd_qn vddd vddd 0 sg13g2_dfrbp_1
 cw_fb fb 0 20f
 
 * COUNTER START STATE
-* State 5 with fb low and the modulus register already holding 100. This start was chosen when the
-* counter clock was low at DC, so that the first fb edge came 12 ring cycles after start-up. The
-* level shifter now leaves the clock high at DC, where qb_s0 sits high against s0 = 1 (tt, 27 C),
-* so this start no longer holds as written and the first fb edge comes about one feedback period later.
-.ic v(x_cnt.s0)={vdd_lv} v(x_cnt.s1)=0 v(x_cnt.s2)={vdd_lv} v(fb)=0
+* State 6 with fb low and the modulus register holding 100. The counter clock sits high at DC,
+* where a TSPC bit at 1 holds its first-stage node low only while its next value is 1 as well,
+* so only even states are static. From state 6 the first fb edge comes two counter clocks after
+* the ring starts. Every stage node is set, so that the operating point has no choice to make.
+.ic v(x_cnt.s0)=0 v(x_cnt.qb_s0)={vdd_lv} v(x_cnt.y_s0)=0 v(x_cnt.x_s0)=0
+.ic v(x_cnt.s1)={vdd_lv} v(x_cnt.qb_s1)=0 v(x_cnt.y_s1)={vdd_lv} v(x_cnt.x_s1)=0
+.ic v(x_cnt.s2)={vdd_lv} v(x_cnt.qb_s2)=0 v(x_cnt.y_s2)={vdd_lv} v(x_cnt.x_s2)=0
+.ic v(fb)=0 v(x_cnt.qb_f)={vdd_lv} v(x_cnt.y_f)=0 v(x_cnt.x_f)={vdd_lv}
 .ic v(x_cnt.xg_m0.net5)=0 v(x_cnt.xg_m1.net5)=0 v(x_cnt.xg_m2.net5)={vdd_lv} v(x_cnt.xg_en.net5)=0
 
 * START-UP KICK
@@ -132,37 +135,41 @@ let f_lo = 0*vector(8)
 let f_hi = 0*vector(8)
 let cycles_lo = 0*vector(8)
 let cycles_hi = 0*vector(8)
-let band_ok = 0*vector(8)
+let ok_lo = 0*vector(8)
+let ok_hi = 0*vector(8)
 let steps_per_cycle = 0*vector(8)
 let vhalf = logic_supply/2
 let vlow = 0.25*logic_supply
 let vhigh = 0.75*logic_supply
 let vline = 0.3
 
-* BANDS
-* One transient a band, stopped on fb edges. The period from the first to the second edge is
-* examined at vd = -0.6 V, the control then steps to +0.6 V, the next period settles and the one
-* after it is examined. A chain that stops counting runs to tlimit and fails its band.
-let tlimit = 150e-9
-let band = start_band
-while band < 8
+* BAND ENDS
+* Each band end is its own transient from the static start, at vd = -0.6 V and then +0.6 V. It runs
+* to the first fb edge, through one fb period and on to the 33rd ring edge after that first edge.
+* A chain that stops counting runs to tlimit and fails its end.
+let tlimit = 100e-9
+let point = 2*start_band
+while point < 16
+  let band = floor(point/2)
+  let upper = point - 2*band
   let bit0 = logic_supply*(band - 2*floor(band/2))
   let bit1 = logic_supply*(floor(band/2) - 2*floor(band/4))
   let bit2 = logic_supply*floor(band/4)
   alter vb0 dc = $&bit0
   alter vb1 dc = $&bit1
   alter vb2 dc = $&bit2
-  let vneg = -vline
-  alter vline_p dc = $&vneg
-  alter vline_n dc = $&vline
+  let vp = vline*(2*upper - 1)
+  let vn = -vp
+  alter vline_p dc = $&vp
+  alter vline_n dc = $&vn
 
-* Step for 50 points a cycle at 1.2 times the top of the band below, and never over 4 ps, because
+* Step for 50 points a cycle at 1.2 times the top of the band below, and never over 5 ps, because
 * the dividers' CML edges take about 20 ps and longer steps in the low bands stopped the kit's HBT
 * model on a time step too small. The points a cycle at each band's top are printed.
-  let tstep = 4e-12
+  let tstep = 5e-12
   if band > 0
     if f_hi[band-1] > 0
-      let tstep = minof(4e-12, 1/(60*f_hi[band-1]))
+      let tstep = minof(5e-12, 1/(60*f_hi[band-1]))
     else
       let tstep = 3e-12
     end
@@ -173,33 +180,25 @@ while band < 8
   tran $&tstep $&tlimit
   let tnow = time[length(time)-1]
   let running = tnow lt tlimit
-  let edges = running
-  while (edges gt 0)*(edges lt 4)*running
+  let tfirst = tnow
+  if running
     delete all
     stop when v(fb) < $&vlow
     resume
     let tnow = time[length(time)-1]
-    if tnow ge tlimit
-      let running = 0
-    else
-      delete all
-      stop when v(fb) > $&vhigh
-      resume
-      let tnow = time[length(time)-1]
-      if tnow ge tlimit
-        let running = 0
-      else
-        let edges = edges + 1
-        if edges = 2
-          alter vline_p dc = $&vline
-          alter vline_n dc = $&vneg
-        end
-      end
-    end
+    let running = tnow lt tlimit
   end
   if running
     delete all
-    stop when v(fb) < $&vlow
+    stop when v(fb) > $&vhigh
+    resume
+    let tnow = time[length(time)-1]
+    let running = tnow lt tlimit
+  end
+  if running
+    let tend = tnow + (tnow - tfirst)/24
+    delete all
+    stop when time > $&tend
     resume
   end
   delete all
@@ -207,55 +206,44 @@ while band < 8
 * A failed meas keeps an old value, so every result is cleared first.
   let e1 = 0
   let e2 = 0
-  let e3 = 0
-  let e4 = 0
   let a1 = 0
   let a32 = 0
   let a33 = 0
-  let b1 = 0
-  let b32 = 0
-  let b33 = 0
   let vring = v(i_p) - v(i_n)
   meas tran e1 when v(fb)=$&vhalf rise=1
   meas tran e2 when v(fb)=$&vhalf rise=2
-  meas tran e3 when v(fb)=$&vhalf rise=3
-  meas tran e4 when v(fb)=$&vhalf rise=4
   meas tran a1 when vring=0 rise=1 td=$&e1
   meas tran a32 when vring=0 rise=32 td=$&e1
   meas tran a33 when vring=0 rise=33 td=$&e1
-  meas tran b1 when vring=0 rise=1 td=$&e3
-  meas tran b32 when vring=0 rise=32 td=$&e3
-  meas tran b33 when vring=0 rise=33 td=$&e3
-  let found = (e1 gt 0)*(e2 gt e1)*(e3 gt e2)*(e4 gt e3)*(a1 gt e1)*(a32 gt a1)*(a33 gt a32)*(b1 gt e3)*(b32 gt b1)*(b33 gt b32)
+  let found = (e1 gt 0)*(e2 gt e1)*(a1 gt e1)*(a32 gt a1)*(a33 gt a32)
 
 * Ring edges are counted in a window as long as the fb period that starts half a ring period
 * before the first ring edge after fb. Its ends then sit between ring edges, so a chain delay
 * that lands near a ring edge cannot move the count.
-  let flo = 0
-  let fhi = 0
-  let clo = 0
-  let chi = 0
-  let okband = 0
+  let fring = 0
+  let cycles = 0
+  let okend = 0
   if found
-    let end_lo = a1 - (a32 - a1)/62 + e2 - e1
-    let end_hi = b1 - (b32 - b1)/62 + e4 - e3
-    let okband = (a32 lt end_lo)*(a33 gt end_lo)*(b32 lt end_hi)*(b33 gt end_hi)
-    let flo = 31/(a32 - a1)
-    let fhi = 31/(b32 - b1)
-    let clo = (e2 - e1)*flo
-    let chi = (e4 - e3)*fhi
+    let window_end = a1 - (a32 - a1)/62 + e2 - e1
+    let okend = (a32 lt window_end)*(a33 gt window_end)
+    let fring = 31/(a32 - a1)
+    let cycles = (e2 - e1)*fring
   end
-  let spc = 1/(fhi*tstep + 1e-30)
+  let spc = 1/(fring*tstep + 1e-30)
   set tranname = $curplot
   setplot const
-  let f_lo[band] = {$tranname}.flo
-  let f_hi[band] = {$tranname}.fhi
-  let cycles_lo[band] = {$tranname}.clo
-  let cycles_hi[band] = {$tranname}.chi
-  let band_ok[band] = {$tranname}.okband
-  let steps_per_cycle[band] = {$tranname}.spc
+  if upper
+    let f_hi[band] = {$tranname}.fring
+    let cycles_hi[band] = {$tranname}.cycles
+    let ok_hi[band] = {$tranname}.okend
+    let steps_per_cycle[band] = {$tranname}.spc
+  else
+    let f_lo[band] = {$tranname}.fring
+    let cycles_lo[band] = {$tranname}.cycles
+    let ok_lo[band] = {$tranname}.okend
+  end
   destroy $tranname
-  let band = band + 1
+  let point = point + 1
 end
 
 * FIGURES
@@ -265,7 +253,7 @@ while k < 8
   let f_hi_k = f_hi[k]/1e9
   let cycles_lo_k = cycles_lo[k]
   let cycles_hi_k = cycles_hi[k]
-  let ok_k = band_ok[k]
+  let ok_k = ok_lo[k]*ok_hi[k]
   echo "ring_f_lo_$&k = $&f_lo_k"
   echo "ring_f_hi_$&k = $&f_hi_k"
   echo "fb_cycles_lo_$&k = $&cycles_lo_k"
@@ -276,7 +264,7 @@ end
 let ring_fmin_ghz = f_lo[0]/1e9
 let ring_fmax_ghz = vecmax(f_hi)/1e9
 let steps_per_cycle_min = vecmin(steps_per_cycle)
-let count_ok = vecmin(band_ok)
+let count_ok = vecmin(ok_lo)*vecmin(ok_hi)
 print ring_fmin_ghz ring_fmax_ghz steps_per_cycle_min
 print count_ok
 .endc

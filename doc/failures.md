@@ -230,3 +230,10 @@ Each note gives what failed, its cause and its fix. The block notes were met whi
 - The first TSPC keepers (0.15/2 µm nmos, gate on qb) cut the counter's rate at `slow_cold_fast_rc`. On commit d18e634 the `chain` deck there counted bands 0 to 4, but band 5 gave only two fb edges, both at the low end of its control, and bands 6 and 7 gave none, so `divider_count` read 0 (`signoff sim crossings/lunaquad.toml chain --corner slow_cold_fast_rc`, 24 December). The five signed corners still counted every band in the clean-clone CI run of that commit, which does not include this crossing.
 - Driven alone at that crossing by quadrature pulses of 350 mV through 200 Ω, the two dividers, the level shifter and the counter counted 32 at 3.0 GHz of ring rate but not at 3.3, 3.6 or 4.2 GHz; with the keepers 4 or 8 µm long, not at 3.6 GHz either; without them, up to 4.8 GHz (hand runs, 24 December). In a trace at 3.6 GHz bit 1 never reached a full level, and bit 0's y and qb nodes rested at 0.72 and 0.49 V while the clock was high. Since a longer, weaker keeper failed as well, the keeper's current was not the cause; its long gate on qb was (about 0.3 µm² at 2 µm, comparable to qb's other gate loads, estimated from the sizes and not simulated apart). A slower qb leaves y floating longer at the rising clock edge, and y and qb settle at a middle level.
 - Fix: the keeper's gate on qb is a minimum device (0.15/0.13 µm) in series with an always-on 0.15/2 µm nmos whose gate is on the logic supply, so the keeper is as weak as before and adds only a minimum gate to qb. The same hand bench then counted 32 at 3.6, 4.2 and 4.8 GHz, and the `chain` deck at `slow_cold_fast_rc` counted 32 at both ends of every band, up to 4.667 GHz in band 7 (`signoff sim` of the same command on the fixed counter, 24 December, 26.7 CPU minutes).
+
+## Cost of the chain deck
+
+- With the counter clock high at DC, the `chain` deck took 28.2 CPU minutes at typical, against a budget of 13. Its start state (state 5) was not static with the clock high. A TSPC bit at 1 holds its first-stage node low only through its input pair, so only while its next value is 1 as well, and otherwise that node floats while the clock is high. Bit 0 of state 5 turns over to 0 at the next count, so its node rose at the operating point and the counter left state 5 for state 4 before the ring started (qb_s0 high against s0 = 1 at tt, 27 °C). Each band's first fb edge then came about a feedback period later (32.5 against 8.4 ns in band 0).
+- Even a start that held left the deck at 19.5 to 20.8 CPU minutes, because each band ran to its first fb edge and then through about three and a half feedback periods (the low end, a settling period after the control step, and the high end).
+- Fix: every band end is now its own transient from state 6, which is static with the clock at either level (both of its set bits stay set at the next count) and gives the first fb edge two counter clocks after the ring starts (6.3 ns in band 0 at typical). Every stage node of the counter is set in the start state, so the operating point has no choice to make. Each transient runs to the first fb edge, through one feedback period, and 1.3 ring periods on, past the 33rd ring edge. The step cap went from 4 to 5 ps. A first version at 4 ps took 16.6 CPU minutes at typical.
+- `signoff sim signoff/lunaquad.toml chain --corner C` on the schematic (25 December, three runs at a time beside two other workers' runs): count_ok 1 at every corner, in 10.6 (typical), 11.8 (slow), 13.4 (fast), 10.8 (`slow_fast_rc`) and 9.2 (`fast_hot`) CPU minutes. At `slow_cold_fast_rc` (`crossings/lunaquad.toml`) it counted 32 at both ends of every band, up to 4.669 GHz, in 13.7 CPU minutes. No run stopped on an ngspice error.
