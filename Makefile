@@ -81,3 +81,12 @@ loop-mismatch: setup
 .PHONY: crossings
 crossings: setup
 	$(BIN)/python scripts/crossings.py --jobs 4
+
+# drawn ring: the klayout.db script writes build/layout/ring_vco.gds, and its picture goes to plots/
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+.PHONY: layout layout-png
+layout:
+	$(KLAYOUT_ENV) klayout -zz -r layout/ring_vco.py
+
+layout-png: layout
+	$(KLAYOUT_ENV) klayout -zz -r layout/png.py
