@@ -1,3 +1,4 @@
+import contextlib
 import os
 
 import pya
@@ -21,17 +22,25 @@ top = layout.create_cell("ring_vco")
 library = pya.Layout()
 library.read(STDCELLS)
 IDENTITY = pya.DCplxTrans()
+lift = [0.0]  # vertical offset of the block being drawn
+
+
+@contextlib.contextmanager
+def lifted(offset):
+    lift[0] = offset
+    yield
+    lift[0] = 0.0
 
 
 def shape(name, x1, y1, x2, y2, trans=IDENTITY):
     area = trans * pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-    top.shapes(layout.layer(*LAYERS[name])).insert(area)
+    top.shapes(layout.layer(*LAYERS[name])).insert(area.moved(0, lift[0]))
     return area
 
 
 def label(name, text, x, y):
     number, _ = LAYERS[name]
-    top.shapes(layout.layer(number, 25)).insert(pya.DText(text, x, y))
+    top.shapes(layout.layer(number, 25)).insert(pya.DText(text, x, y + lift[0]))
 
 
 def cut_array(cut, area, size, space, inset):
@@ -62,9 +71,31 @@ def via(lower, upper, x1, y1, x2, y2):
         shape(METALS[level], area.left, area.bottom, area.right, area.top)
 
 
+def hwire(name, x1, x2, y, width):
+    return shape(name, x1, y - width / 2, x2, y + width / 2)
+
+
+def vwire(name, x, y1, y2, width):
+    return shape(name, x - width / 2, y1, x + width / 2, y2)
+
+
+def cut(name, x, y):
+    size = 0.42 if name == "TopVia1" else 0.19
+    shape(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def jog(x, y_from, y_to, lower, upper):
+    # Metal2 riser from a Via1 at y_from to a Via2 at y_to
+    if lower:
+        cut("Via1", x, y_from)
+    if upper:
+        cut("Via2", x, y_to)
+    vwire("Metal2", x, min(y_from, y_to) - 0.145, max(y_from, y_to) + 0.145, 0.21)
+
+
 def place(pcell, params, trans):
     master = layout.create_cell(pcell, "SG13_dev", params)
-    top.insert(pya.DCellInstArray(master.cell_index(), trans))
+    top.insert(pya.DCellInstArray(master.cell_index(), pya.DCplxTrans(0, lift[0]) * trans))
 
 
 def standard_cell(name, x, y):
@@ -164,12 +195,16 @@ PITCH = 12.5
 COLUMNS = [k * PITCH for k in range(4)]
 NODES = ["i_p", "i_n", "q_n", "q_p"]
 ROW = 10.0
+EN_Y = 4.97
+ENB_Y = 5.8
+SEL_Y = 7.0
+SELB_Y = 7.6
 SEGMENTS = [  # cap side, switch width, switch fingers
     (6.85, 12.0, 4), (6.37, 10.4, 4), (5.79, 8.6, 4), (5.31, 7.2, 2),
     (4.85, 6.0, 2), (4.51, 5.2, 2), (4.21, 4.6, 2)]
 FIXED_SIDE = 7.54
 BANK_TOP = 8 * ROW
-CORE = BANK_TOP + 1.0
+CORE = -53.6
 LEFT = -31.0
 RIGHT = 61.0
 VSS_STRAP = (52.0, 54.0)
@@ -180,9 +215,10 @@ VBN_X = 60.1
 
 
 # BAND BANK
-# One row per segment, the fixed node capacitors on top. Under every capacitor sit its switch
-# (turned so that its sources land on the row's vss rail) and its pull-up, whose well is tied
-# to the row's vdda rail.
+# One row per segment, the fixed node capacitors on top. Under every capacitor sit its switch,
+# turned so that its sources face the row's vss rail, and beside it the pull-up. Both gates sit
+# on the segment's enable line, which runs on Metal1 across the row, so the plate wiring is only
+# the switch's drain bar and a short riser to the pull-up drain.
 
 def bank_cell(row, column):
     base = row * ROW
@@ -190,18 +226,32 @@ def bank_cell(row, column):
     finger = width / fingers
     x = COLUMNS[column]
     cap = cmim(side, x - side / 2, base + (ROW - side) / 2)
-    switch = mos("nmosHV", width, 0.45, fingers, down(x - 0.8, base + finger + 0.6))
-    pullup = mos("pmosHV", 0.5, 0.45, 1, up(x + 1.2, base + 8.7))
-    ntap(x + 3.0, base + 8.2)
-    shape("NWell", x + 0.58, base + 7.58, x + 4.62, base + 9.82)
+    switch = mos("nmosHV", width, 0.45, fingers, down(x - 0.8, base + EN_Y - 0.37))
+    pullup = mos("pmosHV", 0.5, 0.45, 1, up(x + 0.5, base + EN_Y + 0.37))
+    ntap(x + 2.1, base + EN_Y + 0.37)
+    shape("NWell", x - 0.12, base + EN_Y - 0.25, x + 3.72, base + EN_Y + 1.99)
     ptap(x - 6.0, base)
-    return {"cap": cap, "switch": switch, "pullup": pullup, "x": x, "base": base}
+
+    # sources down to the vss rail, pull-up source and well up to the vdda rail
+    sources = switch["s"]
+    shape("Metal1", sources.left, base, sources.right, sources.top)
+    shape("Metal1", pullup["s"].left, pullup["s"].top, pullup["s"].right, base + 9.4)
+    shape("Metal1", x + 2.4, base + EN_Y + 1.3, x + 2.8, base + 9.4)
+
+    # plate: switch drains, pull-up drain and the capacitor's bottom plate
+    middle = base + EN_Y - 0.37 - finger / 2
+    drain = pullup["d"][0]
+    hwire("Metal2", min(d.left for d in switch["d"]), drain.right, middle, 0.3)
+    shape("Metal2", drain.left, middle - 0.15, drain.right, drain.top)
+    via("Metal2", "Metal5", drain.center().x - 0.25, middle - 0.25, drain.center().x + 0.25, middle + 0.25)
+    return {"cap": cap, "x": x, "base": base}
 
 
 def fixed_cell(column):
     x = COLUMNS[column]
     cap = cmim(FIXED_SIDE, x - FIXED_SIDE / 2, BANK_TOP - ROW + (ROW - FIXED_SIDE) / 2)
     ptap(x - 6.0, BANK_TOP - ROW)
+    via("Metal1", "Metal5", x - 3.3, BANK_TOP - ROW, x - 2.6, BANK_TOP - ROW + 0.8)
     return {"cap": cap, "x": x}
 
 
@@ -224,14 +274,78 @@ def shifter(row):
     }
     ntap(LS_A - 4.2, base + 8.2)
     shape("NWell", LS_A - 4.82, base + 7.58, LS_B - 0.215, base + 9.82)
+    shape("Metal1", LS_A - 3.9, base + 9.1, LS_A - 3.5, base + 9.5)
+
+    # cross-coupled outputs: enb on the A side, en on the B side
+    for side, level in (("a", ENB_Y), ("b", EN_Y)):
+        x = devices["s" + side]["d"][0].center().x
+        shape("Metal2", x - 0.105, base + 0.6, x + 0.105, base + 9.3)
+        cut("Via2" if side == "a" else "Via1", x, base + level)
+    jog(devices["pa"]["gate_x"][0], base + 8.33, base + EN_Y, True, False)
+    cut("Via1", devices["pa"]["gate_x"][0], base + EN_Y)
+    jog(devices["pb"]["gate_x"][0], base + 8.33, base + ENB_Y, True, True)
+    hwire("Metal3", devices["sa"]["d"][0].left - 0.04, devices["pb"]["gate_x"][0] + 0.15, base + ENB_Y, 0.3)
+
+    # inputs from the decoder
+    jog(LS_A - 0.5, base + 2.97, base + SEL_Y, True, True)
+    jog(LS_B - 0.5, base + 2.97, base + SELB_Y, True, True)
     return devices
+
+
+# Pin access points of the kit cells in their own frame, and the band bit on each input
+PINS = {
+    "sg13g2_inv_1": {"A": (0.4675, 1.685), "Y": (0.97, 2.9)},
+    "sg13g2_nor3_1": {"A": (0.48, 1.6825), "B": (1.44, 1.6825), "C": (1.92, 1.6825), "Y": (1.1, 2.5225)},
+    "sg13g2_nor2_1": {"A": (0.515, 1.685), "B": (1.4125, 1.685), "Y": (1.41, 2.9)},
+    "sg13g2_a21oi_1": {"A1": (1.45, 1.6125), "A2": (1.9425, 1.69), "B1": (0.4625, 1.6125), "Y": (0.4725, 2.9)},
+    "sg13g2_o21ai_1": {"A1": (0.42, 1.72), "A2": (0.94, 1.72), "B1": (1.44, 1.72), "Y": (1.905, 0.895)},
+    "sg13g2_nand2_1": {"A": (1.435, 1.685), "B": (0.475, 1.685), "Y": (0.96, 2.9)},
+    "sg13g2_nand3_1": {"A": (1.95, 1.6975), "B": (1.03, 1.6975), "C": (0.475, 1.6975), "Y": (1.925, 2.9)},
+}
+PINS = {cell: {pin: tuple(round(v / 0.005) * 0.005 for v in point) for pin, point in pins.items()}
+        for cell, pins in PINS.items()}  # onto the 5 nm grid
+WIDTHS = {"sg13g2_inv_1": 1.44, "sg13g2_nor2_1": 1.92, "sg13g2_nand2_1": 1.92}
+INPUTS = [
+    {"A": 2, "B": 1, "C": 0}, {"A": 2, "B": 1}, {"A1": 1, "A2": 0, "B1": 2}, {"A": 2},
+    {"A1": 1, "A2": 0, "B1": 2}, {"A": 2, "B": 1}, {"A": 2, "B": 1, "C": 0}]
+BAND_X = {0: -28.4, 1: -29.2, 2: -30.0}
+BAND_Y = {0: 2.0, 1: 1.4, 2: 0.8}
+VDDD_X = -27.1
+CELL_Y = 2.6
 
 
 def decoder(row):
     base = row * ROW
-    standard_cell(DECODERS[row], DECODER_X, base + 2.6)
-    standard_cell("sg13g2_inv_1", INVERTER_X, base + 2.6)
+    name = DECODERS[row]
+    standard_cell(name, DECODER_X, base + CELL_Y)
+    standard_cell("sg13g2_inv_1", INVERTER_X, base + CELL_Y)
     shape("NWell", DECODER_X - 0.24, base + 4.35, INVERTER_X + 1.68, base + 6.77)
+
+    # rails: vss down to the row rail, vddd out to its strap, and across the gap between the cells
+    right = DECODER_X + WIDTHS.get(name, 2.4)
+    shape("Metal1", DECODER_X - 0.6, base, DECODER_X, base + CELL_Y + 0.22)
+    for level in (0.0, 3.78):
+        shape("Metal1", right, base + CELL_Y + level - 0.22, INVERTER_X, base + CELL_Y + level + 0.22)
+    shape("Metal1", VDDD_X - 0.5, base + CELL_Y + 3.56, DECODER_X, base + CELL_Y + 4.0)
+    via("Metal1", "Metal2", VDDD_X - 0.4, base + CELL_Y + 3.58, VDDD_X + 0.4, base + CELL_Y + 3.98)
+
+    # band bits: Metal3 tracks under the cell, Metal2 risers down from the pins
+    for pin, bit in INPUTS[row].items():
+        x, y = PINS[name][pin]
+        x += DECODER_X
+        track = base + BAND_Y[bit]
+        jog(x, base + CELL_Y + y, track, True, True)
+        hwire("Metal3", BAND_X[bit] - 0.15, x + 0.15, track, 0.3)
+        cut("Via3", BAND_X[bit], track)
+
+    # sel from the decoder to the inverter and the shifter, selb from the inverter
+    x, y = PINS[name]["Y"]
+    jog(DECODER_X + x, base + CELL_Y + y, base + SEL_Y, True, True)
+    inverter = PINS["sg13g2_inv_1"]
+    jog(INVERTER_X + inverter["A"][0], base + CELL_Y + inverter["A"][1], base + SEL_Y, True, True)
+    jog(INVERTER_X + inverter["Y"][0], base + CELL_Y + inverter["Y"][1], base + SELB_Y, True, True)
+    hwire("Metal3", DECODER_X + x - 0.15, LS_A - 0.35, base + SEL_Y, 0.3)
+    hwire("Metal3", INVERTER_X + 0.82, LS_B - 0.35, base + SELB_Y, 0.3)
 
 
 # RING CORE
@@ -243,7 +357,7 @@ Y_TS = Y_RS + 8.3
 Y_RL = Y_TS + 5.35
 Y_TL = Y_RL + 8.3
 Y_LATCH = Y_TL + 7.45
-Y_SWITCH = Y_LATCH + 9.6
+Y_SWITCH = Y_LATCH + 13.2
 Y_LOAD = Y_SWITCH + 4.7
 TOP = Y_LOAD + 4.1
 STAGE_CENTRE = PITCH / 2
@@ -271,21 +385,93 @@ def stage(frame):
     for x in (xs - 10.5, xs + 1.0, xs + 8.5):
         for y in (CORE, Y_RL - 1.2):
             place("ptap1", {"w": "1u", "l": "1u"}, at(x, y))
-    return parts
+
+    def box(name, x1, y1, x2, y2):
+        area = frame * pya.DBox(x1, y1, x2, y2)
+        return shape(name, area.left, area.bottom, area.right, area.top)
+
+    def stack(lower, upper, x1, y1, x2, y2):
+        area = frame * pya.DBox(x1, y1, x2, y2)
+        via(lower, upper, area.left, area.bottom, area.right, area.top)
+
+    def point(x, y):
+        return frame * pya.DPoint(x, y)
+
+    # LOADS, PAIRS AND NODE TAPS
+    for column in range(2):
+        x = column * PITCH
+        box("Metal1", x - 0.6, Y_SWITCH + 1.01, x + 0.6, Y_LOAD - 0.13)
+        stack("Metal1", "Metal3", x - 0.4, Y_LOAD - 0.43, x + 0.4, Y_LOAD - 0.13)
+        box("Metal1", x - 0.4, Y_LATCH - 2.4, x + 0.4, Y_LATCH - 1.01)
+        stack("Metal1", "Metal3", x - 0.4, Y_LATCH - 2.4, x + 0.4, Y_LATCH - 1.8)
+        box("Metal1", x + 0.9, Y_SWITCH - 1.26, x + 1.75, Y_SWITCH - 1.02)
+        stack("Metal1", "Metal3", x + 1.15, Y_SWITCH - 1.29, x + 1.75, Y_SWITCH - 0.99)
+        box("Metal1", x - 1.75, Y_LATCH + 1.02, x - 0.9, Y_LATCH + 1.26)
+        stack("Metal1", "Metal3", x - 1.75, Y_LATCH + 0.99, x - 1.15, Y_LATCH + 1.29)
+    bases = {"switch": [point(1.45, Y_SWITCH - 1.14), point(PITCH + 1.45, Y_SWITCH - 1.14)],
+             "latch": [point(-1.45, Y_LATCH + 1.14), point(PITCH - 1.45, Y_LATCH + 1.14)]}
+
+    # TAIL NODES
+    # esi runs down on Metal3 just left of the stage's centre line, eli on Metal2 just right of it
+    box("Metal2", 0.9, Y_SWITCH - 0.3, PITCH - 0.9, Y_SWITCH + 0.3)
+    stack("Metal2", "Metal3", xs - 0.8, Y_SWITCH - 0.3, xs - 0.2, Y_SWITCH + 0.3)
+    box("Metal3", xs - 0.8, Y_TS + 1.02, xs - 0.2, Y_SWITCH + 0.3)
+    stack("Metal1", "Metal3", xs - 0.8, Y_TS + 1.02, xs - 0.2, Y_TS + 1.46)
+    box("Metal2", xs - 0.8, Y_TS + 1.03, xs + 6.925, Y_TS + 1.25)
+    stack("Metal1", "Metal2", xs + 5.7, Y_TS + 1.03, xs + 6.3, Y_TS + 1.23)
+    box("Metal2", 0.9, Y_LATCH - 0.3, PITCH - 0.9, Y_LATCH + 0.3)
+    box("Metal2", xs + 0.2, Y_TL + 1.03, xs + 0.8, Y_LATCH + 0.3)
+    stack("Metal1", "Metal2", xs + 0.2, Y_TL + 1.02, xs + 0.8, Y_TL + 1.46)
+    box("Metal2", xs + 0.2, Y_TL + 1.03, xs + 7.525, Y_TL + 1.25)
+    stack("Metal1", "Metal2", xs + 6.3, Y_TL + 1.03, xs + 6.9, Y_TL + 1.23)
+
+    # EMITTER RESISTORS
+    for device, resistor, y_top in (("tail_s", "r_tail_s", Y_TS), ("steer_s", "r_steer_s", Y_TS),
+                                    ("tail_l", "r_tail_l", Y_TL), ("steer_l", "r_steer_l", Y_TL)):
+        head = parts[resistor]["b"]
+        stack("Metal1", "Metal2", *local(frame, head))
+        area = local(frame, head)
+        box("Metal2", area[0] - 0.02, area[1], area[2] + 0.02, y_top - 0.5)
+
+    # TAIL BASES
+    # vbn on Metal4 at the height of the base bars, the steering lines 1.16 um below them
+    stack("Metal1", "Metal4", xs - 8.95, Y_TS - 1.24, xs - 8.15, Y_TS - 1.04)
+    stack("Metal1", "Metal4", xs + 0.2, Y_TL - 1.24, xs + 1.0, Y_TL - 1.04)
+    for y, x in ((Y_TS, xs + 7.0), (Y_TL, xs + 7.6)):
+        box("Metal1", x - 0.4, y - 1.26, x + 0.8, y - 1.02)
+        stack("Metal1", "Metal3", x, y - 1.24, x + 0.8, y - 1.04)
+        box("Metal3", x + 0.25, y - 2.45, x + 0.55, y - 1.04)
+        stack("Metal3", "Metal4", x + 0.25, y - 2.45, x + 0.55, y - 2.15)
+    return parts, bases
+
+
+def local(frame, area):
+    inverse = frame.inverted() * area
+    return inverse.left, inverse.bottom, inverse.right, inverse.top
 
 
 MIRROR = pya.DCplxTrans(1, 180, True, 3 * PITCH, 0)
 
 
 def replicas():
+    # diode-connected unit tails, collector and base joined on the right of the device
     x = 48.0
-    return {"s": npn(1, up(x, Y_TS)), "l": npn(1, up(x, Y_TL)),
-            "r_s": rppd(1.0, 4.0, up(x - 0.5, Y_RS)), "r_l": rppd(1.0, 4.0, up(x - 0.5, Y_RL))}
+    for y, r_y in ((Y_TS, Y_RS), (Y_TL, Y_RL)):
+        npn(1, up(x, y))
+        head = rppd(1.0, 4.0, up(x - 0.5, r_y))["b"]
+        via("Metal1", "Metal2", head.left, head.bottom, head.right, head.top)
+        shape("Metal2", x - 0.5, head.bottom, x + 0.5, y - 0.5)
+        shape("Metal1", x + 0.9, y + 1.01, x + 1.6, y + 1.25)
+        shape("Metal1", x + 0.9, y - 1.26, x + 1.6, y - 1.02)
+        shape("Metal1", x + 1.2, y - 2.45, x + 1.6, y + 1.25)
+        via("Metal1", "Metal4", x + 1.1, y - 2.45, x + 1.7, y - 2.15)
 
 
 # CONTROL TRANSCONDUCTOR AND STEERING MIRRORS
+CONTROL = CORE - 1.0  # the control block is drawn in its own frame and lifted by this
 PMOS_TOP = -2.6
 NMOS_TOP = -17.0
+BOTTOM = -41.0
 
 
 def control():
@@ -302,12 +488,81 @@ def control():
         "ip": mos("nmosHV", 20.0, 0.9, 1, up(10.0, NMOS_TOP + 1.0 - 20.0)),
         "in": mos("nmosHV", 20.0, 0.9, 1, up(13.0, NMOS_TOP + 1.0 - 20.0)),
     }
-    devices["deg"] = rppd(0.5, 82.0, pya.DCplxTrans(1, 270, False, -26.0, -39.5))
+    degeneration = rppd(0.5, 82.0, pya.DCplxTrans(1, 270, False, -26.0, -39.5))
     for x in (-17.0, 23.0):
         ntap(x, -4.0)
+        shape("Metal1", x + 0.3, -3.1, x + 0.7, -2.0)
     shape("NWell", -17.62, PMOS_TOP - 12.0 - 0.62, 24.62, PMOS_TOP + 0.62)
     for x in (-6.0, 28.0, 32.0):
         ptap(x, -38.2)
+    gate_p = PMOS_TOP - 12.0 - 0.37
+    gate_n = NMOS_TOP + 0.37
+
+    # ib_vco and nref
+    ref_drain = devices["ref"]["d"][0].center().x
+    shape("Metal1", -12.76, PMOS_TOP - 8.5, ref_drain + 0.3, PMOS_TOP - 8.24)
+    shape("Metal1", -12.76, PMOS_TOP - 8.5, -11.16, PMOS_TOP - 8.24)
+    jog(ref_drain, PMOS_TOP - 8.37, PMOS_TOP - 4.0, True, False)
+    label("Metal2", "ib_vco", ref_drain, PMOS_TOP - 4.0)
+    refm_drain = devices["refm"]["d"][0].center().x
+    jog(refm_drain, gate_n, PMOS_TOP - 4.0, False, False)
+    for drain in devices["nref"]["d"]:
+        jog(drain.center().x, gate_n, NMOS_TOP - 0.5, True, False)
+    shape("Metal1", -3.1, gate_n - 0.13, -0.6, gate_n + 0.13)
+    via("Metal1", "Metal3", 7.9, gate_n - 0.13, 8.48, gate_n + 0.13)
+    via("Metal1", "Metal3", 16.34, gate_n - 0.13, 16.92, gate_n + 0.13)
+    hwire("Metal3", 7.9, 16.92, gate_n, 0.3)
+    shape("Metal1", -12.43, -37.5, -2.75, NMOS_TOP - 16.3)
+
+    # srcp and srcn: tail drains to the input sources and the degeneration ends
+    for tail, device, end, step in (("tp", "ip", degeneration["a"], -1), ("tn", "in", degeneration["b"], 1)):
+        drains = devices[tail]["d"]
+        hwire("Metal2", min(d.left for d in drains), max(d.right for d in drains), NMOS_TOP - 10.0, 0.4)
+        inner = max(drains, key=lambda d: -step * d.center().x).center().x
+        shape("Metal2", inner - 0.105, NMOS_TOP, inner + 0.105, -15.4)
+        via("Metal2", "Metal3", inner - 0.3, -15.7, inner + 0.3, -15.4)
+        source = devices[device]["s"].center().x
+        shape("Metal1", source - 0.3, -15.7, source + 0.3, -15.4)
+        via("Metal1", "Metal3", source - 0.3, -15.7, source + 0.3, -15.4)
+        x_end = end.center().x
+        hwire("Metal3", min(x_end, source) - 0.15, max(x_end, source) + 0.15, -15.55, 0.3)
+        middle = end.center().x
+        via("Metal1", "Metal3", middle - 0.2, end.bottom, middle + 0.2, end.top)
+        shape("Metal3", middle - 0.2, end.bottom, middle + 0.2, -15.4)
+
+    # gmp and gmn: input drains up to the diode loads, and the load gates out to the mirrors
+    for device, load, mirror in (("ip", "lp", "os"), ("in", "ln", "ol")):
+        drain = devices[device]["d"][0].center().x
+        shape("Metal2", drain - 0.105, NMOS_TOP + 1.0, drain + 0.105, PMOS_TOP - 12.0)
+        gate = devices[load]["g"]
+        shape("Metal1", gate.left, gate.bottom, drain + 0.3, gate.top)
+        cut("Via1", drain, gate_p)
+        other = devices[mirror]["g"]
+        shape("Metal1", min(gate.left, other.left), gate.bottom, max(gate.right, other.right) if mirror == "ol"
+              else gate.left, gate.top)
+
+    # steering outputs to the Metal3 lines on the right edge
+    for device, y, x_line in (("os", PMOS_TOP - 5.4, STEER_S_X), ("ol", PMOS_TOP - 7.4, STEER_L_X)):
+        drains = devices[device]["d"]
+        hwire("Metal2", drains[0].left, drains[-1].right, y, 0.4)
+        via("Metal2", "Metal3", drains[-1].left - 0.1, y - 0.3, drains[-1].right + 0.1, y + 0.3)
+        hwire("Metal3", drains[-1].left - 0.1, x_line + 0.2, y, 0.3)
+        vwire("Metal3", x_line, y - 0.15, (Y_TS if device == "os" else Y_TL) - 2.15 - CONTROL, 0.4)
+        cut("Via3", x_line, (Y_TS if device == "os" else Y_TL) - 2.3 - CONTROL)
+
+    # control inputs down to the bottom edge
+    for device, name in (("ip", "vtp"), ("in", "vtn")):
+        x = devices[device]["gate_x"][0]
+        cut("Via1", x, NMOS_TOP + 1.0 - 20.0 - 0.37)
+        vwire("Metal2", x, BOTTOM, NMOS_TOP - 19.0 - 0.225, 0.21)
+        label("Metal2", name, x, BOTTOM + 0.1)
+
+    # rails out to the straps
+    shape("Metal1", -17.0, -38.2, VSS_STRAP[1], -37.4)
+    via("Metal1", "Metal2", VSS_STRAP[0] + 0.1, -38.2, VSS_STRAP[1] - 0.1, -37.4)
+    shape("Metal1", -17.2, PMOS_TOP + 0.4, VDDA_STRAP[1], PMOS_TOP + 1.0)
+    via("Metal1", "Metal2", VDDA_STRAP[0] + 0.1, PMOS_TOP + 0.4, VDDA_STRAP[1] - 0.1, PMOS_TOP + 1.0)
+    shape("ThickGateOx", -18.3, -37.9, 26.4, -1.3)
     return devices
 
 
@@ -317,10 +572,79 @@ shifters = [shifter(row) for row in range(7)]
 for row in range(7):
     decoder(row)
 stages = [stage(IDENTITY), stage(MIRROR)]
-replica = replicas()
-ctrl = control()
+replicas()
+with lifted(CONTROL):
+    control()
 shape("ThickGateOx", -15.5, -0.3, 44.0, BANK_TOP - ROW)
-shape("ThickGateOx", -18.3, -37.9, 26.4, -1.3)
+
+# RAILS AND STRAPS
+for row in range(8):
+    base = row * ROW
+    shape("Metal1", LEFT, base, VSS_STRAP[1], base + 0.4)
+    via("Metal1", "Metal2", VSS_STRAP[0] + 0.1, base, VSS_STRAP[1] - 0.1, base + 0.4)
+    if row < 7:
+        shape("Metal1", LS_A - 4.82, base + 9.4, VDDA_STRAP[1], base + 9.8)
+        via("Metal1", "Metal2", VDDA_STRAP[0] + 0.1, base + 9.4, VDDA_STRAP[1] - 0.1, base + 9.8)
+        hwire("Metal1", LS_A - 1.78, COLUMNS[3] + 1.8, base + EN_Y, 0.26)
+for y1, y2 in ((CORE, CORE + 1.0), (Y_RL - 1.2, Y_RL - 0.1)):
+    shape("Metal1", -6.25, y1, VSS_STRAP[1], y2)
+    via("Metal1", "Metal2", VSS_STRAP[0] + 0.1, y1, VSS_STRAP[1] - 0.1, y2)
+shape("Metal1", -6.25, Y_LOAD + 2.5, VDDA_STRAP[1], Y_LOAD + 3.6)
+via("Metal1", "Metal2", VDDA_STRAP[0] + 0.1, Y_LOAD + 2.5, VDDA_STRAP[1] - 0.1, Y_LOAD + 3.6)
+shape("Metal2", VSS_STRAP[0], CONTROL - 38.2, VSS_STRAP[1], BANK_TOP - ROW + 0.4)
+shape("Metal2", VDDA_STRAP[0], CONTROL + PMOS_TOP + 0.4, VDDA_STRAP[1], BANK_TOP - ROW - 0.2)
+vwire("Metal2", VDDD_X, CELL_Y + 3.56, 6 * ROW + CELL_Y + 4.0, 1.0)
+for bit, x in BAND_X.items():
+    vwire("Metal4", x, 0.5, 6 * ROW + 2.2, 0.4)
+    label("Metal4", "band%d" % bit, x, 0.7)
+label("Metal2", "vss", sum(VSS_STRAP) / 2, 40.0)
+label("Metal2", "vdda", sum(VDDA_STRAP) / 2, 40.0)
+label("Metal2", "vddd", VDDD_X, 30.0)
+
+# BIAS LINES
+for y in (Y_TS, Y_TL):
+    hwire("Metal4", -3.0, VBN_X + 0.2, y - 1.14, 0.3)
+    cut("Via3", VBN_X, y - 1.14)
+vwire("Metal3", VBN_X, Y_TS - 1.29, Y_TL - 0.99, 0.4)
+label("Metal3", "vbn", VBN_X, Y_TS)
+hwire("Metal4", STAGE_CENTRE + 7.25, STEER_S_X + 0.2, Y_TS - 2.3, 0.3)
+hwire("Metal4", STAGE_CENTRE + 7.85, STEER_L_X + 0.2, Y_TL - 2.3, 0.3)
+
+# RING NODES
+# Each node runs on Metal3 through the core and on TopMetal1 over its capacitor column. The cross
+# tracks between the latch and switching rows all have the same length, and each is tapped by its
+# own node and by the two bases that the node drives. A track's neighbours are its complement and
+# a vss shield, for every node alike.
+CHANNEL = Y_LATCH + 2.4
+TRACKS = {"i_p": CHANNEL + 1.5, "i_n": CHANNEL + 3.0, "q_n": CHANNEL + 6.0, "q_p": CHANNEL + 7.5}
+for y in TRACKS.values():
+    hwire("Metal4", -1.7, COLUMNS[3] + 1.7, y, 0.3)
+for y in (CHANNEL, CHANNEL + 4.5, CHANNEL + 9.0):
+    hwire("Metal4", -2.2, VSS_STRAP[1], y, 0.3)
+    via("Metal2", "Metal4", VSS_STRAP[0] + 0.2, y - 0.15, VSS_STRAP[1] - 0.2, y + 0.15)
+drives = [  # stage, base kind, column of the stage, node on that base
+    (0, "switch", 0, "q_p"), (0, "switch", 1, "q_n"), (0, "latch", 0, "i_n"), (0, "latch", 1, "i_p"),
+    (1, "switch", 0, "i_n"), (1, "switch", 1, "i_p"), (1, "latch", 0, "q_n"), (1, "latch", 1, "q_p")]
+for index, kind, column, node in drives:
+    start = stages[index][1][kind][column]
+    track = TRACKS[node]
+    vwire("Metal3", start.x, min(start.y, track) - 0.15, max(start.y, track) + 0.15, 0.3)
+    cut("Via3", start.x, track)
+for x, node in zip(COLUMNS, NODES):
+    vwire("Metal3", x, Y_LATCH - 2.4, TOP + 0.6, 0.4)
+    cut("Via3", x, TRACKS[node])
+    via("Metal3", "Metal5", x - 0.4, TOP - 0.8, x + 0.4, TOP + 0.6)
+    cut("TopVia1", x, TOP - 0.1)
+    vwire("TopMetal1", x, TOP - 0.8, BANK_TOP + 1.0, 1.64)
+    label("TopMetal1", node, x, BANK_TOP + 0.8)
+
+# SHIELDS
+# Vss on TopMetal1 between the columns and outside them, so that every node has the same neighbours
+for k in range(5):
+    x = k * PITCH - PITCH / 2
+    vwire("TopMetal1", x, -0.5, BANK_TOP, 1.64)
+    via("Metal1", "Metal5", x - 0.35, -0.15, x + 0.35, 0.55)
+    cut("TopVia1", x, 0.2)
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)

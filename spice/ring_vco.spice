@@ -125,127 +125,99 @@ xmpb6 en6 enb6 vdda vdda sg13_hv_pmos w=0.5u l=0.9u ad=0.17p as=0.17p pd=1.68u p
 xcbip0 i_p plate_ip0 cap_cmim w=6.85u l=6.85u      $ 71.5 fF
 xmbip0 plate_ip0 en0 vss vss sg13_hv_nmos w=12u l=0.45u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u  $ 139 Ohm on
 xmuip0 plate_ip0 en0 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-cwpip0 plate_ip0 vss 2f                 $ plate to switch, about 20 um
 xcbin0 i_n plate_in0 cap_cmim w=6.85u l=6.85u
 xmbin0 plate_in0 en0 vss vss sg13_hv_nmos w=12u l=0.45u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
 xmuin0 plate_in0 en0 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-cwpin0 plate_in0 vss 2f
 xcbqp0 q_p plate_qp0 cap_cmim w=6.85u l=6.85u
 xmbqp0 plate_qp0 en0 vss vss sg13_hv_nmos w=12u l=0.45u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
 xmuqp0 plate_qp0 en0 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-cwpqp0 plate_qp0 vss 2f
 xcbqn0 q_n plate_qn0 cap_cmim w=6.85u l=6.85u
 xmbqn0 plate_qn0 en0 vss vss sg13_hv_nmos w=12u l=0.45u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
 xmuqn0 plate_qn0 en0 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-cwpqn0 plate_qn0 vss 2f
 
 * segment 1
 xcbip1 i_p plate_ip1 cap_cmim w=6.37u l=6.37u      $ 61.9 fF
 xmbip1 plate_ip1 en1 vss vss sg13_hv_nmos w=10.4u l=0.45u ng=4 ad=1.976p as=2.756p pd=11.92u ps=17.72u  $ 161 Ohm on
 xmuip1 plate_ip1 en1 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-cwpip1 plate_ip1 vss 2f
 xcbin1 i_n plate_in1 cap_cmim w=6.37u l=6.37u
 xmbin1 plate_in1 en1 vss vss sg13_hv_nmos w=10.4u l=0.45u ng=4 ad=1.976p as=2.756p pd=11.92u ps=17.72u
 xmuin1 plate_in1 en1 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-cwpin1 plate_in1 vss 2f
 xcbqp1 q_p plate_qp1 cap_cmim w=6.37u l=6.37u
 xmbqp1 plate_qp1 en1 vss vss sg13_hv_nmos w=10.4u l=0.45u ng=4 ad=1.976p as=2.756p pd=11.92u ps=17.72u
 xmuqp1 plate_qp1 en1 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-cwpqp1 plate_qp1 vss 2f
 xcbqn1 q_n plate_qn1 cap_cmim w=6.37u l=6.37u
 xmbqn1 plate_qn1 en1 vss vss sg13_hv_nmos w=10.4u l=0.45u ng=4 ad=1.976p as=2.756p pd=11.92u ps=17.72u
 xmuqn1 plate_qn1 en1 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-cwpqn1 plate_qn1 vss 2f
 
 * segment 2
 xcbip2 i_p plate_ip2 cap_cmim w=5.79u l=5.79u      $ 51.2 fF
 xmbip2 plate_ip2 en2 vss vss sg13_hv_nmos w=8.6u l=0.45u ng=4 ad=1.634p as=2.279p pd=10.12u ps=15.02u  $ 195 Ohm on
 xmuip2 plate_ip2 en2 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-cwpip2 plate_ip2 vss 2f
 xcbin2 i_n plate_in2 cap_cmim w=5.79u l=5.79u
 xmbin2 plate_in2 en2 vss vss sg13_hv_nmos w=8.6u l=0.45u ng=4 ad=1.634p as=2.279p pd=10.12u ps=15.02u
 xmuin2 plate_in2 en2 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-cwpin2 plate_in2 vss 2f
 xcbqp2 q_p plate_qp2 cap_cmim w=5.79u l=5.79u
 xmbqp2 plate_qp2 en2 vss vss sg13_hv_nmos w=8.6u l=0.45u ng=4 ad=1.634p as=2.279p pd=10.12u ps=15.02u
 xmuqp2 plate_qp2 en2 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-cwpqp2 plate_qp2 vss 2f
 xcbqn2 q_n plate_qn2 cap_cmim w=5.79u l=5.79u
 xmbqn2 plate_qn2 en2 vss vss sg13_hv_nmos w=8.6u l=0.45u ng=4 ad=1.634p as=2.279p pd=10.12u ps=15.02u
 xmuqn2 plate_qn2 en2 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-cwpqn2 plate_qn2 vss 2f
 
 * segment 3
 xcbip3 i_p plate_ip3 cap_cmim w=5.31u l=5.31u      $ 43.1 fF
 xmbip3 plate_ip3 en3 vss vss sg13_hv_nmos w=7.2u l=0.45u ng=2 ad=1.368p as=2.448p pd=7.96u ps=15.76u  $ 232 Ohm on
 xmuip3 plate_ip3 en3 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-cwpip3 plate_ip3 vss 2f
 xcbin3 i_n plate_in3 cap_cmim w=5.31u l=5.31u
 xmbin3 plate_in3 en3 vss vss sg13_hv_nmos w=7.2u l=0.45u ng=2 ad=1.368p as=2.448p pd=7.96u ps=15.76u
 xmuin3 plate_in3 en3 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-cwpin3 plate_in3 vss 2f
 xcbqp3 q_p plate_qp3 cap_cmim w=5.31u l=5.31u
 xmbqp3 plate_qp3 en3 vss vss sg13_hv_nmos w=7.2u l=0.45u ng=2 ad=1.368p as=2.448p pd=7.96u ps=15.76u
 xmuqp3 plate_qp3 en3 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-cwpqp3 plate_qp3 vss 2f
 xcbqn3 q_n plate_qn3 cap_cmim w=5.31u l=5.31u
 xmbqn3 plate_qn3 en3 vss vss sg13_hv_nmos w=7.2u l=0.45u ng=2 ad=1.368p as=2.448p pd=7.96u ps=15.76u
 xmuqn3 plate_qn3 en3 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-cwpqn3 plate_qn3 vss 2f
 
 * segment 4
 xcbip4 i_p plate_ip4 cap_cmim w=4.85u l=4.85u      $ 36.1 fF
 xmbip4 plate_ip4 en4 vss vss sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u  $ 279 Ohm on
 xmuip4 plate_ip4 en4 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-cwpip4 plate_ip4 vss 2f
 xcbin4 i_n plate_in4 cap_cmim w=4.85u l=4.85u
 xmbin4 plate_in4 en4 vss vss sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
 xmuin4 plate_in4 en4 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-cwpin4 plate_in4 vss 2f
 xcbqp4 q_p plate_qp4 cap_cmim w=4.85u l=4.85u
 xmbqp4 plate_qp4 en4 vss vss sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
 xmuqp4 plate_qp4 en4 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-cwpqp4 plate_qp4 vss 2f
 xcbqn4 q_n plate_qn4 cap_cmim w=4.85u l=4.85u
 xmbqn4 plate_qn4 en4 vss vss sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
 xmuqn4 plate_qn4 en4 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-cwpqn4 plate_qn4 vss 2f
 
 * segment 5
 xcbip5 i_p plate_ip5 cap_cmim w=4.51u l=4.51u      $ 31.2 fF
 xmbip5 plate_ip5 en5 vss vss sg13_hv_nmos w=5.2u l=0.45u ng=2 ad=0.988p as=1.768p pd=5.96u ps=11.76u  $ 322 Ohm on
 xmuip5 plate_ip5 en5 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-cwpip5 plate_ip5 vss 2f
 xcbin5 i_n plate_in5 cap_cmim w=4.51u l=4.51u
 xmbin5 plate_in5 en5 vss vss sg13_hv_nmos w=5.2u l=0.45u ng=2 ad=0.988p as=1.768p pd=5.96u ps=11.76u
 xmuin5 plate_in5 en5 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-cwpin5 plate_in5 vss 2f
 xcbqp5 q_p plate_qp5 cap_cmim w=4.51u l=4.51u
 xmbqp5 plate_qp5 en5 vss vss sg13_hv_nmos w=5.2u l=0.45u ng=2 ad=0.988p as=1.768p pd=5.96u ps=11.76u
 xmuqp5 plate_qp5 en5 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-cwpqp5 plate_qp5 vss 2f
 xcbqn5 q_n plate_qn5 cap_cmim w=4.51u l=4.51u
 xmbqn5 plate_qn5 en5 vss vss sg13_hv_nmos w=5.2u l=0.45u ng=2 ad=0.988p as=1.768p pd=5.96u ps=11.76u
 xmuqn5 plate_qn5 en5 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-cwpqn5 plate_qn5 vss 2f
 
 * segment 6
 xcbip6 i_p plate_ip6 cap_cmim w=4.21u l=4.21u      $ 27.3 fF
 xmbip6 plate_ip6 en6 vss vss sg13_hv_nmos w=4.6u l=0.45u ng=2 ad=0.874p as=1.564p pd=5.36u ps=10.56u  $ 364 Ohm on
 xmuip6 plate_ip6 en6 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-cwpip6 plate_ip6 vss 2f
 xcbin6 i_n plate_in6 cap_cmim w=4.21u l=4.21u
 xmbin6 plate_in6 en6 vss vss sg13_hv_nmos w=4.6u l=0.45u ng=2 ad=0.874p as=1.564p pd=5.36u ps=10.56u
 xmuin6 plate_in6 en6 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-cwpin6 plate_in6 vss 2f
 xcbqp6 q_p plate_qp6 cap_cmim w=4.21u l=4.21u
 xmbqp6 plate_qp6 en6 vss vss sg13_hv_nmos w=4.6u l=0.45u ng=2 ad=0.874p as=1.564p pd=5.36u ps=10.56u
 xmuqp6 plate_qp6 en6 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-cwpqp6 plate_qp6 vss 2f
 xcbqn6 q_n plate_qn6 cap_cmim w=4.21u l=4.21u
 xmbqn6 plate_qn6 en6 vss vss sg13_hv_nmos w=4.6u l=0.45u ng=2 ad=0.874p as=1.564p pd=5.36u ps=10.56u
 xmuqn6 plate_qn6 en6 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-cwpqn6 plate_qn6 vss 2f
 
 * FIXED NODE CAPACITANCE
 * 86.5 fF a node sets the top band, with the divider and buffer inputs adding about 40 fF. The
@@ -255,15 +227,5 @@ xcfip i_p vss cap_cmim w=7.54u l=7.54u      $ 86.5 fF
 xcfin i_n vss cap_cmim w=7.54u l=7.54u
 xcfqp q_p vss cap_cmim w=7.54u l=7.54u
 xcfqn q_n vss cap_cmim w=7.54u l=7.54u
-
-* WIRE LOADS
-cwi_p i_p vss 10f                          $ ring node to both loads and the bank, about 150 um
-cwi_n i_n vss 10f
-cwq_p q_p vss 10f
-cwq_n q_n vss 10f
-cwesi esi vss 5f                           $ tail nodes run at twice the ring frequency
-cweli eli vss 5f
-cwesq esq vss 5f
-cwelq elq vss 5f
 
 .ends
