@@ -107,9 +107,9 @@ def standard_cell(name, x, y):
 
 
 # DEVICES
-# Every device returns its pins in top-cell coordinates. A MOS gets a poly bar with contacts
-# below its fingers, its sources joined by a Metal1 bar above them and its drains brought up
-# to Metal2 stripes, in the device's own frame.
+# A MOS gets a poly bar with contacts below its fingers, its sources joined by a Metal1 bar
+# above them and its drains brought up to Metal2 stripes, in the device's own frame, and
+# returns those pins in the frame it was placed in.
 
 def mos(kind, width, length, fingers, trans):
     place(kind, {"w": "%gu" % width, "l": "%gu" % length, "ng": fingers}, trans)
@@ -117,10 +117,11 @@ def mos(kind, width, length, fingers, trans):
     pitch = length + 0.38
     gate_end = 0.34 + (fingers - 1) * pitch + length
     shape("GatPoly", 0.34, -0.56, gate_end, -0.18, trans)
+    offsets = (-0.25 * length, 0.25 * length) if length > 1 else (0.0,)
     for k in range(fingers):
         centre = 0.34 + k * pitch + length / 2
-        for x in [centre + 0.25 * d * length for d in ((-1, 1) if length > 1 else (0,))]:
-            shape("Cont", x - 0.08, -0.45, x + 0.08, -0.29, trans)
+        for offset in offsets:
+            shape("Cont", centre + offset - 0.08, -0.45, centre + offset + 0.08, -0.29, trans)
     gate = shape("Metal1", 0.34, -0.50, gate_end, -0.24, trans)
     stripes = [0.15 + k * pitch for k in range(fingers + 1)]
     for x in stripes[0::2]:
@@ -145,12 +146,9 @@ def cut_rows(y1, y2):
 
 
 def npn(emitters, trans):
+    # collector bar on Metal1 at y 1.01 to 1.25 (1.02 to 1.46 for more than one emitter), base bar
+    # at -1.26 to -1.02, emitter on Metal2 at -0.785 to 0.77, emitters 1.85 um apart
     place("npn13G2", {"Nx": emitters}, trans)
-    span = (emitters - 1) * 1.85
-    top_bar = (1.01, 1.25) if emitters == 1 else (1.02, 1.46)
-    return {"c": trans * pya.DBox(-0.925, top_bar[0], 0.925 + span, top_bar[1]),
-            "b": trans * pya.DBox(-0.975, -1.26, 0.975 + span, -1.02),
-            "e": trans * pya.DBox(-0.925, -0.785, 0.925 + span, 0.77)}
 
 
 def rppd(width, length, trans):
@@ -160,9 +158,8 @@ def rppd(width, length, trans):
 
 
 def cmim(side, x, y):
+    # bottom plate on Metal5, 0.6 um beyond the MIM square; top plate on TopMetal1 inside it
     place("cmim", {"w": "%gu" % side, "l": "%gu" % side}, pya.DCplxTrans(1, 0, False, x, y))
-    return {"bottom": pya.DBox(x - 0.6, y - 0.6, x + side + 0.6, y + side + 0.6),
-            "top": pya.DBox(x + 0.275, y + 0.275, x + side - 0.275, y + side - 0.275)}
 
 
 def ptap(x, y):
@@ -187,10 +184,11 @@ def flipped(x, y):
 
 
 # FLOORPLAN
-# Four equal columns, one per ring node, in the order i_p i_n q_n q_p. The core (stage I over
-# the first two, stage Q its mirror image over the last two) sits on top with the ring ports on
-# its top edge, the band bank under it, level shifters and decoder to its left, the control
-# transconductor at the bottom and the supply straps and bias lines on the right.
+# Four equal columns, one per ring node, in the order i_p i_n q_n q_p. The band bank is on top,
+# with the ring ports on its top edge and the level shifters and decoder to its left. Under it
+# sits the core, stage I over the first two columns and stage Q its mirror image over the last
+# two, with the node devices next to the bank and the tails below them. The control
+# transconductor is at the bottom, the supply straps and bias lines on the right.
 PITCH = 12.5
 COLUMNS = [k * PITCH for k in range(4)]
 NODES = ["i_p", "i_n", "q_n", "q_p"]
@@ -204,9 +202,8 @@ SEGMENTS = [  # cap side, switch width, switch fingers
     (4.85, 6.0, 2), (4.51, 5.2, 2), (4.21, 4.6, 2)]
 FIXED_SIDE = 7.54
 BANK_TOP = 8 * ROW
-CORE = -53.6
+CORE = -57.8
 LEFT = -31.0
-RIGHT = 61.0
 VSS_STRAP = (52.0, 54.0)
 VDDA_STRAP = (55.0, 57.0)
 STEER_S_X = 58.1
@@ -225,7 +222,7 @@ def bank_cell(row, column):
     side, width, fingers = SEGMENTS[row]
     finger = width / fingers
     x = COLUMNS[column]
-    cap = cmim(side, x - side / 2, base + (ROW - side) / 2)
+    cmim(side, x - side / 2, base + (ROW - side) / 2)
     switch = mos("nmosHV", width, 0.45, fingers, down(x - 0.8, base + EN_Y - 0.37))
     pullup = mos("pmosHV", 0.5, 0.45, 1, up(x + 0.5, base + EN_Y + 0.37))
     ntap(x + 2.1, base + EN_Y + 0.37)
@@ -244,15 +241,13 @@ def bank_cell(row, column):
     hwire("Metal2", min(d.left for d in switch["d"]), drain.right, middle, 0.3)
     shape("Metal2", drain.left, middle - 0.15, drain.right, drain.top)
     via("Metal2", "Metal5", drain.center().x - 0.25, middle - 0.25, drain.center().x + 0.25, middle + 0.25)
-    return {"cap": cap, "x": x, "base": base}
 
 
 def fixed_cell(column):
     x = COLUMNS[column]
-    cap = cmim(FIXED_SIDE, x - FIXED_SIDE / 2, BANK_TOP - ROW + (ROW - FIXED_SIDE) / 2)
+    cmim(FIXED_SIDE, x - FIXED_SIDE / 2, BANK_TOP - ROW + (ROW - FIXED_SIDE) / 2)
     ptap(x - 6.0, BANK_TOP - ROW)
     via("Metal1", "Metal5", x - 3.3, BANK_TOP - ROW, x - 2.6, BANK_TOP - ROW + 0.8)
-    return {"cap": cap, "x": x}
 
 
 # LEVEL SHIFTERS AND DECODER
@@ -289,7 +284,6 @@ def shifter(row):
     # inputs from the decoder
     jog(LS_A - 0.5, base + 2.97, base + SEL_Y, True, True)
     jog(LS_B - 0.5, base + 2.97, base + SELB_Y, True, True)
-    return devices
 
 
 # Pin access points of the kit cells in their own frame, and the band bit on each input
@@ -357,7 +351,7 @@ Y_TS = Y_RS + 8.3
 Y_RL = Y_TS + 5.35
 Y_TL = Y_RL + 8.3
 Y_LATCH = Y_TL + 7.45
-Y_SWITCH = Y_LATCH + 13.2
+Y_SWITCH = Y_LATCH + 17.4
 Y_LOAD = Y_SWITCH + 4.7
 TOP = Y_LOAD + 4.1
 STAGE_CENTRE = PITCH / 2
@@ -368,20 +362,17 @@ def stage(frame):
         return frame * turn(x, y)
 
     xs = STAGE_CENTRE
-    parts = {"load": [], "switch": [], "latch": []}
     for column in range(2):
         x = column * PITCH
-        parts["load"].append(rppd(2.0, 2.3, at(x - 1.0, Y_LOAD)))
-        parts["switch"].append(npn(1, at(x, Y_SWITCH)))
-        parts["latch"].append(npn(1, at(x, Y_LATCH, flipped)))
-    parts["tail_s"] = npn(5, at(xs - 8.0, Y_TS))
-    parts["steer_s"] = npn(1, at(xs + 6.0, Y_TS))
-    parts["tail_l"] = npn(4, at(xs - 5.5, Y_TL))
-    parts["steer_l"] = npn(1, at(xs + 6.6, Y_TL))
-    parts["r_tail_s"] = rppd(5.0, 4.0, at(xs - 6.8, Y_RS))
-    parts["r_steer_s"] = rppd(1.0, 4.0, at(xs + 5.5, Y_RS))
-    parts["r_tail_l"] = rppd(4.0, 4.0, at(xs - 4.725, Y_RL))
-    parts["r_steer_l"] = rppd(1.0, 4.0, at(xs + 6.1, Y_RL))
+        rppd(2.0, 2.3, at(x - 1.0, Y_LOAD))
+        npn(1, at(x, Y_SWITCH))
+        npn(1, at(x, Y_LATCH, flipped))
+    tails = [  # emitters, x, y, emitter resistor width, its x and y
+        (5, xs - 8.0, Y_TS, 5.0, xs - 6.8, Y_RS), (1, xs + 6.0, Y_TS, 1.0, xs + 5.5, Y_RS),
+        (4, xs - 5.5, Y_TL, 4.0, xs - 4.725, Y_RL), (1, xs + 6.6, Y_TL, 1.0, xs + 6.1, Y_RL)]
+    for emitters, x, y, width, x_resistor, y_resistor in tails:
+        npn(emitters, at(x, y))
+        rppd(width, 4.0, at(x_resistor, y_resistor))
     for x in (xs - 10.5, xs + 1.0, xs + 8.5):
         for y in (CORE, Y_RL - 1.2):
             place("ptap1", {"w": "1u", "l": "1u"}, at(x, y))
@@ -405,9 +396,9 @@ def stage(frame):
         box("Metal1", x - 0.4, Y_LATCH - 2.4, x + 0.4, Y_LATCH - 1.01)
         stack("Metal1", "Metal3", x - 0.4, Y_LATCH - 2.4, x + 0.4, Y_LATCH - 1.8)
         box("Metal1", x + 0.9, Y_SWITCH - 1.26, x + 1.75, Y_SWITCH - 1.02)
-        stack("Metal1", "Metal3", x + 1.15, Y_SWITCH - 1.29, x + 1.75, Y_SWITCH - 0.99)
+        stack("Metal1", "Metal2", x + 1.15, Y_SWITCH - 1.29, x + 1.75, Y_SWITCH - 0.99)
         box("Metal1", x - 1.75, Y_LATCH + 1.02, x - 0.9, Y_LATCH + 1.26)
-        stack("Metal1", "Metal3", x - 1.75, Y_LATCH + 0.99, x - 1.15, Y_LATCH + 1.29)
+        stack("Metal1", "Metal2", x - 1.75, Y_LATCH + 0.99, x - 1.15, Y_LATCH + 1.29)
     bases = {"switch": [point(1.45, Y_SWITCH - 1.14), point(PITCH + 1.45, Y_SWITCH - 1.14)],
              "latch": [point(-1.45, Y_LATCH + 1.14), point(PITCH - 1.45, Y_LATCH + 1.14)]}
 
@@ -426,12 +417,9 @@ def stage(frame):
     stack("Metal1", "Metal2", xs + 6.3, Y_TL + 1.03, xs + 6.9, Y_TL + 1.23)
 
     # EMITTER RESISTORS
-    for device, resistor, y_top in (("tail_s", "r_tail_s", Y_TS), ("steer_s", "r_steer_s", Y_TS),
-                                    ("tail_l", "r_tail_l", Y_TL), ("steer_l", "r_steer_l", Y_TL)):
-        head = parts[resistor]["b"]
-        stack("Metal1", "Metal2", *local(frame, head))
-        area = local(frame, head)
-        box("Metal2", area[0] - 0.02, area[1], area[2] + 0.02, y_top - 0.5)
+    for emitters, x, y, width, x_resistor, y_resistor in tails:
+        stack("Metal1", "Metal2", x_resistor + 0.02, y_resistor + 4.13, x_resistor + width - 0.02, y_resistor + 4.43)
+        box("Metal2", x_resistor, y_resistor + 4.13, x_resistor + width, y - 0.5)
 
     # TAIL BASES
     # vbn on Metal4 at the height of the base bars, the steering lines 1.16 um below them
@@ -442,12 +430,7 @@ def stage(frame):
         stack("Metal1", "Metal3", x, y - 1.24, x + 0.8, y - 1.04)
         box("Metal3", x + 0.25, y - 2.45, x + 0.55, y - 1.04)
         stack("Metal3", "Metal4", x + 0.25, y - 2.45, x + 0.55, y - 2.15)
-    return parts, bases
-
-
-def local(frame, area):
-    inverse = frame.inverted() * area
-    return inverse.left, inverse.bottom, inverse.right, inverse.top
+    return bases
 
 
 MIRROR = pya.DCplxTrans(1, 180, True, 3 * PITCH, 0)
@@ -566,11 +549,13 @@ def control():
     return devices
 
 
-bank = [[bank_cell(row, column) for column in range(4)] for row in range(7)]
-fixed = [fixed_cell(column) for column in range(4)]
-shifters = [shifter(row) for row in range(7)]
 for row in range(7):
+    for column in range(4):
+        bank_cell(row, column)
+    shifter(row)
     decoder(row)
+for column in range(4):
+    fixed_cell(column)
 stages = [stage(IDENTITY), stage(MIRROR)]
 replicas()
 with lifted(CONTROL):
@@ -614,22 +599,23 @@ hwire("Metal4", STAGE_CENTRE + 7.85, STEER_L_X + 0.2, Y_TL - 2.3, 0.3)
 # Each node runs on Metal3 through the core and on TopMetal1 over its capacitor column. The cross
 # tracks between the latch and switching rows all have the same length, and each is tapped by its
 # own node and by the two bases that the node drives. A track's neighbours are its complement and
-# a vss shield, for every node alike.
+# a vss shield, for every node alike. The base risers are on Metal2, so that they couple neither
+# to the Metal3 node lines beside them nor much to the tracks they cross.
 CHANNEL = Y_LATCH + 2.4
-TRACKS = {"i_p": CHANNEL + 1.5, "i_n": CHANNEL + 3.0, "q_n": CHANNEL + 6.0, "q_p": CHANNEL + 7.5}
+TRACKS = {"i_p": CHANNEL + 2.2, "i_n": CHANNEL + 4.4, "q_n": CHANNEL + 8.8, "q_p": CHANNEL + 11.0}
 for y in TRACKS.values():
     hwire("Metal4", -1.7, COLUMNS[3] + 1.7, y, 0.3)
-for y in (CHANNEL, CHANNEL + 4.5, CHANNEL + 9.0):
+for y in (CHANNEL, CHANNEL + 6.6, CHANNEL + 13.2):
     hwire("Metal4", -2.2, VSS_STRAP[1], y, 0.3)
     via("Metal2", "Metal4", VSS_STRAP[0] + 0.2, y - 0.15, VSS_STRAP[1] - 0.2, y + 0.15)
 drives = [  # stage, base kind, column of the stage, node on that base
     (0, "switch", 0, "q_p"), (0, "switch", 1, "q_n"), (0, "latch", 0, "i_n"), (0, "latch", 1, "i_p"),
     (1, "switch", 0, "i_n"), (1, "switch", 1, "i_p"), (1, "latch", 0, "q_n"), (1, "latch", 1, "q_p")]
 for index, kind, column, node in drives:
-    start = stages[index][1][kind][column]
+    start = stages[index][kind][column]
     track = TRACKS[node]
-    vwire("Metal3", start.x, min(start.y, track) - 0.15, max(start.y, track) + 0.15, 0.3)
-    cut("Via3", start.x, track)
+    vwire("Metal2", start.x, min(start.y, track) - 0.2, max(start.y, track) + 0.2, 0.3)
+    via("Metal2", "Metal4", start.x - 0.2, track - 0.2, start.x + 0.2, track + 0.2)
 for x, node in zip(COLUMNS, NODES):
     vwire("Metal3", x, Y_LATCH - 2.4, TOP + 0.6, 0.4)
     cut("Via3", x, TRACKS[node])
