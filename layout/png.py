@@ -15,7 +15,7 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 
-# FILL
+# LAYERS
 # Hide the marker and text layers so that the drawing shows devices and wires only
 hidden = {(63, 0), (51, 0), (52, 0), (26, 0), (111, 0), (128, 0), (189, 4)}
 iterator = view.begin_layers()

@@ -245,9 +245,10 @@ def bank_cell(row, column):
 
 def fixed_cell(column):
     x = COLUMNS[column]
-    cmim(FIXED_SIDE, x - FIXED_SIDE / 2, BANK_TOP - ROW + (ROW - FIXED_SIDE) / 2)
-    ptap(x - 6.0, BANK_TOP - ROW)
-    via("Metal1", "Metal5", x - 3.3, BANK_TOP - ROW, x - 2.6, BANK_TOP - ROW + 0.8)
+    base = BANK_TOP - ROW
+    cmim(FIXED_SIDE, x - FIXED_SIDE / 2, base + (ROW - FIXED_SIDE) / 2)
+    ptap(x - 6.0, base)
+    via("Metal1", "Metal5", x - 3.3, base, x - 2.6, base + (ROW - FIXED_SIDE) / 2)
 
 
 # LEVEL SHIFTERS AND DECODER
