@@ -200,7 +200,7 @@ SELB_Y = 7.6
 SEGMENTS = [  # cap side, switch width, switch fingers
     (6.85, 12.0, 4), (6.37, 10.4, 4), (5.79, 8.6, 4), (5.31, 7.2, 2),
     (4.85, 6.0, 2), (4.51, 5.2, 2), (4.21, 4.6, 2)]
-FIXED_SIDE = 7.54
+FIXED_SIDE = 7.0
 BANK_TOP = 8 * ROW
 CORE = -57.8
 LEFT = -31.0

@@ -49,6 +49,10 @@ xq_st stail vbn e_st vss npn13G2 Nx=4 selft=0
 xr_st e_st vss vss rppd w=4u l=4u
 
 * WIRE LOADS
+cw_ckp ckp vss 5f        ; 50 um from the driving stage's pins, the same on the dummy side
+cw_ckn ckn vss 5f
+cw_dckp dckp vss 5f
+cw_dckn dckn vss 5f
 cw_ckfp ckfp vss 6f      ; 30 um to both latches
 cw_ckfn ckfn vss 6f
 cw_dckfp dckfp vss 6f

@@ -220,12 +220,12 @@ xmbqn6 plate_qn6 en6 vss vss sg13_hv_nmos w=4.6u l=0.45u ng=2 ad=0.874p as=1.564
 xmuqn6 plate_qn6 en6 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * FIXED NODE CAPACITANCE
-* 86.5 fF a node sets the top band, with the divider and buffer inputs adding about 40 fF. The
-* feedback counter stops near 5.2 GHz of ring rate at ss, -40 C and 1.14 V, so band 7 is held to
-* about 4.6 GHz there, while the slow corner keeps it above 3.2 GHz.
-xcfip i_p vss cap_cmim w=7.54u l=7.54u      $ 86.5 fF
-xcfin i_n vss cap_cmim w=7.54u l=7.54u
-xcfqp q_p vss cap_cmim w=7.54u l=7.54u
-xcfqn q_n vss cap_cmim w=7.54u l=7.54u
+* 74.8 fF a node sets the top band, with about 25 fF of drawn wiring and 25 fF of divider and buffer
+* inputs and their wire. The feedback counter stops near 5.2 GHz of ring rate at ss, -40 C and
+* 1.14 V, so band 7 is held below that there, while the slow corner keeps it above 3.2 GHz.
+xcfip i_p vss cap_cmim w=7.0u l=7.0u      $ 74.8 fF
+xcfin i_n vss cap_cmim w=7.0u l=7.0u
+xcfqp q_p vss cap_cmim w=7.0u l=7.0u
+xcfqn q_n vss cap_cmim w=7.0u l=7.0u
 
 .ends
