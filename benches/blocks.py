@@ -333,25 +333,15 @@ def divider_delay(where, vcm, band, vd):
 
     # SECOND DIVIDER TO FB
     clock = 2 * period
-    width = clock / 2 - ramp
-    body = bias_lines() + reference_loads("ib_cp", "ib_cm", "ib_vco")
-    for name, start, levels in (("ckp", 0.0, (low, high)), ("ckn", 0.0, (high, low)),
-                                ("dckp", clock / 4, (low, high)), ("dckn", clock / 4, (high, low))):
-        body += (f"v{name} {name}_source 0 pulse({levels[0]:.4f} {levels[1]:.4f} {start:.4e} {ramp:.4e} {ramp:.4e} "
-                 f"{width:.4e} {clock:.4e})\nr{name} {name}_source {name} 430\n")
-    for bit in range(3):
-        body += logic_level(f"mod{bit}", f"mod{bit}", (N_TARGET // 4 - 4) >> bit & 1)
-    body += "xdiv2 vdda 0 vbn ckp ckn dckp dckn d2_i_p d2_i_n d2_q_p d2_q_n cml_divider\n"
-    body += "xshift vdda vddd 0 vbn d2_i_p d2_i_n count_clk level_shifter\n"
-    body += "xcount vddd 0 count_clk mod0 mod1 mod2 fb tspc_counter\ncfb_load fb 0 5f\n"
+    body = count_circuit(low, high, ramp)
     signals = ["v(ckp)", "v(ckn)", "v(d2_i_p)", "v(d2_i_n)", "v(count_clk)", "v(fb)"]
     table = where["dir"] / "divider_count.txt"
     # one fb edge falls in any 10 ns after the level shifter has settled
     run, settled = 6e-9 + 1.1 * N_TARGET * period, 6e-9
 
     step = min(clock / 40, CML_STEP)
-    deck = supplies() + body + "\n".join([".control", "set num_threads=1", f"save {' '.join(signals)}",
-                                         f"tran {step:.4e} {run:.4e} 0 {step:.4e}", *wrdata(table, signals), ".endc"])
+    deck = body + "\n".join([".control", "set num_threads=1", f"save {' '.join(signals)}",
+                              f"tran {step:.4e} {run:.4e} 0 {step:.4e}", *wrdata(table, signals), ".endc"])
     _, cpu["count"] = ngspice(where, "divider_count", deck)
     data = read_table(table, signals)
     time = data["scale"]
@@ -370,6 +360,24 @@ def divider_delay(where, vcm, band, vd):
     except ValueError as problem:
         raise RunFailed(f"divider_count: {problem}") from None
     return float(np.median(ring_part) + np.median(count_part)), cpu
+
+
+def count_circuit(low, high, ramp):
+    """The second divider, the level shifter and the counter on the bias cell, clocked at the 3.2 GHz ring
+    rate by sources with the first divider's levels and edge behind its 430 Ohm load."""
+    clock = 2 / F_TARGET
+    width = clock / 2 - ramp
+    body = supplies() + bias_lines() + reference_loads("ib_cp", "ib_cm", "ib_vco")
+    for name, start, levels in (("ckp", 0.0, (low, high)), ("ckn", 0.0, (high, low)),
+                                ("dckp", clock / 4, (low, high)), ("dckn", clock / 4, (high, low))):
+        body += (f"v{name} {name}_source 0 pulse({levels[0]:.4f} {levels[1]:.4f} {start:.4e} {ramp:.4e} {ramp:.4e} "
+                 f"{width:.4e} {clock:.4e})\nr{name} {name}_source {name} 430\n")
+    for bit in range(3):
+        body += logic_level(f"mod{bit}", f"mod{bit}", (N_TARGET // 4 - 4) >> bit & 1)
+    body += "xdiv2 vdda 0 vbn ckp ckn dckp dckn d2_i_p d2_i_n d2_q_p d2_q_n cml_divider\n"
+    body += "xshift vdda vddd 0 vbn d2_i_p d2_i_n count_clk level_shifter\n"
+    body += "xcount vddd 0 count_clk mod0 mod1 mod2 fb tspc_counter\ncfb_load fb 0 5f\n"
+    return body
 
 
 # PUMP
