@@ -10,6 +10,11 @@ xlsn1 pdb_hv pd vss vss sg13_hv_nmos w=8u l=0.45u ad=4.8p as=4.8p pd=17.2u ps=17
 xlsn2 pd_hv pdb_lv vss vss sg13_hv_nmos w=8u l=0.45u ad=4.8p as=4.8p pd=17.2u ps=17.2u  ; as xlsn1
 xlsp1 pdb_hv pd_hv vdda vdda sg13_hv_pmos w=0.5u l=0.9u ad=0.3p as=0.3p pd=2.2u ps=2.2u  ; latch, about 10 uA, so that no leakage path can hold the cell in power-down
 xlsp2 pd_hv pdb_hv vdda vdda sg13_hv_pmos w=0.5u l=0.9u ad=0.3p as=0.3p pd=2.2u ps=2.2u  ; as xlsp1
+* The core's pmos power-down switches are driven by this inverter rather than by the latch. Gmin stepping
+* from nothing held the latch output pdb_hv, behind its 10 uA pmos, near 1 V down to a few uS, which left the
+* core half off and ended at a turning point in decks that load the outputs with the pump, filter and ring.
+xsbp pdb_sw pd_hv vdda vdda sg13_hv_pmos w=2u l=0.45u ad=1.2p as=1.2p pd=5.2u ps=5.2u  ; strong, so no node conductance holds the switches on
+xsbn pdb_sw pd_hv vss vss sg13_hv_nmos w=1u l=0.45u ad=0.6p as=0.6p pd=3.2u ps=3.2u
 
 * BANDGAP CORE
 * Every core pmos is the 10 uA unit with W/L 2, which leaves headroom at -40 C and vdda 2.375 V.
@@ -43,8 +48,8 @@ xmsw start pdb_lv vss vss sg13_hv_nmos w=0.5u l=10u ad=0.3p as=0.3p pd=2.2u ps=2
 xmsi amp_out start vdda vdda sg13_hv_pmos w=1u l=4u ad=0.6p as=0.6p pd=3.2u ps=3.2u  ; long to limit the overshoot after release
 
 * CORE POWER-DOWN
-xmpx start pdb_hv vdda vdda sg13_hv_pmos w=1u l=0.45u ad=0.6p as=0.6p pd=3.2u ps=3.2u  ; switch
-xmpy core_gate pdb_hv vdda vdda sg13_hv_pmos w=1u l=0.45u ad=0.6p as=0.6p pd=3.2u ps=3.2u  ; switch
+xmpx start pdb_sw vdda vdda sg13_hv_pmos w=1u l=0.45u ad=0.6p as=0.6p pd=3.2u ps=3.2u  ; switch
+xmpy core_gate pdb_sw vdda vdda sg13_hv_pmos w=1u l=0.45u ad=0.6p as=0.6p pd=3.2u ps=3.2u  ; switch
 xmny amp_out pd_hv vss vss sg13_hv_nmos w=1u l=0.45u ad=0.6p as=0.6p pd=3.2u ps=3.2u  ; switch
 
 * NMOS BIAS LINE
@@ -60,7 +65,7 @@ xmp6 vtoi_mirror vtoi_mirror vdda vdda sg13_hv_pmos w=2u l=2u ad=1.2p as=1.2p pd
 xmp7 vtoi_gate vtoi_mirror vdda vdda sg13_hv_pmos w=2u l=2u ad=1.2p as=1.2p pd=5.2u ps=5.2u  ; as xmp6
 xcvi vtoi_gate vdda cap_cmim w=26u l=26u  ; 1 pF dominant pole, slews 1.2 V in 0.2 us after release
 xmpv vpre_hi vtoi_gate vdda vdda sg13_hv_pmos w=4u l=2u m=10 ad=2.4p as=2.4p pd=9.2u ps=9.2u  ; ten units, 100 uA ladder current
-xmpz vtoi_gate pdb_hv vdda vdda sg13_hv_pmos w=1u l=0.45u ad=0.6p as=0.6p pd=3.2u ps=3.2u  ; power-down switch
+xmpz vtoi_gate pdb_sw vdda vdda sg13_hv_pmos w=1u l=0.45u ad=0.6p as=0.6p pd=3.2u ps=3.2u  ; power-down switch
 
 * REFERENCE CURRENT SINKS
 * Degeneration of 0.3 V on rppd keeps each sink within 1% from 0.8 V to vdda - 0.3 V at the port.
