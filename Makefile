@@ -19,7 +19,7 @@ $(BIN)/.done: requirements.txt
 # transistor loop at the typical corner: each stage as it starts, then its figures; status 0 when it locks
 LOOP_RUN := build/signoff/lunaquad.sim.loop/spec/loop/typical
 LOOP_FIGURES := locked logic_locked spe_ps spur_dbc cmfb_on_ns power_mw model_error_pct cpu_s
-loop: setup
+loop: setup layout
 	@rm -rf $(LOOP_RUN)
 	@mkdir -p build
 	@signoff sim $(CONFIG) loop --corner typical > build/loop_sim.txt 2>&1 & run=$$!; \
@@ -30,14 +30,16 @@ loop: setup
 	grep -qx 'locked = 1' $(LOOP_RUN)/command.log && [ $$status -eq 0 ]
 
 # the whole transistor loop for 1.5 us at typical, after the model bench (about 77 CPU minutes for the loop alone in the stock ngspice)
-loop-whole: setup
+loop-whole: setup layout
 	signoff sim $(CONFIG) loop_whole --corner typical
 
 pytest: setup
 	$(BIN)/python -m pytest -q tests
 
-signoff: setup
-	signoff run $(CONFIG)
+# every configuration in signoff/, each run whole, after the drawn blocks' GDS is written
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+signoff: setup layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: pytest rtl signoff
 
@@ -72,18 +74,18 @@ logic:
 # operating points of every deck with an npn13G2 replica at the ends of every range, outside CI; writes its
 # table into doc/crossings.md and ends with status 1 when a point does not converge
 .PHONY: bias-grid
-bias-grid: setup
+bias-grid: setup layout
 	$(BIN)/python scripts/bias_grid.py --jobs 4
 
 # the loop bench at typical over fixed-seed mismatch samples 1 to 4, outside CI; writes its table into
 # doc/crossings.md and ends with status 1 when a sample does not lock
 .PHONY: loop-mismatch
-loop-mismatch: setup
+loop-mismatch: setup layout
 	$(BIN)/python scripts/loop_mismatch.py --samples 4
 
 # each block's shortest deck at the crossings of crossings/corners.toml, outside CI; writes doc/crossings_table.md
 .PHONY: crossings
-crossings: setup
+crossings: setup layout
 	$(BIN)/python scripts/crossings.py --jobs 4
 
 # drawn ring: the klayout.db script writes build/layout/ring_vco.gds, and its picture goes to plots/
