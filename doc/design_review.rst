@@ -324,8 +324,12 @@ Figures below are from the schematic, each from the run named beside it.
      - Once the ring is drawn, the ``band_segment_width`` fault patches a schematic that no row
        simulates.
      - serious
-     - For release 0.3, which draws the ring. Nothing is drawn in this release, so the fault still
-       reaches the ``ring`` deck (band overlap −5.1% at typical with the fault, 23.0% without).
+     - The ring is drawn in release 0.3 and every bench simulates its extraction, so the fault moved to
+       the bias cell, which stays a schematic: the tail replica's emitter resistor drawn at twice its
+       length (``tests/faults/tail_replica_resistor.patch``). On the schematic ring it gave a band
+       overlap of −19.0% at typical, against 23.0% without it in the CI run of b359a39 (``signoff sim
+       signoff/lunaquad.toml ring --corner typical`` on a patched copy, 25 December). The
+       ``filter_r1_half`` fault still moves a model row.
      - Faults in CI.
 
 Review of release 0.2.1, first landing

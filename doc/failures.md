@@ -237,3 +237,18 @@ Each note gives what failed, its cause and its fix. The block notes were met whi
 - Even a start that held left the deck at 19.5 to 20.8 CPU minutes, because each band ran to its first fb edge and then through about three and a half feedback periods (the low end, a settling period after the control step, and the high end).
 - Fix: every band end is now its own transient from state 6, which is static with the clock at either level (both of its set bits stay set at the next count) and gives the first fb edge two counter clocks after the ring starts (6.3 ns in band 0 at typical). Every stage node of the counter is set in the start state, so the operating point has no choice to make. Each transient runs to the first fb edge, through one feedback period, and 1.3 ring periods on, past the 33rd ring edge. The step cap went from 4 to 5 ps. A first version at 4 ps took 16.6 CPU minutes at typical.
 - `signoff sim signoff/lunaquad.toml chain --corner C` on the schematic (25 December, three runs at a time beside two other workers' runs): count_ok 1 at every corner, in 10.6 (typical), 11.8 (slow), 13.4 (fast), 10.8 (`slow_fast_rc`) and 9.2 (`fast_hot`) CPU minutes. At `slow_cold_fast_rc` (`crossings/lunaquad.toml`) it counted 32 at both ends of every band, up to 4.669 GHz, in 13.7 CPU minutes. No run stopped on an ngspice error.
+
+## ring_vco layout
+
+- A standard cell placed with `pya.DTrans(40, 0)` landed at the origin on top of an npn13G2, because KLayout reads two integers as rotation and mirror. Cells are now placed with `DTrans(DVector(x, y))`.
+- Act.b: the Activ rings of a four-emitter tail and its one-emitter steered tail stood 0.15 µm apart. Rings must merge or stand 0.21 µm apart, so the steered tail moved by 0.1 µm.
+- pSD.b, EXTB.c and CntB: substrate taps sat under rppd heads, and the npn pSD regions stood 0.14 to 0.19 µm apart. The taps moved clear of the resistors, and the core rows are spaced so that the pSD regions merge or stand 0.31 µm apart.
+- NW.e1: an ntap1 inside ThickGateOx needs 0.62 µm of NWell around it, so the control block's well was widened.
+- Pin centres taken from the kit cells' pin boxes are off the 5 nm grid, which put vias off grid. The access points are snapped.
+- V3.b1 and V4.b1: a 4 by 4 via stack at the Metal3 to TopMetal1 transition needs wider spacing. It is two cuts wide.
+- M2.d: the Metal2 pads at the degeneration resistor's contacts were 0.138 µm². They are 0.4 µm wide.
+- A vss strap ended below the top channel shield, so the shield floated. LVS passes a net with no devices, and only the extraction showed it, as an unnamed net with 1.8 fF to q_p. The strap was extended.
+- The first wiring gave 29.5 fF a ring node and 3.6 to 5.5 fF a plate, and the drawn ring alone reached only 2.92 GHz at `slow` (`ring_alone`, limit 3.2 GHz). A bank cell redrawn around its switch, equal channel tracks with base risers on Metal2, and the bank moved above the core brought the wiring to 25.1 fF a node and 2.7 to 4.7 fF a plate, and `slow` to 3.087 GHz. The TopMetal1 shields between the node columns cost about 3.6 fF a node, mostly to the capacitors' top plates, but without them i_n and q_n couple 1.1 fF one-sided.
+- Fix: the fixed node capacitors went from 7.54 to 7.0 µm (86.5 to 74.8 fF), giving way to the drawn wiring. `ring_alone` then gives 3.331 GHz at `slow` (`signoff run signoff/ring_vco.toml`, 25 December), within 1.3% of the schematic with its old wire estimates in the same deck.
+- With base risers on Metal3 beside the Metal3 node lines, the complement coupling was unequal (1.68 fF for I, 2.15 fF for Q) with a one-sided 0.6 fF from I to Q. On Metal2 it is 1.38 and 1.47 fF, and at most 0.37 fF between an I and a Q node.
+- The clock buffer's input capacitance is 20.4 fF small-signal but 18.2 fF over the ring's swing, because the pair's Miller gain is lower across a full swing. `ring_alone` uses the large-signal value.
