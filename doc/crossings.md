@@ -102,7 +102,9 @@ run at the crossings in this release.
 <!-- bias-grid start -->
 ## Bias operating point at the range ends
 
-Schematic operating points from `make bias-grid` on commit 29283dc. Each point is solved from nothing at one end of every range (process, supplies, temperature, resistor, capacitor and HBT corner), with the bias in its running state (vbg from 0.95 to 1.15 V) where the deck holds it. A point counts as failed on any ngspice error.
+Operating points from `scripts/bias_grid.py` (`make bias-grid`) on commit 47bae01. Each deck is built from the header and netlist that `signoff sim` hands its bench, so a drawn block enters with its extracted netlist. Each point is solved from nothing by one `op` with the signed `[spice]` options, at one end of every range (process, supplies, temperature, resistor, capacitor and HBT corner), under the header that signoff writes for that corner. Where the deck holds the bias cell running, vbg must lie from 0.95 to 1.15 V. A point counts as failed on any ngspice error.
+
+The model and loop decks are built by the benches' own code at the typical lock point (vcm 1.45 V, vd -0.04 V, band 6, code 7), each in the state of its first analysis. At the operating point `divider_ring` stands for the loop bench's `ring_start` and `ring_settled` too, `settling_start` for `settling`, and `loop_start` for the check and the whole loop. The `pump`, `cmfb` and `pfd` block decks hold ideal stand-ins for the bias cell, and `bias_settle` starts in power-down.
 
 | Deck | Points | Converged | Through transient op | Failed |
 |---|---|---|---|---|
@@ -116,7 +118,24 @@ Schematic operating points from `make bias-grid` on commit 29283dc. Each point i
 | `divider` | 240 | 240 | 0 | none |
 | `chain` | 240 | 240 | 0 | none |
 | `buffer` | 240 | 240 | 0 | none |
-| `loop` | 240 | 240 | 0 | none |
+| `pump` | 240 | 240 | 0 | none |
+| `cmfb` | 240 | 240 | 236 | none |
+| `pfd` | 240 | 240 | 0 | none |
+| `bias_op` | 240 | 240 | 0 | none |
+| `bias_settle` | 240 | 240 | 0 | none |
+| `ring_lower` | 240 | 240 | 0 | none |
+| `ring_upper` | 240 | 240 | 0 | none |
+| `filter_ac` | 240 | 240 | 0 | none |
+| `cmfb_sweep` | 240 | 240 | 0 | none |
+| `presets` | 240 | 240 | 0 | none |
+| `pump_codes` | 240 | 240 | 0 | none |
+| `pfd_pump` | 240 | 240 | 0 | none |
+| `divider_ring` | 240 | 240 | 0 | none |
+| `divider_count` | 240 | 240 | 0 | none |
+| `settling_start` | 240 | 236 | 0 | `sf_2.625_125_res-wcs_cap-wcs_hbt-wcs`, `sf_2.625_125_res-wcs_cap-wcs_hbt-bcs`, `sf_2.625_125_res-wcs_cap-bcs_hbt-wcs`, `sf_2.625_125_res-wcs_cap-bcs_hbt-bcs` |
+| `loop_start` | 240 | 240 | 0 | none |
+
+6240 points over 26 decks, 6236 converged, on schematic netlists: 133.5 CPU minutes on 3 jobs, 45.5 minutes.
 <!-- bias-grid end -->
 
 <!-- loop-mismatch start -->
