@@ -396,3 +396,49 @@ transistor PFD with pump was measured near lock (M1, P1, G1, W5b).
        and the disturbance of a turn-on at each corner.
      - ``model`` figures ``cmfb_interval_us`` and ``cmfb_disturb_ps``.
 
+
+Review of release 0.2.1, second part
+------------------------------------
+
+Release 0.2.1 as landed was run from a clean clone and at two skew crossings that no signed corner
+names (H1 to H3). Each was mended before the ring was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - At sf, 125 °C, 2.375 V and 1.14 V, wcs resistors, bcs capacitors and HBTs, the ``loop`` bench
+       stopped in its model part's ``presets`` deck (gmin and source stepping failed, then the transient
+       operating point in ``xbias.xqa``). The grid covered none of the model and loop benches' decks.
+     - serious
+     - The grid runs every deck that carries the bias cell (26 decks, the model and loop benches' among
+       them) on the header and netlist that signoff hands each bench. The core's pmos power-down switches
+       were gated by a latch node that only a weak pmos holds up, so the node conductance of gmin stepping
+       held the core half off. An inverter on ``pd_hv`` now drives them (``doc/failures.md``, bias cell
+       power-down switches). The settling deck's KLU still warns of a singular matrix at four range ends
+       whose operating point converges (``review_h1_grid`` in ``signoff/pending``).
+     - ``scripts/bias_grid.py`` on 47bae01: 6236 of 6240 points. ``loop`` at ``sf_hot_mixed_rc``
+       (``crossings/lunaquad.toml``) locked on cbaba75. Neither was run again on the extracted ring.
+   * - H2
+     - ``plots/tuning_curves.png`` showed the ``band_segment_width`` fault's ring, because the plot
+       script took the newest ring log under ``build/signoff``, which after a whole run is a fault's rerun.
+     - serious
+     - ``scripts/plots.py`` reads the spec folder of the one run that ``make plots RUN=... LABEL=...``
+       names and refuses a fault's folder, and every title names its run, the model plots included,
+       which now draw that run's own typical fit.
+     - ``tests/test_plots.py`` (a fault's folder refused, a missing or short ring log fails).
+   * - H3
+     - The ``chain`` deck took 28.2 CPU minutes at typical against 13: its start state was not static
+       with the counter clock high, and each band ran about three and a half feedback periods.
+     - serious
+     - Each band end is its own transient from state 6, which is static with the clock at either level,
+       and runs one counted feedback period, at a 5 ps step cap (``doc/failures.md``, cost of the chain
+       deck).
+     - ``signoff sim`` of ``chain`` at the five corners on the schematic ring: 9.2 to 13.4 CPU minutes,
+       count_ok 1. CI time table in the README for the extracted ring.

@@ -252,3 +252,11 @@ Each note gives what failed, its cause and its fix. The block notes were met whi
 - Fix: the fixed node capacitors went from 7.54 to 7.0 µm (86.5 to 74.8 fF), giving way to the drawn wiring. `ring_alone` then gives 3.331 GHz at `slow` (`signoff run signoff/ring_vco.toml`, 25 December), within 1.3% of the schematic with its old wire estimates in the same deck.
 - With base risers on Metal3 beside the Metal3 node lines, the complement coupling was unequal (1.68 fF for I, 2.15 fF for Q) with a one-sided 0.6 fF from I to Q. On Metal2 it is 1.38 and 1.47 fF, and at most 0.37 fF between an I and a Q node.
 - The clock buffer's input capacitance is 20.4 fF small-signal but 18.2 fF over the ring's swing, because the pair's Miller gain is lower across a full swing. `ring_alone` uses the large-signal value.
+
+## Bias cell power-down switches
+
+- At sf, 125 °C, 2.375 V and 1.14 V with wcs resistors and bcs capacitors and HBTs (`sf_hot_mixed_rc` in `crossings/corners.toml`), the model part of the `loop` bench stopped in its `presets` deck: gmin stepping met a turning point at 4.57 µS, source stepping failed, and the transient operating point stopped in `xbias.xqa`. The grid over every deck that carries the bias cell found the deck failing at 10 of 240 range ends. Bias, pump and filter converged there, and so did bias, filter and the ring's control stage; only all three loads together failed.
+- Cause: the core's three pmos power-down switches (xmpx, xmpy, xmpz) took their gate from `pdb_hv`, the power-down level shifter's latch node, which only a weak pmos of about 10 µA holds up. The node conductance of gmin stepping held it near 1 V instead of vdda down to a few µS (0.97 V at 4.6 µS, with vbg at 0.38 V), so the switches held the core, its start-up and the V-to-I half off, and with enough load on the bias outputs that state ran into a turning point. ngspice names `xbias.xqa`, which is not the device at fault.
+- Fix: an inverter on `pd_hv` (hv pmos 2/0.45 µm, hv nmos 1/0.45 µm) drives a new node `pdb_sw`, which gates the three switches. `pd_hv` is pulled low by an 8 µm nmos in the running state, so the switches stay off at any node conductance the solver passes through (`pdb_sw` 2.22 V and vbg 0.80 V at 4.6 µS). Power-down is unchanged, and its current rises from 28.7 to 30.2 nA at typical. Every block bench at typical gave the same figures as before (`bias`, `pump`, `cmfb`, `pfd`, `model`; hand `signoff sim` runs on 47bae01).
+- After the fix the grid converged at 6236 of 6240 points over 26 decks (`scripts/bias_grid.py --jobs 3` on 47bae01, 133.5 CPU minutes, 45.5 minutes wall). The four left are the settling deck at sf, 2.625 V, 125 °C with wcs resistors, where the operating point converges but KLU, which that deck alone uses, gives a singular-matrix warning in one rejected gmin step. On the default solver the same deck is clean, and neither of two changes to the pump's preset sinks cleared the warning (it moved to another device each time).
+- The `loop` bench at `sf_hot_mixed_rc` then locked: SPE 23.1 ps, spur −81.1 dBc, no CMFB conduction after lock, 38.4 mW, model error 5.4%, 1248 CPU s (`signoff sim crossings/lunaquad.toml loop --corner sf_hot_mixed_rc` on cbaba75, schematic ring).
