@@ -145,9 +145,12 @@ let vline = 0.3
 
 * BAND ENDS
 * Each band end is its own transient from the static start, at vd = -0.6 V and then +0.6 V. It runs
-* to the first fb edge, through one fb period and on to the 33rd ring edge after that first edge.
-* A chain that stops counting runs to tlimit and fails its end.
+* to the first fb edge after tsettle, through one fb period and on to the 33rd ring edge after that
+* edge. In the first 3 ns the ring and dividers are still reaching their running swing, and at the
+* top band at ss, -40 C the counter missed one narrow clock there. A chain that stops counting runs
+* to tlimit and fails its end.
 let tlimit = 100e-9
+let tsettle = 3.5e-9
 let point = 2*start_band
 while point < 16
   let band = floor(point/2)
@@ -176,10 +179,25 @@ while point < 16
   end
 
   delete all
-  stop when v(fb) > $&vhigh
+  stop when time > $&tsettle
   tran $&tstep $&tlimit
   let tnow = time[length(time)-1]
   let running = tnow lt tlimit
+  let fbnow = v(fb)[length(time)-1]
+  if running*(fbnow gt vhalf)
+    delete all
+    stop when v(fb) < $&vlow
+    resume
+    let tnow = time[length(time)-1]
+    let running = tnow lt tlimit
+  end
+  if running
+    delete all
+    stop when v(fb) > $&vhigh
+    resume
+    let tnow = time[length(time)-1]
+    let running = tnow lt tlimit
+  end
   let tfirst = tnow
   if running
     delete all
@@ -210,12 +228,12 @@ while point < 16
   let a32 = 0
   let a33 = 0
   let vring = v(i_p) - v(i_n)
-  meas tran e1 when v(fb)=$&vhalf rise=1
-  meas tran e2 when v(fb)=$&vhalf rise=2
+  meas tran e1 when v(fb)=$&vhalf rise=1 td=$&tsettle
+  meas tran e2 when v(fb)=$&vhalf rise=2 td=$&tsettle
   meas tran a1 when vring=0 rise=1 td=$&e1
   meas tran a32 when vring=0 rise=32 td=$&e1
   meas tran a33 when vring=0 rise=33 td=$&e1
-  let found = (e1 gt 0)*(e2 gt e1)*(a1 gt e1)*(a32 gt a1)*(a33 gt a32)
+  let found = (e1 gt tsettle)*(e2 gt e1)*(a1 gt e1)*(a32 gt a1)*(a33 gt a32)
 
 * Ring edges are counted in a window as long as the fb period that starts half a ring period
 * before the first ring edge after fb. Its ends then sit between ring edges, so a chain delay

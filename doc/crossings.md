@@ -99,6 +99,32 @@ stopped on its first point (vcm = 0.6 V). `make bias-grid` now solves that deck'
 at all three common modes, but the sweep itself was not run again. The `divider` and `loop` decks were not
 run at the crossings in this release.
 
+## The drawn ring
+
+Every bench now simulates the drawn ring's capacitance-only extraction, about 25 fF of wiring a ring
+node, with the fixed node capacitors cut from 86.5 to 74.8 fF. The extracted figures below are hand
+`signoff sim signoff/lunaquad.toml BENCH --corner C` runs of 25 December (`ring` on cb75390, `loop` on
+9383e59, the same circuits as the commit that CI ran), beside the schematic's from the clean-clone CI run
+of b359a39. Kvco is the `loop` bench's at 3.2 GHz in the band that its calibration chose.
+
+| Corner | fmin (GHz), extracted / schematic | fmax (GHz) | Least overlap (%) | Kvco (MHz/V) | Band |
+|---|---|---|---|---|---|
+| typical | 0.977 / 0.992 | 4.034 / 4.115 | 24.7 / 23.0 | 638 / 636 | 6 / 6 |
+| slow | 0.909 / 0.920 | 3.343 / 3.390 | 22.9 / 21.5 | 484 / 488 | 7 / 7 |
+| fast | 1.094 / 1.115 | 4.852 / 4.989 | 28.1 / 26.3 | 733 / 728 | 5 / 5 |
+| `slow_fast_rc` | 1.323 / 1.350 | 4.247 / 4.384 | 27.5 / 25.7 | 589 / 606 | 5 / 4 |
+| `fast_hot` | 1.265 / 1.290 | 4.594 / 4.736 | 26.8 / 24.9 | 663 / 696 | 5 / 4 |
+
+The drawn ring alone (`ring_alone`, top band, control at +0.6 V, the divider and buffer inputs as their
+measured capacitance and 5 fF of wire a port) reaches 3.977, 3.331, 4.731, 4.234 and 4.507 GHz at the
+five corners (`signoff run signoff/ring_vco.toml`, 25 December).
+
+On the extracted ring the `chain` deck first read 0 at `slow_cold_fast_rc`. Band 7's upper end, at
+4.530 GHz, gave 36.2 ring cycles in its first fb period: the counter missed one narrow clock 2.8 ns after
+the ring started, while the ring and dividers were still reaching their running swing, and a 30 ns hand
+run of the same point counted 32 in each of the three periods after it. Each band end now counts the
+first fb period that starts after 3.5 ns.
+
 <!-- bias-grid start -->
 ## Bias operating point at the range ends
 
