@@ -123,7 +123,10 @@ On the extracted ring the `chain` deck first read 0 at `slow_cold_fast_rc`. Band
 4.530 GHz, gave 36.2 ring cycles in its first fb period: the counter missed one narrow clock 2.8 ns after
 the ring started, while the ring and dividers were still reaching their running swing, and a 30 ns hand
 run of the same point counted 32 in each of the three periods after it. Each band end now counts the
-first fb period that starts after 3.5 ns.
+first fb period that starts after 3.5 ns. With that, on a4809d7, the deck counted 32 at both ends of
+every band at the five corners and at `slow_cold_fast_rc`, where band 7 reaches 4.529 GHz against
+4.669 GHz on the schematic (`signoff sim crossings/lunaquad.toml chain --corner slow_cold_fast_rc`, 20.8
+CPU minutes with eight runs sharing the eight cores).
 
 <!-- bias-grid start -->
 ## Bias operating point at the range ends

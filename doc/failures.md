@@ -260,3 +260,4 @@ Each note gives what failed, its cause and its fix. The block notes were met whi
 - Fix: an inverter on `pd_hv` (hv pmos 2/0.45 µm, hv nmos 1/0.45 µm) drives a new node `pdb_sw`, which gates the three switches. `pd_hv` is pulled low by an 8 µm nmos in the running state, so the switches stay off at any node conductance the solver passes through (`pdb_sw` 2.22 V and vbg 0.80 V at 4.6 µS). Power-down is unchanged, and its current rises from 28.7 to 30.2 nA at typical. Every block bench at typical gave the same figures as before (`bias`, `pump`, `cmfb`, `pfd`, `model`; hand `signoff sim` runs on 47bae01).
 - After the fix the grid converged at 6236 of 6240 points over 26 decks (`scripts/bias_grid.py --jobs 3` on 47bae01, 133.5 CPU minutes, 45.5 minutes wall). The four left are the settling deck at sf, 2.625 V, 125 °C with wcs resistors, where the operating point converges but KLU, which that deck alone uses, gives a singular-matrix warning in one rejected gmin step. On the default solver the same deck is clean, and neither of two changes to the pump's preset sinks cleared the warning (it moved to another device each time).
 - The `loop` bench at `sf_hot_mixed_rc` then locked: SPE 23.1 ps, spur −81.1 dBc, no CMFB conduction after lock, 38.4 mW, model error 5.4%, 1248 CPU s (`signoff sim crossings/lunaquad.toml loop --corner sf_hot_mixed_rc` on cbaba75, schematic ring).
+- On the drawn ring the deck read 0 at `slow_cold_fast_rc`: band 7's upper end gave 36.2 ring cycles in its fb period. In a trace the counter held state 0 through the clock edge 2.85 ns after start, whose low phase was narrow while the ring and dividers were still reaching their running swing, and a 30 ns hand run of the same point counted 32 in each later period. Each band end now counts the first fb period that starts after 3.5 ns, which costs one more period at the band ends above about 2.9 GHz. On a4809d7, with eight runs sharing the cores, the deck counted 32 everywhere in 17.0 (typical), 17.0 (slow), 20.3 (fast), 15.2 (`slow_fast_rc`) and 16.0 (`fast_hot`) CPU minutes, and in 20.8 at `slow_cold_fast_rc`.
