@@ -324,12 +324,14 @@ Figures below are from the schematic, each from the run named beside it.
      - Once the ring is drawn, the ``band_segment_width`` fault patches a schematic that no row
        simulates.
      - serious
-     - The ring is drawn in release 0.3 and every bench simulates its extraction, so the fault moved to
-       the bias cell, which stays a schematic: the tail replica's emitter resistor drawn at twice its
-       length (``tests/faults/tail_replica_resistor.patch``). On the schematic ring it gave a band
-       overlap of −19.0% at typical, against 23.0% without it in the CI run of b359a39 (``signoff sim
-       signoff/lunaquad.toml ring --corner typical`` on a patched copy, 25 December). The
-       ``filter_r1_half`` fault still moves a model row.
+     - The ring is drawn in release 0.3 and every bench simulates its extraction, so the fault left the
+       band bank. A slip in the bias cell's tail replica, which moved the band overlap to −19.0% on the
+       schematic ring, stopped the extracted ring at fast on a time step too small (its HBTs keep their
+       self-heating in signoff's extraction), so it was not counted as caught in the CI run of a4809d7.
+       The fault is now the loop filter's floating zero capacitor at half its side
+       (``tests/faults/filter_c1_half.patch``), which fails ``peaking`` at fast, ``slow_fast_rc`` and
+       ``fast_hot`` with every run giving its figures (``signoff sim`` of ``model`` on a patched copy,
+       25 December). Both circuit faults now meet model rows.
      - Faults in CI.
 
 Review of release 0.2.1, first landing

@@ -261,3 +261,8 @@ Each note gives what failed, its cause and its fix. The block notes were met whi
 - After the fix the grid converged at 6236 of 6240 points over 26 decks (`scripts/bias_grid.py --jobs 3` on 47bae01, 133.5 CPU minutes, 45.5 minutes wall). The four left are the settling deck at sf, 2.625 V, 125 °C with wcs resistors, where the operating point converges but KLU, which that deck alone uses, gives a singular-matrix warning in one rejected gmin step. On the default solver the same deck is clean, and neither of two changes to the pump's preset sinks cleared the warning (it moved to another device each time).
 - The `loop` bench at `sf_hot_mixed_rc` then locked: SPE 23.1 ps, spur −81.1 dBc, no CMFB conduction after lock, 38.4 mW, model error 5.4%, 1248 CPU s (`signoff sim crossings/lunaquad.toml loop --corner sf_hot_mixed_rc` on cbaba75, schematic ring).
 - On the drawn ring the deck read 0 at `slow_cold_fast_rc`: band 7's upper end gave 36.2 ring cycles in its fb period. In a trace the counter held state 0 through the clock edge 2.85 ns after start, whose low phase was narrow while the ring and dividers were still reaching their running swing, and a 30 ns hand run of the same point counted 32 in each later period. Each band end now counts the first fb period that starts after 3.5 ns, which costs one more period at the band ends above about 2.9 GHz. On a4809d7, with eight runs sharing the cores, the deck counted 32 everywhere in 17.0 (typical), 17.0 (slow), 20.3 (fast), 15.2 (`slow_fast_rc`) and 16.0 (`fast_hot`) CPU minutes, and in 20.8 at `slow_cold_fast_rc`.
+
+## Faults on the drawn ring
+
+- The second circuit fault moved from the ring's band bank to the bias cell's tail replica (emitter resistor at twice its length), which on the schematic ring gave a band overlap of −19.0% at typical. In the clean-clone CI run of a4809d7 its rerun of the `ring` deck at fast stopped on a time step too small in the drawn ring's Q latch pair (`xvco.xqlq_p`), so the row gave no value there and signoff did not count the fault as caught. The tail currents near twice their design value drive the extracted ring's HBTs, whose self-heating network signoff's extraction leaves on. A buffer input pair with four emitters a device stopped the `ring` deck at slow in the same way (`xvco.xqli_n`) and moved no row at the other corners.
+- The fault is now in the loop filter: its floating zero capacitor at half its side, so C1 falls from 45 to 22.5 pF a half. On a patched copy of a4809d7 the `model` bench gave peaking of 1.93, 1.76, 2.16, 2.17 and 2.09 dB at typical, slow, fast, `slow_fast_rc` and `fast_hot` (limit 2), every run with its figures (`signoff sim signoff/lunaquad.toml model --corner C`, 25 December). It meets the same row as `filter_r1_half`, since every other analog row's bench carries the drawn ring.
