@@ -295,10 +295,10 @@ moves the drawn ring's operating point stopped its extraction on a time step too
 
 | View | Status |
 |---|---|
-| Schematics of the ten blocks | every block simulated on its own deck at the five corners (the ring as drawn); the `bias`, `pfd` and `cmfb` decks and the ring also at the crossings, the `chain` deck at `slow_cold_fast_rc`; operating points from nothing at all 2640 range ends |
+| Schematics of the ten blocks | every block simulated on its own deck at the five corners (the ring as drawn); the `bias`, `pfd` and `cmfb` decks and the ring also at the crossings, the `chain` deck at `slow_cold_fast_rc`; operating points from nothing at 6236 of 6240 range ends over 26 decks (schematic ring) |
 | Logic (`lunaquad_control`) | written, synthesises with Yosys with no warning, self-checking bench and reset test pass |
 | Real-number model | written, fitted at each corner by the `model` bench |
-| Transistor loop | two-run form with the logic in d_cosim (settling run and transistor check), every deck run once; starts from nothing and locks at the five corners and under four mismatch samples at typical |
+| Transistor loop | two-run form with the logic in d_cosim (settling run and transistor check), every deck run once; starts from nothing and locks at the five corners and at `sf_hot_mixed_rc` on the drawn ring, and under four mismatch samples at typical on the schematic ring (not yet run on the drawn ring) |
 | Logic through OpenROAD, jitter bench and noise budget, quad bench | not built |
 | Layout | `ring_vco` drawn: DRC clean, LVS matched, capacitance-only extraction in every bench; the first divider not drawn |
 | Datasheet, integration notes, model drop-in | not written |
