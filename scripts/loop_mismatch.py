@@ -52,7 +52,8 @@ def sample_logs(folder):
 
 def table(results, commit):
     lines = ["## Whole loop under mismatch", "",
-             f"`make loop-mismatch` on {commit}: the `loop` bench at typical on the schematic, one fixed-seed "
+             f"`make loop-mismatch` on {commit}: the `loop` bench at typical on the netlist that `signoff sim` hands it "
+             "(the drawn ring extracted, the other blocks schematic), one fixed-seed "
              "mismatch sample a run, each deck of a sample drawing its own mismatch. `start_ring_ppm` is the whole "
              "loop's own ring against 3.2 GHz in the check's start run.", "",
              "| Sample | Start | locked | logic_locked | spe_ps | spur_dbc | cmfb_on_ns | model_error_pct | "
