@@ -331,7 +331,10 @@ Figures below are from the schematic, each from the run named beside it.
        The fault is now the loop filter's floating zero capacitor at half its side
        (``tests/faults/filter_c1_half.patch``), which fails ``peaking`` at fast, ``slow_fast_rc`` and
        ``fast_hot`` with every run giving its figures (``signoff sim`` of ``model`` on a patched copy,
-       25 December). Both circuit faults now meet model rows.
+       25 December). Both circuit faults now meet model rows. Two bias slips that lower the currents
+       moved no ring row (hand ``signoff sim`` of ``ring`` at typical and slow, and fast for the second):
+       the ring's control reference sink resistor at twice its length, and the tail replica's source
+       at half its units, which widened the band overlap to 47.7% and over (``review_b5_fault_row``).
      - Faults in CI.
 
 Review of release 0.2.1, first landing
