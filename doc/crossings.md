@@ -177,12 +177,12 @@ The model and loop decks are built by the benches' own code at the typical lock 
 <!-- loop-mismatch start -->
 ## Whole loop under mismatch
 
-`make loop-mismatch` on commit 29283dc (its working tree differed in documents only; 24 December, about 40 minutes beside a bias-grid run): the `loop` bench at typical on the schematic, one fixed-seed mismatch sample a run, each deck of a sample drawing its own mismatch. `start_ring_ppm` is the whole loop's own ring against 3.2 GHz in the check's start run.
+`make loop-mismatch` on the netlists of commit 18cb468 (started on 2b3854f with the table's wording changed, whose circuits and benches are the same; 25 December, beside a bias-grid run and hand `ring` runs, so the CPU figures are high): the `loop` bench at typical on the netlist that `signoff sim` hands it (the drawn ring extracted, the other blocks schematic), one fixed-seed mismatch sample a run, each deck of a sample drawing its own mismatch. `start_ring_ppm` is the whole loop's own ring against 3.2 GHz in the check's start run.
 
 | Sample | Start | locked | logic_locked | spe_ps | spur_dbc | cmfb_on_ns | model_error_pct | start_ring_ppm | drift_ps_cycle | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | solved | 1 | 1 | 16.4 | -88.1 | 0 | 6.9 | -251 | 1.82 | 36.4 |
-| 2 | solved | 1 | 1 | 22.1 | -82.3 | 0 | 5.6 | +39 | -0.54 | 36.4 |
-| 3 | solved | 1 | 1 | 23.2 | -80.8 | 0 | 8.6 | +252 | -2.16 | 36.7 |
-| 4 | solved | 1 | 1 | 0.6 | -87.6 | 0 | 5.6 | -362 | -1.32 | 36.8 |
+| 1 | solved | 1 | 1 | 13.4 | -83.3 | 0 | 7.1 | -823 | 9.63 | 40.2 |
+| 2 | solved | 1 | 1 | 17.5 | -89.6 | 0 | 3.2 | +151 | 5.32 | 40.4 |
+| 3 | solved | 1 | 1 | 35.8 | -81.0 | 0 | 12.8 | -459 | 10.47 | 40.4 |
+| 4 | solved | 1 | 1 | 23.4 | -78.9 | 0 | 8.1 | -397 | 12.21 | 40.3 |
 <!-- loop-mismatch end -->
