@@ -87,8 +87,10 @@ Outside the five corners (`doc/crossings.md`):
 - `make bias-grid` over the 26 decks that carry the bias cell solved 6236 of the 6240 range ends from
   nothing on 47bae01 (schematic ring, 133.5 CPU minutes); the four left are a KLU warning in the settling
   deck (Known issues).
-- `make loop-mismatch` was last run on 29283dc, before the bias fix and the drawing (samples 1 to 4 at
-  typical locked, SPE 0.6 to 23.2 ps, spur −80.8 to −88.1 dBc, model error 5.6 to 8.6%).
+- `make loop-mismatch` on the drawn ring (netlists of a624c2f, 25 December): samples 1 to 4 at typical
+  each started from nothing and locked, SPE 13.4 to 35.8 ps, spur −78.9 to −89.6 dBc, no CMFB conduction
+  after lock, model error 3.2 to 12.8% (table in `doc/crossings.md`). On 29283dc, with the schematic
+  ring, the same samples had given SPE 0.6 to 23.2 ps and a model error of 5.6 to 8.6%.
 
 `make loop` on a fresh clone (empty HOME, commit 4aa0910, beside other runs) set up the Python
 environment, printed its nine stages, and ended with status 0 after 38 minutes:
@@ -192,7 +194,7 @@ OPEN, since the open items in `signoff/pending` fail by design.
 | `make logic` | the `logic` bench by hand: Icarus reset test, Verilator bench around the model, d_cosim decks |
 | `make crossings` | each block's shortest deck at the crossings of `crossings/corners.toml`, outside CI |
 | `make bias-grid` | the operating point from nothing of every deck with an npn13G2 replica, the decks of the `model` and `loop` benches and the whole loop among them (26 decks), at the 240 ends of the ranges, on the netlists that signoff hands the benches, outside CI; writes its table into `doc/crossings.md` and ends with status 1 when a point fails |
-| `make loop-mismatch` | the `loop` bench at typical over fixed-seed mismatch samples 1 to 4, outside CI (about 35 CPU minutes a sample); writes its table into `doc/crossings.md` and ends with status 1 when a sample does not lock |
+| `make loop-mismatch` | the `loop` bench at typical over fixed-seed mismatch samples 1 to 4, outside CI (about 40 CPU minutes a sample on the drawn ring beside other runs); writes its table into `doc/crossings.md` and ends with status 1 when a sample does not lock |
 | `make plots RUN=... LABEL=...` | redraws the tuning, settling and model plots from the typical runs of the sign-off run in `RUN` (default `build/signoff/lunaquad`), with `LABEL` naming that run in every title; a fault's rerun folder is refused |
 | `make loop-whole` | the whole transistor loop for 1.5 µs at typical, after the model bench (not run in this release) |
 | `make behavioural` | the behavioural loop decks in `benches/behavioural/` (a design aid, never signed) |
@@ -298,7 +300,7 @@ moves the drawn ring's operating point stopped its extraction on a time step too
 | Schematics of the ten blocks | every block simulated on its own deck at the five corners (the ring as drawn); the `bias`, `pfd` and `cmfb` decks and the ring also at the crossings, the `chain` deck at `slow_cold_fast_rc`; operating points from nothing at 6236 of 6240 range ends over 26 decks (schematic ring) |
 | Logic (`lunaquad_control`) | written, synthesises with Yosys with no warning, self-checking bench and reset test pass |
 | Real-number model | written, fitted at each corner by the `model` bench |
-| Transistor loop | two-run form with the logic in d_cosim (settling run and transistor check), every deck run once; starts from nothing and locks at the five corners and at `sf_hot_mixed_rc` on the drawn ring, and under four mismatch samples at typical on the schematic ring (not yet run on the drawn ring) |
+| Transistor loop | two-run form with the logic in d_cosim (settling run and transistor check), every deck run once; starts from nothing and locks at the five corners and at `sf_hot_mixed_rc` on the drawn ring, and under four mismatch samples at typical on the drawn ring |
 | Logic through OpenROAD, jitter bench and noise budget, quad bench | not built |
 | Layout | `ring_vco` drawn: DRC clean, LVS matched, capacitance-only extraction in every bench; the first divider not drawn |
 | Datasheet, integration notes, model drop-in | not written |
@@ -325,8 +327,11 @@ moves the drawn ring's operating point stopped its extraction on a time step too
 - The benches are over the plan's CPU budgets in CI (`loop` up to 32.8 CPU minutes against 30, `chain`
   about 30 against 16, `model` up to 10.7 against 8) and the whole CI run over its 60 minutes, at 67.4
   (see CI time).
-- In the transistor check the phase drifts 3.3 to 8.1 ps a cycle on the drawn ring, against 0.70 to 1.18
-  on the schematic ring, while its counts and correction pass.
+- In the transistor check the phase drifts 3.3 to 8.1 ps a cycle on the drawn ring at the five corners
+  and 5.3 to 12.2 under the four mismatch samples, against 0.70 to 1.18 on the schematic ring, while its
+  counts and correction pass. Under mismatch the whole loop's ring starts 2.5 to 3.7% away from the ring
+  deck's at the same control, since each deck draws its own mismatch, and the check's start run is run
+  once more at a corrected control.
 - With the pump's sink kicks at 80 fF the CMFB stays off after lock at every corner, but the model gives
   a turn-on every 29 and 35 µs in a long lock at `slow_fast_rc` and `fast_hot`, each moving the output
   phase by under 0.001 ps. The trim also slows the pump's turn-on at code 0 to 353 to 379 ps at fast
