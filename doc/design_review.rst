@@ -429,7 +429,9 @@ names (H1 to H3). Each was mended before the ring was drawn.
        power-down switches). The settling deck's KLU still warns of a singular matrix at four range ends
        whose operating point converges (``review_h1_grid`` in ``signoff/pending``).
      - ``scripts/bias_grid.py`` on 47bae01: 6236 of 6240 points. ``loop`` at ``sf_hot_mixed_rc``
-       (``crossings/lunaquad.toml``) locked on cbaba75. Neither was run again on the extracted ring.
+       (``crossings/lunaquad.toml``) locked on cbaba75 and on the drawn ring on a4809d7. On the drawn
+       ring (netlists of dcd32a8) the grid again gave 6236 of 6240 at the same four ends, and ``make
+       loop-mismatch`` locked all four samples (``doc/crossings.md``).
    * - H2
      - ``plots/tuning_curves.png`` showed the ``band_segment_width`` fault's ring, because the plot
        script took the newest ring log under ``build/signoff``, which after a whole run is a fault's rerun.

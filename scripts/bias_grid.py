@@ -242,8 +242,25 @@ def netlists(folder, deck_benches, command_benches, jobs):
     spiceinit = out / "spice" / ".spiceinit"
     if not spiceinit.is_file():
         raise FileNotFoundError(f"signoff wrote no {spiceinit}")
-    kinds = sorted({path.name.split(".")[-2] for path in (out / "netlists").glob("*.spice")})
-    return found, spiceinit.read_text(), kinds
+    return found, spiceinit.read_text(), netlist_kinds(out / "netlists")
+
+
+def netlist_kinds(folder):
+    """What signoff handed the benches: "schematic" for NAME.schematic.spice, "extracted NAME" for a drawn
+    block's NAME.spice, whose first line names its extraction."""
+    kinds = set()
+    for path in sorted(folder.glob("*.spice")):
+        parts = path.name.split(".")
+        if len(parts) == 3 and parts[1] == "schematic":
+            kinds.add("schematic")
+            continue
+        first = path.read_text(errors="replace").split("\n", 1)[0]
+        if len(parts) != 2 or "extracted" not in first:
+            raise ValueError(f"{path.name}: neither a schematic nor an extracted netlist ({first[:60]!r})")
+        kinds.add(f"extracted {parts[0]}")
+    if not kinds:
+        raise FileNotFoundError(f"signoff wrote no netlists in {folder}")
+    return sorted(kinds)
 
 
 def split_run(text, folder):

@@ -315,3 +315,20 @@ def test_doc_markers_are_added_at_the_end(tmp_path):
     doc.write_text("# Title\n\nkept\n")
     bias_grid.write_doc(doc, "new")
     assert doc.read_text() == f"# Title\n\nkept\n\n{bias_grid.START}\nnew\n{bias_grid.END}\n"
+
+
+def test_netlist_kinds_names_the_extracted_block(tmp_path):
+    (tmp_path / "bias.schematic.spice").write_text("* bias\n")
+    (tmp_path / "ring_vco.spice").write_text("* ring_vco, extracted by Magic\n.subckt ring_vco a\n")
+    assert bias_grid.netlist_kinds(tmp_path) == ["extracted ring_vco", "schematic"]
+
+
+def test_netlist_kinds_refuses_an_unknown_netlist(tmp_path):
+    (tmp_path / "ring_vco.spice").write_text("* ring_vco\n")
+    with pytest.raises(ValueError):
+        bias_grid.netlist_kinds(tmp_path)
+
+
+def test_netlist_kinds_refuses_an_empty_folder(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        bias_grid.netlist_kinds(tmp_path)

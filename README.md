@@ -85,8 +85,9 @@ Outside the five corners (`doc/crossings.md`):
   model error of 5.4%, in 23.2 CPU minutes (`signoff sim crossings/lunaquad.toml loop --corner
   sf_hot_mixed_rc`).
 - `make bias-grid` over the 26 decks that carry the bias cell solved 6236 of the 6240 range ends from
-  nothing on 47bae01 (schematic ring, 133.5 CPU minutes); the four left are a KLU warning in the settling
-  deck (Known issues).
+  nothing on 47bae01 (schematic ring, 133.5 CPU minutes), and again 6236 on the drawn ring (netlists of
+  dcd32a8, 241.3 CPU minutes beside other runs); in both the four left are a KLU warning in the settling
+  deck at the same ends (Known issues).
 - `make loop-mismatch` on the drawn ring (netlists of a624c2f, 25 December): samples 1 to 4 at typical
   each started from nothing and locked, SPE 13.4 to 35.8 ps, spur −78.9 to −89.6 dBc, no CMFB conduction
   after lock, model error 3.2 to 12.8% (table in `doc/crossings.md`). On 29283dc, with the schematic
@@ -317,10 +318,9 @@ moves the drawn ring's operating point stopped its extraction on a time step too
   nodes (slow) stopped the extracted ring on a time step too small in a latch pair, so both circuit
   faults now sit in the loop filter.
 - `make bias-grid` over the 26 decks that carry the bias cell converged at 6236 of 6240 range ends on
-  47bae01, with the schematic ring. The settling deck, the only one on KLU, gives a singular-matrix
-  warning in a rejected gmin step at the four sf, 2.625 V, 125 °C, wcs-resistor ends, where its operating
-  point converges (`review_h1_grid`). Neither the grid nor `make loop-mismatch` has been run on the
-  drawn ring.
+  47bae01 with the schematic ring, and at the same 6236 on the drawn ring (dcd32a8). The settling deck,
+  the only one on KLU, gives a singular-matrix warning in a rejected gmin step at the four sf, 2.625 V,
+  125 °C, wcs-resistor ends, where its operating point converges (`review_h1_grid`).
 - Right after the ring starts, the counter missed a narrow clock at band 7's top at
   `slow_cold_fast_rc`, while the ring and dividers were reaching their running swing. The `chain` deck
   counts the first fb period after 3.5 ns; a later period counted 32 there.

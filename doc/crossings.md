@@ -138,7 +138,7 @@ drawn ring.
 <!-- bias-grid start -->
 ## Bias operating point at the range ends
 
-Operating points from `scripts/bias_grid.py` (`make bias-grid`) on commit 47bae01. Each deck is built from the header and netlist that `signoff sim` hands its bench, so a drawn block enters with its extracted netlist. Each point is solved from nothing by one `op` with the signed `[spice]` options, at one end of every range (process, supplies, temperature, resistor, capacitor and HBT corner), under the header that signoff writes for that corner. Where the deck holds the bias cell running, vbg must lie from 0.95 to 1.15 V. A point counts as failed on any ngspice error.
+Operating points from `scripts/bias_grid.py` (`make bias-grid`) on the netlists of commit dcd32a8 (started on 2b3854f, whose circuits and benches are the same; 25 December, beside `make loop-mismatch` for its first 45 minutes). Each deck is built from the header and netlist that `signoff sim` hands its bench, so a drawn block enters with its extracted netlist. Each point is solved from nothing by one `op` with the signed `[spice]` options, at one end of every range (process, supplies, temperature, resistor, capacitor and HBT corner), under the header that signoff writes for that corner. Where the deck holds the bias cell running, vbg must lie from 0.95 to 1.15 V. A point counts as failed on any ngspice error.
 
 The model and loop decks are built by the benches' own code at the typical lock point (vcm 1.45 V, vd -0.04 V, band 6, code 7), each in the state of its first analysis. At the operating point `divider_ring` stands for the loop bench's `ring_start` and `ring_settled` too, `settling_start` for `settling`, and `loop_start` for the check and the whole loop. The `pump`, `cmfb` and `pfd` block decks hold ideal stand-ins for the bias cell, and `bias_settle` starts in power-down.
 
@@ -171,7 +171,7 @@ The model and loop decks are built by the benches' own code at the typical lock 
 | `settling_start` | 240 | 236 | 0 | `sf_2.625_125_res-wcs_cap-wcs_hbt-wcs`, `sf_2.625_125_res-wcs_cap-wcs_hbt-bcs`, `sf_2.625_125_res-wcs_cap-bcs_hbt-wcs`, `sf_2.625_125_res-wcs_cap-bcs_hbt-bcs` |
 | `loop_start` | 240 | 240 | 0 | none |
 
-6240 points over 26 decks, 6236 converged, on schematic netlists: 133.5 CPU minutes on 3 jobs, 45.5 minutes.
+6240 points over 26 decks, 6236 converged, on extracted ring_vco and schematic netlists: 241.3 CPU minutes on 4 jobs, 71.2 minutes.
 <!-- bias-grid end -->
 
 <!-- loop-mismatch start -->
