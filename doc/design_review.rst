@@ -334,8 +334,11 @@ Figures below are from the schematic, each from the run named beside it.
        25 December). Both circuit faults now meet model rows. Two bias slips that lower the currents
        moved no ring row (hand ``signoff sim`` of ``ring`` at typical and slow, and fast for the second):
        the ring's control reference sink resistor at twice its length, and the tail replica's source
-       at half its units, which widened the band overlap to 47.7% and over (``review_b5_fault_row``).
-     - Faults in CI.
+       at half its units, which widened the band overlap to 47.7% and over (``review_b5_fault_row``),
+       and a slip that only loads the ring (the clock buffer's emitter degeneration ten times too wide)
+       moved fmax at slow by 0.6%.
+     - Faults in the clean-clone CI run of 4765e99: 3 of 3 caught, ``filter_c1_half`` by ``peaking``
+       at fast, ``slow_fast_rc`` and ``fast_hot`` (up to 2.17 dB).
 
 Review of release 0.2.1, first landing
 --------------------------------------

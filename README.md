@@ -27,16 +27,15 @@ carried, a plot drawn from a planted fault's run, and the cost of the divider-ch
 
 ## Results
 
-Figures from the `.ci/run` of commit a4809d7 on a clean clone (empty HOME, stock ngspice 45, 8 cores,
-nothing else running for its first 55 minutes), started at 07:42 UTC on 25 December 2026. It ended with
-status 2 after 67.4 minutes: the spec check of `signoff/lunaquad.toml` took 58.0 minutes with 15 of
-its 20 items passed (the five rows with no bench yet fail by design), the lock check passed, and two of
-the three faults were caught in 7.8 more minutes. The third, a slip in the bias cell's tail replica, was
-not counted as caught, because its rerun of the `ring` deck at fast stopped on a time step too small in
-the drawn ring, so that verdict was SIGNOFF FAIL. `signoff/ring_vco.toml` then passed DRC, LVS,
-extraction and its row, SIGNOFF PASS, in under a minute. The final commit differs from a4809d7 in that
-fault, now in the loop filter (checked by five `model` reruns on a patched copy, not by a whole CI run),
-and in documents and plots. Every bench simulated the
+Figures from the `.ci/run` of commit 4765e99 on a clean clone (empty HOME, stock ngspice 45, 8 cores,
+nothing else running but a one-line `ps` logger each minute), started at 11:05 UTC on 25 December 2026. It
+ended with status 0 after 76.9 minutes: the spec check of `signoff/lunaquad.toml` took 63.3 minutes with
+15 of its 20 items passed (the five rows with no bench yet fail by design, SIGNOFF OPEN), the lock check
+passed, and all three faults were caught in 12.2 more minutes (`trim_sweep_modulus` by `logic_bench`,
+`filter_c1_half` by `peaking` at fast, `slow_fast_rc` and `fast_hot`, `filter_r1_half` by `peaking` at
+all five corners). `signoff/ring_vco.toml` then passed DRC, LVS, extraction and its row, SIGNOFF PASS,
+in under a minute. Every row figure below is the same to every printed digit as in the CI run of
+a4809d7, which differed in the second circuit fault, in scripts that CI does not run and in documents. Every bench simulated the
 drawn ring's capacitance-only extraction with the other nine blocks as schematics. "model" is the
 real-number model fitted at that corner by the `model` bench, "settling" the `loop` bench's settling run
 (transistor bias, PFD, pump, CMFB and filter around a behavioural oscillator and divider fitted at the
@@ -118,7 +117,7 @@ cpu_s = 1968.8
 `scripts/plots.py` draws the tuning curves and the settling run from the typical `ring` and `loop` runs
 in the spec folder of the CI run above, and `scripts/model_plots.py` the model's cold start at 3.2 GHz and
 its closed-loop transfer at each rate from `model/run.py` on that run's typical fit (`make plots
-RUN=<the run's build/signoff/lunaquad> LABEL="clean-clone CI run of a4809d7, drawn ring extracted"`).
+RUN=<the run's build/signoff/lunaquad> LABEL="clean-clone CI run of 4765e99, drawn ring extracted"`).
 Each title names the run.
 
 ## Drawn ring
@@ -153,29 +152,32 @@ equal on I and Q.
 ## CI time
 
 CPU minutes of each bench a run. The `loop`, `model` and `logic` figures are the benches' own `cpu_s` in
-the clean-clone CI run of a4809d7, where up to eight runs, some with two workers, shared the eight cores.
-Signoff gives no CPU time for a deck, so the `chain` figure is the CPU time that `ps` showed for its runs
-36 minutes into that run, each then on its last point, with the user time of hand `signoff sim` runs on
-a4809d7 beside it (eight runs sharing the cores, 25 December); the `ring` and `ring_alone` figures are
-from hand runs.
+the clean-clone CI run of 4765e99, where up to ten processes, some runs with two workers, shared the eight
+cores. Signoff gives no CPU time for a deck, so the `chain` figure is how long each run was alive in that
+run, from a `ps` log taken each minute, with the user time of quiet hand `signoff sim` runs on a4809d7
+beside it; the `ring` and `ring_alone` figures are from hand runs.
 
 | Bench | Budget (CPU min a run) | Measured (CPU min a run) | Runs in CI | `minutes` |
 |---|---|---|---|---|
-| `loop` | 30 on the drawn ring | 21.9 to 32.8 in CI (typical 31.2, slow 29.6, fast 32.8, `slow_fast_rc` 21.9, `fast_hot` 22.1); 23.1 to 27.5 in hand runs | 5 | 90 |
-| `chain` | 16 on the drawn ring | about 30 in CI at typical, slow and fast; 15.2 to 20.3 in hand runs | 5 | 60 |
-| `model` | 8 | 9.0 to 10.7 | 5, and 5 under a fault | 45 |
+| `loop` | 30 on the drawn ring | 34.4 to 44.2 in CI (typical 39.1: model part 7.3, settling run 12.9, check start 2.1, check 15.2; slow 38.8, fast 44.2, `slow_fast_rc` 34.4, `fast_hot` 35.2); 23.1 to 27.5 in quieter hand runs on a4809d7 | 5 | 90 |
+| `chain` | 16 on the drawn ring | alive 28 to 34 minutes each in CI; 15.2 to 20.3 CPU minutes in hand runs | 5 | 60 |
+| `model` | 8 | 7.4 to 8.4 | 5, and 10 under the two circuit faults | 45 |
 | `ring` | 4 | 3.7 to 4.0 | 5 | 30 (default) |
-| `logic` | 3 | 2.2 | 1, and 1 under a fault | 30 (default) |
+| `logic` | 3 | 1.9 | 1, and 1 under a fault | 30 (default) |
 | `ring_alone` | 3 | 0.1 to 0.2 | 5 | 3 |
 
-The whole run took 67.4 minutes on 8 cores: the spec check of `signoff/lunaquad.toml` 58.0, its faults
-7.8, `signoff/ring_vco.toml` under a minute (DRC 6 s, LVS and extraction 1 s each), against the plan's
-60 minutes for release 0.3 (`review_w4_budget`). Signoff started the five `ring` runs and three `chain`
-runs first, then the other two `chain` runs, the `model` runs and last the `loop` runs, so the longest
-path was a `chain` run of about 37 minutes followed by a `loop` run of about 20. The `chain` deck now runs
-each band end as its own transient from a static counter state through one counted feedback period (16.6
-CPU minutes at typical at a 4 ps cap and 10.6 at 5 ps on the schematic ring, against 28.2 before), but on
-the drawn ring and with the cores shared it costs up to twice its quiet figure.
+The whole run took 76.9 minutes on 8 cores: the spec check of `signoff/lunaquad.toml` 63.3, its faults
+12.2, `signoff/ring_vco.toml` under a minute (DRC 9 s, LVS and extraction 2 s each), against the plan's
+60 minutes for release 0.3 (`review_w4_budget`); it is under the 90 that CI allows with margin. Signoff
+started the five `ring` runs and three `chain` runs first, then the other two `chain` runs and the
+`model` runs, and the `loop` runs last, as cores came free (minutes 13, 18, 19, 31 and 32 of the run).
+Each `loop` run then took 31 to 42 minutes of wall time with every core busy, and the last ended at
+minute 64, so the longest path is a `model` run followed by the last `loop` run, then the faults (ten
+`model` runs and one `logic` run). The faults took 4.4 minutes longer than in the run of a4809d7, whose
+second circuit fault reran the `ring` deck. The `chain` deck runs each band end as its own transient from
+a static counter state through one counted feedback period (16.6 CPU minutes at typical at a 4 ps cap
+and 10.6 at 5 ps on the schematic ring, against 28.2 before), but on the drawn ring and with the cores
+shared it costs up to twice its quiet figure.
 
 ## Running it
 
@@ -228,7 +230,7 @@ The analog codes come from `lunaquad_control`, whose registers are written from 
 
 ## Key parameters
 
-Measured figures are from the clean-clone CI run of a4809d7, on the drawn ring's extraction and the other blocks' schematics (Results).
+Measured figures are from the clean-clone CI run of 4765e99, on the drawn ring's extraction and the other blocks' schematics (Results).
 
 | Parameter | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|
@@ -324,9 +326,9 @@ moves the drawn ring's operating point stopped its extraction on a time step too
 - Right after the ring starts, the counter missed a narrow clock at band 7's top at
   `slow_cold_fast_rc`, while the ring and dividers were reaching their running swing. The `chain` deck
   counts the first fb period after 3.5 ns; a later period counted 32 there.
-- The benches are over the plan's CPU budgets in CI (`loop` up to 32.8 CPU minutes against 30, `chain`
-  about 30 against 16, `model` up to 10.7 against 8) and the whole CI run over its 60 minutes, at 67.4
-  (see CI time).
+- The benches are over the plan's CPU budgets in CI (`loop` 34.4 to 44.2 CPU minutes against 30, `chain`
+  alive about 30 minutes against 16; `model` at 7.4 to 8.4 against 8) and the whole CI run over its 60
+  minutes, at 76.9 (see CI time).
 - In the transistor check the phase drifts 3.3 to 8.1 ps a cycle on the drawn ring at the five corners
   and 5.3 to 12.2 under the four mismatch samples, against 0.70 to 1.18 on the schematic ring, while its
   counts and correction pass. Under mismatch the whole loop's ring starts 2.5 to 3.7% away from the ring

@@ -132,8 +132,7 @@ At `sf_hot_mixed_rc` (sf, 125 °C, 2.375 V and 1.14 V, wcs resistors, bcs capaci
 crossing where the model part of the `loop` bench had lost its operating point, the `loop` bench on the
 drawn ring locked: band 6, SPE 23.2 ps, spur −85.0 dBc, no CMFB conduction after lock, 38.1 mW and a
 model error of 5.4%, in 23.2 CPU minutes (`signoff sim crossings/lunaquad.toml loop --corner
-sf_hot_mixed_rc` on a4809d7, 25 December). The bias grid and `make loop-mismatch` were not run on the
-drawn ring.
+sf_hot_mixed_rc` on a4809d7, 25 December). The bias grid and `make loop-mismatch` on the drawn ring are in the tables below.
 
 <!-- bias-grid start -->
 ## Bias operating point at the range ends
