@@ -3,7 +3,9 @@ import sys
 
 import pya
 
-PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+if not os.environ.get("PDK_ROOT"):
+    raise RuntimeError("PDK_ROOT is not set: the kit's layers and cells are read from $PDK_ROOT/ihp-sg13g2")
+PDK = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
 GDS = "build/layout/ring_vco.gds"
 PNG = "plots/ring_vco_layout.png"
 

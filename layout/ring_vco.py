@@ -3,7 +3,9 @@ import os
 
 import pya
 
-PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+if not os.environ.get("PDK_ROOT"):
+    raise RuntimeError("PDK_ROOT is not set: the kit's layers and cells are read from $PDK_ROOT/ihp-sg13g2")
+PDK = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
 STDCELLS = os.path.join(PDK, "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
 OUTPUT = "build/layout/ring_vco.gds"
 

@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from bias_grid import commit_name, write_doc  # noqa: E402
+from bias_grid import commit_name, netlist_kinds, write_doc  # noqa: E402
 
 DOC = ROOT / "doc" / "crossings.md"
 START = "<!-- loop-mismatch start -->"
@@ -50,11 +50,10 @@ def sample_logs(folder):
     return logs
 
 
-def table(results, commit):
+def table(results, commit, kinds):
     lines = ["## Whole loop under mismatch", "",
-             f"`make loop-mismatch` on {commit}: the `loop` bench at typical on the netlist that `signoff sim` hands it "
-             "(the drawn ring extracted, the other blocks schematic), one fixed-seed "
-             "mismatch sample a run, each deck of a sample drawing its own mismatch. `start_ring_ppm` is the whole "
+             f"`make loop-mismatch` on {commit}: the `loop` bench at typical on the {' and '.join(kinds)} netlists "
+             "that `signoff sim` handed it, one fixed-seed mismatch sample a run, each deck of a sample drawing its own mismatch. `start_ring_ppm` is the whole "
              "loop's own ring against 3.2 GHz in the check's start run.", "",
              "| Sample | Start | locked | logic_locked | spe_ps | spur_dbc | cmfb_on_ns | model_error_pct | "
              "start_ring_ppm | drift_ps_cycle | CPU (min) |",
@@ -82,10 +81,18 @@ def main():
     done = subprocess.run(command, cwd=ROOT)
     logs = sample_logs(folder)
     results = {number: read_sample(logs.get(number)) for number in range(1, arguments.samples + 1)}
-    block = table(results, commit_name())
+    try:
+        kinds = netlist_kinds(folder / "netlists")
+        unread = ""
+    except (OSError, ValueError) as error:
+        kinds, unread = ["unread"], str(error)
+    block = table(results, commit_name(), kinds)
     print(block)
     write_doc(DOC, block, START, END)
     failed = [number for number, (found, _) in results.items() if found is None or found["locked"] != 1]
+    if unread:
+        print(f"the netlists that signoff handed the bench could not be read: {unread}")
+        return 1
     if failed or done.returncode:
         print(f"samples not locked or without figures: {failed}; signoff sim exit {done.returncode}")
         return 1

@@ -118,26 +118,26 @@ def test_every_deck_bench_with_the_bias_cell_is_in_the_grid():
 
 # SIGNOFF'S HEADER
 TYPICAL = """* typical
-.lib /kit/models/cornerMOSlv.lib mos_tt
-.lib /kit/models/cornerMOShv.lib mos_tt
-.lib /kit/models/cornerRES.lib res_typ
-.lib /kit/models/cornerCAP.lib cap_typ
-.lib /kit/models/cornerHBT.lib hbt_typ
-.lib /kit/models/cornerDIO.lib dio_tt
-.include /kit/models/sg13g2_bondpad.lib
+.lib models/cornerMOSlv.lib mos_tt
+.lib models/cornerMOShv.lib mos_tt
+.lib models/cornerRES.lib res_typ
+.lib models/cornerCAP.lib cap_typ
+.lib models/cornerHBT.lib hbt_typ
+.lib models/cornerDIO.lib dio_tt
+.include models/sg13g2_bondpad.lib
 .option seed=1 method=trap noopiter gshunt=1e-10
 .temp 27
 .param vdd=2.5
 .param vdd_lv=1.2"""
 
 # as signoff wrote it for sf_hot_mixed_rc and for slow
-SF_HOT = """.lib /kit/models/cornerMOSlv.lib mos_sf
-.lib /kit/models/cornerMOShv.lib mos_sf
-.lib /kit/models/cornerRES.lib res_wcs
-.lib /kit/models/cornerCAP.lib cap_bcs
-.lib /kit/models/cornerHBT.lib hbt_bcs
-.lib /kit/models/cornerDIO.lib dio_tt
-.include /kit/models/sg13g2_bondpad.lib
+SF_HOT = """.lib models/cornerMOSlv.lib mos_sf
+.lib models/cornerMOShv.lib mos_sf
+.lib models/cornerRES.lib res_wcs
+.lib models/cornerCAP.lib cap_bcs
+.lib models/cornerHBT.lib hbt_bcs
+.lib models/cornerDIO.lib dio_tt
+.include models/sg13g2_bondpad.lib
 .option seed=1 method=trap noopiter gshunt=1e-10
 .temp 125
 .param vdd=2.375
@@ -148,13 +148,13 @@ def test_header_is_rewritten_as_signoff_writes_it():
     point = bias_grid.Point("sf", 2.375, 1.14, 125, "wcs", "bcs", "bcs")
     assert bias_grid.point_header(TYPICAL.splitlines(), point) == SF_HOT.splitlines()
     slow = bias_grid.Point("ss", 2.375, 1.14, 125, "wcs", "wcs", "wcs")
-    assert ".lib /kit/models/cornerDIO.lib dio_ss" in bias_grid.point_header(TYPICAL.splitlines(), slow)
+    assert ".lib models/cornerDIO.lib dio_ss" in bias_grid.point_header(TYPICAL.splitlines(), slow)
 
 
 @pytest.mark.parametrize("change", [
     lambda text: text.replace(".temp 27\n", ""),
     lambda text: text.replace("cornerHBT.lib hbt_typ", "cornerHBT.lib"),
-    lambda text: text + "\n.lib /kit/models/cornerRES.lib res_typ",
+    lambda text: text + "\n.lib models/cornerRES.lib res_typ",
     lambda text: text.replace(".param vdd_lv=1.2", ".param vdd_lv"),
     lambda text: "",
 ])
@@ -213,7 +213,7 @@ def test_deck_puts_corner_supplies_last(tmp_path):
     text = bias_grid.point_deck(deck, point, bias_grid.split_run(RUN, tmp_path))
     assert text.rindex(".param vdd=2.375") > text.index(".param vdd=2.5 vdd_lv=1.2")
     assert text.rindex(".param vdd=2.375") > text.rindex(".param vdd=2.5")
-    assert ".lib /kit/models/cornerHBT.lib hbt_wcs" in text and ".lib /kit/models/cornerRES.lib res_bcs" in text
+    assert ".lib models/cornerHBT.lib hbt_wcs" in text and ".lib models/cornerRES.lib res_bcs" in text
     assert ".temp 125" in text and "alter @vsupply[pulse] = [ 2.375 2.375 0 1n 1n 1 2 ]" in text
     assert "let vbg = v(xbias.vbg)" in text and "tran" not in text
     assert text.count(".control") == 1 and text.count("\n.end\n") == 1

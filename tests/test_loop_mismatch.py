@@ -44,7 +44,8 @@ def test_missing_or_garbled_log_gives_no_figures(text):
 
 def test_table_lists_failures_beside_figures():
     results = {2: (None, "loop_start: ngspice exit 1"), 1: loop_mismatch.read_sample(LOCKED)}
-    lines = loop_mismatch.table(results, "commit abc").splitlines()
+    lines = loop_mismatch.table(results, "commit abc", ["extracted ring_vco", "schematic"]).splitlines()
+    assert "on the extracted ring_vco and schematic netlists" in lines[2]
     rows = [line for line in lines if line.startswith("| 1 ") or line.startswith("| 2 ")]
     assert rows[0].startswith("| 1 | solved | 1 | 1 | 21.3 | -71.0 | 0 | 6.4 | -20 | 1.04 | 30.3 |")
     assert rows[1].startswith("| 2 | failed: loop_start: ngspice exit 1 |")

@@ -288,7 +288,7 @@ agreement figures are measured by `measure/`, which has its own tests in `tests/
 
 Three faults are planted in copies by `signoff run` and must be caught. The second was moved from the
 ring's band bank, since the ring's schematic no longer reaches a bench, to the loop filter. A slip that
-moves the drawn ring's operating point stopped its extraction on a time step too small (Known issues):
+moves the drawn ring's operating point stopped the simulation of its extracted netlist on a time step too small (Known issues):
 
 | Fault | Patch | Row that must fail |
 |---|---|---|

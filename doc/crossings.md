@@ -176,7 +176,7 @@ The model and loop decks are built by the benches' own code at the typical lock 
 <!-- loop-mismatch start -->
 ## Whole loop under mismatch
 
-`make loop-mismatch` on the netlists of commit 18cb468 (started on 2b3854f with the table's wording changed, whose circuits and benches are the same; 25 December, beside a bias-grid run and hand `ring` runs, so the CPU figures are high): the `loop` bench at typical on the netlist that `signoff sim` hands it (the drawn ring extracted, the other blocks schematic), one fixed-seed mismatch sample a run, each deck of a sample drawing its own mismatch. `start_ring_ppm` is the whole loop's own ring against 3.2 GHz in the check's start run.
+`make loop-mismatch` on the netlists of commit 18cb468 (started on 2b3854f with the table's wording changed, whose circuits and benches are the same; 25 December, beside a bias-grid run and hand `ring` runs, so the CPU figures are high): the `loop` bench at typical on the extracted ring_vco and schematic netlists that `signoff sim` handed it, one fixed-seed mismatch sample a run, each deck of a sample drawing its own mismatch. `start_ring_ppm` is the whole loop's own ring against 3.2 GHz in the check's start run.
 
 | Sample | Start | locked | logic_locked | spe_ps | spur_dbc | cmfb_on_ns | model_error_pct | start_ring_ppm | drift_ps_cycle | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|---|
