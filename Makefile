@@ -88,11 +88,12 @@ loop-mismatch: setup layout
 crossings: setup layout
 	$(BIN)/python scripts/crossings.py --jobs 4
 
-# drawn ring: the klayout.db script writes build/layout/ring_vco.gds, and its picture goes to plots/
+# drawn blocks: each klayout.db script writes its GDS to build/layout/, and their pictures go to plots/
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 .PHONY: layout layout-png
 layout:
 	$(KLAYOUT_ENV) klayout -zz -r layout/ring_vco.py
+	$(KLAYOUT_ENV) klayout -zz -r layout/cml_divider.py
 
 layout-png: layout
 	$(KLAYOUT_ENV) klayout -zz -r layout/png.py

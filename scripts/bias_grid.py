@@ -131,6 +131,7 @@ def decks():
     for vcm, vd in itertools.product([0.6, 1.45, 2.4], [-0.6, 0.6]):
         setup = [f"alterparam vd = {vd}", "reset", f"alter vcm dc = {vcm}"]
         found.append(Deck(f"ring vcm {vcm} vd {vd}", "ring", setup, "xbias.vbg"))
+    found.append(Deck("quad", "quad", [], "xbias.vbg"))
     found += [Deck(name, name) for name in ("divider", "chain", "buffer", "pump", "cmfb", "pfd")]
     found += command_decks()
     return found

@@ -17,6 +17,7 @@ DECKS = {
     "cmfb": "cmfb",
     "ring_vco": "ring",
     "cml_divider, level_shifter, tspc_counter": "divider",
+    "ring_vco with the divider chain": "chain",
     "clock_buffer": "buffer",
 }
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")

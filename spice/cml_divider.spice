@@ -47,18 +47,4 @@ xq_sc1 strk ckfn stail vss npn13G2 Nx=1 selft=0
 xq_sc2 shld ckfp stail vss npn13G2 Nx=1 selft=0
 xq_st stail vbn e_st vss npn13G2 Nx=4 selft=0
 xr_st e_st vss vss rppd w=4u l=4u
-
-* WIRE LOADS
-cw_ckp ckp vss 5f        ; 50 um from the driving stage's pins, the same on the dummy side
-cw_ckn ckn vss 5f
-cw_dckp dckp vss 5f
-cw_dckn dckn vss 5f
-cw_ckfp ckfp vss 6f      ; 30 um to both latches
-cw_ckfn ckfn vss 6f
-cw_dckfp dckfp vss 6f
-cw_dckfn dckfn vss 6f
-cw_ip ip vss 8f          ; 40 um, latch cross wiring and route to the next stage
-cw_in in vss 8f
-cw_qp qp vss 8f
-cw_qn qn vss 8f
 .ends

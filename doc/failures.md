@@ -267,3 +267,7 @@ Each note gives what failed, its cause and its fix. The block notes were met whi
 - The second circuit fault moved from the ring's band bank to the bias cell's tail replica (emitter resistor at twice its length), which on the schematic ring gave a band overlap of −19.0% at typical. In the clean-clone CI run of a4809d7 its rerun of the `ring` deck at fast stopped on a time step too small in the drawn ring's Q latch pair (`xvco.xqlq_p`), so the row gave no value there and signoff did not count the fault as caught. The tail currents near twice their design value drive the extracted ring's HBTs, whose self-heating network signoff's extraction leaves on. A buffer input pair with four emitters a device stopped the `ring` deck at slow in the same way (`xvco.xqli_n`) and moved no row at the other corners.
 - The fault is now in the loop filter: its floating zero capacitor at half its side, so C1 falls from 45 to 22.5 pF a half. On a patched copy of a4809d7 the `model` bench gave peaking of 1.93, 1.76, 2.16, 2.17 and 2.09 dB at typical, slow, fast, `slow_fast_rc` and `fast_hot` (limit 2), every run with its figures (`signoff sim signoff/lunaquad.toml model --corner C`, 25 December). It meets the same row as `filter_r1_half`, since every other analog row's bench carries the drawn ring. In the clean-clone CI run of 4765e99 signoff counted it caught (2.17 dB at `slow_fast_rc`, three corners over the limit).
 - Three more slips were tried by hand on the `ring` bench: the ring's control reference sink resistor at twice its length, the tail replica's source at half its units, and the clock buffer's emitter degeneration at ten times its width. Each ran at every corner it was run at, and none moved a ring row: lower tail currents widen the bands, and the buffer's Miller load changes the top band by 0.6% at slow.
+
+## cml_divider layout
+
+- M3.d: the Metal2 to Metal4 stacks that tie the vss lines beside the clock input risers to the lowest clock-channel shield had Metal3 pads of 0.4 by 0.3 µm (0.12 µm² against the rule's 0.144 µm²). The pads are now 0.4 µm square, which also fits the 0.3 µm shield.
