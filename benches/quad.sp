@@ -47,15 +47,9 @@ rb2 bit2 band2 1k
 
 xvco vdda vddd 0 vtp vtn band0 band1 band2 ring_i_p ring_i_n ring_q_p ring_q_n vbn ib_vco ring_vco
 
-* RING WIRING
-* The route from the ring pins to the buffer and divider inputs is not drawn yet. Every ring node
-* gets the same 5 fF estimate, so the wiring adds no I/Q skew of its own.
-cwire_ip ring_i_p 0 5f
-cwire_in ring_i_n 0 5f
-cwire_qp ring_q_p 0 5f
-cwire_qn ring_q_n 0 5f
-
 * CLOCK BUFFERS
+* Each buffer's schematic also carries the undrawn route from its ring pins on to the divider, the
+* same on I and Q.
 xbuf_i vdda 0 vbn ring_i_p ring_i_n i_p i_n clock_buffer
 xbuf_q vdda 0 vbn ring_q_p ring_q_n q_p q_n clock_buffer
 

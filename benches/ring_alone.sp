@@ -44,8 +44,8 @@ xvco vdda vddd 0 vtp vtn band0 band1 band2 i_p i_n q_p q_n vbn ib_vco ring_vco
 * this point), vbn at its 1.033 V operating point, and taking the quadrature part of the input
 * current over eight cycles: 1.91, 1.82 and 18.2 fF, the buffer's with its own 5 fF of input wire.
 * Small-signal AC at the same bias gives 1.91, 1.82 and 20.4 fF; the buffer pair's Miller gain is
-* lower over a full swing than at its balance point. Each port also gets the 5 fF that the
-* divider's schematic carries for its input wire.
+* lower over a full swing than at its balance point. Each port also gets 5 fF for the route on from
+* the buffer to the divider, which is not drawn and which the buffer's schematic now carries.
 cdiv_ip i_p 0 1.91f
 cdiv_in i_n 0 1.91f
 cdiv_qp q_p 0 1.82f

@@ -35,8 +35,10 @@ xqtn outn vbn eftn vss npn13G2 Nx=7 selft=0
 xrtn eftn vss vss rppd w=7u l=4u
 
 * WIRE LOADS
-cwip inp vss 5f                         $ 50 um of M3 from the ring pin to both bases
-cwin inn vss 5f
+* The input wires also carry the route on to the first divider's clock or dummy input, since the
+* drawn divider's extraction stops at its own pins.
+cwip inp vss 10f                        $ 50 um of M3 from the ring pin to both bases, 50 um on to the divider
+cwin inn vss 10f
 cwcp colp vss 5f                        $ 40 um, load and four follower bases
 cwcn coln vss 5f
 cwea ea vss 1f                          $ 10 um, both emitters to the degeneration

@@ -271,3 +271,14 @@ Each note gives what failed, its cause and its fix. The block notes were met whi
 ## cml_divider layout
 
 - M3.d: the Metal2 to Metal4 stacks that tie the vss lines beside the clock input risers to the lowest clock-channel shield had Metal3 pads of 0.4 by 0.3 µm (0.12 µm² against the rule's 0.144 µm²). The pads are now 0.4 µm square, which also fits the 0.3 µm shield.
+
+## Divider alone past 20 GHz
+
+- Hand sweeps of the `divider_alone` deck at typical divided by two up to 40 GHz on both the schematic and the drawn divider, and failed at 42 GHz. ngspice stopped on a time step too small in the tail (`xq_mt`) at 24 GHz on the drawn divider and at 34 GHz on both, each time just as a Q input edge ended.
+- A step of a 64th of the period, or Q moved by 0.01% of a period, cleared the 34 GHz point, but neither is a rule that holds at every point. The deck's list ends at 20 GHz, four times the 4.8 GHz that the row asks, and its `fmax_ghz` reads 20 where every point divides.
+
+## Quadrature under mismatch
+
+- We first took the worst of the four quarter spacings (I rise to Q rise, Q rise to I fall, I fall to Q fall, Q fall to I rise) as the `quad` figure. Over the 20 fixed-seed samples at typical on the drawn ring and divider it reached 9.53°, with 12 samples over 4°, while the nominal gave 0.15°.
+- Cause: the spread is the duty-cycle error of each phase (46.8 to 52.6%), and it is already at the ring's nodes (measured there on 20 other samples, the worst spacing was 4.1° on average). The I-to-Q phase error in the same samples, the mean of the rising and falling I-to-Q spacings, stays within 2.51° with a sigma of 0.88°.
+- The row's figure is now that I-to-Q phase error, which is what the plan's allocation (0.5° systematic from the divider's load, 0.9° random) budgets. The quarter spacings are printed beside it (`spacing_error_deg`, `duty_i_pct`, `duty_q_pct`) and stay an open item (`review_quad_spacing`), since a strobe on each of the four edges needs the duty-cycle corrector of a later release.
