@@ -72,12 +72,19 @@ First review
        systematic quadrature error.
      - serious
      - A matched dummy clock input on Q, and the second divider's dummy on the first divider's Q output.
-     - The ``ring`` deck and the ``loop`` bench carry the dummy. The ``quad`` bench is not built yet.
+     - The ``ring`` deck and the ``loop`` bench carry the dummy. The ``quad`` deck, with the drawn ring, the
+       drawn divider with its dummy on Q and both buffers on their stubs at 3.2 GHz, gives 0.14° of I-to-Q
+       error without mismatch at typical, and 0.14 to 0.17° at the other four corners at the same band and
+       control (hand ``signoff sim`` runs of d576eee and 7b171bf, 25 December). The drawn divider's clock and
+       dummy inputs match within 0.03 fF of wiring.
    * - R8
      - 1° systematic and 1.3° random sigma give some one of 20 fixed samples a 19% chance to fail 4°.
      - serious
      - At most 0.5° systematic and 0.9° sigma.
-     - ``quad`` row with 20 samples. Not built yet (next release).
+     - ``quad`` row with 20 fixed-seed samples at typical on the drawn ring and divider: I-to-Q error
+       within 2.51°, sigma 0.88° about a mean of −0.28° (CI run of 7b171bf). The four quarter spacings,
+       which also carry each phase's duty-cycle error, reach 9.53° in the same samples and stay open
+       (``review_quad_spacing``).
    * - R9
      - A 1 µs transistor run is too short for a 0.5 ns step to settle, and 30 minutes a corner does not
        fit once the block benches run in the same command.

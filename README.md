@@ -19,59 +19,75 @@ ref 100 MHz ──► pfd ──up/dn──► charge_pump ══vcp/vcn══�
    lunaquad_control (band sweep, gain trim, lock detect, registers, rate table), clocked by ref
 ```
 
-Release 0.3 draws the ring. `ring_vco` with its band bank and band decoder is a `klayout.db` script
-of IHP PCells and kit standard cells, DRC clean and LVS matched, and every bench simulates its
-capacitance-only extraction; the other nine blocks are still schematics with estimated wire loads. It also
-mends what the review of release 0.2.1 found: a bias start-up that depended on which blocks a deck
-carried, a plot drawn from a planted fault's run, and the cost of the divider-chain deck.
+Release 0.3 draws the ring and the first divider. `ring_vco` with its band bank and band decoder, and
+`cml_divider`, are `klayout.db` scripts of IHP PCells (and kit standard cells for the decoder), DRC clean
+and LVS matched, and every bench simulates their capacitance-only extraction; the other eight blocks are
+still schematics with estimated wire loads. The quadrature error is measured at the buffer outputs on the
+drawn ring and divider under 20 fixed-seed mismatch samples, and a slip in the divider's layout script is
+the fourth planted fault. The release also mends what the review of release 0.2.1 found: a bias start-up
+that depended on which blocks a deck carried, a plot drawn from a planted fault's run, and the cost of
+the divider-chain deck.
 
 ## Results
 
-Figures from the `.ci/run` of commit 4765e99 on a clean clone (empty HOME, stock ngspice 45, 8 cores,
-nothing else running but a one-line `ps` logger each minute), started at 11:05 UTC on 25 December 2026. It
-ended with status 0 after 76.9 minutes: the spec check of `signoff/lunaquad.toml` took 63.3 minutes with
-15 of its 20 items passed (the five rows with no bench yet fail by design, SIGNOFF OPEN), the lock check
-passed, and all three faults were caught in 12.2 more minutes (`trim_sweep_modulus` by `logic_bench`,
-`filter_c1_half` by `peaking` at fast, `slow_fast_rc` and `fast_hot`, `filter_r1_half` by `peaking` at
-all five corners). `signoff/ring_vco.toml` then passed DRC, LVS, extraction and its row, SIGNOFF PASS,
-in under a minute. Every row figure below is the same to every printed digit as in the CI run of
-a4809d7, which differed in the second circuit fault, in scripts that CI does not run and in documents. Every bench simulated the
-drawn ring's capacitance-only extraction with the other nine blocks as schematics. "model" is the
-real-number model fitted at that corner by the `model` bench, "settling" the `loop` bench's settling run
-(transistor bias, PFD, pump, CMFB and filter around a behavioural oscillator and divider fitted at the
-corner), "check" its ten reference cycles of the whole transistor loop.
+Figures from the `.ci/run` of commit 7b171bf on a clean clone (empty HOME, stock ngspice 45, 8 cores,
+nothing else running but a one-line `ps` logger each minute and, in its first 39 minutes, one `ring` or
+`chain` deck at a time for `doc/crossings.md`), started at 16:52 UTC on 25 December 2026. It ended with status 0 after 62.0
+minutes. `signoff/cml_divider.toml` passed DRC, LVS, extraction, its row and its layout fault, SIGNOFF
+PASS, in under two minutes. The spec check of `signoff/lunaquad.toml` took 49.2 minutes with 16 of its
+20 items passed (the four rows with no bench yet fail by design, SIGNOFF OPEN), the lock check passed, and
+all three of its faults were caught in 10.1 more minutes (`trim_sweep_modulus` by `logic_bench`,
+`filter_c1_half` by `peaking` at three corners, up to 2.27 dB at `fast_hot`, `filter_r1_half` by
+`peaking` at all five). `signoff/ring_vco.toml` then passed, SIGNOFF PASS. Every bench simulated the
+capacitance-only extraction of the drawn ring and of both instances of the drawn divider, with the other
+eight blocks as schematics. "model" is the real-number model fitted at that corner by the `model` bench,
+"settling" the `loop` bench's settling run (transistor bias, PFD, pump, CMFB and filter around a
+behavioural oscillator and divider fitted at the corner), "check" its ten reference cycles of the whole
+transistor loop.
 
 | Row | Limit | typical | slow | fast | slow_fast_rc | fast_hot | Bench, source |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency, band 0 (GHz) | ≤ 1.6 | 0.977 | 0.909 | 1.094 | 1.323 | 1.265 | `ring` deck |
-| Highest frequency, band 7 (GHz) | ≥ 3.2 | 4.034 | 3.343 | 4.852 | 4.247 | 4.594 | `ring` deck |
-| Least band overlap (%) | ≥ 10 | 24.7 | 22.9 | 28.1 | 27.5 | 26.8 | `ring` deck |
+| Lowest frequency, band 0 (GHz) | ≤ 1.6 | 0.972 | 0.905 | 1.088 | 1.314 | 1.257 | `ring` deck |
+| Highest frequency, band 7 (GHz) | ≥ 3.2 | 3.975 | 3.300 | 4.774 | 4.188 | 4.525 | `ring` deck |
+| Least band overlap (%) | ≥ 10 | 25.0 | 23.2 | 28.5 | 27.8 | 27.1 | `ring` deck |
 | Chain counts 32 at both ends of every band | 1 | 1 | 1 | 1 | 1 | 1 | `chain` deck |
-| Relock after a rate change (µs) | ≤ 4 | 2.11 | 2.67 | 1.96 | 1.95 | 1.96 | model |
-| Peaking after trim, worst rate (dB) | ≤ 2 | 1.01 | 0.91 | 1.17 | 1.18 | 1.22 | model |
-| Cold start at 3.2 GHz (µs) | ≤ 15 (stretch) | 13.84 | 14.70 | 13.94 | 13.94 | 14.27 | model |
+| Relock after a rate change (µs) | ≤ 4 | 2.14 | 2.65 | 1.92 | 1.95 | 1.92 | model |
+| Peaking after trim, worst rate (dB) | ≤ 2 | 1.02 | 0.92 | 1.19 | 1.25 | 1.15 | model |
+| Cold start at 3.2 GHz (µs) | ≤ 15 (stretch) | 14.21 | 14.82 | 14.06 | 13.70 | 14.24 | model |
 | Lock at 3.2 GHz | 1 | 1 | 1 | 1 | 1 | 1 | settling and check |
-| Static phase error (ps) | ≤ 80 | 20.1 | 32.4 | 10.3 | 30.1 | 15.3 | settling |
-| Reference spur (dBc) | ≤ −35 (stretch −45) | −86.8 | −88.2 | −84.0 | −77.2 | −89.3 | settling |
+| Static phase error (ps) | ≤ 80 | 20.0 | 31.9 | 9.6 | 30.0 | 15.2 | settling |
+| Reference spur (dBc) | ≤ −35 (stretch −45) | −90.3 | −83.0 | −90.3 | −79.0 | −88.1 | settling |
 | CMFB on after lock (ns) | 0 | 0 | 0 | 0 | 0 | 0 | settling |
-| Model against transistors, 0.5 ns step (%) | ≤ 20 | 4.0 | 10.7 | 5.8 | 14.5 | 7.6 | model and settling |
-| Power (mW) | ≤ 60, typical only | 45.1 | | | | | check |
+| Model against transistors, 0.5 ns step (%) | ≤ 20 | 4.7 | 11.3 | 4.6 | 13.7 | 7.8 | model and settling |
+| Power (mW) | ≤ 60, typical only | 45.3 | | | | | check |
+| Quadrature error, I to Q, worst of 20 mismatch samples (°) | ≤ 4 | 2.51 | | | | | `quad` deck, typical only |
 | Drawn ring alone, top band (GHz) | ≥ 3.2 | 3.977 | 3.331 | 4.731 | 4.234 | 4.507 | `ring_alone` deck |
+| Drawn divider alone, highest input divided by two (GHz) | ≥ 4.8 | 20 | 20 | 20 | 20 | 20 | `divider_alone` deck, top of its list |
+
+Against the CI run of 4765e99, where the divider was a schematic with 5 fF of input route on each ring
+node inside it, band 7 now tops out 1.3 to 1.6% lower: that route moved into the buffer's input wire,
+and the drawn divider adds its own input risers (2.5 fF a pin) and follower wiring.
 
 Behind the `loop` figures: band 6, 7, 5, 5 and 5 and `icp` code 8, 9, 7, 8 and 7 at typical, slow,
-fast, `slow_fast_rc` and `fast_hot`; Kvco near 3.2 GHz 638, 484, 733, 589 and 663 MHz/V; the logic's
+fast, `slow_fast_rc` and `fast_hot`; Kvco near 3.2 GHz 635, 482, 729, 585 and 660 MHz/V; the logic's
 own `locked` 1 at every corner; 32 output cycles in every feedback period of the check with a correction
-of the right sign; a check drift of 3.3 to 8.1 ps a cycle (0.70 to 1.18 on the schematic ring in the run
-of b359a39); a settling spread over the last 20 cycles of 0.43 to 1.40 ps. The check's own ring started
-within 87 ppm of 3.2 GHz (−22, −8.5, −87, −11 and −23 ppm). The power at the other corners, not judged,
-was 38.9, 52.5, 47.5 and 46.7 mW. The ring swings 300 to 497 mV single-ended over bands and corners.
+of the right sign; a check drift of 3.4 to 8.2 ps a cycle (0.70 to 1.18 on the schematic ring in the run
+of b359a39); a settling spread over the last 20 cycles of 0.41 to 1.99 ps. The check's own ring started
+within 87 ppm of 3.2 GHz (−32, −2.5, −87, −18 and −29 ppm). The power at the other corners, not judged,
+was 39.1, 52.8, 47.8 and 47.0 mW. The ring swings 301 to 498 mV single-ended over bands and corners.
 
 The CMFB after lock, from the model at each corner (typical, slow, fast, `slow_fast_rc`, `fast_hot`):
-a turn-on every 147, 7671, 181, 30.3 and 34.5 µs (`cmfb_interval_us`), each moving the output phase by
-0.00086, 0, 0.00052, 0.00054 and 0.00090 ps (`cmfb_disturb_ps`). The transistor settling run saw no
+a turn-on every 148, 709, 181, 30.3 and 34.4 µs (`cmfb_interval_us`), each moving the output phase by
+0.00066, 0.00096, 0.00050, 0.00080 and 0.00080 ps (`cmfb_disturb_ps`). The transistor settling run saw no
 CMFB conduction after lock at any corner.
 
 Outside the five corners (`doc/crossings.md`):
+
+- On the drawn ring and divider, the `ring` deck met its three rows at all seven crossings (7b171bf:
+  band 0 from 0.754 to 1.247 GHz, band 7 from 3.431 to 4.574 GHz, least overlap 23.6%), and the `chain`
+  deck counted 32 at both ends of every band at all seven (d576eee, before the buffer's input wire took
+  over the divider route). The `divider` block deck stopped at some of its low input points there (Known
+  issues).
 
 - At `slow_cold_fast_rc` (ss, −40 °C, 2.375 V and 1.14 V, bcs passives, wcs HBTs) the `chain` deck on
   the drawn ring counted 32 at both ends of every band, 1.155 to 4.529 GHz (`signoff sim
@@ -86,7 +102,8 @@ Outside the five corners (`doc/crossings.md`):
 - `make bias-grid` over the 26 decks that carry the bias cell solved 6236 of the 6240 range ends from
   nothing on 47bae01 (schematic ring, 133.5 CPU minutes), and again 6236 on the drawn ring (netlists of
   dcd32a8, 241.3 CPU minutes beside other runs); in both the four left are a KLU warning in the settling
-  deck at the same ends (Known issues).
+  deck at the same ends (Known issues). The new `quad` deck solved all 240 on the drawn ring and divider
+  (d576eee, `--decks quad`); the other 26 decks have not been run on the drawn divider.
 - `make loop-mismatch` on the drawn ring (netlists of a624c2f, 25 December): samples 1 to 4 at typical
   each started from nothing and locked, SPE 13.4 to 35.8 ps, spur −78.9 to −89.6 dBc, no CMFB conduction
   after lock, model error 3.2 to 12.8% (table in `doc/crossings.md`). On 29283dc, with the schematic
@@ -117,7 +134,7 @@ cpu_s = 1968.8
 `scripts/plots.py` draws the tuning curves and the settling run from the typical `ring` and `loop` runs
 in the spec folder of the CI run above, and `scripts/model_plots.py` the model's cold start at 3.2 GHz and
 its closed-loop transfer at each rate from `model/run.py` on that run's typical fit (`make plots
-RUN=<the run's build/signoff/lunaquad> LABEL="clean-clone CI run of 4765e99, drawn ring extracted"`).
+RUN=<the run's build/signoff/lunaquad> LABEL="CI run of 7b171bf, drawn blocks extracted"`).
 Each title names the run.
 
 ## Drawn ring
@@ -145,39 +162,87 @@ has its complement on one side and a shield on the other. The ring ports leave o
 | `ring_alone` top band, control +0.6 V (GHz) | typical 3.977, slow 3.331, fast 4.731, `slow_fast_rc` 4.234, `fast_hot` 4.507 (at least 3.2) | extracted, `signoff run signoff/ring_vco.toml` |
 
 The drawn ring runs 1.4 to 3.1% slower at band 7 than the schematic with its old wire estimates did
-(`doc/crossings.md`, the drawn ring). The wire from the ring's ports to the first divider and the
-buffers is not drawn, so the divider's and the buffer's schematics each carry 5 fF of it on their inputs,
-equal on I and Q.
+(`doc/crossings.md`, the drawn ring). The wire from the ring's ports to the buffers and on to the first
+divider is not drawn, so the buffer's schematic carries 10 fF of it on each input, equal on I and Q. The
+divider's own input risers are in its extraction.
+
+## Drawn divider
+
+![cml_divider layout](plots/cml_divider_layout.png)
+
+`layout/cml_divider.py` places the 32 devices of `spice/cml_divider.spice` with IHP's PCells and draws
+every wire by explicit coordinates, sharing its drawing primitives with the ring's script
+(`layout/primitives.py`). The master latch takes the two columns left of the centre line and the slave
+is its mirror image, so the outputs leave the top edge as ip, in, qn and qp. Each column holds its load,
+the track transistor, a Metal4 cross channel, the hold transistor and one clock switch, and each latch
+has its four-emitter tail under its clock pair. In the cross channel every output line lies between two
+vss lines and all four tracks are the same length, and each output's two base risers add up to the same
+length in both latches. The clock followers stand in two columns on the left and the dummy followers are
+their mirror image on the right, so the clock and dummy inputs leave the bottom edge alike.
+
+| Figure | Value | Run |
+|---|---|---|
+| Size | 59.6 × 48.0 µm (2,862.6 µm²) | `signoff run signoff/cml_divider.toml` |
+| DRC (kit KLayout deck), LVS (Magic and netgen) | zero errors, 32 devices and 11 ports matched | same |
+| Extracted wiring | 126.2 fF in all | same |
+| Wiring a net | outputs 9.7 to 9.9 fF (about 7.0 fF to vss), clock follower outputs 7.5 and 7.8 fF, dummy follower outputs 1.9 fF, inputs 2.46 to 2.49 fF | `build/extracted/cml_divider.spice`, summed a net |
+| `divider_alone`, highest input at which it divides by two (GHz) | 20, the top of the deck's list, at all five corners (at least 4.8) | extracted, `signoff run signoff/cml_divider.toml` |
+
+The clock and dummy inputs match within 0.03 fF of wiring. The dummy followers drive only their own
+tails, so their outputs carry about 6 fF less than the clock followers' outputs, which the followers
+keep off the ring: the `quad` deck's error without mismatch is 0.14° at typical with the divider on I.
+
+## Quadrature
+
+The `quad` deck runs the drawn ring at band 6 and a fixed control, which give 3.2001 GHz at typical, with
+both clock buffers on their spine stubs and the drawn first divider clocked on I with its dummy on Q. The
+quadrature error is the I-to-Q phase error at the buffer outputs: the mean of the rising and the falling
+I-to-Q spacings against 90°, over eight cycles. The deck also prints the four quarter spacings and each
+phase's duty cycle.
+
+| Figure | Value | Run |
+|---|---|---|
+| Without mismatch, typical | 0.14° (Q early), duty cycle 50.00% | hand `signoff sim signoff/lunaquad.toml quad --corner typical --samples 0` on 7b171bf |
+| Without mismatch, other corners, same band and control | 0.14 to 0.17° | hand runs of the same deck on the drawn blocks, 25 December |
+| 20 fixed-seed samples, typical (the row) | worst 2.51° (sample 8), mean −0.28°, sigma 0.88° | CI run of 7b171bf |
+| Same samples, worst quarter spacing | 1.41 to 9.53° | same |
+| Same samples, duty cycle of I and of Q | 46.8 to 52.6% | same |
+
+The 20 I-to-Q errors, samples 1 to 20, are −0.94, −0.83, 0.97, −0.26, 0.31, −1.44, −0.39, −2.51, −0.53,
+0.75, 1.32, −0.81, −0.76, −0.44, −0.38, 0.51, −0.55, 0.57, 0.01 and −0.13° (positive when Q lags); the
+sigma is Python's `statistics.stdev` over them. The systematic error meets the plan's 0.5° and the
+sigma its 0.9°. The quarter spacings carry each phase's duty-cycle error, which the ring's own mismatch
+sets, and stay open (Known issues).
 
 ## CI time
 
 CPU minutes of each bench a run. The `loop`, `model` and `logic` figures are the benches' own `cpu_s` in
-the clean-clone CI run of 4765e99, where up to ten processes, some runs with two workers, shared the eight
-cores. Signoff gives no CPU time for a deck, so the `chain` figure is how long each run was alive in that
-run, from a `ps` log taken each minute, with the user time of quiet hand `signoff sim` runs on a4809d7
-beside it; the `ring` and `ring_alone` figures are from hand runs.
+the clean-clone CI run of 7b171bf, where up to ten processes, some runs with two workers, shared the eight
+cores. Signoff gives no CPU time for a deck, so the deck figures are the CPU time of each ngspice process
+in that run, from a `ps` log taken each minute, with how long it was alive beside it; the `quad` samples
+each ended within a minute, so their figure is from a hand run.
 
 | Bench | Budget (CPU min a run) | Measured (CPU min a run) | Runs in CI | `minutes` |
 |---|---|---|---|---|
-| `loop` | 30 on the drawn ring | 34.4 to 44.2 in CI (typical 39.1: model part 7.3, settling run 12.9, check start 2.1, check 15.2; slow 38.8, fast 44.2, `slow_fast_rc` 34.4, `fast_hot` 35.2); 23.1 to 27.5 in quieter hand runs on a4809d7 | 5 | 90 |
-| `chain` | 16 on the drawn ring | alive 28 to 34 minutes each in CI; 15.2 to 20.3 CPU minutes in hand runs | 5 | 60 |
-| `model` | 8 | 7.4 to 8.4 | 5, and 10 under the two circuit faults | 45 |
-| `ring` | 4 | 3.7 to 4.0 | 5 | 30 (default) |
+| `loop` | 30 on the drawn ring | 24.8 to 30.3 (typical 26.2, slow 26.4, fast 30.3, `slow_fast_rc` 24.9, `fast_hot` 24.8) | 5 | 90 |
+| `chain` | 16 on the drawn ring | 15.7 to 22.7, alive 19.6 to 28.5 minutes | 5 | 60 |
+| `model` | 10 on the drawn ring | 5.6 to 7.5 | 5, and 10 under the two circuit faults | 45 |
+| `ring` | 5 on the drawn ring | 3.8 to 4.7 | 5 | 30 (default) |
+| `quad` | 2 a sample | about 0.3 (15.6 s at typical by hand) | 20 samples | 30 (default) |
 | `logic` | 3 | 1.9 | 1, and 1 under a fault | 30 (default) |
-| `ring_alone` | 3 | 0.1 to 0.2 | 5 | 3 |
+| `ring_alone` | 3 | under 0.3 | 5 | 3 |
+| `divider_alone` | 2 | 1.1 | 5 | 2 |
+| layout fault | 4 | 8 s for the layout and LVS | 1 | |
 
-The whole run took 76.9 minutes on 8 cores: the spec check of `signoff/lunaquad.toml` 63.3, its faults
-12.2, `signoff/ring_vco.toml` under a minute (DRC 9 s, LVS and extraction 2 s each), against the plan's
-60 minutes for release 0.3 (`review_w4_budget`); it is under the 90 that CI allows with margin. Signoff
-started the five `ring` runs and three `chain` runs first, then the other two `chain` runs and the
-`model` runs, and the `loop` runs last, as cores came free (minutes 13, 18, 19, 31 and 32 of the run).
-Each `loop` run then took 31 to 42 minutes of wall time with every core busy, and the last ended at
-minute 64, so the longest path is a `model` run followed by the last `loop` run, then the faults (ten
-`model` runs and one `logic` run). The faults took 4.4 minutes longer than in the run of a4809d7, whose
-second circuit fault reran the `ring` deck. The `chain` deck runs each band end as its own transient from
-a static counter state through one counted feedback period (16.6 CPU minutes at typical at a 4 ps cap
-and 10.6 at 5 ps on the schematic ring, against 28.2 before), but on the drawn ring and with the cores
-shared it costs up to twice its quiet figure.
+The whole run took 62.0 minutes on 8 cores: `signoff/cml_divider.toml` 1.7 minutes, the spec check of
+`signoff/lunaquad.toml` 49.2, its faults 10.1, and `signoff/ring_vco.toml` under a minute, against the
+plan's 60 minutes for release 0.3 (`review_w4_budget`). Signoff started the five `ring` runs and three
+`chain` runs first, then the other two `chain` runs and the `model` runs, and the `loop` runs at minutes
+15 to 28 of the run, as cores came free; the `quad` samples ran beside the last `loop` runs. The longest
+path is a `model` run followed by the last `loop` run, then the faults (ten `model` runs and one `logic`
+run). The run of 4765e99, with the schematic divider, took 76.9 minutes with the same order of runs;
+the `loop` runs there cost 34.4 to 44.2 CPU minutes each, and a second run of 55386c4 took 63.7 minutes,
+so the figures move by about a fifth with how the runs share the cores.
 
 ## Running it
 
@@ -189,14 +254,14 @@ OPEN, since the open items in `signoff/pending` fail by design.
 
 | Command | What it does |
 |---|---|
-| `make loop` | sets up the Python environment, draws the ring and runs the `loop` bench at typical (about 24 CPU minutes), printing each stage as it starts and the loop's figures at the end; it ends with status 0 exactly when the loop locks |
-| `make test` | sets up, runs the Python tests and `make rtl`, draws the ring, then `signoff run` whole on every configuration in `signoff/` (`lunaquad.toml`, `ring_vco.toml`) |
-| `make layout` | writes `build/layout/ring_vco.gds` from `layout/ring_vco.py` |
-| `make layout-png` | redraws `plots/ring_vco_layout.png` |
+| `make loop` | sets up the Python environment, draws the ring and the divider and runs the `loop` bench at typical (about 28 CPU minutes), printing each stage as it starts and the loop's figures at the end; it ends with status 0 exactly when the loop locks |
+| `make test` | sets up, runs the Python tests and `make rtl`, draws the ring and the divider, then `signoff run` whole on every configuration in `signoff/` (`cml_divider.toml`, `lunaquad.toml`, `ring_vco.toml`) |
+| `make layout` | writes `build/layout/ring_vco.gds` and `build/layout/cml_divider.gds` from `layout/ring_vco.py` and `layout/cml_divider.py` |
+| `make layout-png` | redraws `plots/ring_vco_layout.png` and `plots/cml_divider_layout.png` |
 | `make rtl` | Yosys reads the logic with every slang warning an error, then a generic synthesis |
 | `make logic` | the `logic` bench by hand: Icarus reset test, Verilator bench around the model, d_cosim decks |
-| `make crossings` | each block's shortest deck at the crossings of `crossings/corners.toml`, outside CI |
-| `make bias-grid` | the operating point from nothing of every deck with an npn13G2 replica, the decks of the `model` and `loop` benches and the whole loop among them (26 decks), at the 240 ends of the ranges, on the netlists that signoff hands the benches, outside CI; writes its table into `doc/crossings.md` and ends with status 1 when a point fails |
+| `make crossings` | each block's shortest deck and the `chain` deck at the crossings of `crossings/corners.toml`, outside CI |
+| `make bias-grid` | the operating point from nothing of every deck with an npn13G2 replica, the decks of the `model` and `loop` benches, the `quad` deck and the whole loop among them (27 decks), at the 240 ends of the ranges, on the netlists that signoff hands the benches, outside CI; writes its table into `doc/crossings.md` and ends with status 1 when a point fails |
 | `make loop-mismatch` | the `loop` bench at typical over fixed-seed mismatch samples 1 to 4, outside CI (about 40 CPU minutes a sample on the drawn ring beside other runs); writes its table into `doc/crossings.md` and ends with status 1 when a sample does not lock |
 | `make plots RUN=... LABEL=...` | redraws the tuning, settling and model plots from the typical runs of the sign-off run in `RUN` (default `build/signoff/lunaquad`), with `LABEL` naming that run in every title; a fault's rerun folder is refused |
 | `make loop-whole` | the whole transistor loop for 1.5 µs at typical, after the model bench (not run in this release) |
@@ -230,7 +295,7 @@ The analog codes come from `lunaquad_control`, whose registers are written from 
 
 ## Key parameters
 
-Measured figures are from the clean-clone CI run of 4765e99, on the drawn ring's extraction and the other blocks' schematics (Results).
+Measured figures are from the clean-clone CI run of 7b171bf, on the extraction of the drawn ring and divider and the other blocks' schematics (Results).
 
 | Parameter | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|
@@ -239,13 +304,15 @@ Measured figures are from the clean-clone CI run of 4765e99, on the drawn ring's
 | Temperature | −40 | 27 | 125 | °C | |
 | Reference | | 100 | | MHz | |
 | Output | 1.6 | | 3.2 | GHz | |
-| Ring range, lowest band bottom | 0.909 | 0.977 | 1.323 | GHz | `ring` deck, five corners |
-| Ring range, highest band top | 3.343 | 4.034 | 4.852 | GHz | `ring` deck, five corners |
-| Kvco at 3.2 GHz | 484 | 638 | 733 | MHz/V | `loop` bench's model part, five corners |
-| Bias settling after `pd` | 0.271 | 0.356 | 0.420 | µs | `model` bench, five corners |
+| Ring range, lowest band bottom | 0.905 | 0.972 | 1.314 | GHz | `ring` deck, five corners |
+| Ring range, highest band top | 3.300 | 3.975 | 4.774 | GHz | `ring` deck, five corners |
+| Kvco at 3.2 GHz | 482 | 635 | 729 | MHz/V | `loop` bench's model part, five corners |
+| Bias settling after `pd` | 0.270 | 0.357 | 0.420 | µs | `model` bench, five corners |
 | PFD reset pulse | 161.4 | 210.2 | 243.1 | ps | `model` bench, five corners |
-| Cold start to lock at 3.2 GHz | 13.84 | 13.84 | 14.70 | µs | model, five corners |
-| Relock after a rate change | 1.95 | 2.11 | 2.67 | µs | model, five corners |
+| Cold start to lock at 3.2 GHz | 13.70 | 14.21 | 14.82 | µs | model, five corners |
+| Relock after a rate change | 1.92 | 2.14 | 2.65 | µs | model, five corners |
+| Quadrature error, I to Q, at 3.2 GHz | | 0.14 | 2.51 | ° | `quad` deck: typical without mismatch (hand run), worst of 20 samples (CI) |
+| Duty cycle of each phase at 3.2 GHz | 46.8 | 50.0 | 52.6 | % | `quad` deck, same runs |
 
 ## Blocks
 
@@ -261,7 +328,7 @@ and holds no device of its own.
 | `cmfb` | `cmfb` | windowed common-mode feedback, on outside ±100 mV of `vcm_ref`, off inside ±25 mV |
 | `loop_filter` | | differential third-order filter of rppd and cap_cmim (10 kΩ and 45 pF per half, C2 0.9 pF, third pole near 30 MHz) |
 | `ring_vco` (drawn) | `ring`, `chain`, `ring_alone` | two CML stages with tail steering from a degenerated hv transconductor, seven thermometer band segments of 71.5 down to 27.3 fF a node, 74.8 fF fixed a node |
-| `cml_divider` | `divider`, `chain` | CML master-slave divide-by-2 with a matched dummy clock input |
+| `cml_divider` (drawn) | `divider`, `chain`, `quad`, `divider_alone` | CML master-slave divide-by-2 with a matched dummy clock input |
 | `level_shifter` | `divider`, `chain` | CML to 1.2 V CMOS |
 | `tspc_counter` | `divider`, `chain` | TSPC divide by 4 to 8, modulus taken at the terminal count |
 | `clock_buffer` | `buffer` | CML buffer with emitter followers into a spine stub |
@@ -276,6 +343,8 @@ The logic (`rtl/`, SystemVerilog, one module a file) is described in `doc/logic.
 | `ring` | deck: the drawn ring with its real loads and the bias cell, eight bands at both control extremes | `fmin_ghz`, `fmax_ghz`, `overlap_pct` |
 | `chain` | deck: the drawn ring driving both dividers, the level shifter and the counter at N = 32, each band end its own transient from a static counter state, counting the first fb period after 3.5 ns | `count_ok` |
 | `ring_alone` (`signoff/ring_vco.toml`) | deck: the drawn ring alone at its top band with the control at +0.6 V, its loads as their measured input capacitance | `fmax_ghz` |
+| `divider_alone` (`signoff/cml_divider.toml`) | deck: the drawn divider driven through the ring's 316 Ω loads by I and Q trapezoids (rise and fall 0.3 of a period, 300 mV), loaded by the second divider, from 4.0 to 20.0 GHz in 0.8 GHz steps, 20 input cycles a point | `fmax_ghz`, the top of the unbroken run of points that divide by two |
+| `quad` | deck: the drawn ring at band 6 and a fixed control (3.2001 GHz at typical), both buffers on their spine stubs, the drawn first divider with its dummy on Q, the second divider and the level shifter, eight cycles timed from 4 ns at a 4 ps step | `error_deg`, the I-to-Q phase error (mean of the rising and falling I-to-Q spacings against 90°); `spacing_error_deg`, `duty_i_pct` and `duty_q_pct` printed beside it |
 | `model` | command (`benches/model.py`): every block measured at the corner through the netlist that signoff hands it (the drawn ring's extraction, the other blocks' schematics), the parameter file, then the model built with Verilator and run | `relock_us`, `peaking_db`, `cold_start_us` |
 | `loop` | command (`benches/loop.py`): the `model` bench, then the settling run from the model's band, `icp` code and lock voltage with a 0.5 ns step and the logic in d_cosim, then ten reference cycles of the whole transistor loop | `locked`, `spe_ps`, `spur_dbc`, `cmfb_on_ns`, `power_mw`, `model_error_pct` |
 | `logic` | command, no corners (`benches/logic.py`) | `failures`, `unknown_outputs` |
@@ -286,26 +355,29 @@ the control port's measured capacitance and current. `locked` needs the settling
 output cycles in every feedback period with a correction of the right sign. The lock, spur, CMFB and
 agreement figures are measured by `measure/`, which has its own tests in `tests/`.
 
-Three faults are planted in copies by `signoff run` and must be caught. The second was moved from the
-ring's band bank, since the ring's schematic no longer reaches a bench, to the loop filter. A slip that
-moves the drawn ring's operating point stopped the simulation of its extracted netlist on a time step too small (Known issues):
+Four faults are planted in copies by `signoff run` and must be caught, three in `signoff/lunaquad.toml`
+and the layout slip in `signoff/cml_divider.toml`. The second was moved from the ring's band bank, since
+the ring's schematic no longer reaches a bench, to the loop filter. A slip that moves the drawn ring's
+operating point stopped the simulation of its extracted netlist on a time step too small (Known issues):
 
 | Fault | Patch | Row that must fail |
 |---|---|---|
 | the filter's zero resistors drawn at half their length | `tests/faults/filter_r1_half.patch` | `peaking` (model) |
 | the loop filter's floating zero capacitor drawn at half its side | `tests/faults/filter_c1_half.patch` | `peaking` (model) |
 | the gain trim using the sweep's N for every rate | `tests/faults/trim_sweep_modulus.patch` | `logic_bench` |
+| the master latch's hold transistor `xq_mh1` left out of the divider script's table of base risers, so its base is open (rebuilt by `make layout`) | `tests/faults/divider_layout_open.patch` | LVS of `cml_divider` |
 
 ## Status
 
 | View | Status |
 |---|---|
-| Schematics of the ten blocks | every block simulated on its own deck at the five corners (the ring as drawn); the `bias`, `pfd` and `cmfb` decks and the ring also at the crossings, the `chain` deck at `slow_cold_fast_rc`; operating points from nothing at 6236 of 6240 range ends over 26 decks (schematic ring) |
+| Schematics of the ten blocks | every block simulated on its own deck at the five corners (the ring and the first divider as drawn); the `bias`, `pfd` and `cmfb` decks at the crossings, and the `ring`, `chain` and `divider` decks at the seven crossings on the drawn blocks; operating points from nothing at 6236 of 6240 range ends over 26 decks (drawn ring), and at all 240 for the `quad` deck (drawn ring and divider) |
 | Logic (`lunaquad_control`) | written, synthesises with Yosys with no warning, self-checking bench and reset test pass |
 | Real-number model | written, fitted at each corner by the `model` bench |
-| Transistor loop | two-run form with the logic in d_cosim (settling run and transistor check), every deck run once; starts from nothing and locks at the five corners and at `sf_hot_mixed_rc` on the drawn ring, and under four mismatch samples at typical on the drawn ring |
-| Logic through OpenROAD, jitter bench and noise budget, quad bench | not built |
-| Layout | `ring_vco` drawn: DRC clean, LVS matched, capacitance-only extraction in every bench; the first divider not drawn |
+| Transistor loop | two-run form with the logic in d_cosim (settling run and transistor check), every deck run once; starts from nothing and locks at the five corners on the drawn ring and divider, and at `sf_hot_mixed_rc` and under four mismatch samples at typical on the drawn ring |
+| Quadrature | `quad` deck on the drawn ring and divider with both buffers, 20 fixed-seed samples in CI |
+| Layout | `ring_vco` and `cml_divider` drawn: DRC clean, LVS matched, capacitance-only extraction in every bench; no top level yet |
+| Logic through OpenROAD, jitter bench and noise budget | not built |
 | Datasheet, integration notes, model drop-in | not written |
 
 ## Known issues
@@ -313,8 +385,8 @@ moves the drawn ring's operating point stopped the simulation of its extracted n
 - Every deck runs once. A transient that carries the ring, its buffers or a divider takes at most 4 ps a
   step (5 ps in the `chain` deck), because longer steps in the low bands stopped the kit's HBT model on a
   time step too small; the ring, chain, model and check runs cost more for it.
-- signoff's extraction of the drawn ring drops `selft=0` from its npn13G2 devices, so they run with the
-  kit's self-heating network, which every schematic turns off (`tool_extracted_selft` in
+- signoff's extraction of the drawn ring and divider drops `selft=0` from their npn13G2 devices, so they
+  run with the kit's self-heating network, which every schematic turns off (`tool_extracted_selft` in
   `signoff/pending`). Restoring it in a hand copy moved `ring_alone` at slow by 0.02%. The design's own
   runs pass at every corner, but a planted slip that raised the ring's tail currents (fast) or loaded its
   nodes (slow) stopped the extracted ring on a time step too small in a latch pair, so both circuit
@@ -326,10 +398,10 @@ moves the drawn ring's operating point stopped the simulation of its extracted n
 - Right after the ring starts, the counter missed a narrow clock at band 7's top at
   `slow_cold_fast_rc`, while the ring and dividers were reaching their running swing. The `chain` deck
   counts the first fb period after 3.5 ns; a later period counted 32 there.
-- The benches are over the plan's CPU budgets in CI (`loop` 34.4 to 44.2 CPU minutes against 30, `chain`
-  alive about 30 minutes against 16; `model` at 7.4 to 8.4 against 8) and the whole CI run over its 60
-  minutes, at 76.9 (see CI time).
-- In the transistor check the phase drifts 3.3 to 8.1 ps a cycle on the drawn ring at the five corners
+- In the CI run of 7b171bf the `chain` deck took 15.7 to 22.7 CPU minutes against its 16, and the whole
+  run 62.0 minutes against the plan's 60 (see CI time). `loop` took 24.8 to 30.3 against 30 there, but
+  34.4 to 44.2 in the CI run of 4765e99, so its figure moves with how the runs share the cores.
+- In the transistor check the phase drifts 3.4 to 8.2 ps a cycle on the drawn blocks at the five corners
   and 5.3 to 12.2 under the four mismatch samples, against 0.70 to 1.18 on the schematic ring, while its
   counts and correction pass. Under mismatch the whole loop's ring starts 2.5 to 3.7% away from the ring
   deck's at the same control, since each deck draws its own mismatch, and the check's start run is run
@@ -340,16 +412,31 @@ moves the drawn ring's operating point stopped the simulation of its extracted n
   (98 ps at slow, where the plan asks 100 ps; release 0.2 runs).
 - At `slow_fast_rc` the PFD's gain within about 40 ps of lock is close to twice nominal (the model
   bench's PFD and pump gain reads 67 µA there against 45 to 49 µA elsewhere in the CI run). There is no dead zone.
-- Kvco at 3.2 GHz is 484 to 733 MHz/V on the drawn ring against the 640 MHz/V that the filter was
+- Kvco at 3.2 GHz is 482 to 729 MHz/V on the drawn blocks against the 640 MHz/V that the filter was
   designed for, because the bands are wider. The gain trim absorbs it (trimmed ratios 0.77 to 1.31 of nominal in the model).
-- The model's cold start at 3.2 GHz is 13.8 to 14.7 µs, close to the 15 µs stretch limit.
+- The model's cold start at 3.2 GHz is 13.7 to 14.8 µs, close to the 15 µs stretch limit.
 - The preset settles to 1 mV in 205 to 220 ns at `slow`, `slow_fast_rc` and `fast_hot`, a little over the
   logic's 200 ns.
 - At ss, −40 °C, 1.14 V the TSPC counter counted exactly up to 4.8 GHz of ring rate (hand runs with pulse
-  drive), and the drawn ring's band 7 tops out at 4.529 GHz there, which leaves band 7 at 3.32 to 3.34
-  GHz at slow, 4% above the top rate. A faster counter would give that margin back.
-- The `divider` deck stops in its own bias replica at 1.0 and 1.3 GHz when hot, while the `chain` deck
-  counts every band at those corners.
+  drive). The ring's fixed capacitors keep band 7 below that at `slow_cold_fast_rc` (4.377 GHz, `ring`
+  deck on 7b171bf, `doc/crossings.md`), which leaves band 7 at 3.30 GHz at slow, 3% above the top rate.
+  A faster counter would give that margin back.
+- The `divider` block deck, which has no row, stopped on a time step too small within the first 0.5 ns of
+  some of its low input points at the crossings on the drawn divider: in its own bias replica at 1.0 GHz
+  at `slow_cold`, `fast_hot_high`, `slow_cold_fast_rc` and `sf_hot_mixed_rc` and at 1.6 GHz at
+  `fast_hot_high`, and in a drawn divider's clock follower at 1.3 GHz at `fast_hot_high` and
+  `sf_hot_mixed_rc` and at 1.6 GHz at `slow_cold_fast_rc`. Those followers run with self-heating on
+  (`tool_extracted_selft`). At `fast_cold_slow_rc` the deck ran past its 30-minute limit. The `chain`
+  deck, which carries the same dividers from the ring, counted every band end at all seven crossings
+  (`doc/crossings.md`).
+- The quadrature row is the I-to-Q phase error. The four quarter spacings at the buffer outputs also carry
+  each phase's duty-cycle error, 46.8 to 52.6% over the 20 samples, and reach 9.53° (`review_quad_spacing`).
+  The duty-cycle error comes from the ring's own mismatch, so a strobe on every one of the four edges
+  needs the duty-cycle corrector of a later release.
+- The `quad` deck holds band and control at their typical 3.2 GHz values, so the mismatch samples run at
+  3.05 to 3.27 GHz; the error in degrees moves with frequency by at most that 4%.
+- `divider_alone` reads 20 GHz, the top of its list, at every corner. Hand sweeps at typical divided up to
+  40 GHz, but ngspice stopped on a time step too small at 24 and 34 GHz, so the list ends at 20 GHz.
 - The model bench times each ring point after 2.2 periods of start-up. One period earlier the frequency
   differs by up to 2.7% at the first point of a band, so those points may carry an error near 1%.
 - The control port's leakage is not shown by simulation, because the kit's MOS models carry no gate
@@ -358,7 +445,7 @@ moves the drawn ring's operating point stopped the simulation of its extracted n
 - Self-heating is off on every schematic npn13G2 (`selft=0`), because the kit's VBIC network returns NaN in ngspice.
   The estimated rise is 4 to 5 K in the ring's pairs and up to 3.2 K in the first divider, which moved
   the band edges by under 0.5% at slow.
-- The drawn ring swings 300 to 497 mV single-ended over bands and corners, above the 300 to 400 mV aim
+- The drawn ring swings 301 to 498 mV single-ended over bands and corners, above the 300 to 400 mV aim
   in some bands at typical, fast and `fast_hot`.
 - The second divider draws 2.3 mA against 2.0 mA in the budget, since one cell serves both dividers.
 

@@ -134,6 +134,61 @@ drawn ring locked: band 6, SPE 23.2 ps, spur −85.0 dBc, no CMFB conduction aft
 model error of 5.4%, in 23.2 CPU minutes (`signoff sim crossings/lunaquad.toml loop --corner
 sf_hot_mixed_rc` on a4809d7, 25 December). The bias grid and `make loop-mismatch` on the drawn ring are in the tables below.
 
+## The drawn divider at the crossings
+
+With the first divider drawn, we ran the `ring`, `chain` and `divider` decks at the six crossings of
+`crossings/corners.toml` and at the other skew, `fs_cold_mixed_rc` (fs, −40 °C, 2.625 V and 1.26 V, bcs
+resistors, wcs capacitors and HBTs), through `scripts/crossings.py` (`make crossings` runs the same
+decks). Both dividers are the drawn divider's extraction in every run. The `chain` and `divider` runs are
+on d576eee (25 December, beside a clean-clone CI run); the `ring` runs are on 7b171bf, where the buffer's
+input wire took over the 5 fF a node of route to the divider that no bench carried on d576eee. That route
+slows band 7 at `slow` from 3.397 to 3.300 GHz (`ring` deck, hand `signoff sim` runs of d576eee with and
+without it), so the `chain` figures below are up to about 3% high at the band tops.
+
+| Crossing | fmin (GHz) | fmax (GHz) | Least overlap (%) | Ring rows |
+|---|---|---|---|---|
+| `slow_cold` | 0.788 | 3.431 | 25.1 | 3 of 3 met |
+| `slow_cold_high` | 0.786 | 3.457 | 24.2 | 3 of 3 met |
+| `fast_cold_slow_rc` | 0.754 | 3.772 | 25.4 | 3 of 3 met |
+| `fast_hot_high` | 1.247 | 4.574 | 25.5 | 3 of 3 met |
+| `slow_cold_fast_rc` | 1.143 | 4.377 | 28.5 | 3 of 3 met |
+| `sf_hot_mixed_rc` | 1.040 | 3.849 | 26.3 | 3 of 3 met |
+| `fs_cold_mixed_rc` | 0.954 | 4.095 | 23.6 | 3 of 3 met |
+
+| Crossing | Band 0 low (GHz) | Band 7 high (GHz) | Bands counted 32 at both ends | `count_ok` |
+|---|---|---|---|---|
+| `slow_cold` | 0.794 | 3.500 | 8 of 8 | 1 |
+| `slow_cold_high` | 0.791 | 3.529 | 8 of 8 | 1 |
+| `fast_cold_slow_rc` | 0.758 | 3.826 | 8 of 8 | 1 |
+| `fast_hot_high` | 1.279 | 4.795 | 8 of 8 | 1 |
+| `slow_cold_fast_rc` | 1.163 | 4.613 | 8 of 8 | 1 |
+| `sf_hot_mixed_rc` | 1.038 | 3.913 | 8 of 8 | 1 |
+| `fs_cold_mixed_rc` | 0.969 | 4.313 | 8 of 8 | 1 |
+
+The `divider` deck drives the chain from ideal I and Q trapezoids through 200 Ω and biases it from its own
+replica on an ideal current, so it has no row. Each input point is its own transient, and a point that
+stops counts as 0. The first divider draws 2.31 to 2.37 mA, its clock input loads I with 4.06 to 4.49 fF
+and its dummy loads Q with 3.96 to 4.30 fF (0.10 to 0.20 fF less), and it delays by 16.1 to 19.9 ps.
+
+| Crossing | Input points counted 32 (GHz) | Stopped on a time step too small | Modulus change |
+|---|---|---|---|
+| `slow_cold` | 1.3, 1.6, 3.2, 4.8 (no fb period at 7.2) | 1.0, bias replica | ok |
+| `slow_cold_high` | every point, 1.0 to 7.2 | none | ok |
+| `fast_cold_slow_rc` | every point, 1.0 to 7.2 | none; the run passed its 30-minute limit after the last count | not reached |
+| `fast_hot_high` | 3.2, 4.8, 7.2 | 1.0 and 1.6, bias replica; 1.3, first divider's clock follower | ok |
+| `slow_cold_fast_rc` | 1.3, 3.2, 4.8 (no fb period at 7.2) | 1.0, bias replica; 1.6, second divider's clock follower | ok |
+| `sf_hot_mixed_rc` | 1.6, 3.2, 4.8, 7.2 | 1.0, bias replica; 1.3, first divider's clock follower | ok |
+| `fs_cold_mixed_rc` | every point, 1.0 to 7.2 | none | ok |
+
+At 7.2 GHz at the two slow, cold, low-supply crossings the TSPC counter is past its limit (exact up to
+about 4.8 GHz of ring rate there, known since release 0.2.1), and the ring never runs above 4.61 GHz at
+those crossings. Every stop came within the first 0.5 ns of its point's transient. The followers in the
+drawn divider run with self-heating on, since signoff's extraction drops `selft=0` (`tool_extracted_selft`).
+
+The `quad` deck, new in this release and carrying the bias cell, solved its operating point from nothing
+at all 240 range ends on the drawn ring and divider (`scripts/bias_grid.py --decks quad` on d576eee, 5.6
+CPU minutes). A partial grid run leaves the table below alone, so the deck is not in it.
+
 <!-- bias-grid start -->
 ## Bias operating point at the range ends
 
