@@ -42,24 +42,6 @@ CROSS_TRACKS = {"ip": CROSS_LINES[1], "in": CROSS_LINES[3], "qn": CROSS_LINES[5]
 VSS_STRAP = (EDGE - 1.0, EDGE)
 
 
-def framed(frame):
-    def at(x, y, turn=up):
-        return frame * turn(x, y)
-
-    def box(name, x1, y1, x2, y2):
-        area = frame * pya.DBox(x1, y1, x2, y2)
-        return shape(name, area.left, area.bottom, area.right, area.top)
-
-    def stack(lower, upper, x1, y1, x2, y2):
-        area = frame * pya.DBox(x1, y1, x2, y2)
-        via(lower, upper, area.left, area.bottom, area.right, area.top)
-
-    def point(x, y):
-        return frame * pya.DPoint(x, y)
-
-    return at, box, stack, point
-
-
 # LATCH
 # Track transistors face the hold transistors across the cross channel, base to base. Every
 # output drives one track base above the channel and one hold base below it, so its two base

@@ -131,3 +131,21 @@ def down(x, y):
 
 def flipped(x, y):
     return pya.DCplxTrans(1, 0, True, x, y)
+
+
+def framed(frame):
+    def at(x, y, turn=up):
+        return frame * turn(x, y)
+
+    def box(name, x1, y1, x2, y2):
+        area = frame * pya.DBox(x1, y1, x2, y2)
+        return shape(name, area.left, area.bottom, area.right, area.top)
+
+    def stack(lower, upper, x1, y1, x2, y2):
+        area = frame * pya.DBox(x1, y1, x2, y2)
+        via(lower, upper, area.left, area.bottom, area.right, area.top)
+
+    def point(x, y):
+        return frame * pya.DPoint(x, y)
+
+    return at, box, stack, point

@@ -251,8 +251,7 @@ STAGE_CENTRE = PITCH / 2
 
 
 def stage(frame):
-    def at(x, y, turn=up):
-        return frame * turn(x, y)
+    at, box, stack, point = framed(frame)
 
     xs = STAGE_CENTRE
     for column in range(2):
@@ -269,17 +268,6 @@ def stage(frame):
     for x in (xs - 10.5, xs + 1.0, xs + 8.5):
         for y in (CORE, Y_RL - 1.2):
             place("ptap1", {"w": "1u", "l": "1u"}, at(x, y))
-
-    def box(name, x1, y1, x2, y2):
-        area = frame * pya.DBox(x1, y1, x2, y2)
-        return shape(name, area.left, area.bottom, area.right, area.top)
-
-    def stack(lower, upper, x1, y1, x2, y2):
-        area = frame * pya.DBox(x1, y1, x2, y2)
-        via(lower, upper, area.left, area.bottom, area.right, area.top)
-
-    def point(x, y):
-        return frame * pya.DPoint(x, y)
 
     # LOADS, PAIRS AND NODE TAPS
     for column in range(2):

@@ -198,7 +198,8 @@ The `quad` deck runs the drawn ring at band 6 and a fixed control, which give 3.
 both clock buffers on their spine stubs and the drawn first divider clocked on I with its dummy on Q. The
 quadrature error is the I-to-Q phase error at the buffer outputs: the mean of the rising and the falling
 I-to-Q spacings against 90°, over eight cycles. The deck also prints the four quarter spacings and each
-phase's duty cycle.
+phase's duty cycle. Every figure below is on the capacitance-only extraction of the drawn ring and
+divider, with the bias cell, buffers and level shifter as schematics.
 
 | Figure | Value | Run |
 |---|---|---|

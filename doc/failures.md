@@ -282,3 +282,13 @@ Each note gives what failed, its cause and its fix. The block notes were met whi
 - We first took the worst of the four quarter spacings (I rise to Q rise, Q rise to I fall, I fall to Q fall, Q fall to I rise) as the `quad` figure. Over the 20 fixed-seed samples at typical on the drawn ring and divider it reached 9.53°, with 12 samples over 4°, while the nominal gave 0.15°.
 - Cause: the spread is the duty-cycle error of each phase (46.8 to 52.6%), and it is already at the ring's nodes (measured there on 20 other samples, the worst spacing was 4.1° on average). The I-to-Q phase error in the same samples, the mean of the rising and falling I-to-Q spacings, stays within 2.51° with a sigma of 0.88°.
 - The row's figure is now that I-to-Q phase error, which is what the plan's allocation (0.5° systematic from the divider's load, 0.9° random) budgets. The quarter spacings are printed beside it (`spacing_error_deg`, `duty_i_pct`, `duty_q_pct`) and stay an open item (`review_quad_spacing`), since a strobe on each of the four edges needs the duty-cycle corrector of a later release.
+
+## Route to the divider lost with its wire estimates
+
+- When the divider was drawn, its schematic lost its wire estimates, among them 5 fF on each clock and dummy input for the route from the ring's pins, which the drawn divider's extraction does not cover (it stops at the cell's own pins). Every bench then ran the ring with 5 fF less on each node than before, and band 7 at `slow` read 3.397 GHz instead of 3.300 GHz with the route in place (`ring` deck, hand `signoff sim` runs of d576eee with and without 5 fF on each node).
+- Fix: the clock buffer's input wire estimate, which already carried the route from the ring's pins to its own bases, now also carries the route on to the divider (10 fF a pin, the same on I and Q), so every bench that carries the ring keeps it until a top level is drawn. The `quad` deck dropped its own copy of the route.
+
+## Divider deck at the crossings
+
+- The `divider` block deck, which has no row, stopped on a time step too small within the first 0.5 ns of some low input points at the crossings on the drawn divider: in its own bias replica (an ideal 200 µA into one npn13G2) at 1.0 GHz at four crossings and at 1.6 GHz at one, and in a drawn divider's clock follower at 1.3 GHz at two and at 1.6 GHz at one (`make crossings` decks on d576eee). The followers in the extraction run with self-heating on.
+- Not mended in this release. The `chain` deck, which carries the same dividers from the ring and the bias cell, counted every band end at all seven crossings, and no bench with a row stopped. The stops are recorded under `tool_extracted_selft`.
