@@ -97,3 +97,30 @@ layout:
 
 layout-png: layout
 	$(KLAYOUT_ENV) klayout -zz -r layout/png.py
+
+# model example on the shipped set of one corner, built with Verilator and with Icarus, failing if either fails
+.PHONY: model-example
+MODEL_CORNER ?= typical
+MODEL_EXAMPLE := build/model_example
+model-example:
+	@mkdir -p $(MODEL_EXAMPLE)
+	verilator --binary --timing -j 2 -Wno-fatal -Wno-lint -Wno-style -Wno-ZERODLY \
+	  --timescale-override 1s/1fs --unroll-count 1 -MAKEFLAGS "OPT_FAST=-O1 OPT_GLOBAL=-O1 OPT_SLOW=-O0" \
+	  --top-module lunaquad_model_example -Mdir $(MODEL_EXAMPLE)/verilator \
+	  -f model/files.f model/example/lunaquad_model_example.sv > $(MODEL_EXAMPLE)/verilator_build.log 2>&1 \
+	  || { tail -n 40 $(MODEL_EXAMPLE)/verilator_build.log; exit 1; }
+	$(MODEL_EXAMPLE)/verilator/Vlunaquad_model_example +corner=$(MODEL_CORNER)
+	printf '+timescale+1s/1fs\n' > $(MODEL_EXAMPLE)/timescale.f
+	iverilog -g2012 -o $(MODEL_EXAMPLE)/example.vvp -s lunaquad_model_example \
+	  -c $(MODEL_EXAMPLE)/timescale.f -f model/files.f model/example/lunaquad_model_example.sv
+	vvp -n $(MODEL_EXAMPLE)/example.vvp +corner=$(MODEL_CORNER)
+
+# control logic through the kit's OpenROAD flow (build/flow): route violations, setup slack at slow,
+# hold slack at fast, CPU seconds
+.PHONY: flow flow-plot
+flow:
+	bash flow/run.sh
+
+# picture of the logic that make flow routed, outside CI
+flow-plot:
+	$${PYTHON_EXE:-python3} flow/plot.py build/flow/results/ihp-sg13g2/lunaquad_control/base/6_final.gds plots/lunaquad_control_routed.png

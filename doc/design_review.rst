@@ -227,8 +227,8 @@ are from the schematic, each from the run named beside it.
      - serious
      - The counters are clocked by fb and enabled by a window from the reference domain through a
        synchronizer, and read after the window closes.
-     - ``logic`` bench with fb at its true rate from 30 to 200 MHz. The flow's second clock is left to
-       the next release.
+     - ``logic`` bench with fb at its true rate from 30 to 200 MHz; ``flow`` bench with fb a second
+       clock at 303 MHz, its crossings bounded by one fb period.
    * - C2
      - Counting at both ends of every band in the ``ring`` deck triples it, and the CI total reaches
        about 385 CPU minutes.

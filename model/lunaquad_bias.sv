@@ -19,12 +19,14 @@ module lunaquad_bias (
     ready = 0;
     if (pd == 1'b0) begin
       fork
-        begin : wake
-          automatic int mine = generation;
-          #(settle);
-          if (mine == generation && pd == 1'b0) ready = 1;
-        end
+        wake(generation);
       join_none
     end
   end
+
+  // The generation goes in as an argument, so that each wake-up keeps its own copy in Icarus too.
+  task automatic wake(int mine);
+    #(settle);
+    if (mine == generation && pd == 1'b0) ready = 1;
+  endtask
 endmodule

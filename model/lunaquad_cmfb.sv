@@ -84,13 +84,15 @@ module lunaquad_cmfb (
     if (now_current != 0.0 || !now_on || distance > 0.0) begin
       if (crossing < 0.0) crossing = 0.0;
       fork
-        begin : wake
-          automatic int mine = generation;
-          #(crossing);
-          if (mine == generation) decide();
-        end
+        wake(generation, crossing);
       join_none
     end
+  endtask
+
+  // The generation goes in as an argument, so that each wake-up keeps its own copy in Icarus too.
+  task automatic wake(int mine, real delay);
+    #(delay);
+    if (mine == generation) decide();
   endtask
 
   always @(revision, force_on, enable) decide();

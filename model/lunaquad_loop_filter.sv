@@ -15,19 +15,17 @@ module lunaquad_loop_filter (
 );
   import lunaquad_model_pkg::*;
 
-  typedef real vector_t[3];
-  typedef real matrix_t[3][3];
-
   // HALF CIRCUIT
   // States are vcp (on C2), the zero capacitor C1 and the control node on C3, each as the
   // half of the differential voltage.
   real r1, c1, c2, r3, c3, ccm, port_leak;
   real vcm_ref, preset_low, preset_high, preset_tau;
   real line_min, line_max;
-  matrix_t a, residue0, residue2, residue3;
+  real a[3][3], residue0[3][3], residue2[3][3], residue3[3][3];
   real lambda2, lambda3;
 
-  vector_t state, m0, m1, m2, m3;
+  real state[3], m0[3], m1[3], m2[3], m3[3];
+  real drive[3], scaled[3];   // of update(), kept here because Icarus takes no automatic arrays
   real vcm;
   real updated;
 
@@ -36,37 +34,18 @@ module lunaquad_loop_filter (
   logic [1:0] was_preset;
   real        slope;
 
-  function automatic matrix_t product(matrix_t x, matrix_t y);
-    /*verilator no_inline_task*/
-    matrix_t z;
-    for (int i = 0; i < 3; i++)
-      for (int j = 0; j < 3; j++) begin
-        z[i][j] = 0.0;
-        for (int k = 0; k < 3; k++) z[i][j] += x[i][k] * y[k][j];
-      end
-    return z;
-  endfunction
-
-  function automatic matrix_t shifted(matrix_t x, real s, real scale);
-    /*verilator no_inline_task*/
-    matrix_t z;
-    for (int i = 0; i < 3; i++)
-      for (int j = 0; j < 3; j++) z[i][j] = scale * (x[i][j] - (i == j ? s : 0.0));
-    return z;
-  endfunction
-
-  function automatic vector_t apply(matrix_t x, vector_t v);
-    /*verilator no_inline_task*/
-    vector_t z;
-    for (int i = 0; i < 3; i++) z[i] = x[i][0] * v[0] + x[i][1] * v[1] + x[i][2] * v[2];
-    return z;
+  // MATRIX ARITHMETIC
+  // Icarus takes no unpacked arrays as arguments or results, so these work on the module's
+  // own matrices by element.
+  function automatic real shifted(int i, int j, real s, real scale);
+    return scale * (a[i][j] - (i == j ? s : 0.0));
   endfunction
 
   // STATE MATRIX AND ITS RESIDUES
   // The half circuit has no path to ground at DC, so one eigenvalue is zero and the other
   // two are the real roots of a quadratic. exp(A h) = R0 + R2 exp(l2 h) + R3 exp(l3 h).
   initial begin
-    real g1, g3, trace, minors, root;
+    real g1, g3, trace, minors, root, scale0, scale2, scale3;
 
     r1 = parameter_value("filter_r1");
     c1 = parameter_value("filter_c1");
@@ -101,9 +80,20 @@ module lunaquad_loop_filter (
     lambda3 = 0.5 * (trace - root);
     assert (lambda2 < 0.0 && lambda3 < lambda2) else $fatal(1, "filter poles not distinct and stable");
 
-    residue0 = product(shifted(a, lambda2, 1.0), shifted(a, lambda3, 1.0 / (lambda2 * lambda3)));
-    residue2 = product(a, shifted(a, lambda3, 1.0 / (lambda2 * (lambda2 - lambda3))));
-    residue3 = product(a, shifted(a, lambda2, 1.0 / (lambda3 * (lambda3 - lambda2))));
+    scale0 = 1.0 / (lambda2 * lambda3);
+    scale2 = 1.0 / (lambda2 * (lambda2 - lambda3));
+    scale3 = 1.0 / (lambda3 * (lambda3 - lambda2));
+    for (int i = 0; i < 3; i++)
+      for (int j = 0; j < 3; j++) begin
+        residue0[i][j] = 0.0;
+        residue2[i][j] = 0.0;
+        residue3[i][j] = 0.0;
+        for (int k = 0; k < 3; k++) begin
+          residue0[i][j] += shifted(i, k, lambda2, 1.0) * shifted(k, j, lambda3, scale0);
+          residue2[i][j] += a[i][k] * shifted(k, j, lambda3, scale2);
+          residue3[i][j] += a[i][k] * shifted(k, j, lambda2, scale3);
+        end
+      end
 
     state = '{0.0, 0.0, 0.0};
     vcm = vcm_ref;
@@ -142,8 +132,6 @@ module lunaquad_loop_filter (
   // NEW INPUTS
   // x(h) = m0 + m1 h + m2 exp(l2 h) + m3 exp(l3 h) under the constant drive u.
   task automatic update();
-    vector_t drive, scaled;
-
     advance();
     was_enabled = enable;
     was_preset = preset;
@@ -162,11 +150,14 @@ module lunaquad_loop_filter (
       // The port leak leaves vtp and enters vtn, so the half circuit loses it at the control node.
       real leak = enable ? port_leak : 0.0;
       drive = '{enable ? pump_current / c2 : 0.0, 0.0, -leak / c3};
-      m1 = apply(residue0, drive);
+      foreach (m1[i])
+        m1[i] = residue0[i][0] * drive[0] + residue0[i][1] * drive[1] + residue0[i][2] * drive[2];
       foreach (scaled[i]) scaled[i] = state[i] + drive[i] / lambda2;
-      m2 = apply(residue2, scaled);
+      foreach (m2[i])
+        m2[i] = residue2[i][0] * scaled[0] + residue2[i][1] * scaled[1] + residue2[i][2] * scaled[2];
       foreach (scaled[i]) scaled[i] = state[i] + drive[i] / lambda3;
-      m3 = apply(residue3, scaled);
+      foreach (m3[i])
+        m3[i] = residue3[i][0] * scaled[0] + residue3[i][1] * scaled[1] + residue3[i][2] * scaled[2];
       foreach (m0[i]) m0[i] = state[i] - m2[i] - m3[i];
       slope = enable ? (common_current + cmfb_current) / ccm : 0.0;
 

@@ -8,11 +8,22 @@ package lunaquad_model_pkg;
   localparam int BANDS = 8;
   localparam int CODES = 16;
 
-  real   values[string];
+  localparam int CAPACITY = 256;          // names a file may hold
+
+  // Icarus has no associative arrays, so the names are searched in order.
+  string names[CAPACITY];
+  real   values[CAPACITY];
+  int    count = 0;
   bit    loaded = 0;
 
+  function automatic int find(string name);
+    for (int i = 0; i < count; i++)
+      if (names[i] == name) return i;
+    return -1;
+  endfunction
+
   function automatic void require(string name);
-    if (!values.exists(name)) $fatal(1, "parameter %s missing from the parameter file", name);
+    if (find(name) < 0) $fatal(1, "parameter %s missing from the parameter file", name);
   endfunction
 
   function automatic void check_complete();
@@ -31,10 +42,19 @@ package lunaquad_model_pkg;
     end
   endfunction
 
+  // Icarus has no inside operator, so the character classes are spelled out.
+  function automatic bit space(byte c);
+    return c == " " || c == "\t" || c == "\n" || c == "\r";
+  endfunction
+
+  function automatic bit digit(byte c);
+    return c >= "0" && c <= "9";
+  endfunction
+
   function automatic bit blank(string text);
     /*verilator no_inline_task*/
     for (int i = 0; i < text.len(); i++)
-      if (!(text[i] inside {" ", "\t", "\n", "\r"})) return 0;
+      if (!space(text[i])) return 0;
     return 1;
   endfunction
 
@@ -42,28 +62,105 @@ package lunaquad_model_pkg;
   function automatic bit number(string text);
     /*verilator no_inline_task*/
     int i = 0, digits = 0;
-    if (i < text.len() && text[i] inside {"+", "-"}) i++;
-    while (i < text.len() && text[i] inside {["0":"9"]}) begin i++; digits++; end
+    if (i < text.len() && (text[i] == "+" || text[i] == "-")) i++;
+    while (i < text.len() && digit(text[i])) begin i++; digits++; end
     if (i < text.len() && text[i] == ".") begin
       i++;
-      while (i < text.len() && text[i] inside {["0":"9"]}) begin i++; digits++; end
+      while (i < text.len() && digit(text[i])) begin i++; digits++; end
     end
     if (digits == 0) return 0;
-    if (i < text.len() && text[i] inside {"e", "E"}) begin
+    if (i < text.len() && (text[i] == "e" || text[i] == "E")) begin
       i++;
-      if (i < text.len() && text[i] inside {"+", "-"}) i++;
+      if (i < text.len() && (text[i] == "+" || text[i] == "-")) i++;
       digits = 0;
-      while (i < text.len() && text[i] inside {["0":"9"]}) begin i++; digits++; end
+      while (i < text.len() && digit(text[i])) begin i++; digits++; end
       if (digits == 0) return 0;
     end
     return i == text.len();
+  endfunction
+
+  // CORNER SELECTION
+  // +params=FILE names the file, +corner=NAME picks NAME.txt from the shipped sets in
+  // +params_dir=DIR, else in LUNAQUAD_PARAMS_DIR when defined at compile time, else in
+  // model/params under the run directory.
+`ifdef LUNAQUAD_PARAMS_DIR
+  localparam string PARAMS_DIR = `LUNAQUAD_PARAMS_DIR;
+`else
+  localparam string PARAMS_DIR = "model/params";
+`endif
+  localparam int CORNERS = 5;
+
+  // a function, because Icarus takes no unpacked array parameters
+  function automatic string corner_name(int i);
+    case (i)
+      0: return "typical";
+      1: return "slow";
+      2: return "fast";
+      3: return "slow_fast_rc";
+      default: return "fast_hot";
+    endcase
+  endfunction
+
+  function automatic string corner_file(string directory, string corner);
+    return {directory, "/", corner, ".txt"};
+  endfunction
+
+  function automatic string listed(string list, string item);
+    if (list.len() == 0) return item;
+    return {list, ", ", item};
+  endfunction
+
+  function automatic string fitted_corners(string directory);
+    string found = "";
+    int    fd;
+    for (int i = 0; i < CORNERS; i++) begin
+      fd = $fopen(corner_file(directory, corner_name(i)), "r");
+      if (fd != 0) begin
+        $fclose(fd);
+        found = listed(found, corner_name(i));
+      end
+    end
+    if (found.len() == 0) return "none";
+    return found;
+  endfunction
+
+  function automatic string parameter_file();
+    string path, corner, directory, expected;
+    bit    known;
+    int    fd;
+
+    if ($value$plusargs("params=%s", path)) begin
+      if ($test$plusargs("corner=")) $fatal(1, "give either +params=FILE or +corner=NAME, not both");
+      $display("lunaquad_model: parameters from %s", path);
+      return path;
+    end
+    if (!$value$plusargs("corner=%s", corner))
+      $fatal(1, "no parameter set, run with +corner=NAME or +params=FILE");
+    if (!$value$plusargs("params_dir=%s", directory)) directory = PARAMS_DIR;
+
+    known = 0;
+    expected = "";
+    for (int i = 0; i < CORNERS; i++) begin
+      if (corner == corner_name(i)) known = 1;
+      expected = listed(expected, corner_name(i));
+    end
+    path = corner_file(directory, corner);
+    fd = $fopen(path, "r");
+    if (fd == 0)
+      $fatal(1, "corner %s has no fitted parameter set (%s not found). Fitted corners in %s: %s. Expected: %s",
+             corner, path, directory, fitted_corners(directory), expected);
+    $fclose(fd);
+    if (!known)
+      $fatal(1, "corner %s is not a fitted corner. Expected: %s", corner, expected);
+    $display("lunaquad_model: corner %s, parameters from %s", corner, path);
+    return path;
   endfunction
 
   function automatic void load();
     string path, line, name, text, extra;
     int    fd, line_number;
 
-    if (!$value$plusargs("params=%s", path)) $fatal(1, "no parameter file, run with +params=FILE");
+    path = parameter_file();
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "cannot open parameter file %s", path);
 
@@ -75,8 +172,11 @@ package lunaquad_model_pkg;
       if ($sscanf(line, "%s %s", name, text) != 2 || $sscanf(line, "%s %s %s", name, text, extra) == 3
           || !number(text))
         $fatal(1, "%s line %0d is not a name and a number: %s", path, line_number, line);
-      if (values.exists(name)) $fatal(1, "%s line %0d repeats %s", path, line_number, name);
-      values[name] = text.atoreal();
+      if (find(name) >= 0) $fatal(1, "%s line %0d repeats %s", path, line_number, name);
+      if (count == CAPACITY) $fatal(1, "%s holds more than %0d parameters", path, CAPACITY);
+      names[count] = name;
+      values[count] = text.atoreal();
+      count++;
     end
     $fclose(fd);
     loaded = 1;
@@ -86,30 +186,27 @@ package lunaquad_model_pkg;
   function automatic real parameter_value(string name);
     if (!loaded) load();
     require(name);
-    return values[name];
+    return values[find(name)];
   endfunction
 
   // CONTROL TRAJECTORY
   // Between events every filter node follows c0 + c1*h + c2*exp(l2*h) + c3*exp(l3*h),
-  // with h the time since the last update.
-  typedef struct {
-    real c0, c1, c2, c3;
-    real l2, l3;
-    real t0;
-  } trajectory_t;
-
-  function automatic real trajectory_value(trajectory_t w, real t);
+  // with h the time since the last update. The terms are passed one by one because Icarus
+  // takes neither unpacked structs nor unpacked arrays as arguments.
+  function automatic real trajectory_value(real c0, real c1, real c2, real c3, real l2, real l3,
+                                           real t0, real t);
     /*verilator no_inline_task*/
-    real h = t - w.t0;
-    return w.c0 + w.c1 * h + w.c2 * $exp(w.l2 * h) + w.c3 * $exp(w.l3 * h);
+    real h = t - t0;
+    return c0 + c1 * h + c2 * $exp(l2 * h) + c3 * $exp(l3 * h);
   endfunction
 
   // integral of the trajectory from t0 to t
-  function automatic real trajectory_area(trajectory_t w, real t);
+  function automatic real trajectory_area(real c0, real c1, real c2, real c3, real l2, real l3,
+                                          real t0, real t);
     /*verilator no_inline_task*/
-    real h = t - w.t0;
-    return w.c0 * h + 0.5 * w.c1 * h * h
-         + w.c2 * ($exp(w.l2 * h) - 1.0) / w.l2 + w.c3 * ($exp(w.l3 * h) - 1.0) / w.l3;
+    real h = t - t0;
+    return c0 * h + 0.5 * c1 * h * h
+         + c2 * ($exp(l2 * h) - 1.0) / l2 + c3 * ($exp(l3 * h) - 1.0) / l3;
   endfunction
 
 endpackage

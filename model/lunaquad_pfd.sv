@@ -32,11 +32,7 @@ module lunaquad_pfd (
       up = 1;
       dn = 1;
       fork
-        begin : reset
-          automatic int mine = pulse;
-          #(reset_pulse);
-          if (mine == pulse) clear(1);
-        end
+        reset_after(pulse);
       join_none
     end else begin
       pulse++;
@@ -45,20 +41,29 @@ module lunaquad_pfd (
         if (is_up) up = 1; else dn = 1;
       end
       fork
-        begin : dead
-          automatic int mine = pulse;
-          #(dead_zone);
-          if (mine == pulse && !(up && dn)) begin
-            if (is_up) up = 1; else dn = 1;
-          end
-        end
-        begin : late
-          automatic int mine = pulse;
-          #(window);
-          if (mine == pulse) wide = 1;
-        end
+        conduct_after(pulse, is_up);
+        wide_after(pulse);
       join_none
     end
+  endtask
+
+  // WAKE-UPS
+  // Each takes the pulse count as an argument, so that it keeps its own copy in Icarus too.
+  task automatic reset_after(int mine);
+    #(reset_pulse);
+    if (mine == pulse) clear(1);
+  endtask
+
+  task automatic conduct_after(int mine, bit is_up);
+    #(dead_zone);
+    if (mine == pulse && !(up && dn)) begin
+      if (is_up) up = 1; else dn = 1;
+    end
+  endtask
+
+  task automatic wide_after(int mine);
+    #(window);
+    if (mine == pulse) wide = 1;
   endtask
 
   task automatic clear(bit measured);

@@ -17,8 +17,10 @@ module lunaquad_ring (
   real frequency[BANDS][RING_POINTS];
   real divider_delay;
 
-  trajectory_t control;                 // half of vtp - vtn, as the filter last gave it
-  logic [2:0]  counting_band;
+  // half of vtp - vtn, as the filter last gave it
+  real latched_c0, latched_c1, latched_c2, latched_c3;
+  real latched_l2, latched_l3, latched_t0;
+  logic [2:0] counting_band;
   real phase;                           // ring cycles since the last terminal count
   real phase_time;
   int  modulus;
@@ -42,8 +44,25 @@ module lunaquad_ring (
     phase_time = 0.0;
     modulus = 32;
     counting_band = 0;
-    control = '{0.0, 0.0, 0.0, 0.0, -1.0, -1.0, 0.0};
+    latched_c0 = 0.0;
+    latched_c1 = 0.0;
+    latched_c2 = 0.0;
+    latched_c3 = 0.0;
+    latched_l2 = -1.0;
+    latched_l3 = -1.0;
+    latched_t0 = 0.0;
   end
+
+  // CONTROL
+  function automatic real control_value(real t);
+    return trajectory_value(latched_c0, latched_c1, latched_c2, latched_c3, latched_l2, latched_l3,
+                            latched_t0, t);
+  endfunction
+
+  function automatic real control_area(real t);
+    return trajectory_area(latched_c0, latched_c1, latched_c2, latched_c3, latched_l2, latched_l3,
+                           latched_t0, t);
+  endfunction
 
   // TUNING CURVE
   // f(vd) is linear between the table points and extends the end segments beyond them.
@@ -58,7 +77,7 @@ module lunaquad_ring (
   endfunction
 
   function automatic real ring_frequency(real t);
-    real vd = 2.0 * trajectory_value(control, t);
+    real vd = 2.0 * control_value(t);
     int  j = segment(vd);
     real f = frequency[counting_band][j] + slope_of(counting_band, j) * (vd - control_points[j]);
     assert (f > 0.0) else $fatal(1, "ring frequency not positive at vd %.3f V", vd);
@@ -67,10 +86,10 @@ module lunaquad_ring (
 
   // ring cycles from ta to tb, on the segment of the midpoint
   function automatic real segment_cycles(real ta, real tb);
-    real vd = 2.0 * trajectory_value(control, 0.5 * (ta + tb));
+    real vd = 2.0 * control_value(0.5 * (ta + tb));
     int  j = segment(vd);
     real s = slope_of(counting_band, j);
-    real area = trajectory_area(control, tb) - trajectory_area(control, ta);
+    real area = control_area(tb) - control_area(ta);
     return (frequency[counting_band][j] - s * control_points[j]) * (tb - ta) + 2.0 * s * area;
   endfunction
 
@@ -111,12 +130,15 @@ module lunaquad_ring (
     if (!enable) return;
     due = count_time();
     fork
-      begin : wake
-        automatic int mine = generation;
-        #(due > $realtime ? due - $realtime : 0.0);
-        if (mine == generation) terminal_count();
-      end
+      wake(generation, due > $realtime ? due - $realtime : 0.0);
     join_none
+  endtask
+
+  // A forked process keeps its own copy of the generation as a task argument, because Icarus
+  // shares automatic variables declared inside a fork between its processes.
+  task automatic wake(int mine, real delay);
+    #(delay);
+    if (mine == generation) terminal_count();
   endtask
 
   // TERMINAL COUNT
@@ -129,14 +151,16 @@ module lunaquad_ring (
     modulus = 4 * (int'(mod) + 4);
     period = modulus / ring_frequency($realtime);
     fork
-      begin : edges
-        #(divider_delay);
-        fb = 1;
-        #(0.5 * period);
-        fb = 0;
-      end
+      fb_pulse(0.5 * period);
     join_none
     schedule();
+  endtask
+
+  task automatic fb_pulse(real width);
+    #(divider_delay);
+    fb = 1;
+    #(width);
+    fb = 0;
   endtask
 
   // NEW CONTROL OR BAND
@@ -147,7 +171,13 @@ module lunaquad_ring (
 
   always @(revision) begin
     advance();
-    control = '{control_c0, control_c1, control_c2, control_c3, control_l2, control_l3, control_t0};
+    latched_c0 = control_c0;
+    latched_c1 = control_c1;
+    latched_c2 = control_c2;
+    latched_c3 = control_c3;
+    latched_l2 = control_l2;
+    latched_l3 = control_l3;
+    latched_t0 = control_t0;
     schedule();
   end
 

@@ -41,11 +41,10 @@ module lunaquad_model_tb;
 
   // TRACE
   function automatic real control_vd();
-    trajectory_t w = '{dut.analog.loop_filter.control_c0, dut.analog.loop_filter.control_c1,
-                       dut.analog.loop_filter.control_c2, dut.analog.loop_filter.control_c3,
-                       dut.analog.loop_filter.control_l2, dut.analog.loop_filter.control_l3,
-                       dut.analog.loop_filter.control_t0};
-    return 2.0 * trajectory_value(w, $realtime);
+    return 2.0 * trajectory_value(dut.analog.loop_filter.control_c0, dut.analog.loop_filter.control_c1,
+                                  dut.analog.loop_filter.control_c2, dut.analog.loop_filter.control_c3,
+                                  dut.analog.loop_filter.control_l2, dut.analog.loop_filter.control_l3,
+                                  dut.analog.loop_filter.control_t0, $realtime);
   endfunction
 
   function automatic real common_mode();

@@ -19,6 +19,11 @@ ref 100 MHz ──► pfd ──up/dn──► charge_pump ══vcp/vcn══�
    lunaquad_control (band sweep, gain trim, lock detect, registers, rate table), clocked by ref
 ```
 
+Release 1.0 routes the control logic through the kit's stock OpenROAD flow (Logic flow) and ships the
+real-number model as a drop-in with a file list, a parameter set for each corner and an example
+testbench (Model drop-in). The jitter estimate, the datasheet and the integration notes are still to
+come (`signoff/pending`).
+
 Release 0.3 draws the ring and the first divider. `ring_vco` with its band bank and band decoder, and
 `cml_divider`, are `klayout.db` scripts of IHP PCells (and kit standard cells for the decoder), DRC clean
 and LVS matched, and every bench simulates their capacitance-only extraction; the other eight blocks are
@@ -249,7 +254,8 @@ so the figures move by about a fifth with how the runs share the cores.
 
 The sign-off tool `signoff` is required (it is installed on the project's machines, not by this
 repository), together with ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Yosys with
-`read_slang`, KLayout, and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF
+`read_slang`, KLayout, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the IHP SG13G2 PDK
+under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF
 PASS is signed off. `signoff/ring_vco.toml` ends on SIGNOFF PASS; `signoff/lunaquad.toml` ends on SIGNOFF
 OPEN, since the open items in `signoff/pending` fail by design.
 
@@ -266,6 +272,9 @@ OPEN, since the open items in `signoff/pending` fail by design.
 | `make loop-mismatch` | the `loop` bench at typical over fixed-seed mismatch samples 1 to 4, outside CI (about 40 CPU minutes a sample on the drawn ring beside other runs); writes its table into `doc/crossings.md` and ends with status 1 when a sample does not lock |
 | `make plots RUN=... LABEL=...` | redraws the tuning, settling and model plots from the typical runs of the sign-off run in `RUN` (default `build/signoff/lunaquad`), with `LABEL` naming that run in every title; a fault's rerun folder is refused |
 | `make loop-whole` | the whole transistor loop for 1.5 µs at typical, after the model bench (not run in this release) |
+| `make flow` | the control logic through the kit's OpenROAD flow in `build/flow`, printing `violations`, `setup_slack_ns`, `hold_slack_ns` and `cpu_s` (about 8 CPU minutes) |
+| `make flow-plot` | redraws `plots/lunaquad_control_routed.png` from the last `make flow` |
+| `make model-example` | the model's example testbench on one corner's shipped set (`MODEL_CORNER`, default typical), built with Verilator and with Icarus |
 | `make behavioural` | the behavioural loop decks in `benches/behavioural/` (a design aid, never signed) |
 
 `.ci/run` installs what it needs, calls `make test` and prints `signoff/pending`.
@@ -293,6 +302,60 @@ The analog codes come from `lunaquad_control`, whose registers are written from 
 | 2 | PUMP | `[7]` override, `[3:0]` icp | 0x00 |
 | 3 | STATUS | `[7]` locked, `[6]` lost (sticky, cleared by a write), `[5]` cal_fail, `[4]` busy, `[3:0]` state | 0x00 |
 | 4 to 8 | TABLE0 to TABLE4 | `[7]` valid, `[6:4]` band, `[3:0]` icp | 0x00 |
+
+## Logic flow
+
+![lunaquad_control routed](plots/lunaquad_control_routed.png)
+
+`flow/run.sh` (`make flow`, and the `flow` bench) takes `lunaquad_control` from the RTL in `rtl/` to a
+routed layout with the kit's stock OpenROAD-flow-scripts (`$FLOW_HOME`) on the platform `ihp-sg13g2`,
+with `flow/config.mk` and `flow/constraint.sdc`. The flow repairs both Liberty corners at once (`slow`,
+1.08 V and 125 °C, and `fast`, 1.32 V and −40 °C, each a little beyond the logic supply's ±5%). The
+reference clock is 100 MHz, and `fb` is a second clock at 303 MHz, the ring's top at the fast corner
+over the smallest modulus (4.77 GHz / 16), since the frequency and lock counters run on it. The two
+clocks are asynchronous, and every crossing between them is bounded by one `fb` period
+(`set_max_delay -ignore_clock_latency`) with its hold check cut. The SDC carries the 5% derate (late
+1.05, early 0.95), so the flow's repair and its reports include it. The script then times the final
+database one corner at a time in OpenROAD (`flow/corner_sta.tcl`), because with both corners loaded
+OpenSTA reports only the worse of the two, and `flow/report.py` reads the figures from the flow's own
+reports. A missing or unreadable report fails the bench.
+
+| Figure | Value | Limit | Report |
+|---|---|---|---|
+| Violations after detailed routing | 0 | 0 | `5_2_route.json`, `detailedroute__route__drc_errors` |
+| Worst setup slack, slow corner, 5% derate (ns) | 0.5676 | ≥ 0 | `6_corner_slow.rpt` (an `fb` counter bit) |
+| Worst hold slack, fast corner, 5% derate (ns) | 0.0615 | ≥ 0 | `6_corner_fast.rpt` (an acknowledge synchroniser) |
+| Cells after synthesis, at finish | 3108, 3237 (474 flip-flops) | | flow logs |
+| Core, die | 300 × 300 µm, 340 × 340 µm (64% utilisation) | | `flow/config.mk` |
+| CPU | 8.0 to 8.4 minutes (three cores, 3.8 minutes wall) | 10 | `cpu_s` |
+
+The figures are from `signoff sim signoff/lunaquad.toml flow` and `make flow` on the tree of this
+release; the flow is deterministic with its fixed seed, and both runs gave the same slacks. LVS of the
+logic is left out, because the flow's `make lvs` fails as installed; the routed block is not yet part of
+a top-level layout. The picture is drawn from `6_final.gds` by `flow/plot.py` (`make flow-plot`).
+
+## Model drop-in
+
+The model runs in Verilator and in Icarus Verilog. `model/files.f` lists its sources with the control
+RTL, from the checkout root, and `model/params/` holds a fitted parameter set for each of the five
+corners, selected with `+corner=NAME` (or a file with `+params=FILE`). `model/ship_params.py` writes
+the sets from a sign-off run's `model` bench, and the shipped ones come from the clean-clone CI run of
+8098a97. A missing or garbled file, or a corner with no set, stops the model at time 0 with an error
+that names it. `model/example/lunaquad_model_example.sv` instantiates `lunaquad_model`, programs
+3.2 GHz, waits for `locked`, changes to 2.4 GHz and checks the relock. `make model-example` runs it
+with both simulators (`MODEL_CORNER=slow` for another corner). Compiling, ports, the parameters and
+their fits, and what the model leaves out are in `doc/model.md`.
+
+| Corner | Lock at 3.2 GHz (reference cycles) | Relock at 2.4 GHz (reference cycles) |
+|---|---|---|
+| typical | 1351 | 139 |
+| slow | 1391 | 60 |
+| fast | 1390 | 136 |
+| `slow_fast_rc` | 1349 | 98 |
+| `fast_hot` | 1385 | 98 |
+
+Both simulators gave the same counts (`make model-example` at each corner). The model leaves out device
+noise, mismatch, supply ripple and power, and it gives `fb` alone, with no quadrature outputs.
 
 ## Key parameters
 
@@ -349,6 +412,7 @@ The logic (`rtl/`, SystemVerilog, one module a file) is described in `doc/logic.
 | `model` | command (`benches/model.py`): every block measured at the corner through the netlist that signoff hands it (the drawn ring's extraction, the other blocks' schematics), the parameter file, then the model built with Verilator and run | `relock_us`, `peaking_db`, `cold_start_us` |
 | `loop` | command (`benches/loop.py`): the `model` bench, then the settling run from the model's band, `icp` code and lock voltage with a 0.5 ns step and the logic in d_cosim, then ten reference cycles of the whole transistor loop | `locked`, `spe_ps`, `spur_dbc`, `cmfb_on_ns`, `power_mw`, `model_error_pct` |
 | `logic` | command, no corners (`benches/logic.py`) | `failures`, `unknown_outputs` |
+| `flow` | command, no corners (`flow/run.sh`): the kit's OpenROAD flow on `lunaquad_control`, then each Liberty corner timed on its own | `violations`, `setup_slack_ns` (slow), `hold_slack_ns` (fast) |
 
 The settling run's fb reaches the PFD through the counter's own output stage, and its oscillator carries
 the control port's measured capacitance and current. `locked` needs the settling run locked (spread under
@@ -378,8 +442,10 @@ operating point stopped the simulation of its extracted netlist on a time step t
 | Transistor loop | two-run form with the logic in d_cosim (settling run and transistor check), every deck run once; starts from nothing and locks at the five corners on the drawn ring and divider, and at `sf_hot_mixed_rc` and under four mismatch samples at typical on the drawn ring |
 | Quadrature | `quad` deck on the drawn ring and divider with both buffers, 20 fixed-seed samples in CI |
 | Layout | `ring_vco` and `cml_divider` drawn: DRC clean, LVS matched, capacitance-only extraction in every bench; no top level yet |
-| Logic through OpenROAD, jitter bench and noise budget | not built |
-| Datasheet, integration notes, model drop-in | not written |
+| Logic through OpenROAD | routed with no violation, slack met at slow and fast with the 5% derate; no LVS (the flow's `make lvs` fails as installed) |
+| Model drop-in | file list, a parameter set a corner, example testbench in Verilator and Icarus |
+| Jitter bench and noise budget | not built |
+| Datasheet, integration notes | not written |
 
 ## Known issues
 
@@ -449,11 +515,14 @@ operating point stopped the simulation of its extracted netlist on a time step t
 - The drawn ring swings 301 to 498 mV single-ended over bands and corners, above the 300 to 400 mV aim
   in some bands at typical, fast and `fast_hot`.
 - The second divider draws 2.3 mA against 2.0 mA in the budget, since one cell serves both dividers.
+- Both timing sessions of the `flow` bench read the one SPEF that the flow extracts at its single RC
+  corner, so the logic's slack carries no separate resistance and capacitance corner. The hold slack at
+  the fast corner is 0.06 ns, at the second stage of an acknowledge synchroniser.
 
 ## Documents
 
 - `doc/logic.md`: the control logic, its registers, states and bench.
-- `doc/model.md`: the real-number model, its equations and how it is fitted.
+- `doc/model.md`: the real-number model, its equations, how it is fitted, and how an integrator compiles it and selects a corner.
 - `doc/design_review.rst`: the reviews of the plan, with the failing case, fix and covering run of each finding.
 - `doc/failures.md`: design failures met so far, with cause and fix.
 - `doc/crossings.md`: the block decks at the crossings that the five corners leave out.

@@ -292,3 +292,13 @@ Each note gives what failed, its cause and its fix. The block notes were met whi
 
 - The `divider` block deck, which has no row, stopped on a time step too small within the first 0.5 ns of some low input points at the crossings on the drawn divider: in its own bias replica (an ideal 200 µA into one npn13G2) at 1.0 GHz at four crossings and at 1.6 GHz at one, and in a drawn divider's clock follower at 1.3 GHz at two and at 1.6 GHz at one (`make crossings` decks on d576eee). The followers in the extraction run with self-heating on.
 - Not mended in this release. The `chain` deck, which carries the same dividers from the ring and the bias cell, counted every band end at all seven crossings, and no bench with a row stopped. The stops are recorded under `tool_extracted_selft`.
+
+## Logic flow floorplan
+
+- The first flow run of `lunaquad_control` on a 100 µm core stopped in global placement (GPL-0301, utilisation 593%). Synthesis gives 3108 cells and 51,710 µm² of cell area, mostly the 474 flip-flops of the registers, the rate table, the sweep's per-band counts and the two fb counters.
+- Fix: a 300 µm core in a 340 µm die (64% utilisation at finish), which routes with no violation after five detailed-routing passes.
+
+## Crossing bounds in the flow's reports
+
+- With the crossings bounded by `set_max_delay` in place of asynchronous clock groups, OpenSTA puts those paths in a group named `path delay`, and `flow/report.py` stopped on its header line as unreadable, since it took a group name to be one word.
+- Fix: a group name may hold spaces. `tests/test_flow_report.py` reads that group with its worst slack both first and last.
