@@ -102,10 +102,12 @@ def reset_test(work):
 
 def build_bench(work):
     model = [MODEL_PACKAGE] + sorted(p for p in (ROOT / "model").glob("*.sv") if p != MODEL_PACKAGE)
-    # -O0 keeps the C++ build near 3 CPU minutes; -Os takes several times that for the
-    # model's coroutines and the runs are short either way
+    # -O0 and no loop unrolling keep the C++ build near 1.5 CPU minutes. -Os takes several times
+    # that for the model's coroutines, and unrolled, the parameter checks that every lookup
+    # inlines made four times the C++ (five minutes); the runs are short either way.
     run(["verilator", "--binary", "--timing", "-j", "2", "--timescale", "1s/1fs",
          "-Wno-fatal", "-Wno-ZERODLY", "-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0",
+         "--unroll-count", "1",
          "--top-module", "lunaquad_logic_tb",
          "--Mdir", work / "obj_dir", "-o", "logic_tb",
          *model, *RTL, TESTS / "lunaquad_logic_tb.sv"], work, work / "bench_build.log")

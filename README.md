@@ -35,17 +35,17 @@ the divider-chain deck.
 
 ## Results
 
-Figures from the `.ci/run` of commit 7b171bf on a clean clone (empty HOME, stock ngspice 45, 8 cores,
-nothing else running but a one-line `ps` logger each minute and, in its first 39 minutes, one `ring` or
-`chain` deck at a time for `doc/crossings.md`), started at 16:52 UTC on 25 December 2026. It ended with status 0 after 62.0
-minutes. `signoff/cml_divider.toml` passed DRC, LVS, extraction, its row and its layout fault, SIGNOFF
-PASS, in under two minutes. The spec check of `signoff/lunaquad.toml` took 49.2 minutes with 16 of its
-20 items passed (the four rows with no bench yet fail by design, SIGNOFF OPEN), the lock check passed, and
-all three of its faults were caught in 10.1 more minutes (`trim_sweep_modulus` by `logic_bench`,
-`filter_c1_half` by `peaking` at three corners, up to 2.27 dB at `fast_hot`, `filter_r1_half` by
-`peaking` at all five). `signoff/ring_vco.toml` then passed, SIGNOFF PASS. Every bench simulated the
-capacitance-only extraction of the drawn ring and of both instances of the drawn divider, with the other
-eight blocks as schematics. "model" is the real-number model fitted at that corner by the `model` bench,
+Figures from the `.ci/run` of commit 9778f2e on a clean clone (empty HOME, stock ngspice 45, 8 cores,
+nothing else running but a one-line `ps` logger each minute), started at 20:43 UTC on 25 December 2026.
+It ended with status 0 after 55.8 minutes. `signoff/cml_divider.toml` passed DRC, LVS, extraction, its
+row and its layout fault, SIGNOFF PASS. The spec check of `signoff/lunaquad.toml` took 43.5 minutes with
+19 of its 20 items passed (`jitter`, which has no bench yet, fails by design, SIGNOFF OPEN), the lock
+check passed, and all three of its faults were caught in 10.0 more minutes (`trim_sweep_modulus` by
+`logic_bench`, `filter_c1_half` by `peaking` at three corners, up to 2.27 dB at `fast_hot`,
+`filter_r1_half` by `peaking` at all five). `signoff/ring_vco.toml` then passed, SIGNOFF PASS. Every
+row value of the analog benches is the same to the digit as in the CI runs of 7b171bf and 8098a97. Every
+bench simulated the capacitance-only extraction of the drawn ring and of both instances of the drawn
+divider, with the other eight blocks as schematics. "model" is the real-number model fitted at that corner by the `model` bench,
 "settling" the `loop` bench's settling run (transistor bias, PFD, pump, CMFB and filter around a
 behavioural oscillator and divider fitted at the corner), "check" its ten reference cycles of the whole
 transistor loop.
@@ -68,6 +68,9 @@ transistor loop.
 | Quadrature error, I to Q, worst of 20 mismatch samples (°) | ≤ 4 | 2.51 | | | | | `quad` deck, typical only |
 | Drawn ring alone, top band (GHz) | ≥ 3.2 | 3.977 | 3.331 | 4.731 | 4.234 | 4.507 | `ring_alone` deck |
 | Drawn divider alone, highest input divided by two (GHz) | ≥ 4.8 | 20 | 20 | 20 | 20 | 20 | `divider_alone` deck, top of its list |
+| Violations after detailed routing of the logic | 0 | 0 | | | | | `flow`, no corners |
+| Setup slack of the routed logic, slow Liberty, 5% derate (ns) | ≥ 0 | 0.5676 | | | | | `flow`, no corners |
+| Hold slack of the routed logic, fast Liberty, 5% derate (ns) | ≥ 0 | 0.0615 | | | | | `flow`, no corners |
 
 Against the CI run of 4765e99, where the divider was a schematic with 5 fF of input route on each ring
 node inside it, band 7 now tops out 1.3 to 1.6% lower: that route moved into the buffer's input wire,
@@ -222,33 +225,36 @@ sets, and stay open (Known issues).
 
 ## CI time
 
-CPU minutes of each bench a run. The `loop`, `model` and `logic` figures are the benches' own `cpu_s` in
-the clean-clone CI run of 7b171bf, where up to ten processes, some runs with two workers, shared the eight
-cores. Signoff gives no CPU time for a deck, so the deck figures are the CPU time of each ngspice process
-in that run, from a `ps` log taken each minute, with how long it was alive beside it; the `quad` samples
-each ended within a minute, so their figure is from a hand run.
+CPU minutes of each bench a run. The `loop`, `model`, `logic` and `flow` figures are the benches' own
+`cpu_s` in the clean-clone CI run of 9778f2e, where up to ten processes, some runs with two or three
+workers, shared the eight cores. Signoff gives no CPU time for a deck, so the deck figures are the CPU
+time of each ngspice process in that run, from a `ps` log taken each minute (so a run's last minute may
+be missing), with how long it was alive beside it; the `quad` samples each ended within a minute, so
+their figure is from a hand run.
 
 | Bench | Budget (CPU min a run) | Measured (CPU min a run) | Runs in CI | `minutes` |
 |---|---|---|---|---|
-| `loop` | 30 on the drawn ring | 24.8 to 30.3 (typical 26.2, slow 26.4, fast 30.3, `slow_fast_rc` 24.9, `fast_hot` 24.8) | 5 | 90 |
-| `chain` | 16 on the drawn ring | 15.7 to 22.7, alive 19.6 to 28.5 minutes | 5 | 60 |
-| `model` | 10 on the drawn ring | 5.6 to 7.5 | 5, and 10 under the two circuit faults | 45 |
-| `ring` | 5 on the drawn ring | 3.8 to 4.7 | 5 | 30 (default) |
+| `loop` | 30 on the drawn ring | 24.1 to 28.6 (typical 25.5, slow 25.0, fast 28.6, `slow_fast_rc` 24.1, `fast_hot` 24.3) | 5 | 90 |
+| `chain` | 16 on the drawn ring | 15.3 to 19.4, alive 18.3 to 21.9 minutes | 5 | 60 |
+| `model` | 10 on the drawn ring | 5.2 to 6.1 | 5, and 10 under the two circuit faults | 45 |
+| `ring` | 5 on the drawn ring | 2.8 to 3.8 | 5 | 30 (default) |
 | `quad` | 2 a sample | about 0.3 (15.6 s at typical by hand) | 20 samples | 30 (default) |
-| `logic` | 3 | 1.9 | 1, and 1 under a fault | 30 (default) |
+| `logic` | 3 | 5.3 in that run; 1.8 after its build stopped unrolling loops (hand run) | 1, and 1 under a fault | 30 (default) |
+| `flow` | 10 | 8.5 (three cores, alive about 4 minutes) | 1 | 30 (default) |
 | `ring_alone` | 3 | under 0.3 | 5 | 3 |
-| `divider_alone` | 2 | 1.1 | 5 | 2 |
-| layout fault | 4 | 8 s for the layout and LVS | 1 | |
+| `divider_alone` | 2 | about 1 | 5 | 2 |
+| layout fault | 4 | 5 s for the layout and LVS | 1 | |
 
-The whole run took 62.0 minutes on 8 cores: `signoff/cml_divider.toml` 1.7 minutes, the spec check of
-`signoff/lunaquad.toml` 49.2, its faults 10.1, and `signoff/ring_vco.toml` under a minute, against the
-plan's 60 minutes for release 0.3 (`review_w4_budget`). Signoff started the five `ring` runs and three
-`chain` runs first, then the other two `chain` runs and the `model` runs, and the `loop` runs at minutes
-15 to 28 of the run, as cores came free; the `quad` samples ran beside the last `loop` runs. The longest
-path is a `model` run followed by the last `loop` run, then the faults (ten `model` runs and one `logic`
-run). The run of 4765e99, with the schematic divider, took 76.9 minutes with the same order of runs;
-the `loop` runs there cost 34.4 to 44.2 CPU minutes each, and a second run of 55386c4 took 63.7 minutes,
-so the figures move by about a fifth with how the runs share the cores.
+The whole run took 55.8 minutes on 8 cores, the spec check of `signoff/lunaquad.toml` 43.5 of them and
+its faults 10.0, against the plan's 70 minutes for release 1.0. Signoff started the `divider_alone`,
+`ring` and `chain` runs first, then the `model` runs, the `loop` runs at minutes 11 to 23 of the run as
+cores came free, and `logic` and `flow` at minute 27 beside them; the `quad` samples ran at minutes 25
+and 26. The longest path is the last `loop` run, which ended at minute 45, then the faults (ten `model`
+runs and one `logic` run). The `logic` bench took 5.3 CPU minutes there because the model's parameter
+reader, rewritten for Icarus, was unrolled into four times the C++ (`doc/failures.md`); its build now
+keeps loops rolled, as the `model` bench's does. Earlier runs took 62.0 minutes (7b171bf), 76.9
+(4765e99, schematic divider) and 63.7 (55386c4), so the figures move by about a fifth with how the runs
+share the cores.
 
 ## Running it
 

@@ -302,3 +302,8 @@ Each note gives what failed, its cause and its fix. The block notes were met whi
 
 - With the crossings bounded by `set_max_delay` in place of asynchronous clock groups, OpenSTA puts those paths in a group named `path delay`, and `flow/report.py` stopped on its header line as unreadable, since it took a group name to be one word.
 - Fix: a group name may hold spaces. `tests/test_flow_report.py` reads that group with its worst slack both first and last.
+
+## Logic bench build after the model's reader changed
+
+- The model's parameter reader lost its associative array for Icarus, which has none, and now searches a name table in order. Every parameter lookup inlines the reader and its completeness check, and the `logic` bench's Verilator build unrolled the check's loops, so its C++ grew from 24 to 102 MB and the bench took 5.3 CPU minutes in the CI run of 9778f2e against 1.3 before. Verilator refuses to keep these functions out of line, since they read the package's table.
+- Fix: the `logic` bench builds with `--unroll-count 1`, as the `model` bench and `make model-example` already did. The C++ is back to 25 MB, and the bench took 1.8 CPU minutes with the same 632 checks, none failed (hand run).
