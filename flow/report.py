@@ -7,7 +7,7 @@ Sources:
   worst slack over every max_delay/setup group (recovery included)
 - hold_slack_ns: the fast corner's report (reports/.../6_corner_fast.rpt), worst slack over every
   min_delay/hold group (removal included)
-- cpu_s: the /usr/bin/time lines that run.sh appends for make and for each corner session
+- cpu_s: the lines of user and system seconds that run.sh appends for make and for each corner session
 """
 
 import json

@@ -9,7 +9,6 @@ fail() { echo "flow/run.sh: $*" >&2; exit 2; }
 [ -n "${FLOW_HOME:-}" ] || fail "FLOW_HOME is not set (the flow folder of OpenROAD-flow-scripts)"
 [ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT is not set"
 [ -f "$FLOW_HOME/Makefile" ] || fail "no Makefile in FLOW_HOME ($FLOW_HOME)"
-[ -x /usr/bin/time ] || fail "/usr/bin/time is needed for the CPU figure"
 
 # A PDK set in the shell must not reach the flow
 export PDK=ihp-sg13g2
@@ -28,7 +27,9 @@ setting() {
 }
 
 # FLOW
-(cd "$run" && /usr/bin/time -a -o "$run/cpu.txt" -f "flow %U %S" "${flow[@]}" > "$run/flow.log" 2>&1) \
+# bash's own time gives the CPU seconds of each step and its children, one line each in cpu.txt
+TIMEFORMAT="flow %U %S"
+{ time (cd "$run" && "${flow[@]}" > "$run/flow.log" 2>&1); } 2>> "$run/cpu.txt" \
   || fail "the flow failed, see $run/flow.log"
 
 # ONE CORNER A SESSION
@@ -37,11 +38,11 @@ reports=$(setting REPORTS_DIR)
 results=$(setting RESULTS_DIR)
 for corner in slow fast; do
   libs=$(setting "${corner^^}_LIB_FILES")
-  (cd "$run" && RESULTS_DIR=$results CORNER_NAME=$corner CORNER_LIB=$libs \
+  TIMEFORMAT="sta_$corner %U %S"
+  { time (cd "$run" && RESULTS_DIR=$results CORNER_NAME=$corner CORNER_LIB=$libs \
     CORNER_SDC=$root/flow/constraint.sdc CORNER_REPORT=$reports/6_corner_$corner.rpt \
-    /usr/bin/time -a -o "$run/cpu.txt" -f "sta_$corner %U %S" \
-    openroad -no_init -exit "$root/flow/corner_sta.tcl" > "$logs/6_corner_$corner.log" 2>&1) \
-    || fail "the $corner corner report failed, see $logs/6_corner_$corner.log"
+    openroad -no_init -exit "$root/flow/corner_sta.tcl" > "$logs/6_corner_$corner.log" 2>&1); } \
+    2>> "$run/cpu.txt" || fail "the $corner corner report failed, see $logs/6_corner_$corner.log"
 done
 
 # FIGURES

@@ -20,6 +20,15 @@ def run_commit(run_folder):
     return result.stdout.strip()
 
 
+def run_name(run_folder):
+    """The run folder as its own checkout names it (build/signoff/NAME), or in full outside one."""
+    result = subprocess.run(["git", "-C", str(run_folder), "rev-parse", "--show-toplevel"],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not result.stdout.strip():
+        return str(run_folder)
+    return str(run_folder.relative_to(Path(result.stdout.strip()).resolve()))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Copy the fitted model parameters of every corner from a sign-off run folder.")
@@ -44,7 +53,7 @@ def main(argv=None):
         sources[corner] = source
 
     # WRITE
-    command = f"python3 model/ship_params.py {run_folder}"
+    command = f"python3 model/ship_params.py {run_name(run_folder)}"
     if args.commit:
         command += f" --commit {args.commit}"
     out = Path(args.out)

@@ -45,6 +45,15 @@ def test_generator_copies_every_corner(tmp_path):
         assert rest == GOOD_SET.read_text()
 
 
+def test_generator_names_the_run_from_its_checkout(tmp_path):
+    subprocess.run(["git", "init", "-q", str(tmp_path / "checkout")], check=True)
+    run = run_folder(tmp_path / "checkout" / "build" / "signoff" / "lunaquad")
+    result = ship(run, tmp_path / "out", "--commit", "abc1234")
+    assert result.returncode == 0, result.stderr
+    match = ORIGIN.match((tmp_path / "out" / "slow.txt").read_text().split("\n", 1)[0])
+    assert match and match.group(1) == "build/signoff/lunaquad"
+
+
 def test_generator_refuses_missing_corner(tmp_path):
     run = run_folder(tmp_path / "run", corners=[c for c in CORNERS if c != "fast"])
     result = ship(run, tmp_path / "out", "--commit", "abc1234")

@@ -333,10 +333,11 @@ reports. A missing or unreadable report fails the bench.
 | Worst hold slack, fast corner, 5% derate (ns) | 0.0615 | ≥ 0 | `6_corner_fast.rpt` (an acknowledge synchroniser) |
 | Cells after synthesis, at finish | 3108, 3237 (474 flip-flops) | | flow logs |
 | Core, die | 300 × 300 µm, 340 × 340 µm (64% utilisation) | | `flow/config.mk` |
-| CPU | 8.0 to 8.4 minutes (three cores, 3.8 minutes wall) | 10 | `cpu_s` |
+| CPU | 8.5 minutes (three cores, about 4 minutes wall) | 10 | `cpu_s` |
 
-The figures are from `signoff sim signoff/lunaquad.toml flow` and `make flow` on the tree of this
-release; the flow is deterministic with its fixed seed, and both runs gave the same slacks. LVS of the
+The figures are from the `flow` bench in the clean-clone CI run of 9778f2e, on the routed netlist with
+the flow's extracted parasitics. The flow is deterministic with its fixed seed, and hand runs of
+`make flow` and `signoff sim signoff/lunaquad.toml flow` gave the same figures. LVS of the
 logic is left out, because the flow's `make lvs` fails as installed; the routed block is not yet part of
 a top-level layout. The picture is drawn from `6_final.gds` by `flow/plot.py` (`make flow-plot`).
 

@@ -52,13 +52,13 @@ The script builds with Verilator in `OUTDIR/build` (no shared cache), runs the t
 `model/files.f` lists the sources in compile order (model package, block models, control RTL, model top) with paths from the checkout root, so the simulator is started from the root. The time unit must be 1 s with a precision of 1 fs:
 
 ```
-verilator --binary --timing -Wno-fatal -Wno-ZERODLY --timescale-override 1s/1fs \
+verilator --binary --timing -Wno-fatal -Wno-ZERODLY --timescale-override 1s/1fs --unroll-count 1 \
   --top-module my_tb -f model/files.f my_tb.sv
 printf '+timescale+1s/1fs\n' > timescale.f
 iverilog -g2012 -s my_tb -c timescale.f -f model/files.f my_tb.sv && vvp -n a.out +corner=typical
 ```
 
-Verilator's override applies to every file, including the integrator's own, so a testbench built with it must give its delays in seconds too, as the example does. Icarus takes a default unit only from a command file, hence the one-line `timescale.f`. It also prints five warnings that the charge pump model assigns reals in `always_comb`, which can be ignored.
+Keep `--unroll-count 1`, for the reason given under Files (the logic testbench without it grew from 25 to 102 MB of C++). Verilator's override applies to every file, including the integrator's own, so a testbench built with it must give its delays in seconds too, as the example does. Icarus takes a default unit only from a command file, hence the one-line `timescale.f`. It also prints five warnings that the charge pump model assigns reals in `always_comb`, which can be ignored.
 
 `make model-example` builds the example testbench with both simulators and runs it on the shipped set of `MODEL_CORNER` (default typical). It fails if either run fails and takes about 20 s of CPU, nearly all of it the Verilator build, which uses the flags of `model/run.py`.
 
