@@ -12,8 +12,7 @@ cmfb_release bench: the windowed CMFB turns itself off after a common-mode step,
 .option method=trap
 
 * Both lines start this far from vcm_ref, outside the outer window either way. The control block sets vcm
-* to the vcm_ref of this run's own operating point, since mismatch moves it by tens of mV. That point is
-* read from a short transient, because without the .ic only leakage sets the lines at DC.
+* to this run's own vcm_ref, read from a short first transient, since mismatch moves it by tens of mV.
 .param vcm=1.45 start=0.17
 
 * SUPPLIES
@@ -67,7 +66,15 @@ xdn dn idle_high vddd 0 sg13g2_inv_1
 xupb upb idle_low vddd 0 sg13g2_inv_1
 xdnb dnb idle_low vddd 0 sg13g2_inv_1
 
-.ic v(vcp)={vcm+start} v(vcn)={vcm+start}
+* START
+* Sources hold both lines at the start through switches that open after 1 ps, since an .ic on the
+* lines left the operating point of some mismatch samples unsolved.
+.model release sw vt=0.6 vh=0.1 ron=1 roff=1e15
+vrelease release 0 pulse(1.2 0 1p 1p)
+vstart_p start_p 0 {vcm+start}
+sstart_p start_p vcp release 0 release on
+vstart_n start_n 0 {vcm+start}
+sstart_n start_n vcn release 0 release on
 
 .control
 set num_threads=1
