@@ -21,7 +21,7 @@ vcollector vtail 0 1.5
 vpdsrc pd_drive 0 pulse(0 0 0 0.1n 0.1n 1 2)
 rpd pd_drive pd 1k
 
-xbias vdda_bias vddd 0 pd vbn ib_cp ib_cm ib_vco vcm_ref vpre_lo vpre_hi vwin_lo vwin_hi vin_lo vin_hi bias
+xbias vdda_bias vddd 0 pd vbn ib_cp ib_cm ib_vco vcm_ref vpre_lo vpre_hi vwin_lo vwin_hi bias
 
 * REFERENCE CURRENT LOADS
 * Diode-connected hv pmos as at the pump, cmfb and ring control ports.
@@ -60,7 +60,7 @@ xrload9 load_e9 0 0 rppd w=10u l=4u
 
 .control
 set num_threads=1
-set outputs = ( vbg vbn ib_cp_ua ib_cm_ua ib_vco_ua unit_tail_ua vcm_ref vpre_lo vpre_hi vwin_lo vwin_hi vin_lo vin_hi )
+set outputs = ( vbg vbn ib_cp_ua ib_cm_ua ib_vco_ua unit_tail_ua vcm_ref vpre_lo vpre_hi vwin_lo vwin_hi )
 
 * RUN 1, SUPPLY RAMP
 tran 2n 4u 0 2n

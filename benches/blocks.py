@@ -140,7 +140,7 @@ def spine(node):
 
 
 def bias_lines(pd_drive=None):
-    body = "xbias vdda vddd 0 pd vbn ib_cp ib_cm ib_vco vcm_ref vpre_lo vpre_hi vwin_lo vwin_hi vin_lo vin_hi bias\n"
+    body = "xbias vdda vddd 0 pd vbn ib_cp ib_cm ib_vco vcm_ref vpre_lo vpre_hi vwin_lo vwin_hi bias\n"
     return body + (pd_drive or logic_level("pd", "pd", 0))
 
 
@@ -645,8 +645,8 @@ def cmfb_window(where, vcm):
     body = supplies() + bias_lines() + reference_loads("ib_cp", "ib_vco")
     body += f"vcommon common 0 {vcm:.6f}\nvline_p vcp common 0\nvline_n vcn common 0\n"
     body += logic_level("force", "force", 1)
-    body += "xcmfb vdda vddd 0 vcp vcn vcm_ref vwin_lo vwin_hi vin_lo vin_hi ib_cm force cmfb_on cmfb\n"
-    comparators = ["v(xcmfb.above_win)", "v(xcmfb.below_win)", "v(xcmfb.above_in)", "v(xcmfb.below_in)"]
+    body += "xcmfb vdda vddd 0 vcp vcn vcm_ref vwin_lo vwin_hi ib_cm force cmfb_on cmfb\n"
+    comparators = ["v(xcmfb.above_win)", "v(xcmfb.below_win)", "v(xcmfb.not_above)", "v(xcmfb.not_below)"]
     signals = [*comparators, "v(vcm_ref)", "i(vline_p)", "i(vline_n)"]
     table = where["dir"] / "cmfb_sweep.txt"
     control = [".control", "set num_threads=1", f"dc vcommon {vcm - 0.3:.4f} {vcm + 0.3:.4f} 0.002",
@@ -659,8 +659,8 @@ def cmfb_window(where, vcm):
     try:
         on_high = fit.threshold(offset, data["v(xcmfb.above_win)"], half, rising=True)
         on_low = fit.threshold(offset, data["v(xcmfb.below_win)"], half, rising=False)
-        off_high = fit.threshold(offset, data["v(xcmfb.above_in)"], half, rising=True)
-        off_low = fit.threshold(offset, data["v(xcmfb.below_in)"], half, rising=False)
+        off_high = fit.threshold(offset, data["v(xcmfb.not_above)"], half, rising=False)
+        off_low = fit.threshold(offset, data["v(xcmfb.not_below)"], half, rising=True)
         on, off = (on_high - on_low) / 2, (off_high - off_low) / 2
         # i(vline_p) is the current that the cmfb pushes into vcp
         currents = [fit.correction(offset, data[name], off, on) for name in ("i(vline_p)", "i(vline_n)")]

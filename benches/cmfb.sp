@@ -21,21 +21,17 @@ vddd_sweep vddd_sweep 0 {vdd_lv}
 * The bias cell is not in this deck. Each CMFB gets an ideal 10 uA sink on ib_cm, and the
 * references come from sources behind 10 kOhm in place of the bias ladder. The sweep copy has its
 * own set, so that the other copies cannot kick its thresholds.
-.subckt reference_ladder vcm_ref vwin_lo vwin_hi vin_lo vin_hi
+.subckt reference_ladder vcm_ref vwin_lo vwin_hi
 vref_cm ref_cm_src 0 {vcm}
 vref_win_lo ref_win_lo_src 0 {vcm-0.1}
 vref_win_hi ref_win_hi_src 0 {vcm+0.1}
-vref_in_lo ref_in_lo_src 0 {vcm-0.025}
-vref_in_hi ref_in_hi_src 0 {vcm+0.025}
 rref_cm ref_cm_src vcm_ref {rladder}
 rref_win_lo ref_win_lo_src vwin_lo {rladder}
 rref_win_hi ref_win_hi_src vwin_hi {rladder}
-rref_in_lo ref_in_lo_src vin_lo {rladder}
-rref_in_hi ref_in_hi_src vin_hi {rladder}
 .ends
 
-xladder_sweep sweep_cm_ref sweep_win_lo sweep_win_hi sweep_in_lo sweep_in_hi reference_ladder
-xladder vcm_ref vwin_lo vwin_hi vin_lo vin_hi reference_ladder
+xladder_sweep sweep_cm_ref sweep_win_lo sweep_win_hi reference_ladder
+xladder vcm_ref vwin_lo vwin_hi reference_ladder
 iib_sweep ib_sweep 0 10u
 iib_settle ib_settle 0 10u
 iib_static ib_static 0 10u
@@ -81,19 +77,26 @@ ikick_dn_n 0 line_n pulse(0 40u 5.005u 0.1n 0.1n 1n 10n 800)
 xfilter_sweep line_p line_n tune_p tune_n 0 loop_filter
 vprobe_p line_p sweep_p 0
 vprobe_n line_n sweep_n 0
-xcmfb_sweep vdda_sweep vddd_sweep 0 sweep_p sweep_n sweep_cm_ref sweep_win_lo sweep_win_hi
-+ sweep_in_lo sweep_in_hi ib_sweep
+xcmfb_sweep vdda_sweep vddd_sweep 0 sweep_p sweep_n sweep_cm_ref sweep_win_lo sweep_win_hi ib_sweep
 + force_sweep on_sweep cmfb
 xon_load on_sweep_b on_sweep vddd 0 sg13g2_inv_1
 
 * SETTLING COPY
-* Lines left floating from 150 mV above vcm_ref with vd = 0.6 V, corrected by the CMFB alone
+* Lines left floating from 150 mV above vcm_ref with vd = 0.6 V, corrected by the CMFB alone. Sources
+* hold them at the start through switches that open after 1 ps, since an .ic on the lines was not held
+* at the fast corner.
 xfilter_settle settle_p settle_n settle_tune_p settle_tune_n 0 loop_filter
 vprobe_settle_p settle_p cmfb_settle_p 0
 vprobe_settle_n settle_n cmfb_settle_n 0
-xcmfb_settle vdda vddd 0 cmfb_settle_p cmfb_settle_n vcm_ref vwin_lo vwin_hi vin_lo vin_hi
+xcmfb_settle vdda vddd 0 cmfb_settle_p cmfb_settle_n vcm_ref vwin_lo vwin_hi
 + ib_settle force_settle on_settle cmfb
-.ic v(settle_p)={vcm+0.15+0.3} v(settle_n)={vcm+0.15-0.3}
+* START
+.model release sw vt=0.6 vh=0.1 ron=1 roff=1e15
+vrelease release 0 pulse(1.2 0 1p 1p)
+vstart_p start_p 0 {vcm+0.15+0.3}
+sstart_p start_p settle_p release 0 release on
+vstart_n start_n 0 {vcm+0.15-0.3}
+sstart_n start_n settle_n release 0 release on
 
 * STATIC COPY
 * Lines held by stiff sources, so the line currents carry no filter transients. With force held,
@@ -111,7 +114,7 @@ vstatic_half_n static_drive_n static_cm pwl(
 + 87u 0.3 91u -0.3 99u -0.3 103u 0.3)
 vprobe_static_p static_drive_p static_p 0
 vprobe_static_n static_drive_n static_n 0
-xcmfb_static vdda vddd 0 static_p static_n vcm_ref vwin_lo vwin_hi vin_lo vin_hi ib_static
+xcmfb_static vdda vddd 0 static_p static_n vcm_ref vwin_lo vwin_hi ib_static
 + force_static on_static cmfb
 
 .control

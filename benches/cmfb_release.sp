@@ -20,10 +20,10 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vdd_lv}
 
 * BLOCKS
-xbias vdda vddd 0 pd vbn ib_cp ib_cm ib_vco vcm_ref vpre_lo vpre_hi vwin_lo vwin_hi vin_lo vin_hi bias
+xbias vdda vddd 0 pd vbn ib_cp ib_cm ib_vco vcm_ref vpre_lo vpre_hi vwin_lo vwin_hi bias
 xpump vdda vddd 0 up upb dn dnb vcp vcn icp0 icp1 icp2 icp3 preset0 preset1 vcm_ref vpre_lo vpre_hi ib_cp
 + charge_pump
-xcmfb vdda vddd 0 vcp vcn vcm_ref vwin_lo vwin_hi vin_lo vin_hi ib_cm force cmfb_on cmfb
+xcmfb vdda vddd 0 vcp vcn vcm_ref vwin_lo vwin_hi ib_cm force cmfb_on cmfb
 xfilter vcp vcn vtp vtn 0 loop_filter
 
 * LOADS

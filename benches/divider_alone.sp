@@ -19,7 +19,7 @@ vlogic vddd 0 {vdd_lv}
 * BIAS
 * The bias cell is not drawn, so its schematic sets the tails as in the ring decks
 vpd pd 0 0
-xbias vdda vddd 0 pd vbn ib_cp ib_cm ib_vco vcm_ref vpre_lo vpre_hi vwin_lo vwin_hi vin_lo vin_hi bias
+xbias vdda vddd 0 pd vbn ib_cp ib_cm ib_vco vcm_ref vpre_lo vpre_hi vwin_lo vwin_hi bias
 rcp vdda ib_cp 10k
 rcm vdda ib_cm 10k
 rvco vdda ib_vco 10k

@@ -239,11 +239,11 @@ SETTLING = """
 .func level(p,edge) {{floor(p+0.5)-0.5+0.5*tanh((p-floor(p+0.5))*{period}/edge)}}
 {output_stage}
 .subckt settling vdda vddd vss ref fb wide icp0 icp1 icp2 icp3 preset0 preset1 cmfb_force pd
-xbias vdda vddd vss pd vbn ib_cp ib_cm ib_vco vcm_ref vpre_lo vpre_hi vwin_lo vwin_hi vin_lo vin_hi bias
+xbias vdda vddd vss pd vbn ib_cp ib_cm ib_vco vcm_ref vpre_lo vpre_hi vwin_lo vwin_hi bias
 xib_vco_load vdda ib_vco ib_vco vdda sg13_hv_pmos w=2u l=2u
 xpfd vddd vss ref fb up upb dn dnb wide pfd
 xpump vdda vddd vss up upb dn dnb vcp vcn icp0 icp1 icp2 icp3 preset0 preset1 vcm_ref vpre_lo vpre_hi ib_cp charge_pump
-xcmfb vdda vddd vss vcp vcn vcm_ref vwin_lo vwin_hi vin_lo vin_hi ib_cm cmfb_force cmfb_on cmfb
+xcmfb vdda vddd vss vcp vcn vcm_ref vwin_lo vwin_hi ib_cm cmfb_force cmfb_on cmfb
 xfilter vcp vcn vtp vtn vss loop_filter
 
 * CONTROL PORT OF THE RING

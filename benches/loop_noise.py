@@ -243,7 +243,7 @@ def filter_deck(where, vcm, vd, code):
     for bit in range(4):
         body += blocks.logic_level(f"icp{bit}", f"icp{bit}", code >> bit & 1)
     body += "xpump vdda vddd 0 up upb dn dnb vcp vcn icp0 icp1 icp2 icp3 preset0 preset1 vcm_ref vpre_lo vpre_hi ib_cp charge_pump\n"
-    body += "xcmfb vdda vddd 0 vcp vcn vcm_ref vwin_lo vwin_hi vin_lo vin_hi ib_cm force cmfb_on cmfb\n"
+    body += "xcmfb vdda vddd 0 vcp vcn vcm_ref vwin_lo vwin_hi ib_cm force cmfb_on cmfb\n"
     body += "cmfb_on_load cmfb_on 0 5f\n"
     body += "xfilter vcp vcn vtp vtn 0 loop_filter\n" + blocks.control_load()
     body += f"vhold_p hold_p 0 {vcm + vd / 2:.6f}\nlhold_p hold_p vcp 1meg\n"

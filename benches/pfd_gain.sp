@@ -16,7 +16,7 @@ pfd_gain bench: PFD and pump gain near lock against the large-signal gain, lines
 * SUPPLIES AND BIAS
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd_lv}
-xbias vdda vddd 0 pd vbn ib_cp ib_cm ib_vco vcm_ref vpre_lo vpre_hi vwin_lo vwin_hi vin_lo vin_hi bias
+xbias vdda vddd 0 pd vbn ib_cp ib_cm ib_vco vcm_ref vpre_lo vpre_hi vwin_lo vwin_hi bias
 vpd pd_drive 0 0
 rpd pd_drive pd 1k
 * diode-connected loads in place of the CMFB and ring reference inputs

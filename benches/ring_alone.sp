@@ -16,7 +16,7 @@ vlogic vddd 0 {vdd_lv}
 * The bias cell is not drawn, so its schematic sets the tails here as it does in the ring deck
 vbiassup vdda_bias 0 {vdd}
 vpd pd 0 0
-xbias vdda_bias vddd 0 pd vbn ib_cp ib_cm ib_vco vcm_ref vpre_lo vpre_hi vwin_lo vwin_hi vin_lo vin_hi bias
+xbias vdda_bias vddd 0 pd vbn ib_cp ib_cm ib_vco vcm_ref vpre_lo vpre_hi vwin_lo vwin_hi bias
 rcp vdda_bias ib_cp 10k
 rcm vdda_bias ib_cm 10k
 

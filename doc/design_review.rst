@@ -530,4 +530,9 @@ that no script names (K1 to K6).
      - minor
      - The integration notes give it for each rate at typical and ``slow``. Not built in this release.
      - ``integration_notes`` in ``signoff/pending``.
-
+   * - K7
+     - Under local mismatch the inner-window comparators' offset matched the inner half-window, so on some
+       dies the correction settled outside it and the CMFB never turned off.
+     - minor
+     - Inner window read from the correction pair's own branch currents.
+     - ``cmfb_release_mismatch``, 20 samples.

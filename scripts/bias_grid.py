@@ -183,6 +183,7 @@ def decks():
     found.append(Deck("quad", "quad", [], "xbias.vbg"))
     found.append(Deck("ring_top", "ring_top", [], "xbias.vbg"))
     found.append(Deck("pfd_gain", "pfd_gain", [], "xbias.vbg"))
+    found.append(Deck("cmfb_release", "cmfb_release", [], "xbias.vbg"))
     found += [Deck(name, name) for name in ("divider", "chain", "buffer", "pump", "cmfb", "pfd")]
     found += command_decks()
     return found

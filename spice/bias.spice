@@ -1,5 +1,5 @@
 * bias
-.subckt bias vdda vddd vss pd vbn ib_cp ib_cm ib_vco vcm_ref vpre_lo vpre_hi vwin_lo vwin_hi vin_lo vin_hi
+.subckt bias vdda vddd vss pd vbn ib_cp ib_cm ib_vco vcm_ref vpre_lo vpre_hi vwin_lo vwin_hi
 * Self-heating is off on every HBT (selft=0), because the kit's VBIC self-heating network
 * returns NaN in ngspice at some operating points and aborts the run.
 
@@ -105,10 +105,10 @@ xmnv vbn pd_hv vss vss sg13_hv_nmos w=4u l=0.45u ad=2.4p as=2.4p pd=9.2u ps=9.2u
 * REFERENCE LADDER
 * The loop holds every tap at low frequency. Above the loop bandwidth each tap sees the ladder below it (source resistance in brackets).
 xrl7 vpre_hi vwin_hi vss rppd w=1u l=7.51u  ; 2.0 kOhm, vpre_hi 1.75 V (17.5 kOhm)
-xrl6 vwin_hi vin_hi vss rppd w=1u l=2.65u  ; 0.75 kOhm, vwin_hi 1.55 V (15.5 kOhm)
-xrl5 vin_hi vcm_ref vss rppd w=1u l=0.70u  ; 0.25 kOhm, vin_hi 1.475 V (14.8 kOhm)
-xrl4 vcm_ref vin_lo vss rppd w=1u l=0.70u  ; 0.25 kOhm, vcm_ref 1.45 V (14.5 kOhm)
-xrl3 vin_lo vwin_lo vss rppd w=1u l=2.65u  ; 0.75 kOhm, vin_lo 1.425 V (14.3 kOhm)
+xrl6 vwin_hi tap_hi vss rppd w=1u l=2.65u  ; 0.75 kOhm, vwin_hi 1.55 V (15.5 kOhm)
+xrl5 tap_hi vcm_ref vss rppd w=1u l=0.70u  ; 0.25 kOhm
+xrl4 vcm_ref tap_lo vss rppd w=1u l=0.70u  ; 0.25 kOhm, vcm_ref 1.45 V (14.5 kOhm)
+xrl3 tap_lo vwin_lo vss rppd w=1u l=2.65u  ; 0.75 kOhm
 xrl2 vwin_lo vpre_lo vss rppd w=1u l=7.51u  ; 2.0 kOhm, vwin_lo 1.35 V (13.5 kOhm)
 xrl1 vpre_lo vtoi_sense vss rppd w=1u l=3.92u  ; 1.08 kOhm, vpre_lo 1.15 V (11.5 kOhm)
 xrl0 vtoi_sense vss vss rppd w=1u l=40.33u  ; 10.43 kOhm, vbg over it sets 100 uA

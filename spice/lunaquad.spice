@@ -2,13 +2,13 @@
 .subckt lunaquad vdda vddd vss ref i_p i_n q_p q_n band0 band1 band2 icp0 icp1 icp2 icp3
 + mod0 mod1 mod2 preset0 preset1 cmfb_force pd fb wide
 * REFERENCES
-xbias vdda vddd vss pd vbn ib_cp ib_cm ib_vco vcm_ref vpre_lo vpre_hi vwin_lo vwin_hi vin_lo vin_hi bias
+xbias vdda vddd vss pd vbn ib_cp ib_cm ib_vco vcm_ref vpre_lo vpre_hi vwin_lo vwin_hi bias
 
 * PHASE DETECTOR AND PUMP
 xpfd vddd vss ref fb up upb dn dnb wide pfd
 xpump vdda vddd vss up upb dn dnb vcp vcn icp0 icp1 icp2 icp3 preset0 preset1 vcm_ref vpre_lo vpre_hi ib_cp
 + charge_pump
-xcmfb vdda vddd vss vcp vcn vcm_ref vwin_lo vwin_hi vin_lo vin_hi ib_cm cmfb_force cmfb_on cmfb
+xcmfb vdda vddd vss vcp vcn vcm_ref vwin_lo vwin_hi ib_cm cmfb_force cmfb_on cmfb
 xfilter vcp vcn vtp vtn vss loop_filter
 
 * OSCILLATOR AND OUTPUTS

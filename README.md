@@ -277,6 +277,7 @@ OPEN, since the open items in `signoff/pending` fail by design.
 | `make bias-grid` | the operating point from nothing of every deck with an npn13G2 replica, the decks of the `model` and `loop` benches, the `quad` deck and the whole loop among them (27 decks), at the 240 ends of the ranges, on the netlists that signoff hands the benches, outside CI; writes its table into `doc/crossings.md` and ends with status 1 when a point fails |
 | `make loop-mismatch` | the `loop` bench at typical over fixed-seed mismatch samples 1 to 4, outside CI (about 40 CPU minutes a sample on the drawn ring beside other runs); writes its table into `doc/crossings.md` and ends with status 1 when a sample does not lock |
 | `make plots RUN=... LABEL=...` | redraws the tuning, settling and model plots from the typical runs of the sign-off run in `RUN` (default `build/signoff/lunaquad`), with `LABEL` naming that run in every title; a fault's rerun folder is refused |
+| `make jitter-plot RUN=... LABEL=...` | redraws `plots/phase_noise.png` from the `jitter` bench's run at `slow` in the sign-off run in `RUN` (also part of `make plots`) |
 | `make loop-whole` | the whole transistor loop for 1.5 µs at typical, after the model bench (not run in this release) |
 | `make flow` | the control logic through the kit's OpenROAD flow in `build/flow`, printing `violations`, `setup_slack_ns`, `hold_slack_ns` and `cpu_s` (about 8 CPU minutes) |
 | `make flow-plot` | redraws `plots/lunaquad_control_routed.png` from the last `make flow` |
@@ -393,12 +394,12 @@ and holds no device of its own.
 
 | Cell | Deck | Contents |
 |---|---|---|
-| `bias` | `bias` | bandgap on npn13G2 with start-up, V-to-I on rppd, unit-tail line `vbn`, reference currents, rppd ladder for `vcm_ref`, presets and window thresholds |
-| `pfd` | `pfd` | tri-state PFD of kit flip-flops with a reset delay on an rppd RC and the `wide` flag |
+| `bias` | `bias` | bandgap on npn13G2 (four copies of its core cell, an 80 µA amplifier) with start-up, V-to-I on rppd, unit-tail line `vbn`, reference currents, rppd ladder for `vcm_ref`, presets and window thresholds |
+| `pfd` | `pfd`, `pfd_gain` | tri-state PFD of kit flip-flops with a reset delay on an rppd RC and the `wide` flag |
 | `charge_pump` | `pump` | two always-biased current-mirror halves steered between the line and a buffered dummy, exponential `icp` DAC, preset buffers |
-| `cmfb` | `cmfb` | windowed common-mode feedback, on outside ±100 mV of `vcm_ref`, off inside ±25 mV |
+| `cmfb` | `cmfb`, `cmfb_release` | windowed common-mode feedback, on outside ±100 mV of `vcm_ref`, off again once both branches of the correction pair carry more than 0.4 of its tail, which is 16 to 29 mV from the correction's zero at the lines |
 | `loop_filter` | | differential third-order filter of rppd and cap_cmim (10 kΩ and 45 pF per half, C2 0.9 pF, third pole near 30 MHz) |
-| `ring_vco` (drawn) | `ring`, `chain`, `ring_alone` | two CML stages with tail steering from a degenerated hv transconductor, seven thermometer band segments of 71.5 down to 27.3 fF a node, 74.8 fF fixed a node |
+| `ring_vco` (drawn) | `ring`, `ring_top`, `chain`, `ring_alone` | two CML stages on unit tails with tail steering from a degenerated hv transconductor, seven thermometer band segments of 71.5 down to 27.3 fF a node, 68.5 fF fixed a node |
 | `cml_divider` (drawn) | `divider`, `chain`, `quad`, `divider_alone` | CML master-slave divide-by-2 with a matched dummy clock input |
 | `level_shifter` | `divider`, `chain` | CML to 1.2 V CMOS |
 | `tspc_counter` | `divider`, `chain` | TSPC divide by 4 to 8, modulus taken at the terminal count |
@@ -412,12 +413,15 @@ The logic (`rtl/`, SystemVerilog, one module a file) is described in `doc/logic.
 | Bench | Form | Figures judged |
 |---|---|---|
 | `ring` | deck: the drawn ring with its real loads and the bias cell, eight bands at both control extremes | `fmin_ghz`, `fmax_ghz`, `overlap_pct` |
+| `ring_top` | deck: the `ring` deck's surroundings with band 7 at +0.6 V only, 20 fixed-seed mismatch samples at `slow` | `fmax_ghz` |
 | `chain` | deck: the drawn ring driving both dividers, the level shifter and the counter at N = 32, each band end its own transient from a static counter state, counting the first fb period after 3.5 ns | `count_ok` |
 | `ring_alone` (`signoff/ring_vco.toml`) | deck: the drawn ring alone at its top band with the control at +0.6 V, its loads as their measured input capacitance | `fmax_ghz` |
 | `divider_alone` (`signoff/cml_divider.toml`) | deck: the drawn divider driven through the ring's 316 Ω loads by I and Q trapezoids (rise and fall 0.3 of a period, 300 mV), loaded by the second divider, from 4.0 to 20.0 GHz in 0.8 GHz steps, 20 input cycles a point | `fmax_ghz`, the top of the unbroken run of points that divide by two |
 | `quad` | deck: the drawn ring at band 6 and a fixed control (3.2001 GHz at typical), both buffers on their spine stubs, the drawn first divider with its dummy on Q, the second divider and the level shifter, eight cycles timed from 4 ns at a 4 ps step | `error_deg`, the I-to-Q phase error (mean of the rising and falling I-to-Q spacings against 90°); `spacing_error_deg`, `duty_i_pct` and `duty_q_pct` printed beside it |
+| `cmfb_release` | deck: the bias cell, pump, CMFB and filter as the top level joins them, `icp` code 7, the PFD outputs idle through kit inverters, 45 fF a line for the ring's control gates; both lines start 170 mV above the sample's own `vcm_ref` and then 170 mV below it, 40 µs each, 20 fixed-seed mismatch samples at typical | `off`, 1 when the CMFB turned on and is off over the last 4 µs of both runs; the settled common mode `cm_end_high_mv` and `cm_end_low_mv` printed beside it |
 | `model` | command (`benches/model.py`): every block measured at the corner through the netlist that signoff hands it (the drawn ring's extraction, the other blocks' schematics), the parameter file, then the model built with Verilator and run | `relock_us`, `peaking_db`, `cold_start_us` |
 | `loop` | command (`benches/loop.py`): the `model` bench, then the settling run from the model's band, `icp` code and lock voltage with a 0.5 ns step and the logic in d_cosim, then ten reference cycles of the whole transistor loop | `locked`, `spe_ps`, `spur_dbc`, `cmfb_on_ns`, `power_mw`, `model_error_pct` |
+| `jitter` | command (`benches/jitter.py`), at `slow` only: the `model` bench, the transistor PFD and pump's gain near lock, the drawn ring's impulse sensitivity from charge kicks and its device noise at eight bias points of the cycle, the ring's slow paths as frequency noise, the noise of pump, filter, bias, PFD and divider chain, then the noise budget (`budget/`) | `rj_ps` |
 | `logic` | command, no corners (`benches/logic.py`) | `failures`, `unknown_outputs` |
 | `flow` | command, no corners (`flow/run.sh`): the kit's OpenROAD flow on `lunaquad_control`, then each Liberty corner timed on its own | `violations`, `setup_slack_ns` (slow), `hold_slack_ns` (fast) |
 
@@ -451,7 +455,7 @@ operating point stopped the simulation of its extracted netlist on a time step t
 | Layout | `ring_vco` and `cml_divider` drawn: DRC clean, LVS matched, capacitance-only extraction in every bench; no top level yet |
 | Logic through OpenROAD | routed with no violation, slack met at slow and fast with the 5% derate; no LVS (the flow's `make lvs` fails as installed) |
 | Model drop-in | file list, a parameter set a corner, example testbench in Verilator and Icarus |
-| Jitter bench and noise budget | not built |
+| Jitter bench and noise budget | built; the estimate at `slow` is over the specification's 5 ps (`signoff/pending`) |
 | Datasheet, integration notes | not written |
 
 ## Known issues

@@ -344,3 +344,13 @@ Each note gives what failed, its cause and its fix. The block notes were met whi
 - Third attempt, the design: 86% of the bias cell's part came from the bandgap's core amplifier, whose input noise reaches vbg six times larger. The amplifier now runs at 80 µA with a wide pair and the core at four copies of its cell, so the noise on vbn and ib_vco fell 7.9 and 6.5 dB from 0.3 to 5 MHz. The amplifier's current alone gained only 3.4 dB, because the faster bandgap loop then passed the core's own noise, and a filter pole low enough to help cost more settling than the logic's 1 µs wait allows. The bias cell fell to 1.06 ps and the whole to 6.38 ps; bias settling is 0.33 to 0.49 µs at the five corners.
 - Studied, not drawn: the control stage's noise is almost all white, from its weak-inversion tails and mirror diodes, and degeneration, strong inversion or longer devices gained at most 1.1 dB within its headroom. Hv source followers on the lines driving a pmos pair whose drains are the steering lines, with no mirror, cut it by 7.2 to 7.7 dB at the same Kvco, band ends and power, and would take the whole to about 5.7 ps (hand copies of the extracted ring at `slow`, typical and `fast`).
 - What remains is the ring's own white noise: the pairs, tails and loads give 5.3 ps together at 9.2 mW in a loop of 4.6 MHz near lock, more than the row alone. The row needs that noise about 3 dB lower, which is twice the ring's current at the same swing, or a loop about 1.5 times wider, which the gain near lock of 1.84 times at `slow_fast_rc` does not allow today. The row stays in `signoff/pending` with its best figure.
+
+## CMFB turn-off under local mismatch
+
+- The `cmfb_release` deck (bias cell, pump, CMFB and filter as the top level joins them, both lines started 170 mV above and then below the sample's own `vcm_ref`) left the CMFB on to the end of the run in 3 of 20 fixed-seed samples at typical. From above, samples 5 and 18 settled 14.8 and 8.5 mV above `vcm_ref`. From below, sample 19 settled 23.0 mV below it.
+- Cause: the inner window had comparators of its own against `vin_lo` and `vin_hi`, each with an offset as large as the inner half-window (about 20 mV at the sense). The correction transconductor settles at its own zero, with offsets of its own, so on some dies that zero lay outside the effective inner window and nothing released the latch.
+- Fix: the inner window is read from the correction pair's own branch currents, as the control of section 2.2 of *Frequency Synthesizer for On-Chip Testing and Automated Tuning* reads its detector's output currents. Each branch is copied five times against two copies of the tail, so it reads inside while both branches carry more than 0.4 of the tail. Its centre is then the correction's zero on every die. The `vin_lo` and `vin_hi` taps, their replicas and both inner comparators went. The pair is four times wider (16/1 µm), which narrows the window to 16 to 29 mV at the lines over the corners and crossings. All 20 samples turn off at typical, settling 8.9 to 40.2 mV from `vcm_ref`, and all 20 at `slow` in a hand run, 20.3 to 42.6 mV.
+- First version: a 2 µA pull-up from the comparators' 1.2 V bias line set the detectors' threshold. That line is a narrow 1.6 µm copy of a 4 µm diode and carries 2.16 to 2.73 µA over the corners, so the threshold moved from 0.35 to 0.48 of the tail and the window from 6 to 48 mV (DC sweeps of the block). The threshold now compares copies of the same hv mirrors as the pair, and a gain stage takes the detector onto vddd.
+- The latch then had no reset while the tail was off, so its operating point could sit at its metastable point (`held` at 0.59 V in the `cmfb` deck, with 53 µA from vddd). The latch is now also released whenever it is off and the common mode is not outside, which leaves one state inside the window. Outside wins over release, since the branches start from nothing when the tail turns on.
+- With the wider pair, switching its tail on and off kicked the sense node and `vcm_ref` by up to 65 and 9 mV through the pair's gates, and the `cmfb` deck stopped on a time step too small at typical. The pair now stays biased while off, and only the line mirrors' gates are clamped, as before.
+- The first form of the deck started the lines with an .ic, which one sample did not hold (it began 66 mV below `vcm_ref`, not 170 mV above) and which left the operating point of three others unsolved after the start moved by 16 mV. Sources held through switches that open after 1 ps replaced it, as in the `loop` bench. The `cmfb` block deck's settling copy had the same fault at `fast`, where its .ic was not held either, and now starts the same way.
