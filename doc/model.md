@@ -230,7 +230,7 @@ The first writes `model_params.txt` in the run folder and `model_run/step_3g2.js
 | `filter_*` | `filter_ac` | AC run of the netlist's `loop_filter` loaded by the ring's control stage (its tails without `vbn`, so it cannot oscillate), in differential and in common mode, 100 kHz to 100 MHz. C1, C2 and C3 come from a least-squares fit of I/(jω) on the line, zero-node and tuning-node voltages, and R1 and R3 from the RC time constants of the two voltage ratios. `filter_ccm` is the sum of the three capacitances of the common-mode fit. |
 | `vcm_ref_v` | `bias_op` | Operating point of the bias cell. |
 | `preset_lo_vd`, `preset_hi_vd`, `preset_settle_s` | `presets` | Pump on the filter and the ring's control stage, at the low preset from the operating point, switched to the high preset at 20 ns. Settling is to 1 mV of the final value. |
-| `cmfb_on_v`, `cmfb_off_v`, `cmfb_i` | `cmfb_sweep` | DC sweep of the common mode with `force` held. The thresholds are where the four window comparators switch, referred to the lines and averaged over both sides. The current is the mean correction per line between the off and on thresholds. |
+| `cmfb_on_v`, `cmfb_off_v`, `cmfb_i` | `cmfb_sweep` | DC sweep of the common mode with `force` held. The thresholds are where the two outer window comparators and the inner window's two branch-current detectors switch, referred to the lines and averaged over both sides. The current is the mean correction per line between the off and on thresholds. |
 | `bias_settle_s` | `bias_settle` | Release of `pd` at 50 ns, 90 unit tails on `vbn`. Time until `vcm_ref`, `vbn`, both presets and the three reference currents stay within 1%. |
 
 ### Convergence settings
