@@ -21,8 +21,9 @@ ref 100 MHz ──► pfd ──up/dn──► charge_pump ══vcp/vcn══�
 
 Release 1.0 routes the control logic through the kit's stock OpenROAD flow (Logic flow) and ships the
 real-number model as a drop-in with a file list, a parameter set for each corner and an example
-testbench (Model drop-in). The jitter estimate, the datasheet and the integration notes are still to
-come (`signoff/pending`).
+testbench (Model drop-in), and estimates the random jitter from simulated sensitivities and device noise
+(`jitter` bench), which is still over its limit. The datasheet and the integration notes are still to come
+(`signoff/pending`).
 
 Release 0.3 draws the ring and the first divider. `ring_vco` with its band bank and band decoder, and
 `cml_divider`, are `klayout.db` scripts of IHP PCells (and kit standard cells for the decoder), DRC clean
@@ -35,59 +36,57 @@ the divider-chain deck.
 
 ## Results
 
-Figures from the `.ci/run` of commit 9778f2e on a clean clone (empty HOME, stock ngspice 45, 8 cores,
-nothing else running but a one-line `ps` logger each minute), started at 20:43 UTC on 25 December 2026.
-It ended with status 0 after 55.8 minutes. `signoff/cml_divider.toml` passed DRC, LVS, extraction, its
-row and its layout fault, SIGNOFF PASS. The spec check of `signoff/lunaquad.toml` took 43.5 minutes with
-19 of its 20 items passed (`jitter`, which has no bench yet, fails by design, SIGNOFF OPEN), the lock
-check passed, and all three of its faults were caught in 10.0 more minutes (`trim_sweep_modulus` by
-`logic_bench`, `filter_c1_half` by `peaking` at three corners, up to 2.27 dB at `fast_hot`,
-`filter_r1_half` by `peaking` at all five). `signoff/ring_vco.toml` then passed, SIGNOFF PASS. Every
-row value of the analog benches is the same to the digit as in the CI runs of 7b171bf and 8098a97. Every
-bench simulated the capacitance-only extraction of the drawn ring and of both instances of the drawn
-divider, with the other eight blocks as schematics. "model" is the real-number model fitted at that corner by the `model` bench,
+Figures from the `.ci/run` of commit eab9146 on a clean clone (empty HOME, stock ngspice 45, 8 cores,
+nothing else running), started at 21:13 UTC on 26 December 2026. It ended with status 0 after 82.3
+minutes. `signoff/cml_divider.toml` passed DRC, LVS, extraction, its row and its layout fault, SIGNOFF
+PASS. The spec check of `signoff/lunaquad.toml` took 64.5 minutes with 21 of its 22 items passed (`jitter`
+is over its limit and pending, SIGNOFF OPEN), the lock check passed, and all three of its faults were
+caught in 14.8 more minutes. `signoff/ring_vco.toml` then passed, SIGNOFF PASS. Every bench simulated the
+capacitance-only extraction of the drawn ring and of both instances of the drawn divider, with the other
+eight blocks as schematics. "model" is the real-number model fitted at that corner by the `model` bench,
 "settling" the `loop` bench's settling run (transistor bias, PFD, pump, CMFB and filter around a
 behavioural oscillator and divider fitted at the corner), "check" its ten reference cycles of the whole
 transistor loop.
 
 | Row | Limit | typical | slow | fast | slow_fast_rc | fast_hot | Bench, source |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency, band 0 (GHz) | ≤ 1.6 | 0.972 | 0.905 | 1.088 | 1.314 | 1.257 | `ring` deck |
-| Highest frequency, band 7 (GHz) | ≥ 3.2 | 3.975 | 3.300 | 4.774 | 4.188 | 4.525 | `ring` deck |
-| Least band overlap (%) | ≥ 10 | 25.0 | 23.2 | 28.5 | 27.8 | 27.1 | `ring` deck |
+| Lowest frequency, band 0 (GHz) | ≤ 1.6 | 0.994 | 0.926 | 1.114 | 1.348 | 1.287 | `ring` deck |
+| Highest frequency, band 7 (GHz) | ≥ 3.2 | 4.234 | 3.495 | 5.104 | 4.419 | 4.796 | `ring` deck |
+| Band 7 at slow, lowest of 20 mismatch samples (GHz) | ≥ 3.3 | | 3.392 | | | | `ring_top` deck, slow only |
+| Least band overlap (%) | ≥ 10 | 23.5 | 21.8 | 26.9 | 26.4 | 25.8 | `ring` deck |
 | Chain counts 32 at both ends of every band | 1 | 1 | 1 | 1 | 1 | 1 | `chain` deck |
-| Relock after a rate change (µs) | ≤ 4 | 2.14 | 2.65 | 1.92 | 1.95 | 1.92 | model |
-| Peaking after trim, worst rate (dB) | ≤ 2 | 1.02 | 0.92 | 1.19 | 1.25 | 1.15 | model |
-| Cold start at 3.2 GHz (µs) | ≤ 15 (stretch) | 14.21 | 14.82 | 14.06 | 13.70 | 14.24 | model |
+| Relock after a rate change (µs) | ≤ 4 | 2.12 | 2.75 | 1.77 | 1.98 | 1.99 | model |
+| Peaking after trim, worst rate (dB) | ≤ 2 | 1.04 | 0.90 | 1.08 | 1.19 | 1.19 | model |
+| Cold start at 3.2 GHz (µs) | ≤ 15 (stretch) | 14.49 | 13.82 | 14.10 | 14.20 | 14.28 | model |
+| Random jitter, 10 kHz to 50 MHz (ps rms) | ≤ 5, slow only | | 6.38 (missed) | | | | `jitter` bench, an estimate from simulated sensitivities and device noise |
 | Lock at 3.2 GHz | 1 | 1 | 1 | 1 | 1 | 1 | settling and check |
-| Static phase error (ps) | ≤ 80 | 20.0 | 31.9 | 9.6 | 30.0 | 15.2 | settling |
-| Reference spur (dBc) | ≤ −35 (stretch −45) | −90.3 | −83.0 | −90.3 | −79.0 | −88.1 | settling |
+| Static phase error (ps) | ≤ 80 | 21.0 | 33.6 | 10.5 | 30.1 | 14.5 | settling |
+| Reference spur (dBc) | ≤ −35 (stretch −45) | −86.5 | −76.8 | −93.3 | −79.0 | −93.5 | settling |
 | CMFB on after lock (ns) | 0 | 0 | 0 | 0 | 0 | 0 | settling |
-| Model against transistors, 0.5 ns step (%) | ≤ 20 | 4.7 | 11.3 | 4.6 | 13.7 | 7.8 | model and settling |
-| Power (mW) | ≤ 60, typical only | 45.3 | | | | | check |
-| Quadrature error, I to Q, worst of 20 mismatch samples (°) | ≤ 4 | 2.51 | | | | | `quad` deck, typical only |
-| Drawn ring alone, top band (GHz) | ≥ 3.2 | 3.977 | 3.331 | 4.731 | 4.234 | 4.507 | `ring_alone` deck |
+| CMFB off again after a 170 mV common-mode step, in each of 20 mismatch samples | 1 | 1 | | | | | `cmfb_release` deck, typical only |
+| Model against transistors, 0.5 ns step (%) | ≤ 20 | 3.0 | 10.5 | 4.5 | 12.6 | 8.3 | model and settling |
+| Power (mW) | ≤ 60, typical only | 45.7 | | | | | check |
+| Quadrature error, I to Q, worst of 20 mismatch samples (°) | ≤ 4 | 1.36 | | | | | `quad` deck, typical only |
+| Drawn ring alone, top band (GHz) | ≥ 3.2 | 4.235 | 3.530 | 5.053 | 4.469 | 4.773 | `ring_alone` deck |
 | Drawn divider alone, highest input divided by two (GHz) | ≥ 4.8 | 20 | 20 | 20 | 20 | 20 | `divider_alone` deck, top of its list |
 | Violations after detailed routing of the logic | 0 | 0 | | | | | `flow`, no corners |
-| Setup slack of the routed logic, slow Liberty, 5% derate (ns) | ≥ 0 | 0.5676 | | | | | `flow`, no corners |
-| Hold slack of the routed logic, fast Liberty, 5% derate (ns) | ≥ 0 | 0.0615 | | | | | `flow`, no corners |
+| Setup slack of the routed logic, slow Liberty, 5% derate (ns) | ≥ 0 | 0.419 | | | | | `flow`, no corners |
+| Hold slack of the routed logic, fast Liberty, 5% derate (ns) | ≥ 0 | 0.0661 | | | | | `flow`, no corners |
 
-Against the CI run of 4765e99, where the divider was a schematic with 5 fF of input route on each ring
-node inside it, band 7 now tops out 1.3 to 1.6% lower: that route moved into the buffer's input wire,
-and the drawn divider adds its own input risers (2.5 fF a pin) and follower wiring.
-
-Behind the `loop` figures: band 6, 7, 5, 5 and 5 and `icp` code 8, 9, 7, 8 and 7 at typical, slow,
-fast, `slow_fast_rc` and `fast_hot`; Kvco near 3.2 GHz 635, 482, 729, 585 and 660 MHz/V; the logic's
+Behind the `loop` figures: band 6, 7, 5, 5 and 4 and `icp` code 7, 9, 7, 8 and 7 at typical, slow,
+fast, `slow_fast_rc` and `fast_hot`; Kvco near 3.2 GHz 648, 494, 734, 602 and 696 MHz/V; the logic's
 own `locked` 1 at every corner; 32 output cycles in every feedback period of the check with a correction
-of the right sign; a check drift of 3.4 to 8.2 ps a cycle (0.70 to 1.18 on the schematic ring in the run
-of b359a39); a settling spread over the last 20 cycles of 0.41 to 1.99 ps. The check's own ring started
-within 87 ppm of 3.2 GHz (−32, −2.5, −87, −18 and −29 ppm). The power at the other corners, not judged,
-was 39.1, 52.8, 47.8 and 47.0 mW. The ring swings 301 to 498 mV single-ended over bands and corners.
+of the right sign; a check drift of 2.5 to 7.6 ps a cycle; a settling spread over the last 20 cycles of
+0.24 to 1.25 ps. The check's own ring started within 89 ppm of 3.2 GHz (−19, −4.8, −89, −11 and −32
+ppm). The power at the other corners, not judged, was 39.6, 53.2, 48.5 and 47.6 mW.
 
 The CMFB after lock, from the model at each corner (typical, slow, fast, `slow_fast_rc`, `fast_hot`):
-a turn-on every 148, 709, 181, 30.3 and 34.4 µs (`cmfb_interval_us`), each moving the output phase by
-0.00066, 0.00096, 0.00050, 0.00080 and 0.00080 ps (`cmfb_disturb_ps`). The transistor settling run saw no
-CMFB conduction after lock at any corner.
+a turn-on every 143, 509, 189, 21.8 and 28.5 µs (`cmfb_interval_us`), each moving the output phase by
+0.00062, 0.00080, 0.00086, 0.00052 and 0.00096 ps (`cmfb_disturb_ps`). The model's window from the
+`cmfb_sweep` of each corner is on at 97.2 to 101.1 mV and off inside 22.0 to 35.0 mV, the widest at
+125 °C. The transistor settling run saw no CMFB conduction after lock at any corner. In the
+`cmfb_release` deck all 20 mismatch samples turned the CMFB off again, settling 8.9 to 26.7 mV above
+`vcm_ref` from the start above it and 21.6 to 40.2 mV below it from the start below.
 
 Outside the five corners (`doc/crossings.md`):
 
@@ -213,48 +212,47 @@ divider, with the bias cell, buffers and level shifter as schematics.
 |---|---|---|
 | Without mismatch, typical | 0.14° (Q early), duty cycle 50.00% | hand `signoff sim signoff/lunaquad.toml quad --corner typical --samples 0` on 7b171bf |
 | Without mismatch, other corners, same band and control | 0.14 to 0.17° | hand runs of the same deck on the drawn blocks, 25 December |
-| 20 fixed-seed samples, typical (the row) | worst 2.51° (sample 8), mean −0.28°, sigma 0.88° | CI run of 7b171bf |
-| Same samples, worst quarter spacing | 1.41 to 9.53° | same |
-| Same samples, duty cycle of I and of Q | 46.8 to 52.6% | same |
+| 20 fixed-seed samples, typical (the row) | worst 1.36° (sample 11), mean −0.05°, sigma 0.78° | CI run of eab9146 |
+| Same samples, worst quarter spacing | 1.66 to 7.84° | same |
+| Same samples, duty cycle of I and of Q | 47.5 to 52.3% | same |
 
-The 20 I-to-Q errors, samples 1 to 20, are −0.94, −0.83, 0.97, −0.26, 0.31, −1.44, −0.39, −2.51, −0.53,
-0.75, 1.32, −0.81, −0.76, −0.44, −0.38, 0.51, −0.55, 0.57, 0.01 and −0.13° (positive when Q lags); the
+The 20 I-to-Q errors, samples 1 to 20, are −0.25, 0.70, 0.16, 0.16, 0.74, −0.98, 0.33, −1.17, 0.44,
+−0.64, −1.36, −0.34, −0.70, −0.64, −0.29, 1.12, 0.95, 1.05, 0.70 and −0.88° (positive when Q lags); the
 sigma is Python's `statistics.stdev` over them. The systematic error meets the plan's 0.5° and the
 sigma its 0.9°. The quarter spacings carry each phase's duty-cycle error, which the ring's own mismatch
 sets, and stay open (Known issues).
 
 ## CI time
 
-CPU minutes of each bench a run. The `loop`, `model`, `logic` and `flow` figures are the benches' own
-`cpu_s` in the clean-clone CI run of 9778f2e, where up to ten processes, some runs with two or three
-workers, shared the eight cores. Signoff gives no CPU time for a deck, so the deck figures are the CPU
-time of each ngspice process in that run, from a `ps` log taken each minute (so a run's last minute may
-be missing), with how long it was alive beside it; the `quad` samples each ended within a minute, so
-their figure is from a hand run.
+CPU minutes of each bench a run. The `loop`, `model`, `jitter`, `logic` and `flow` figures are the
+benches' own `cpu_s` in the clean-clone CI run of eab9146, where up to ten processes, some runs with two
+or three workers, shared the eight cores. Signoff gives no CPU time for a deck, and that run kept no
+process log, so the deck figures are from the CI run of 9778f2e (a `ps` log taken each minute), except
+`cmfb_release`, whose samples each took about 25 s of wall time in the run of eab9146.
 
 | Bench | Budget (CPU min a run) | Measured (CPU min a run) | Runs in CI | `minutes` |
 |---|---|---|---|---|
-| `loop` | 30 on the drawn ring | 24.1 to 28.6 (typical 25.5, slow 25.0, fast 28.6, `slow_fast_rc` 24.1, `fast_hot` 24.3) | 5 | 90 |
-| `chain` | 16 on the drawn ring | 15.3 to 19.4, alive 18.3 to 21.9 minutes | 5 | 60 |
-| `model` | 10 on the drawn ring | 5.2 to 6.1 | 5, and 10 under the two circuit faults | 45 |
-| `ring` | 5 on the drawn ring | 2.8 to 3.8 | 5 | 30 (default) |
+| `loop` | 30 on the drawn ring | 30.8 to 37.7 (typical 32.5, slow 33.0, fast 37.7, `slow_fast_rc` 31.4, `fast_hot` 30.8) | 5 | 90 |
+| `jitter` | 25 | 23.0 | 1, at slow | 60 |
+| `chain` | 16 on the drawn ring | 15.3 to 19.4 (9778f2e) | 5 | 60 |
+| `model` | 10 on the drawn ring | 6.7 to 7.9 | 5, and 10 under the two circuit faults | 45 |
+| `ring` | 5 on the drawn ring | 2.8 to 3.8 (9778f2e) | 5 | 30 (default) |
+| `ring_top` | 0.5 a sample | | 20 samples at slow | 30 (default) |
 | `quad` | 2 a sample | about 0.3 (15.6 s at typical by hand) | 20 samples | 30 (default) |
-| `logic` | 3 | 5.3 in that run; 1.8 after its build stopped unrolling loops (hand run) | 1, and 1 under a fault | 30 (default) |
-| `flow` | 10 | 8.5 (three cores, alive about 4 minutes) | 1 | 30 (default) |
-| `ring_alone` | 3 | under 0.3 | 5 | 3 |
-| `divider_alone` | 2 | about 1 | 5 | 2 |
-| layout fault | 4 | 5 s for the layout and LVS | 1 | |
+| `cmfb_release` | | about 0.4 (two 40 µs transients) | 20 samples | 30 (default) |
+| `logic` | 3 | 2.4 | 1, and 1 under a fault | 30 (default) |
+| `flow` | 10 | 11.2 | 1 | 30 (default) |
+| `ring_alone` | 3 | under 0.3 (9778f2e) | 5 | 3 |
+| `divider_alone` | 2 | about 1 (9778f2e) | 5 | 2 |
+| layout fault | 4 | 7 s for the layout and LVS | 1 | |
 
-The whole run took 55.8 minutes on 8 cores, the spec check of `signoff/lunaquad.toml` 43.5 of them and
-its faults 10.0, against the plan's 70 minutes for release 1.0. Signoff started the `divider_alone`,
-`ring` and `chain` runs first, then the `model` runs, the `loop` runs at minutes 11 to 23 of the run as
-cores came free, and `logic` and `flow` at minute 27 beside them; the `quad` samples ran at minutes 25
-and 26. The longest path is the last `loop` run, which ended at minute 45, then the faults (ten `model`
-runs and one `logic` run). The `logic` bench took 5.3 CPU minutes there because the model's parameter
-reader, rewritten for Icarus, was unrolled into four times the C++ (`doc/failures.md`); its build now
-keeps loops rolled, as the `model` bench's does. Earlier runs took 62.0 minutes (7b171bf), 76.9
-(4765e99, schematic divider) and 63.7 (55386c4), so the figures move by about a fifth with how the runs
-share the cores.
+The whole run took 82.3 minutes on 8 cores: `signoff/cml_divider.toml` about 1.5, the spec check of
+`signoff/lunaquad.toml` 64.5 and its faults 14.8, against the plan's 70 minutes for release 1.0 and
+inside the 90 that every landing must keep. Signoff started the `loop` runs only at minutes 15 to 30 of
+the run, behind the other benches, and the last of them (`fast`) ended at minute 64; then came the
+faults (ten `model` runs and one `logic` run). Earlier runs took 55.8 minutes (9778f2e, before the
+`jitter` bench), 62.0 (7b171bf) and 76.9 (4765e99), so the figures move with how the runs share the cores
+(`review_w4_budget`).
 
 ## Running it
 
@@ -367,7 +365,7 @@ noise, mismatch, supply ripple and power, and it gives `fb` alone, with no quadr
 
 ## Key parameters
 
-Measured figures are from the clean-clone CI run of 7b171bf, on the extraction of the drawn ring and divider and the other blocks' schematics (Results).
+Measured figures are from the clean-clone CI run of eab9146, on the extraction of the drawn ring and divider and the other blocks' schematics (Results).
 
 | Parameter | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|
@@ -376,15 +374,15 @@ Measured figures are from the clean-clone CI run of 7b171bf, on the extraction o
 | Temperature | −40 | 27 | 125 | °C | |
 | Reference | | 100 | | MHz | |
 | Output | 1.6 | | 3.2 | GHz | |
-| Ring range, lowest band bottom | 0.905 | 0.972 | 1.314 | GHz | `ring` deck, five corners |
-| Ring range, highest band top | 3.300 | 3.975 | 4.774 | GHz | `ring` deck, five corners |
-| Kvco at 3.2 GHz | 482 | 635 | 729 | MHz/V | `loop` bench's model part, five corners |
-| Bias settling after `pd` | 0.270 | 0.357 | 0.420 | µs | `model` bench, five corners |
-| PFD reset pulse | 161.4 | 210.2 | 243.1 | ps | `model` bench, five corners |
-| Cold start to lock at 3.2 GHz | 13.70 | 14.21 | 14.82 | µs | model, five corners |
-| Relock after a rate change | 1.92 | 2.14 | 2.65 | µs | model, five corners |
-| Quadrature error, I to Q, at 3.2 GHz | | 0.14 | 2.51 | ° | `quad` deck: typical without mismatch (hand run), worst of 20 samples (CI) |
-| Duty cycle of each phase at 3.2 GHz | 46.8 | 50.0 | 52.6 | % | `quad` deck, same runs |
+| Ring range, lowest band bottom | 0.926 | 0.994 | 1.348 | GHz | `ring` deck, five corners |
+| Ring range, highest band top | 3.495 | 4.234 | 5.104 | GHz | `ring` deck, five corners |
+| Kvco at 3.2 GHz | 494 | 648 | 734 | MHz/V | `loop` bench's model part, five corners |
+| Bias settling after `pd` | 0.326 | 0.436 | 0.491 | µs | `model` bench, five corners |
+| PFD reset pulse | 155.6 | 210.2 | 244.5 | ps | `model` bench, five corners |
+| Cold start to lock at 3.2 GHz | 13.82 | 14.49 | 14.49 | µs | model, five corners |
+| Relock after a rate change | 1.77 | 2.12 | 2.75 | µs | model, five corners |
+| Quadrature error, I to Q, at 3.2 GHz | | 0.14 | 1.36 | ° | `quad` deck: typical without mismatch (hand run on 7b171bf), worst of 20 samples (CI) |
+| Duty cycle of each phase at 3.2 GHz | 47.5 | 50.0 | 52.3 | % | `quad` deck, same runs |
 
 ## Blocks
 
@@ -485,9 +483,10 @@ operating point stopped the simulation of its extracted netlist on a time step t
   deck's at the same control, since each deck draws its own mismatch, and the check's start run is run
   once more at a corrected control.
 - With the pump's sink kicks at 80 fF the CMFB stays off after lock at every corner, but the model gives
-  a turn-on every 29 and 35 µs in a long lock at `slow_fast_rc` and `fast_hot`, each moving the output
-  phase by under 0.001 ps. The trim also slows the pump's turn-on at code 0 to 353 to 379 ps at fast
-  (98 ps at slow, where the plan asks 100 ps; release 0.2 runs).
+  a turn-on every 21.8 and 28.5 µs in a long lock at `slow_fast_rc` and `fast_hot` (CI run of eab9146),
+  where the pump's common-mode charge is largest and the CMFB's inner window widest (35.0 and 33.1 mV),
+  each moving the output phase by under 0.001 ps. The trim also slows the pump's turn-on at code 0 to 353
+  to 379 ps at fast (98 ps at slow, where the plan asks 100 ps; release 0.2 runs).
 - At `slow_fast_rc` the PFD's gain within about 40 ps of lock is close to twice nominal (the model
   bench's PFD and pump gain reads 67 µA there against 45 to 49 µA elsewhere in the CI run). There is no dead zone.
 - Kvco at 3.2 GHz is 482 to 729 MHz/V on the drawn blocks against the 640 MHz/V that the filter was
@@ -508,7 +507,7 @@ operating point stopped the simulation of its extracted netlist on a time step t
   deck, which carries the same dividers from the ring, counted every band end at all seven crossings
   (`doc/crossings.md`).
 - The quadrature row is the I-to-Q phase error. The four quarter spacings at the buffer outputs also carry
-  each phase's duty-cycle error, 46.8 to 52.6% over the 20 samples, and reach 9.53° (`review_quad_spacing`).
+  each phase's duty-cycle error, 47.5 to 52.3% over the 20 samples, and reach 7.84° in the CI run of eab9146 (`review_quad_spacing`).
   The duty-cycle error comes from the ring's own mismatch, so a strobe on every one of the four edges
   needs the duty-cycle corrector of a later release.
 - The `quad` deck holds band and control at their typical 3.2 GHz values, so the mismatch samples run at

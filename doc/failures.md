@@ -354,3 +354,4 @@ Each note gives what failed, its cause and its fix. The block notes were met whi
 - The latch then had no reset while the tail was off, so its operating point could sit at its metastable point (`held` at 0.59 V in the `cmfb` deck, with 53 µA from vddd). The latch is now also released whenever it is off and the common mode is not outside, which leaves one state inside the window. Outside wins over release, since the branches start from nothing when the tail turns on.
 - With the wider pair, switching its tail on and off kicked the sense node and `vcm_ref` by up to 65 and 9 mV through the pair's gates, and the `cmfb` deck stopped on a time step too small at typical. The pair now stays biased while off, and only the line mirrors' gates are clamped, as before.
 - The first form of the deck started the lines with an .ic, which one sample did not hold (it began 66 mV below `vcm_ref`, not 170 mV above) and which left the operating point of three others unsolved after the start moved by 16 mV. Sources held through switches that open after 1 ps replaced it, as in the `loop` bench. The `cmfb` block deck's settling copy had the same fault at `fast`, where its .ic was not held either, and now starts the same way.
+- The new window is wider at 125 °C than the old comparators' (33.1 and 35.0 mV against 24.5 and 24.9 mV half-width in the model's sweep at `fast_hot` and `slow_fast_rc`), so the model's time between CMFB turn-ons in a long lock fell from 35.0 and 28.9 µs to 28.5 and 21.8 µs there (hand `model` runs on 86caa6c, and the CI run of eab9146). Each turn-on still moves the output phase by under 0.001 ps, and the relock, peaking and cold-start figures are the same to the digit.
