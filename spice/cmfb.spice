@@ -67,8 +67,8 @@ xdetect_below_gain not_below below_hv vss vss sg13_hv_nmos w=1u l=1u ad=0.34p as
 xdetect_below_pull not_below lv_bias_gate vddd vddd sg13_lv_pmos w=1u l=1u ad=0.34p as=0.34p pd=2.7u ps=2.7u
 
 * WINDOW LATCH
-* The latch is released inside the window, and also whenever it is off, so that it has one state
-* inside the window with the tail off. Outside wins over both.
+* The latch is released inside the window, and also whenever it is off, since the sinking detector
+* then sees its branch clamped and the latch would otherwise have two states. Outside wins over both.
 xoutside outside above_win below_win vddd vss sg13g2_or2_1
 xinside inside_b not_above not_below vddd vss sg13g2_nand2_1
 xkeep keep inside_b enable vddd vss sg13g2_and2_1
