@@ -83,47 +83,32 @@ let reference = v(vcm_ref)[0]
 echo "vcm_ref_v = $&reference"
 alterparam vcm = $&reference
 
-* STARTED ABOVE VCM_REF
-reset
-tran 10n 40u 0 20n
-let half = 0.5*v(vddd)[0]
-let cm_mv = 1000*((v(vcp)+v(vcn))/2 - v(vcm_ref))
-meas tran start_mv find cm_mv at=0
-meas tran on_max max v(cmfb_on) from=0 to=40u
-meas tran on_tail max v(cmfb_on) from=36u to=40u
-meas tran end_mv find cm_mv at=40u
-meas tran tail_low min cm_mv from=36u to=40u
-meas tran tail_high max cm_mv from=36u to=40u
-let released = (on_max gt half) and (on_tail lt half)
-let tail_mv = tail_high - tail_low
-set high_start = "$&start_mv"
-set high_released = "$&released"
-set high_end = "$&end_mv"
-set high_tail = "$&tail_mv"
-
-* STARTED BELOW VCM_REF
-alterparam start=-0.17
-reset
-tran 10n 40u 0 20n
-let half = 0.5*v(vddd)[0]
-let cm_mv = 1000*((v(vcp)+v(vcn))/2 - v(vcm_ref))
-meas tran start_mv find cm_mv at=0
-meas tran on_max max v(cmfb_on) from=0 to=40u
-meas tran on_tail max v(cmfb_on) from=36u to=40u
-meas tran end_mv find cm_mv at=40u
-meas tran tail_low min cm_mv from=36u to=40u
-meas tran tail_high max cm_mv from=36u to=40u
-let released = (on_max gt half) and (on_tail lt half)
-let tail_mv = tail_high - tail_low
-
-* Each run must have turned the CMFB on from its start and have it off over its last 4 us.
-let off = $high_released and released
-echo "off = $&off"
-echo "start_high_mv = $high_start"
-echo "start_low_mv = $&start_mv"
-echo "cm_end_high_mv = $high_end"
-echo "cm_end_low_mv = $&end_mv"
-echo "cm_tail_high_mv = $high_tail"
-echo "cm_tail_low_mv = $&tail_mv"
+* ABOVE, THEN BELOW VCM_REF
+* Each run must turn the CMFB on from its start and have it off over its last 4 us.
+set off = 1
+foreach start 0.17 -0.17
+  alterparam start=$start
+  reset
+  tran 10n 40u 0 20n
+  set side = high
+  if $start lt 0
+    set side = low
+  end
+  let half = 0.5*v(vddd)[0]
+  let cm_mv = 1000*((v(vcp)+v(vcn))/2 - v(vcm_ref))
+  meas tran start_mv find cm_mv at=0
+  meas tran on_max max v(cmfb_on) from=0 to=40u
+  meas tran on_tail max v(cmfb_on) from=36u to=40u
+  meas tran end_mv find cm_mv at=40u
+  meas tran tail_low min cm_mv from=36u to=40u
+  meas tran tail_high max cm_mv from=36u to=40u
+  let released = (on_max gt half) and (on_tail lt half) and $off
+  set off = "$&released"
+  let tail_mv = tail_high - tail_low
+  echo "start_{$side}_mv = $&start_mv"
+  echo "cm_end_{$side}_mv = $&end_mv"
+  echo "cm_tail_{$side}_mv = $&tail_mv"
+end
+echo "off = $off"
 .endc
 .end

@@ -272,7 +272,7 @@ OPEN, since the open items in `signoff/pending` fail by design.
 | `make rtl` | Yosys reads the logic with every slang warning an error, then a generic synthesis |
 | `make logic` | the `logic` bench by hand: Icarus reset test, Verilator bench around the model, d_cosim decks |
 | `make crossings` | each block's shortest deck and the `chain` deck at the crossings of `crossings/corners.toml`, outside CI |
-| `make bias-grid` | the operating point from nothing of every deck with an npn13G2 replica, the decks of the `model` and `loop` benches, the `quad` deck and the whole loop among them (27 decks), at the 240 ends of the ranges, on the netlists that signoff hands the benches, outside CI; writes its table into `doc/crossings.md` and ends with status 1 when a point fails |
+| `make bias-grid` | the operating point from nothing of every deck with an npn13G2 replica, the decks of the `model`, `loop` and `jitter` benches, the `quad` and `cmfb_release` decks and the whole loop among them (40 decks), at the 240 ends of the ranges, on the netlists that signoff hands the benches, outside CI; writes its table into `doc/crossings.md` and ends with status 1 when a point fails |
 | `make loop-mismatch` | the `loop` bench at typical over fixed-seed mismatch samples 1 to 4, outside CI (about 40 CPU minutes a sample on the drawn ring beside other runs); writes its table into `doc/crossings.md` and ends with status 1 when a sample does not lock |
 | `make plots RUN=... LABEL=...` | redraws the tuning, settling and model plots from the typical runs of the sign-off run in `RUN` (default `build/signoff/lunaquad`), with `LABEL` naming that run in every title; a fault's rerun folder is refused |
 | `make jitter-plot RUN=... LABEL=...` | redraws `plots/phase_noise.png` from the `jitter` bench's run at `slow` in the sign-off run in `RUN` (also part of `make plots`) |
@@ -395,7 +395,7 @@ and holds no device of its own.
 | `bias` | `bias` | bandgap on npn13G2 (four copies of its core cell, an 80 µA amplifier) with start-up, V-to-I on rppd, unit-tail line `vbn`, reference currents, rppd ladder for `vcm_ref`, presets and window thresholds |
 | `pfd` | `pfd`, `pfd_gain` | tri-state PFD of kit flip-flops with a reset delay on an rppd RC and the `wide` flag |
 | `charge_pump` | `pump` | two always-biased current-mirror halves steered between the line and a buffered dummy, exponential `icp` DAC, preset buffers |
-| `cmfb` | `cmfb`, `cmfb_release` | windowed common-mode feedback, on outside ±100 mV of `vcm_ref`, off again once both branches of the correction pair carry more than 0.4 of its tail, which is 16 to 29 mV from the correction's zero at the lines |
+| `cmfb` | `cmfb`, `cmfb_release` | windowed common-mode feedback, on outside ±100 mV of `vcm_ref`, off again once both branches of the correction pair carry more than 0.4 of its tail, which is 15.6 to 29.1 mV from the correction's zero at the lines (hand `cmfb` deck runs on 5a30499 at the five corners and seven crossings, schematic) |
 | `loop_filter` | | differential third-order filter of rppd and cap_cmim (10 kΩ and 45 pF per half, C2 0.9 pF, third pole near 30 MHz) |
 | `ring_vco` (drawn) | `ring`, `ring_top`, `chain`, `ring_alone` | two CML stages on unit tails with tail steering from a degenerated hv transconductor, seven thermometer band segments of 71.5 down to 27.3 fF a node, 68.5 fF fixed a node |
 | `cml_divider` (drawn) | `divider`, `chain`, `quad`, `divider_alone` | CML master-slave divide-by-2 with a matched dummy clock input |
