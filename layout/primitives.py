@@ -112,8 +112,8 @@ def rppd(width, length, trans):
             "b": trans * pya.DBox(0.02, length + 0.13, width - 0.02, length + 0.43)}
 
 
-def ptap(x, y):
-    place("ptap1", {"w": "1u", "l": "1u"}, pya.DCplxTrans(1, 0, False, x, y))
+def ptap(x, y, width=1.0):
+    place("ptap1", {"w": "%gu" % width, "l": "1u"}, pya.DCplxTrans(1, 0, False, x, y))
 
 
 def ntap(x, y):

@@ -384,12 +384,19 @@ def control():
         "in": mos("nmosHV", 20.0, 0.9, 1, up(13.0, NMOS_TOP + 1.0 - 20.0)),
     }
     degeneration = rppd(0.5, 82.0, pya.DCplxTrans(1, 270, False, -26.0, -39.5))
-    for x in (-17.0, 23.0):
-        ntap(x, -4.0)
-        shape("Metal1", x + 0.3, -3.1, x + 0.7, -2.0)
+    # well ties at both ends and one between the reference mirror and the steering mirrors, so that
+    # no part of a pmos lies more than 20 um from a well tie (LU.a)
+    for x, y in ((-17.0, -4.0), (23.0, -4.0), (-0.5, -9.0)):
+        ntap(x, y)
+        shape("Metal1", x + 0.3, y + 0.9, x + 0.7, -2.0)
     shape("NWell", -17.62, PMOS_TOP - 12.0 - 0.62, 24.62, PMOS_TOP + 0.62)
     for x in (-6.0, 28.0, 32.0):
         ptap(x, -38.2)
+    # ties at the top of the nmos row, in the gaps beside the tail pair, strapped down to the vss
+    # rail, so that no part of an nmos lies more than 20 um from a substrate tie (LU.b)
+    for x in (-1.84, 15.29):
+        ptap(x - 0.25, NMOS_TOP - 2.0, 0.5)
+        shape("Metal1", x - 0.15, -37.8, x + 0.15, NMOS_TOP - 1.03)
     gate_p = PMOS_TOP - 12.0 - 0.37
     gate_n = NMOS_TOP + 0.37
 
@@ -480,8 +487,9 @@ for row in range(8):
     shape("Metal1", LEFT, base, VSS_STRAP[1], base + 0.4)
     via("Metal1", "Metal2", VSS_STRAP[0] + 0.1, base, VSS_STRAP[1] - 0.1, base + 0.4)
     if row < 7:
-        shape("Metal1", LS_A - 4.82, base + 9.4, VDDA_STRAP[1], base + 9.8)
-        via("Metal1", "Metal2", VDDA_STRAP[0] + 0.1, base + 9.4, VDDA_STRAP[1] - 0.1, base + 9.8)
+        # vdda rail 0.22 um below the next row's vss rail (M1.e, both rails wider than 0.3 um)
+        shape("Metal1", LS_A - 4.82, base + 9.4, VDDA_STRAP[1], base + 9.78)
+        via("Metal1", "Metal2", VDDA_STRAP[0] + 0.1, base + 9.4, VDDA_STRAP[1] - 0.1, base + 9.78)
         hwire("Metal1", LS_A - 1.78, COLUMNS[3] + 1.8, base + EN_Y, 0.26)
 for y1, y2 in RAILS:
     shape("Metal1", UNITS[0] - 3.5, y1, VSS_STRAP[1], y2)
