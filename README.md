@@ -148,7 +148,7 @@ Each title names the run.
 
 ![ring_vco layout](plots/ring_vco_layout.png)
 
-`layout/ring_vco.py` places the 174 devices of `spice/ring_vco.spice` with IHP's PCells and reads the 14
+`layout/ring_vco.py` places the 188 devices of `spice/ring_vco.spice` with IHP's PCells and reads the 14
 decoder cells from the kit's own GDS, and draws every wire by explicit coordinates (`make layout` writes
 `build/layout/ring_vco.gds`, `make layout-png` the picture). The four ring nodes run in four equal
 12.5 µm columns (i_p, i_n, q_n, q_p) under the band bank, whose seven segment rows and fixed-capacitor row
@@ -157,13 +157,19 @@ columns. Each switch and pull-up sits under its capacitor. The level shifters an
 the left of the bank, a row per segment. The core is under the bank, with stage Q drawn as the mirror
 image of stage I, and the control transconductor at the bottom. Every cross track is 40.4 µm long and
 has its complement on one side and a shield on the other. The ring ports leave on the top edge,
-12.5 µm apart, towards the divider and the buffers.
+12.5 µm apart, towards the divider and the buffers. No part of an nmos lies more than 20 µm from a
+substrate tie, nor of a pmos from a well tie: the control transconductor's nmos row has a tie in each
+gap beside its tail pair, strapped down to the vss rail, and its pmos row a third well tie between the
+reference and steering mirrors. Each bank row's vdda rail ends 0.22 µm below the next row's vss rail,
+the space beside Metal1 lines wider than 0.3 µm.
 
 | Figure | Value | Run |
 |---|---|---|
-| Size | 91.3 × 180.8 µm (16,507 µm²) | `signoff run signoff/ring_vco.toml` |
-| DRC (kit KLayout deck), LVS (Magic and netgen) | zero errors, unique match of 222 devices and 101 nets | same |
-| Extracted wiring | 750 fF in all; 25.1 to 25.2 fF a ring node, 16.9 fF of it to vss | same, and `build/extracted/ring_vco.spice` |
+| Size | 91.3 × 194.45 µm (17,753 µm²) | `signoff run signoff/ring_vco.toml --only drc,lvs,pex` on 87edc49 |
+| DRC (kit KLayout decks) | zero errors; also zero from the kit's `run_drc.py` with every rule set but density | same, and `run_drc.py --no_density` by hand |
+| Latch-up ties and wide-line spaces (LU.a, LU.b, M1.e, M1.f, Mn.e, Mn.f) | none missed | by hand on 87edc49 with KLayout's Region functions: distance from every part of P+ active in a well and N+ active outside one to a tie, and every pair of Metal1 to Metal5 edges beside a wide line |
+| LVS (Magic and netgen) | unique match of 250 devices and 115 nets | `signoff run signoff/ring_vco.toml --only drc,lvs,pex` |
+| Extracted wiring | 776 fF in all, 159 fF of it between supplies; 24.6 to 24.7 fF a ring node, 16.3 to 16.4 fF of it to vss | `signoff extract signoff/ring_vco.toml`, summed a net |
 | Coupling, I to its complement and Q to its complement | 1.38 and 1.47 fF; I to Q at most 0.37 fF a pair | extraction |
 | Fixed node capacitors | 74.8 fF a node (86.5 fF before the drawing) | schematic |
 | `ring_alone` top band, control +0.6 V (GHz) | typical 3.977, slow 3.331, fast 4.731, `slow_fast_rc` 4.234, `fast_hot` 4.507 (at least 3.2) | extracted, `signoff run signoff/ring_vco.toml` |
@@ -191,6 +197,7 @@ their mirror image on the right, so the clock and dummy inputs leave the bottom 
 |---|---|---|
 | Size | 59.6 × 48.0 µm (2,862.6 µm²) | `signoff run signoff/cml_divider.toml` |
 | DRC (kit KLayout deck), LVS (Magic and netgen) | zero errors, 32 devices and 11 ports matched | same |
+| Latch-up ties and wide-line spaces (LU.a, LU.b, M1.e, M1.f, Mn.e, Mn.f) | none missed | by hand on 87edc49, as for the ring |
 | Extracted wiring | 126.2 fF in all | same |
 | Wiring a net | outputs 9.7 to 9.9 fF (about 7.0 fF to vss), clock follower outputs 7.5 and 7.8 fF, dummy follower outputs 1.9 fF, inputs 2.46 to 2.49 fF | `build/extracted/cml_divider.spice`, summed a net |
 | `divider_alone`, highest input at which it divides by two (GHz) | 20, the top of the deck's list, at all five corners (at least 4.8) | extracted, `signoff run signoff/cml_divider.toml` |
@@ -457,6 +464,12 @@ operating point stopped the simulation of its extracted netlist on a time step t
 | Datasheet, integration notes | not written |
 
 ## Known issues
+
+- signoff's DRC runs the kit's KLayout decks, which passed a drawn ring where the same rules measured by
+  hand found five parts of nmos active over 20 µm from a substrate tie (LU.b), one part of pmos active
+  over 20 µm from a well tie (LU.a) and seven 0.20 µm gaps between 0.4 µm Metal1 rails (M1.e). The drawn
+  ring and divider now meet those rules by hand measurement (Drawn ring, Drawn divider), but CI does not measure them,
+  so a later layout change is checked against them only by hand.
 
 - Every deck runs once. A transient that carries the ring, its buffers or a divider takes at most 4 ps a
   step (5 ps in the `chain` deck), because longer steps in the low bands stopped the kit's HBT model on a
