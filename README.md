@@ -165,14 +165,14 @@ the space beside Metal1 lines wider than 0.3 µm.
 
 | Figure | Value | Run |
 |---|---|---|
-| Size | 91.3 × 194.45 µm (17,753 µm²) | `signoff run signoff/ring_vco.toml --only drc,lvs,pex` on 87edc49 |
-| DRC (kit KLayout decks) | zero errors; also zero from the kit's `run_drc.py` with every rule set but density | same, and `run_drc.py --no_density` by hand |
+| Size | 91.3 × 194.45 µm (17,753 µm²) | `signoff run signoff/ring_vco.toml` on 87edc49 |
+| DRC (kit KLayout decks) | zero errors; also zero from the kit's `run_drc.py` with every rule set but density | same, and `run_drc.py --no_density` by hand on 87edc49 |
 | Latch-up ties and wide-line spaces (LU.a, LU.b, M1.e, M1.f, Mn.e, Mn.f) | none missed | by hand on 87edc49 with KLayout's Region functions: distance from every part of P+ active in a well and N+ active outside one to a tie, and every pair of Metal1 to Metal5 edges beside a wide line |
-| LVS (Magic and netgen) | unique match of 250 devices and 115 nets | `signoff run signoff/ring_vco.toml --only drc,lvs,pex` |
+| LVS (Magic and netgen) | 236 devices and 14 ports matched | `signoff run signoff/ring_vco.toml` on 87edc49 |
 | Extracted wiring | 776 fF in all, 159 fF of it between supplies; 24.6 to 24.7 fF a ring node, 16.3 to 16.4 fF of it to vss | `signoff extract signoff/ring_vco.toml`, summed a net |
 | Coupling, I to its complement and Q to its complement | 1.38 and 1.47 fF; I to Q at most 0.37 fF a pair | extraction |
-| Fixed node capacitors | 74.8 fF a node (86.5 fF before the drawing) | schematic |
-| `ring_alone` top band, control +0.6 V (GHz) | typical 3.977, slow 3.331, fast 4.731, `slow_fast_rc` 4.234, `fast_hot` 4.507 (at least 3.2) | extracted, `signoff run signoff/ring_vco.toml` |
+| Fixed node capacitors | 68.5 fF a node, a 6.7 µm square MIM | schematic |
+| `ring_alone` top band, control +0.6 V (GHz) | typical 4.235, slow 3.530, fast 5.053, `slow_fast_rc` 4.469, `fast_hot` 4.773 (at least 3.2) | extracted, `signoff run signoff/ring_vco.toml` on 87edc49, SIGNOFF PASS |
 
 The drawn ring runs 1.4 to 3.1% slower at band 7 than the schematic with its old wire estimates did
 (`doc/crossings.md`, the drawn ring). The wire from the ring's ports to the buffers and on to the first
@@ -258,8 +258,8 @@ The whole run took 82.3 minutes on 8 cores: `signoff/cml_divider.toml` about 1.5
 inside the 90 that every landing must keep. Signoff started the `loop` runs only at minutes 15 to 30 of
 the run, behind the other benches, and the last of them (`fast`) ended at minute 64; then came the
 faults (ten `model` runs and one `logic` run). Earlier runs took 55.8 minutes (9778f2e, before the
-`jitter` bench), 62.0 (7b171bf) and 76.9 (4765e99), so the figures move with how the runs share the cores
-(`review_w4_budget`).
+`jitter` bench), 62.0 (7b171bf) and 76.9 (4765e99), and the landing run of 7e47d0e took 90.7 minutes
+(5442 s), over the 90, so the figures move with how the runs share the cores (`review_w4_budget`).
 
 ## Running it
 
