@@ -465,11 +465,11 @@ operating point stopped the simulation of its extracted netlist on a time step t
 
 ## Known issues
 
-- signoff's DRC runs the kit's KLayout decks, which passed a drawn ring where the same rules measured by
-  hand found five parts of nmos active over 20 µm from a substrate tie (LU.b), one part of pmos active
-  over 20 µm from a well tie (LU.a) and seven 0.20 µm gaps between 0.4 µm Metal1 rails (M1.e). The drawn
-  ring and divider now meet those rules by hand measurement (Drawn ring, Drawn divider), but CI does not measure them,
-  so a later layout change is checked against them only by hand.
+- signoff's DRC runs the kit's KLayout decks. Their LU.b accepts a transistor when any part of it lies
+  within 20 µm of a substrate tie, and their M1.e, which separates Metal1 from its own wide part, reports
+  no space between two wide rails (`doc/failures.md`). The drawn ring and divider meet LU.a, LU.b and the
+  wide-line spaces by hand measurement (Drawn ring, Drawn divider), but CI does not measure them, so a
+  later layout change is checked against them only by hand.
 
 - Every deck runs once. A transient that carries the ring, its buffers or a divider takes at most 4 ps a
   step (5 ps in the `chain` deck), because longer steps in the low bands stopped the kit's HBT model on a

@@ -355,3 +355,16 @@ Each note gives what failed, its cause and its fix. The block notes were met whi
 - With the wider pair, switching its tail on and off kicked the sense node and `vcm_ref` by up to 65 and 9 mV through the pair's gates, and the `cmfb` deck stopped on a time step too small at typical. The pair now stays biased while off, and only the line mirrors' gates are clamped, as before.
 - The first form of the deck started the lines with an .ic, which one sample did not hold (it began 66 mV below `vcm_ref`, not 170 mV above) and which left the operating point of three others unsolved after the start moved by 16 mV. Sources held through switches that open after 1 ps replaced it, as in the `loop` bench. The `cmfb` block deck's settling copy had the same fault at `fast`, where its .ic was not held either, and now starts the same way.
 - The new window is wider at 125 °C than the old comparators' (33.1 and 35.0 mV against 24.5 and 24.9 mV half-width in the model's sweep at `fast_hot` and `slow_fast_rc`), so the model's time between CMFB turn-ons in a long lock fell from 35.0 and 28.9 µs to 28.5 and 21.8 µs there (hand `model` runs on 86caa6c, and the CI run of eab9146). Each turn-on still moves the output phase by under 0.001 ps, and the relock, peaking and cold-start figures are the same to the digit.
+
+## Latch-up ties and wide-rail spacing in the drawn ring
+
+- The drawn ring broke three kit rules, though the kit's KLayout decks that signoff runs passed it:
+  - LU.b: the tops of the control transconductor's 20 µm nmos fingers lay 20.2 to 22 µm from a substrate tie
+  - LU.a: a corner of the `os` pmos lay about 22 µm from a well tie
+  - M1.e: each bank row's 0.4 µm vdda rail lay 0.20 µm below the next row's 0.4 µm vss rail, in seven rows
+- Cause: the ties stood only on the rails above and below the control block's rows, and the rails were spaced for narrow Metal1 (0.18 µm). The kit deck's LU.b accepts a transistor when any part of it lies within 20 µm of a tie. Its M1.e separates Metal1 from its own wide part, and it found none of the seven gaps. The ring therefore passed DRC in every run.
+- Fix (87edc49):
+  - a 0.5 × 1 µm substrate tie in each gap beside the tail pair, strapped to the vss rail
+  - a well tie between the reference and steering mirrors
+  - each vdda rail ends 0.22 µm below the next vss rail
+- Measured by hand with KLayout's Region functions, with each rule as written (every point of active against a 20 µm circle, every edge pair beside a wide line), there is now no miss on the ring or the divider. The ring's extracted node capacitance moved by under 0.01 fF.
