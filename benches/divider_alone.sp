@@ -49,14 +49,20 @@ ikick div1_i_p 0 pulse(0 50u 10p 10p 10p 40p)
 set num_threads=1
 
 * INPUT FREQUENCIES
-* The first point, at the lowest rate, gives the reference swing. The rest run from 4.0 to 20.0 GHz
-* in 0.8 GHz steps, so fmax_ghz reads 20 where every point divides. Both the schematic and the
-* drawn divider divide up to about 40 GHz at typical, but ngspice stopped on a time step too small
-* at 24 and 34 GHz, each time where a Q edge ends (0.05 periods past a whole period), so the list
-* ends at 20 GHz.
-let npoints = 22
-let flist = 4e9 + 0.8e9*vector(npoints) - 0.8e9
+* The first point, at the lowest rate, gives the reference swing. The rest run in 0.8 GHz steps from
+* 4.0 GHz, below the 4.8 GHz that the row asks, to 6.4 GHz, then at 8.0, 9.6 and 12.0 GHz, so fmax_ghz
+* reads 12, two and a half times the row, where every point divides. Points above 12 GHz would
+* add time and nothing that the row needs.
+let npoints = 8
+let flist = vector(npoints)
 let flist[0] = 1.6e9
+let flist[1] = 4.0e9
+let flist[2] = 4.8e9
+let flist[3] = 5.6e9
+let flist[4] = 6.4e9
+let flist[5] = 8.0e9
+let flist[6] = 9.6e9
+let flist[7] = 12.0e9
 let ncycles = 20
 
 let swing_ref = 0
