@@ -64,7 +64,7 @@ def test_run_folder_draws_both(tmp_path):
 
 
 def test_fault_folder_refused(tmp_path):
-    run = make_run(tmp_path / "signoff" / "lunaquad" / "faults" / "filter_c1_half" / "run")
+    run = make_run(tmp_path / "signoff" / "lunaquad" / "faults" / "cmfb_detect_one_copy" / "run")
     done = draw(run, tmp_path / "out")
     assert done.returncode != 0
     assert "fault" in done.stderr
