@@ -115,13 +115,17 @@ x_pfd pfd_q pfd_qn fb pfd_qn vddd vddd 0 sg13g2_dfrbp_1
 cw_fb fb 0 20f
 
 * COUNTER START STATE
-* State 6 with fb low and the modulus register holding 100. The counter clock sits high at DC,
-* where a TSPC bit at 1 holds its first-stage node low only while its next value is 1 as well,
-* so only even states are static. From state 6 the first fb edge comes two counter clocks after
-* the ring starts. Every stage node is set, so that the operating point has no choice to make.
+* An even state (bits start_b2 start_b1 0) with fb low and the modulus register holding 100. The
+* counter clock sits high at DC, where a TSPC bit at 1 holds its first-stage node low only while
+* its next value is 1 as well, so only even states are static. In an even state bit 0 goes to 1
+* and bits 1 and 2 keep their values at the next count, so each first-stage node x is low where
+* its bit is 1, and also for bit 0. From state 6 the first fb edge comes two counter clocks after
+* the ring starts, from state 4 four, from state 2 six. Every stage node is set, so that the
+* operating point has no choice to make.
+.param start_b1=1 start_b2=1
 .ic v(x_cnt.s0)=0 v(x_cnt.qb_s0)={vdd_lv} v(x_cnt.y_s0)=0 v(x_cnt.x_s0)=0
-.ic v(x_cnt.s1)={vdd_lv} v(x_cnt.qb_s1)=0 v(x_cnt.y_s1)={vdd_lv} v(x_cnt.x_s1)=0
-.ic v(x_cnt.s2)={vdd_lv} v(x_cnt.qb_s2)=0 v(x_cnt.y_s2)={vdd_lv} v(x_cnt.x_s2)=0
+.ic v(x_cnt.s1)={start_b1*vdd_lv} v(x_cnt.qb_s1)={(1-start_b1)*vdd_lv} v(x_cnt.y_s1)={start_b1*vdd_lv} v(x_cnt.x_s1)={(1-start_b1)*vdd_lv}
+.ic v(x_cnt.s2)={start_b2*vdd_lv} v(x_cnt.qb_s2)={(1-start_b2)*vdd_lv} v(x_cnt.y_s2)={start_b2*vdd_lv} v(x_cnt.x_s2)={(1-start_b2)*vdd_lv}
 .ic v(fb)=0 v(x_cnt.qb_f)={vdd_lv} v(x_cnt.y_f)=0 v(x_cnt.x_f)={vdd_lv}
 .ic v(x_cnt.xg_m0.net5)=0 v(x_cnt.xg_m1.net5)=0 v(x_cnt.xg_m2.net5)={vdd_lv} v(x_cnt.xg_en.net5)=0
 
@@ -130,6 +134,8 @@ ikick i_p 0 pulse(0 300u 20p 20p 20p 100p)
 
 .control
 set num_threads=1
+* only the vectors that the measures read are kept
+save v(fb) v(i_p) v(i_n)
 define minof(a, b) 0.5*(a+b-abs(a-b))
 let f_lo = 0*vector(8)
 let f_hi = 0*vector(8)
@@ -138,6 +144,7 @@ let cycles_hi = 0*vector(8)
 let ok_lo = 0*vector(8)
 let ok_hi = 0*vector(8)
 let steps_per_cycle = 0*vector(8)
+let start_states = 0*vector(16)
 let vhalf = logic_supply/2
 let vlow = 0.25*logic_supply
 let vhigh = 0.75*logic_supply
@@ -155,6 +162,44 @@ let point = 2*start_band
 while point < 16
   let band = floor(point/2)
   let upper = point - 2*band
+
+* COUNTER START
+* The start state is the highest even state whose first fb edge still comes after tsettle at
+* this point's frequency as the points before foretell it: the top of the band below for a low
+* end, since adjacent bands overlap, and for a high end this band's low end times the band
+* below's span with a tenth to spare (1.35 in band 0). A start c counter clocks before the
+* terminal count is taken to give its first fb edge after 4c-2 ring periods, two early: from state 6
+* the first edge came about 7.5 to 9 ring periods in at both ends of bands 0 to 2 at typical, but
+* fb was already high at 3.5 ns (6.1 ring periods) at the low end of band 3. A
+* foretold frequency that is low lets the first edge come before tsettle, which costs one more fb
+* period and never a count. A point that failed reads 0 Hz, hence the 1 Hz in the span's divisor.
+  let fguess = 0
+  if upper
+    let fguess = 1.35*f_lo[band]
+    if band > 0
+      let fguess = 1.1*f_lo[band]*f_hi[band-1]/(f_lo[band-1] + 1)
+    end
+  else
+    if band > 0
+      let fguess = f_hi[band-1]
+    end
+  end
+  let need = (tsettle*fguess + 2)/4
+  let clocks = -2*floor(-need/2)
+  if clocks < 2
+    let clocks = 2
+  end
+  if clocks > 6
+    let clocks = 6
+  end
+  let start_state = 8 - clocks
+  let b2 = floor(start_state/4)
+  let b1 = floor(start_state/2) - 2*b2
+  alterparam start_b1 = $&b1
+  alterparam start_b2 = $&b2
+  reset
+  let start_states[point] = start_state
+
   let bit0 = logic_supply*(band - 2*floor(band/2))
   let bit1 = logic_supply*(floor(band/2) - 2*floor(band/4))
   let bit2 = logic_supply*floor(band/4)
@@ -277,6 +322,12 @@ while k < 8
   echo "fb_cycles_lo_$&k = $&cycles_lo_k"
   echo "fb_cycles_hi_$&k = $&cycles_hi_k"
   echo "band_ok_$&k = $&ok_k"
+  let k = k + 1
+end
+let k = 0
+while k < 16
+  let state_k = start_states[k]
+  echo "counter_start_$&k = $&state_k"
   let k = k + 1
 end
 let ring_fmin_ghz = f_lo[0]/1e9
