@@ -43,6 +43,9 @@ class RunFailed(RuntimeError):
 # edges take about 20 ps, and a longer step than this stopped the kit's HBT model on a time step too
 # small in low bands, where a step taken from the ring period alone reached 11 to 18 ps.
 CML_STEP = 4e-12
+# The model bench's ring points, which need their frequency to about 0.1% and not to 10 ppm, take up to
+# 5 ps, the cap that the chain deck's band ends hold at every corner on the same ring and dividers.
+RING_STEP = 5e-12
 # Each ring point timed one period earlier too, as (run, index): relative change of the frequency
 STARTUP = {}
 
@@ -228,35 +231,47 @@ def set_point(band, vd):
             f"alterparam vd={vd}", "reset"]
 
 
+def altered_point(band, vd, vcm, vdd_lv):
+    """The band bits and control lines of ring_circuit set at (band, vd) by altering their sources, with no reset."""
+    lines = [f"alter vband{bit} dc = {(band >> bit & 1) * vdd_lv:.6g}" for bit in range(3)]
+    return lines + [f"alter vcontrol_p dc = {vcm + vd / 2:.6f}", f"alter vcontrol_n dc = {vcm - vd / 2:.6f}"]
+
+
 def ring_deck(where, points, vcm, first_range, leak_points=()):
     """Frequency of each (band, vd) point, echoed as ring_f_<index>, and the port current at each leak vd.
     The period one earlier is echoed as ring_early_<index>, to show what a shorter start-up would change.
 
-    Each point is parsed again and starts from its own operating point and the kick, waits 2.2 periods and is timed over one.
-    The step and the stop time follow the frequency of the point before, so consecutive points must lie
-    within about 10% of each other. A point whose edges are not both found echoes nothing, so it can never take
-    the times of the point before."""
+    Each point has its sources altered, starts from its own operating point and the kick, waits 2.2 periods and
+    is timed over one. The transient stops at the second rising crossing after the wait, and runs at most 5 periods
+    past the wait where the ring has no such crossings. The step and the wait follow the frequency of the point
+    before, so consecutive points must lie within about 10% of each other. A point whose edges are not both found,
+    or whose transient ran to that limit, echoes nothing, so it can never take the times of the point before."""
     low, high = first_range
-    control = [".control", "set num_threads=1",
-               f"set tstep = {min(1 / (50 * high), CML_STEP):.4e}", f"set tstart = {2.2 / low:.4e}", f"set tstop = {5 / low:.4e}"]
+    control = [".control", "set num_threads=1", "save v(ring_i_p) v(ring_i_n) i(vcontrol_p) i(vcontrol_n)",
+               f"set tstep = {min(1 / (50 * high), RING_STEP):.4e}", f"set tstart = {2.2 / low:.4e}",
+               f"set tlimit = {7.2 / low:.4e}"]
     for index, vd in enumerate(leak_points):
         control += ["destroy all", *set_point(4, vd), "op",
                     "let leak = (i(vcontrol_n) - i(vcontrol_p))/2", f"echo port_leak_{index} = $&leak"]
+    crossings = ["delete all", "stop when v(ring_i_p) < v(ring_i_n)", "resume",
+                 "delete all", "stop when v(ring_i_p) > v(ring_i_n)", "resume"]
     for index, (band, vd) in enumerate(points):
-        control += ["destroy all", *set_point(band, vd), "tran $tstep $tstop 0 $tstep"]
+        control += ["destroy all", *altered_point(band, vd, vcm, where["vdd_lv"]),
+                    "delete all", "stop when time > $tstart", "tran $tstep $tlimit 0 $tstep", *crossings, *crossings,
+                    "delete all"]
         control += ["let ta = -1", "let tb = -1",
                     "meas tran ta when v(ring_i_p)=v(ring_i_n) rise=1 from=$tstart",
                     "meas tran tb when v(ring_i_p)=v(ring_i_n) rise=2 from=$tstart",
                     "let tearly = $tstart*1.2/2.2", "let te = -1", "let tf = -1",
                     "meas tran te when v(ring_i_p)=v(ring_i_n) rise=1 from=$&tearly",
                     "meas tran tf when v(ring_i_p)=v(ring_i_n) rise=2 from=$&tearly",
-                    "if ta > 0 & tb > ta & vecmax(time) >= 0.999*$tstop",
+                    "if ta > 0 & tb > ta & vecmax(time) < 0.999*$tlimit",
                     "let f = 1/(tb-ta)", f"echo ring_f_{index} = $&f",
                     "if te > 0 & tf > te", "let fearly = 1/(tf-te)", f"echo ring_early_{index} = $&fearly", "end",
-                    "let next = 1/(50*1.1*f)", f"if next > {CML_STEP:g}", f"let next = {CML_STEP:g}", "end",
+                    "let next = 1/(50*1.1*f)", f"if next > {RING_STEP:g}", f"let next = {RING_STEP:g}", "end",
                     'set tstep = "$&next"',
                     "let next = 2.2/f", 'set tstart = "$&next"',
-                    "let next = 2.2/f + 2.5/f", 'set tstop = "$&next"',
+                    "let next = 2.2/f + 5/f", 'set tlimit = "$&next"',
                     "end"]
     control += [".endc"]
     return ring_circuit(vcm) + "\n".join(control)

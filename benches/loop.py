@@ -6,6 +6,8 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -44,8 +46,14 @@ EXACT_WINDOW = (4e-9, 24, 13e-9)
 SOLVER = ".option klu\n"
 
 
+STAGE_LOCK = threading.Lock()
+
+
 def stage(text):
-    print(f"loop bench: {text}", file=sys.stderr, flush=True)
+    """One whole line on stderr, also while the settling run and the check run side by side."""
+    with STAGE_LOCK:
+        sys.stderr.write(f"loop bench: {text}\n")
+        sys.stderr.flush()
 
 
 def required(found, names, where):
@@ -504,9 +512,10 @@ def settling_run(where, code, vcm, vd, fit, port, cpu, logic=None):
 
 
 # TRANSISTOR CHECK
-# Ten reference cycles on transistors alone, started in lock: the control where the transistor ring
-# runs at 3.2 GHz, and the reference at the settling run's locked alignment. The reference moves
-# 30 ps early at STEP_AT, and the control must turn the right way.
+# Ten reference cycles on transistors alone, started in lock: the model's lock common mode, the control
+# where the transistor ring runs at 3.2 GHz by the ring's own measurement at the model's lock control, and
+# the reference at the model's locked alignment. It takes nothing from the settling run, so the two run
+# side by side. The reference moves 30 ps early at STEP_AT, and the control must turn the right way.
 CHECK_CYCLES = 11
 STEP_AT = 6
 CHECK_STEP = 30e-12
@@ -567,18 +576,18 @@ def check_at(where, band, code, vcm, vd, slope, error_locked, cpu, figures, step
     first = edge - error_locked
     stage(f"transistor check: {CHECK_CYCLES - 1} reference cycles, reference {CHECK_STEP * 1e12:.0f} ps early from cycle {STEP_AT}")
     reference = reference_edges(first, CHECK_CYCLES, STEP_AT, CHECK_STEP)
-    deck = loop_deck(where, band, code, vcm, vd, reference, reference[-1] + 0.6 / F_REF, held_until(reference), steps)
+    # the run ends 2 ns after the last reference edge, past the fb edge that closes the last cycle
+    deck = loop_deck(where, band, code, vcm, vd, reference, reference[-1] + 0.2 / F_REF, held_until(reference), steps)
     _, cpu["check"] = ngspice(where, "loop", deck)
     return edge, vd, frequency
 
 
-def transistor_check(where, band, code, vcm, vd_settled, fit, kvco, error_locked, cpu):
-    stage("ring at the settled control")
-    settled, cpu["ring_settled"] = ring_point(where, band, vcm, vd_settled, "ring_settled")
-    slope = F_TARGET * (fit[1] + 2 * fit[2] * vd_settled)
-    vd = vd_settled + (F_TARGET - settled["f"]) / slope
-    figures = {"ring_settled_ppm": (settled["f"] / F_TARGET - 1) * 1e6,
-               "settled_drift_ps_cycle": (F_TARGET / settled["f"] - 1) / F_REF * 1e12, "check_vd_v": vd}
+def transistor_check(where, band, code, vcm, vd_start, f_start, fit, kvco, error_locked, cpu):
+    """The check from the model's lock point: vd_start moved by one Newton step of the fit, from the ring's own
+    frequency f_start there to 3.2 GHz."""
+    slope = F_TARGET * (fit[1] + 2 * fit[2] * vd_start)
+    vd = vd_start + (F_TARGET - f_start) / slope
+    figures = {"check_vd_v": vd}
 
     steps = STEPS_PER_CYCLE
     edge, vd_check, frequency = check_at(where, band, code, vcm, vd, slope, error_locked, cpu, figures, steps)
@@ -617,6 +626,15 @@ def calibration(where, cpu):
         raise RunFailed(f"band {band}: frequency not monotonic in the control: {curve}")
     fit = np.polyfit(CONTROL_POINTS, np.array(curve) / F_TARGET, 2)[::-1]
     return result, band, code, result["vcm"], result["lock_vd"], fit
+
+
+def model_locked_error(step_file):
+    """The model's phase error (fb minus ref) in the last cycle of its 0.5 ns step at 3.2 GHz, taken as its locked
+    alignment; the step file holds at least the MODEL_CYCLES that the agreement compares."""
+    errors = np.asarray(json.loads(Path(step_file).read_text())["phase_error_s"], float)
+    if errors.size < MODEL_CYCLES or not np.isfinite(errors[-1]):
+        raise RunFailed(f"{step_file}: {errors.size} cycles of phase error, or a last one that is not finite")
+    return -float(errors[-1])
 
 
 def model_agreement(step_file, step_errors, band, code):
@@ -667,13 +685,17 @@ def main():
     stage("logic: Verilator build of lunaquad_control for d_cosim")
     library, cpu["logic_build"] = build_logic(where)
     logic = {"library": str(library), "band": band, "code": code, "rate": RATE}
-    figures, trajectory, step_errors = settling_run(where, code, vcm, vd, fit, start, cpu, logic)
+    error_model = model_locked_error(result["step_file"])
+    # The settling run and the transistor check share no result, so they run side by side, one process each
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settling = pool.submit(settling_run, where, code, vcm, vd, fit, start, cpu, logic)
+        check = pool.submit(transistor_check, where, band, code, vcm, vd, start["f"], fit, kvco, error_model, cpu)
+        figures, trajectory, step_errors = settling.result()
+        checked, check_errors = check.result()
     settled_lock = figures["locked"]
     figures["model_error_pct"], figures["model_error_cycle"] = model_agreement(result["step_file"], step_errors,
                                                                                band, code)
-
-    checked, check_errors = transistor_check(where, band, code, figures["vcm_end_v"], figures["vd_end_v"], fit,
-                                             kvco, figures["error_mean_ps"] * 1e-12, cpu)
+    figures["model_lock_error_ps"] = error_model * 1e12
     figures |= checked
     figures["locked"] = int(settled_lock and checked["count_ok"] and checked["correction_ok"])
 
@@ -699,8 +721,8 @@ def main():
     print(f"settling_locked = {settled_lock}")
     names = ("locked", "logic_locked", "spe_ps", "check_spe_ps", "drift_ps_cycle", "spread_ps", "period_ppm", "wide_ns",
              "settle_ns", "step_ps", "spur_dbc", "cmfb_on_ns", "cm_drift_mv_us", "power_mw", "model_error_pct",
-             "model_error_cycle", "vcm_end_v", "vd_end_v", "check_vd_v", "fit_start_ppm", "ring_settled_ppm",
-             "settled_drift_ps_cycle", "port_current_p_pa", "port_current_n_pa", "port_cap_ff", "port_mutual_ff",
+             "model_error_cycle", "vcm_end_v", "vd_end_v", "check_vd_v", "fit_start_ppm", "model_lock_error_ps",
+             "port_current_p_pa", "port_current_n_pa", "port_cap_ff", "port_mutual_ff",
              "count_ok", "counts_min", "counts_max", "correction_ok", "check_rate_change_mv", "check_error_change_ps",
              "check_error_ps", "check_offset_ps", "first_start_ring_ppm", "start_ring_ppm", "start_drift_ps_cycle",
              "check_steps_per_cycle", "logic_mod")

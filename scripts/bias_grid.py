@@ -150,8 +150,8 @@ def jitter_decks():
 
 def command_decks():
     """The decks of the model and loop benches that carry the bias cell, with the deck name that the bench
-    gives each. At the operating point divider_ring stands for the loop bench's ring_start and ring_settled
-    too, settling_start for settling, and loop_start for the check and the whole loop."""
+    gives each. At the operating point divider_ring stands for the loop bench's ring_start too,
+    settling_start for settling, and loop_start for the check and the whole loop."""
     lower, upper = ring_first("ring_lower"), ring_first("ring_upper")
     return [
         Deck("bias_op", "model", [], "xbias.vbg", blocks.reference_level),
@@ -473,7 +473,7 @@ def table(results, deck_names, commit, summary=""):
              f"lie from {VBG_LOW} to {VBG_HIGH} V. A point counts as failed on any ngspice error.", "",
              f"The model and loop decks are built by the benches' own code at the typical lock point (vcm "
              f"{VCM} V, vd {VD} V, band {BAND}, code {CODE}), each in the state of its first analysis. At the "
-             "operating point `divider_ring` stands for the loop bench's `ring_start` and `ring_settled` too, "
+             "operating point `divider_ring` stands for the loop bench's `ring_start` too, "
              "`settling_start` for `settling`, and `loop_start` for the check and the whole loop. The `pump`, "
              "`cmfb` and `pfd` block decks hold ideal stand-ins for the bias cell, and `bias_settle` starts "
              "in power-down.", "",

@@ -218,7 +218,7 @@ ring and dividers with the level shifter and counter as schematics, beside other
 
 Operating points from `scripts/bias_grid.py` (`make bias-grid`) on the netlists of commit dcd32a8 (started on 2b3854f, whose circuits and benches are the same; 25 December, beside `make loop-mismatch` for its first 45 minutes). Each deck is built from the header and netlist that `signoff sim` hands its bench, so a drawn block enters with its extracted netlist. Each point is solved from nothing by one `op` with the signed `[spice]` options, at one end of every range (process, supplies, temperature, resistor, capacitor and HBT corner), under the header that signoff writes for that corner. Where the deck holds the bias cell running, vbg must lie from 0.95 to 1.15 V. A point counts as failed on any ngspice error.
 
-The model and loop decks are built by the benches' own code at the typical lock point (vcm 1.45 V, vd -0.04 V, band 6, code 7), each in the state of its first analysis. At the operating point `divider_ring` stands for the loop bench's `ring_start` and `ring_settled` too, `settling_start` for `settling`, and `loop_start` for the check and the whole loop. The `pump`, `cmfb` and `pfd` block decks hold ideal stand-ins for the bias cell, and `bias_settle` starts in power-down.
+The model and loop decks are built by the benches' own code at the typical lock point (vcm 1.45 V, vd -0.04 V, band 6, code 7), each in the state of its first analysis. At the operating point `divider_ring` stands for the loop bench's `ring_start` too, `settling_start` for `settling`, and `loop_start` for the check and the whole loop. The `pump`, `cmfb` and `pfd` block decks hold ideal stand-ins for the bias cell, and `bias_settle` starts in power-down.
 
 | Deck | Points | Converged | Through transient op | Failed |
 |---|---|---|---|---|
