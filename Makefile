@@ -34,14 +34,46 @@ loop-whole: setup layout
 	signoff sim $(CONFIG) loop_whole --corner typical
 
 pytest: setup
-	$(BIN)/python -m pytest -q tests
+	$(BIN)/python -m pytest -q -p no:cacheprovider tests
 
 # every configuration in signoff/, each run whole, after the drawn blocks' GDS is written
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: setup layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: pytest rtl signoff
+# The same parts side by side on the machine's cores, in two waves. The first holds the tests, the
+# logic's synthesis and the divider's configuration; the second every other configuration, lunaquad's
+# (whose CPU time is the most by far) among them. A fault copies the project while the other parts of
+# its wave run, so the divider's fault copy sees no other configuration writing into build/, and
+# lunaquad's faults come an hour after the ring's configuration has ended. Each part but lunaquad's
+# writes its log to build/test/, printed when it has ended; the exit status is 1 when any part failed.
+MAIN_CONFIG := signoff/lunaquad.toml
+FIRST_CONFIGS := signoff/cml_divider.toml
+SECOND_CONFIGS := $(filter-out $(MAIN_CONFIG) $(FIRST_CONFIGS),$(CONFIGS))
+test: setup layout
+	@mkdir -p build/test
+	@status=0; failed=""; jobs=""; \
+	$(MAKE) --no-print-directory pytest > build/test/pytest.log 2>&1 & jobs="$$jobs $$!:pytest"; \
+	$(MAKE) --no-print-directory rtl > build/test/rtl.log 2>&1 & jobs="$$jobs $$!:rtl"; \
+	for config in $(FIRST_CONFIGS); do \
+	  name=$$(basename $$config .toml); signoff run $$config > build/test/$$name.log 2>&1 & jobs="$$jobs $$!:$$name"; \
+	done; \
+	for job in $$jobs; do \
+	  wait $${job%%:*} || { status=1; failed="$$failed $${job#*:}"; }; \
+	  echo "== $${job#*:} =="; cat build/test/$${job#*:}.log; \
+	done; \
+	jobs=""; \
+	for config in $(SECOND_CONFIGS); do \
+	  name=$$(basename $$config .toml); signoff run $$config > build/test/$$name.log 2>&1 & jobs="$$jobs $$!:$$name"; \
+	done; \
+	echo "== $(MAIN_CONFIG) =="; \
+	signoff run $(MAIN_CONFIG) || { status=1; failed="$$failed $(MAIN_CONFIG)"; }; \
+	for job in $$jobs; do \
+	  wait $${job%%:*} || { status=1; failed="$$failed $${job#*:}"; }; \
+	  echo "== $${job#*:} =="; cat build/test/$${job#*:}.log; \
+	done; \
+	[ $$status -eq 0 ] || echo "failed:$$failed"; \
+	exit $$status
 
 # plots from the typical runs of one sign-off run, whose name goes into every title:
 # make plots RUN=build/signoff/lunaquad LABEL="clean-clone CI run of <commit>, schematic"
