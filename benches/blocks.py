@@ -289,12 +289,20 @@ def ring_group(where, vcm, points, first_range, name, leak_points=()):
 
 
 def ring_jobs(vcm):
-    """Two groups for two processes, the lower bands upwards and the upper ones downwards, so that each
-    point's frequency is near the one before. The first point of each may lie anywhere in its range."""
-    lower = [(band, vd) for band in range(4) for vd in CONTROL_POINTS]
-    upper = [(band, vd) for band in range(7, 3, -1) for vd in reversed(CONTROL_POINTS)]
+    """Four groups of two bands for four processes, the lower bands upwards and the upper ones downwards, so
+    that each point's frequency is near the one before. The first point of each may lie anywhere in its range:
+    bands 0 and 2 at -0.6 V and bands 7 and 5 at +0.6 V over the five corners lie inside these ranges."""
+    def upwards(bands):
+        return [(band, vd) for band in bands for vd in CONTROL_POINTS]
+
+    def downwards(bands):
+        return [(band, vd) for band in bands for vd in reversed(CONTROL_POINTS)]
+
     leak_points = (CONTROL_POINTS[0], 0.0, CONTROL_POINTS[-1])
-    return [("ring_lower", lower, (0.9e9, 1.8e9), leak_points), ("ring_upper", upper, (3.0e9, 7.0e9), ())]
+    return [("ring_lower", upwards((0, 1)), (0.9e9, 1.8e9), leak_points),
+            ("ring_lower_mid", upwards((2, 3)), (1.2e9, 2.6e9), ()),
+            ("ring_upper_mid", downwards((5, 4)), (2.3e9, 5.0e9), ()),
+            ("ring_upper", downwards((7, 6)), (3.0e9, 7.0e9), ())]
 
 
 def check_curves(curves):

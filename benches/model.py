@@ -21,8 +21,8 @@ MODEL_FIGURES = ("cold_start_us", "relock_us", "peaking_db", *(f"trim_ratio_{rat
                  *(f"band_{rate}" for rate in RATES), *(f"icp_{rate}" for rate in RATES), "cal_fail",
                  "cmfb_interval_us", "cmfb_disturb_ps", "lock_vd_v", "lock_vcm_v", "model_cpu_s")
 TOP_RATE = 4
-# two ngspice processes a corner, one on a loaded machine
-WORKERS = int(os.environ.get("LUNAQUAD_MODEL_WORKERS", "2"))
+# four ngspice processes a corner while the ring groups run, one a group
+WORKERS = int(os.environ.get("LUNAQUAD_MODEL_WORKERS", "4"))
 
 
 # BLOCK MEASUREMENTS

@@ -104,7 +104,7 @@ Each corner's set is that corner's fit by the model bench in the sign-off run na
 | Group | Parameters | Runs |
 |---|---|---|
 | reference | `f_ref` | fixed at 100 MHz |
-| ring and tuning | `ring_vd_<k>`, `ring_f_<b>_<k>`, `port_leak_a` | `ring_lower`, `ring_upper` |
+| ring and tuning | `ring_vd_<k>`, `ring_f_<b>_<k>`, `port_leak_a` | `ring_lower`, `ring_lower_mid`, `ring_upper_mid`, `ring_upper` |
 | divider chain | `div_delay_s` | `divider_ring`, `divider_count` |
 | pump | `icp_up_<c>`, `icp_dn_<c>`, `line_min_v`, `line_max_v` | `pump_codes` |
 | PFD | `pfd_reset_s`, `pfd_dead_s`, `wide_window_s`, `cm_charge_c` | `pfd_pump` |
@@ -219,7 +219,7 @@ The first writes `model_params.txt` in the run folder and `model_run/step_3g2.js
 
 | Parameter | Run | Method |
 |---|---|---|
-| `ring_f_<b>_<k>` | `ring_lower`, `ring_upper` | Ring with both clock buffers on spine stubs, both dividers and the level shifter (5 fF in place of the counter's clock pin), control held by sources. Each point is parsed again (`alterparam`, `reset`) and runs from its own operating point, with a kick of 200 µA, 2.2 periods of start-up and one timed period, at 55 steps a period of the point before. |
+| `ring_f_<b>_<k>` | `ring_lower`, `ring_lower_mid`, `ring_upper_mid`, `ring_upper` (two bands each, four processes) | Ring with both clock buffers on spine stubs, both dividers and the level shifter (5 fF in place of the counter's clock pin), control held by sources. Each point has its sources altered and runs from its own operating point, with a kick of 200 µA, 2.2 periods of start-up and one timed period, at 55 steps a period of the point before and at most 5 ps; its transient stops at the second rising crossing after the start-up. |
 | `port_leak_a` | `ring_lower` | Operating point at vd = −0.6, 0 and +0.6 V in band 4. Current drawn from `vtp` less current drawn from `vtn`, halved, so positive leaves `vtp` and enters `vtn`. The largest magnitude is kept. |
 | `icp_up_<c>`, `icp_dn_<c>` | `pump_codes` | Operating points of the pump on the bias cell, lines held at `vcm_ref` ± vd/2 of the 3.2 GHz lock point. Each is the mean of the source on one line and the sink on the other. |
 | `line_min_v`, `line_max_v` | `pump_codes` | Each line swept from its lock voltage down to 0 V and up to 2.5 V in 50 mV steps, with the other line at its lock voltage, for up and for down, at codes 0 and 15. The narrowest range in which the current stays within 10% of its value at `vcm_ref` is kept. Headroom is least at the largest current and leakage counts most against the smallest, so the middle codes lie inside. |
