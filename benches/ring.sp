@@ -1,4 +1,4 @@
-ring_vco band coverage, gain and control port
+ring_vco band coverage and control port
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -211,91 +211,6 @@ if missed = 0
   print fmin_ghz fmax_ghz overlap_pct swing_min_mv swing_max_mv
 else
   echo "band sweep incomplete, no band figures"
-end
-
-* GAIN AT 3.2 GHZ
-* Take the band that brackets 3.2 GHz with the largest margin, as calibration does, and time it
-* 0.1 V either side of the control voltage that a straight line through its ends gives for 3.2 GHz.
-let kvco_band = -1
-let best = 0
-let k = 0
-if missed = 1
-  let k = 8
-end
-while k < 8
-  let margin = minof(3.2-f_lo[k], f_hi[k]-3.2)
-  if margin > best
-    let best = margin
-    let kvco_band = k
-  end
-  let k = k + 1
-end
-let f_a = 0
-let f_b = 0
-let vd_a = 0
-let vd_b = 0
-if kvco_band >= 0
-  let bit0 = kvco_band - 2*floor(kvco_band/2)
-  let bit1 = floor(kvco_band/2) - 2*floor(kvco_band/4)
-  let bit2 = floor(kvco_band/4)
-  alterparam b0 = $&bit0
-  alterparam b1 = $&bit1
-  alterparam b2 = $&bit2
-  let vd_mid = -0.6 + 1.2*(3.2-f_lo[kvco_band])/(f_hi[kvco_band]-f_lo[kvco_band])
-  let vd_a = maxof(vd_mid-0.1, -0.6)
-  let vd_b = minof(vd_mid+0.1, 0.6)
-  let side = 0
-  while side < 2
-    if side = 0
-      let vdnow = vd_a
-    else
-      let vdnow = vd_b
-    end
-    alterparam vd = $&vdnow
-    let t_step = 1/(50*1e9*f_hi[kvco_band])
-    if t_step > 4e-12
-      let t_step = 4e-12
-    end
-    let t_end = 4.1e-9 + 7.5e-9/f_lo[kvco_band]
-    reset
-    tran $&t_step $&t_end
-    let vdiff = v(i_p)-v(i_n)
-    let tstart = 0
-    let tstop = 0
-    meas tran tstart when vdiff=0 rise=1 from=4n
-    meas tran tstop when vdiff=0 rise=7 from=4n
-    let fnow = 0
-    if tstop > tstart
-      meas tran tquad when v(q_p)=v(q_n) rise=1 from=tstart
-      meas tran isupply avg i(vsupply) from=tstart to=tstop
-      let fnow = 6/(tstop-tstart)/1e9
-      let quadnow = 360*(tquad-tstart)*fnow*1e9
-      let supplynow = -1e3*isupply
-    end
-    set tranname = $curplot
-    setplot const
-    let fthis = {$tranname}.fnow
-    if fthis = 0
-      let missed = 1
-      echo "gain point at vd = $&vdnow did not give six cycles"
-      break
-    end
-    if side = 0
-      let f_a = {$tranname}.fnow
-    else
-      let f_b = {$tranname}.fnow
-      let quad_deg = {$tranname}.quadnow
-      let supply_ma = {$tranname}.supplynow
-    end
-    destroy $tranname
-    let side = side + 1
-  end
-  if missed = 0
-    let kvco_3g2_mhz_v = 1e3*(f_b-f_a)/(vd_b-vd_a)
-    print kvco_band kvco_3g2_mhz_v quad_deg supply_ma
-  end
-else
-  echo "no band brackets 3.2 GHz"
 end
 
 * CONTROL COMMON MODE RANGE
