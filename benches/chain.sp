@@ -12,9 +12,13 @@ ring_vco driving the divider chain at N = 32 over every band
 .include ../spice/tspc_counter.spice
 .option method=trap
 
-.param first_band=0          ; a hand run may start at a later band, and then count_ok reads 0
+* The bands from first_band to last_band are run. The chain bench (benches/chain.py) runs bands 0 to
+* 2 and 3 to 7 in two processes side by side and joins their band figures; run alone, the deck covers
+* all eight. A deck that covers fewer reads 0 in count_ok.
+.param first_band=0 last_band=7
 .csparam logic_supply={vdd_lv}
 .csparam start_band={first_band}
+.csparam end_band={last_band}
 
 * SUPPLIES
 vsupply vdda 0 {vdd}
@@ -159,7 +163,7 @@ let vline = 0.3
 let tlimit = 100e-9
 let tsettle = 3.5e-9
 let point = 2*start_band
-while point < 16
+while point < 2*end_band + 2
   let band = floor(point/2)
   let upper = point - 2*band
 
@@ -167,7 +171,7 @@ while point < 16
 * The start state is the highest even state whose first fb edge still comes after tsettle at
 * this point's frequency as the points before foretell it: the top of the band below for a low
 * end, since adjacent bands overlap, and for a high end this band's low end times the band
-* below's span with a tenth to spare (1.35 in band 0). A start c counter clocks before the
+* below's span with a tenth to spare (1.35 in a deck's first band). A start c counter clocks before the
 * terminal count is taken to give its first fb edge after 4c-2 ring periods, two early: from state 6
 * the first edge came about 7.5 to 9 ring periods in at both ends of bands 0 to 2 at typical, but
 * fb was already high at 3.5 ns (6.1 ring periods) at the low end of band 3. A
@@ -176,7 +180,7 @@ while point < 16
   let fguess = 0
   if upper
     let fguess = 1.35*f_lo[band]
-    if band > 0
+    if band > start_band
       let fguess = 1.1*f_lo[band]*f_hi[band-1]/(f_lo[band-1] + 1)
     end
   else
@@ -186,6 +190,13 @@ while point < 16
   end
   let need = (tsettle*fguess + 2)/4
   let clocks = -2*floor(-need/2)
+* The first point of a deck that starts above band 0 has no band below to foretell it, and starts
+* in state 4, whose first fb edge (14 ring periods) comes after tsettle below 4 GHz.
+  if point = 2*start_band
+    if start_band > 0
+      let clocks = 4
+    end
+  end
   if clocks < 2
     let clocks = 2
   end
@@ -214,8 +225,10 @@ while point < 16
 * Step for 50 points a cycle at 1.2 times the top of the band below, and never over 5 ps, because
 * the dividers' CML edges take about 20 ps and longer steps in the low bands stopped the kit's HBT
 * model on a time step too small. The points a cycle at each band's top are printed.
+* A deck that starts above band 0 takes 5 ps for its first band, which is at most band 3: band 2
+* tops out under 3.3 GHz at every corner, where the rule gives more than 5 ps.
   let tstep = 5e-12
-  if band > 0
+  if band > start_band
     if f_hi[band-1] > 0
       let tstep = minof(5e-12, 1/(60*f_hi[band-1]))
     else
@@ -332,7 +345,16 @@ while k < 16
 end
 let ring_fmin_ghz = f_lo[0]/1e9
 let ring_fmax_ghz = vecmax(f_hi)/1e9
-let steps_per_cycle_min = vecmin(steps_per_cycle)
+* over the bands that this deck ran, since the others read 0
+let steps_per_cycle_min = 1e9
+let k = start_band
+while k < end_band + 1
+  let spc_k = steps_per_cycle[k]
+  if spc_k < steps_per_cycle_min
+    let steps_per_cycle_min = spc_k
+  end
+  let k = k + 1
+end
 let count_ok = vecmin(ok_lo)*vecmin(ok_hi)
 print ring_fmin_ghz ring_fmax_ghz steps_per_cycle_min
 print count_ok

@@ -237,6 +237,10 @@ def probe_deck(deck_path):
     return "\n".join(lines + [".end", ""])
 
 
+# Command benches that run one deck of their own, whose operating point the grid solves as a deck
+COMMAND_DECKS = {"chain": "benches/chain.sp"}
+
+
 def probe_config(folder, deck_benches, command_benches, config=CONFIG):
     """A configuration that adds to config one probe bench for each bench, with the same cells."""
     found = benches(config)
@@ -244,7 +248,7 @@ def probe_config(folder, deck_benches, command_benches, config=CONFIG):
     for name in deck_benches:
         bench = found[name]
         probe = folder / f"{name}.sp"
-        probe.write_text(probe_deck(ROOT / bench["deck"]))
+        probe.write_text(probe_deck(ROOT / bench.get("deck", COMMAND_DECKS.get(name, ""))))
         text += ["[[bench]]", f'name = "grid_{name}"', f'deck = "{probe}"', f"cell = {cells_of(bench)}", ""]
     for name in command_benches:
         text += ["[[bench]]", f'name = "grid_{name}"', 'command = "python3 scripts/bias_grid.py --probe"',
