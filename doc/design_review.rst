@@ -184,10 +184,13 @@ are from the schematic, each from the run named beside it.
      - The check run drifts about 12 ps a cycle at fast, because the fit misses the transistor ring
        by about 0.1%.
      - minor
-     - The check starts from the transistor ring measured with its loads at the settled control, then
+     - The check started from the transistor ring measured with its loads at the settled control, then
        from the whole loop's own ring measured in its start run at the check's step, which ran 1093 ppm
        faster than the ring deck at typical. The check then starts within 8 ppm of 3.2 GHz and drifts
-       0.78 ps a cycle at typical, with a mean error of 18.1 ps against the settling run's 18.5 ps.
+       0.78 ps a cycle at typical, with a mean error of 18.1 ps against the settling run's 18.5 ps. The
+       check now starts at the model's lock (common mode, control and locked phase error), so that it
+       runs beside the settling run; the ring measured with its loads is the one at the model's lock
+       control.
      - ``loop`` figures ``first_start_ring_ppm``, ``start_ring_ppm``, ``drift_ps_cycle``,
        ``check_spe_ps`` and ``check_offset_ps``.
    * - V5
@@ -341,9 +344,14 @@ Figures below are from the schematic, each from the run named beside it.
        25 December). Both circuit faults now meet model rows. Two bias slips that lower the currents
        moved no ring row (hand ``signoff sim`` of ``ring`` at typical and slow, and fast for the second):
        the ring's control reference sink resistor at twice its length, and the tail replica's source
-       at half its units, which widened the band overlap to 47.7% and over (``review_b5_fault_row``),
+       at half its units, which widened the band overlap to 47.7% and over,
        and a slip that only loads the ring (the clock buffer's emitter degeneration ten times too wide)
-       moved fmax at slow by 0.6%.
+       moved fmax at slow by 0.6%. The second circuit fault now sits in the CMFB, which stays schematic,
+       on the short ``cmfb_release`` bench: its upper inner-window detector with one copy of its branch
+       in place of five (``tests/faults/cmfb_detect_one_copy.patch``), so the window never reads inside
+       and the CMFB stays on (``off`` 0 at typical and in two fixed-seed samples, ``signoff sim`` of
+       ``cmfb_release`` on a patched copy, 27 December). The filter capacitor fault it replaces met the
+       model's ``peaking`` row too, whose reruns were the ``model`` bench at five corners.
      - Faults in the clean-clone CI run of 4765e99: 3 of 3 caught, ``filter_c1_half`` by ``peaking``
        at fast, ``slow_fast_rc`` and ``fast_hot`` (up to 2.17 dB).
 

@@ -36,17 +36,20 @@ the divider-chain deck.
 
 ## Results
 
-Figures from the `.ci/run` of commit eab9146 on a clean clone (empty HOME, stock ngspice 45, 8 cores,
-nothing else running), started at 21:13 UTC on 26 December 2026. It ended with status 0 after 82.3
-minutes. `signoff/cml_divider.toml` passed DRC, LVS, extraction, its row and its layout fault, SIGNOFF
-PASS. The spec check of `signoff/lunaquad.toml` took 64.5 minutes with 21 of its 22 items passed (`jitter`
-is over its limit and pending, SIGNOFF OPEN), the lock check passed, and all three of its faults were
-caught in 14.8 more minutes. `signoff/ring_vco.toml` then passed, SIGNOFF PASS. Every bench simulated the
-capacitance-only extraction of the drawn ring and of both instances of the drawn divider, with the other
-eight blocks as schematics. "model" is the real-number model fitted at that corner by the `model` bench,
-"settling" the `loop` bench's settling run (transistor bias, PFD, pump, CMFB and filter around a
-behavioural oscillator and divider fitted at the corner), "check" its ten reference cycles of the whole
-transistor loop.
+Figures from the `.ci/run` of commit b37c4ae on a clean clone (empty HOME, stock ngspice 45, 8 cores),
+started at 20:11 UTC on 27 December 2026 beside hand runs of the `loop`, `chain`, `model` and `ring`
+benches. It ended with status 0 after 138.5 minutes. The tests, the logic's synthesis and
+`signoff/cml_divider.toml` ran first, side by side, in 2.5 minutes: 494 tests passed, and the divider
+passed DRC, LVS, extraction, its row at all five corners and its layout fault, SIGNOFF PASS. The spec
+check of `signoff/lunaquad.toml` took 111.5 minutes with 21 of its 22 items passed (`jitter` is over its
+limit and pending, SIGNOFF OPEN), the lock check passed, and all three of its faults were caught in 24.6 more minutes. `signoff/ring_vco.toml`,
+beside it, passed, SIGNOFF PASS. Every bench simulated the capacitance-only extraction of the drawn ring
+and of both instances of the drawn divider, with the other eight blocks as schematics. The commits
+after b37c4ae run the `chain` bench's band ends and the `model` bench's ring points in more processes and
+drop two ring points that no row read; in hand runs at typical they left every `chain`, `ring` and
+`model` figure as it was at its printed digits (cold start 14.53 µs, relock 2.12 µs, peaking 1.041 dB). "model" is the real-number model fitted at that corner by the `model` bench, "settling" the
+`loop` bench's settling run (transistor bias, PFD, pump, CMFB and filter around a behavioural oscillator
+and divider fitted at the corner), "check" its ten reference cycles of the whole transistor loop.
 
 | Row | Limit | typical | slow | fast | slow_fast_rc | fast_hot | Bench, source |
 |---|---|---|---|---|---|---|---|
@@ -55,34 +58,35 @@ transistor loop.
 | Band 7 at slow, lowest of 20 mismatch samples (GHz) | ≥ 3.3 | | 3.392 | | | | `ring_top` deck, slow only |
 | Least band overlap (%) | ≥ 10 | 23.5 | 21.8 | 26.9 | 26.4 | 25.8 | `ring` deck |
 | Chain counts 32 at both ends of every band | 1 | 1 | 1 | 1 | 1 | 1 | `chain` deck |
-| Relock after a rate change (µs) | ≤ 4 | 2.12 | 2.75 | 1.77 | 1.98 | 1.99 | model |
-| Peaking after trim, worst rate (dB) | ≤ 2 | 1.04 | 0.90 | 1.08 | 1.19 | 1.19 | model |
-| Cold start at 3.2 GHz (µs) | ≤ 15 (stretch) | 14.49 | 13.82 | 14.10 | 14.20 | 14.28 | model |
+| Relock after a rate change (µs) | ≤ 4 | 2.12 | 2.75 | 1.77 | 1.98 | 1.97 | model |
+| Peaking after trim, worst rate (dB) | ≤ 2 | 1.04 | 0.90 | 1.21 | 1.19 | 1.19 | model |
+| Cold start at 3.2 GHz (µs) | ≤ 15 (stretch) | 14.53 | 13.73 | 14.14 | 14.34 | 14.14 | model |
 | Random jitter, 10 kHz to 50 MHz (ps rms) | ≤ 5, slow only | | 6.38 (missed) | | | | `jitter` bench, an estimate from simulated sensitivities and device noise |
 | Lock at 3.2 GHz | 1 | 1 | 1 | 1 | 1 | 1 | settling and check |
-| Static phase error (ps) | ≤ 80 | 21.0 | 33.6 | 10.5 | 30.1 | 14.5 | settling |
-| Reference spur (dBc) | ≤ −35 (stretch −45) | −86.5 | −76.8 | −93.3 | −79.0 | −93.5 | settling |
+| Static phase error (ps) | ≤ 80 | 20.3 | 33.4 | 10.4 | 30.0 | 14.4 | settling |
+| Reference spur (dBc) | ≤ −35 (stretch −45) | −87.8 | −80.7 | −84.4 | −94.6 | −92.0 | settling |
 | CMFB on after lock (ns) | 0 | 0 | 0 | 0 | 0 | 0 | settling |
 | CMFB off again after a 170 mV common-mode step, in each of 20 mismatch samples | 1 | 1 | | | | | `cmfb_release` deck, typical only |
-| Model against transistors, 0.5 ns step (%) | ≤ 20 | 3.0 | 10.5 | 4.5 | 12.6 | 8.3 | model and settling |
+| Model against transistors, 0.5 ns step (%) | ≤ 20 | 6.0 | 9.7 | 9.0 | 12.1 | 10.0 | model and settling |
 | Power (mW) | ≤ 60, typical only | 45.7 | | | | | check |
 | Quadrature error, I to Q, worst of 20 mismatch samples (°) | ≤ 4 | 1.36 | | | | | `quad` deck, typical only |
 | Drawn ring alone, top band (GHz) | ≥ 3.2 | 4.235 | 3.530 | 5.053 | 4.469 | 4.773 | `ring_alone` deck |
-| Drawn divider alone, highest input divided by two (GHz) | ≥ 4.8 | 20 | 20 | 20 | 20 | 20 | `divider_alone` deck, top of its list |
+| Drawn divider alone, highest input divided by two (GHz) | ≥ 4.8 | 12 | 12 | 12 | 12 | 12 | `divider_alone` deck, top of its list |
 | Violations after detailed routing of the logic | 0 | 0 | | | | | `flow`, no corners |
 | Setup slack of the routed logic, slow Liberty, 5% derate (ns) | ≥ 0 | 0.419 | | | | | `flow`, no corners |
 | Hold slack of the routed logic, fast Liberty, 5% derate (ns) | ≥ 0 | 0.0661 | | | | | `flow`, no corners |
 
-Behind the `loop` figures: band 6, 7, 5, 5 and 4 and `icp` code 7, 9, 7, 8 and 7 at typical, slow,
-fast, `slow_fast_rc` and `fast_hot`; Kvco near 3.2 GHz 648, 494, 734, 602 and 696 MHz/V; the logic's
+Behind the `loop` figures: band 6, 7, 5, 5 and 4 and `icp` code 7, 9, 6, 8 and 7 at typical, slow,
+fast, `slow_fast_rc` and `fast_hot`; Kvco near 3.2 GHz 646, 487, 746, 591 and 712 MHz/V; the logic's
 own `locked` 1 at every corner; 32 output cycles in every feedback period of the check with a correction
-of the right sign; a check drift of 2.5 to 7.6 ps a cycle; a settling spread over the last 20 cycles of
-0.24 to 1.25 ps. The check's own ring started within 89 ppm of 3.2 GHz (−19, −4.8, −89, −11 and −32
-ppm). The power at the other corners, not judged, was 39.6, 53.2, 48.5 and 47.6 mW.
+of the right sign; a check drift of −2.7 to 6.3 ps a cycle; a settling spread over the last 20 cycles of
+0.45 to 1.50 ps. The check, started at the model's lock, had its own ring within 82 ppm of 3.2 GHz
+(−23, 6.3, −82, −14 and −26 ppm). The power at the other corners, not judged, was 39.6, 53.1, 48.5 and
+47.6 mW.
 
 The CMFB after lock, from the model at each corner (typical, slow, fast, `slow_fast_rc`, `fast_hot`):
-a turn-on every 143, 509, 189, 21.8 and 28.5 µs (`cmfb_interval_us`), each moving the output phase by
-0.00062, 0.00080, 0.00086, 0.00052 and 0.00096 ps (`cmfb_disturb_ps`). The model's window from the
+a turn-on every 143, 558, 189, 21.9 and 28.4 µs (`cmfb_interval_us`), each moving the output phase by
+0.00080, 0.00064, 0.00064, 0.00082 and 0.00062 ps (`cmfb_disturb_ps`). The model's window from the
 `cmfb_sweep` of each corner is on at 97.2 to 101.1 mV and off inside 22.0 to 35.0 mV, the widest at
 125 °C. The transistor settling run saw no CMFB conduction after lock at any corner. In the
 `cmfb_release` deck all 20 mismatch samples turned the CMFB off again, settling 8.9 to 26.7 mV above
@@ -200,7 +204,7 @@ their mirror image on the right, so the clock and dummy inputs leave the bottom 
 | Latch-up ties and wide-line spaces (LU.a, LU.b, M1.e, M1.f, Mn.e, Mn.f) | none missed | by hand on 87edc49, as for the ring |
 | Extracted wiring | 126.2 fF in all | same |
 | Wiring a net | outputs 9.7 to 9.9 fF (about 7.0 fF to vss), clock follower outputs 7.5 and 7.8 fF, dummy follower outputs 1.9 fF, inputs 2.46 to 2.49 fF | `build/extracted/cml_divider.spice`, summed a net |
-| `divider_alone`, highest input at which it divides by two (GHz) | 20, the top of the deck's list, at all five corners (at least 4.8) | extracted, `signoff run signoff/cml_divider.toml` |
+| `divider_alone`, highest input at which it divides by two (GHz) | 12, the top of the deck's list, at all five corners (at least 4.8) | extracted, CI run of b37c4ae |
 
 The clock and dummy inputs match within 0.03 fF of wiring. The dummy followers drive only their own
 tails, so their outputs carry about 6 fF less than the clock followers' outputs, which the followers
@@ -231,35 +235,39 @@ sets, and stay open (Known issues).
 
 ## CI time
 
-CPU minutes of each bench a run. The `loop`, `model`, `jitter`, `logic` and `flow` figures are the
-benches' own `cpu_s` in the clean-clone CI run of eab9146, where up to ten processes, some runs with two
-or three workers, shared the eight cores. Signoff gives no CPU time for a deck, and that run kept no
-process log, so the deck figures are from the CI run of 9778f2e (a `ps` log taken each minute), except
-`cmfb_release`, whose samples each took about 25 s of wall time in the run of eab9146.
+This machine ran ngspice about 1.8 times slower on 27 December than the one behind the earlier
+figures (the `loop` bench took 58.7 CPU minutes at typical on c3c6d61, against 32.5 in the CI run of
+eab9146), and the CI's machine was slow too: the CI run of c3c6d61 did not end within its 120 minutes,
+where the landing run of 7e47d0e had ended in 90.7, and `divider_alone` ran out of its 2-minute
+time-out at all five corners (doc/failures.md, CI past its time limit on a slower machine). CPU
+minutes of each bench a run on this machine follow. The `loop` figures are the bench's own `cpu_s` in hand runs of
+`signoff sim` at the five corners (06477a0, five at once beside a `chain` run, the ring points in two
+processes); the deck figures are from a `ps` log taken every 30 s in the clean-clone CI run of b37c4ae,
+where up to sixteen processes shared the eight cores.
 
 | Bench | Budget (CPU min a run) | Measured (CPU min a run) | Runs in CI | `minutes` |
 |---|---|---|---|---|
-| `loop` | 30 on the drawn ring | 30.8 to 37.7 (typical 32.5, slow 33.0, fast 37.7, `slow_fast_rc` 31.4, `fast_hot` 30.8) | 5 | 90 |
-| `jitter` | 25 | 23.0 | 1, at slow | 60 |
-| `chain` | 16 on the drawn ring | 15.3 to 19.4 (9778f2e) | 5 | 60 |
-| `model` | 10 on the drawn ring | 6.7 to 7.9 | 5, and 10 under the two circuit faults | 45 |
-| `ring` | 5 on the drawn ring | 2.8 to 3.8 (9778f2e) | 5 | 30 (default) |
-| `ring_top` | 0.5 a sample | | 20 samples at slow | 30 (default) |
-| `quad` | 2 a sample | about 0.3 (15.6 s at typical by hand) | 20 samples | 30 (default) |
-| `cmfb_release` | | about 0.4 (two 40 µs transients) | 20 samples | 30 (default) |
-| `logic` | 3 | 2.4 | 1, and 1 under a fault | 30 (default) |
-| `flow` | 10 | 11.2 | 1 | 30 (default) |
-| `ring_alone` | 3 | under 0.3 (9778f2e) | 5 | 3 |
-| `divider_alone` | 2 | about 1 (9778f2e) | 5 | 2 |
-| layout fault | 4 | 7 s for the layout and LVS | 1 | |
+| `loop` | 30 on the drawn ring | 49.6 to 51.8 (typical 50.3: model part 9.5, settling run 16.1, check with its start 23.4, side by side with the settling run), 59.7 at fast beside the CI run | 5 | 90 |
+| `jitter` | 25 | 42.8 at slow (hand run on c3c6d61, before the ring points changed) | 1, at slow | 60 |
+| `chain` | 16 on the drawn ring | 34.9 to 44.3 in one process (b37c4ae); 39.1 in two processes at typical beside that run | 5 | 60 |
+| `model` | 10 on the drawn ring | 11.2 at typical in four processes beside that run (ring points 6.8) | 5, and 5 under the filter fault | 45 |
+| `ring` | 5 on the drawn ring | 9.7 at typical beside that run | 5 | 30 (default) |
+| `quad` | 2 a sample | 0.3 to 0.8 | 20 samples | 30 (default) |
+| `cmfb_release` | | 0.4 to 0.9 | 20 samples, and 20 under the CMFB fault | 30 (default) |
+| `divider_alone` | 2 | 43 s of wall time at typical by hand | 5 | 2 |
 
-The whole run took 82.3 minutes on 8 cores: `signoff/cml_divider.toml` about 1.5, the spec check of
-`signoff/lunaquad.toml` 64.5 and its faults 14.8, against the plan's 70 minutes for release 1.0 and
-inside the 90 that every landing must keep. Signoff started the `loop` runs only at minutes 15 to 30 of
-the run, behind the other benches, and the last of them (`fast`) ended at minute 64; then came the
-faults (ten `model` runs and one `logic` run). Earlier runs took 55.8 minutes (9778f2e, before the
-`jitter` bench), 62.0 (7b171bf) and 76.9 (4765e99), and the landing run of 7e47d0e took 90.7 minutes
-(5442 s), over the 90, so the figures move with how the runs share the cores (`review_w4_budget`).
+The clean-clone run of b37c4ae took 138.5 minutes on this machine, beside hand runs of about 120 CPU
+minutes: 2.5 for the first wave (tests, synthesis and the divider's configuration side by side), 111.5
+for the spec check of `signoff/lunaquad.toml` and 24.6 for its faults (five `model` runs, twenty
+`cmfb_release` samples and one `logic` run), with the ring's configuration beside them. That is over
+the 90 minutes that every landing must keep (`review_w4_budget`). Signoff starts each row's runs in the
+order of the rows, so the five `chain` runs, in one process each there, held five of the eight threads
+for their first 50 minutes, and three `loop` runs started only behind them. The commits after b37c4ae
+run the `chain` band ends and the `model` ring points in more processes and drop the ring deck's two
+unread points, and aim the filter fault at `peaking_slow_fast_rc`, the peaking limit at that corner
+alone, since signoff reran its row two runs at a time: the fault's five `model` runs took 23 of those
+24.6 minutes, and at half length the zero resistors gave 2.32 to 3.09 dB of peaking, the most at
+`slow_fast_rc`. None of these has been timed in a whole run.
 
 ## Running it
 
@@ -419,13 +427,13 @@ The logic (`rtl/`, SystemVerilog, one module a file) is described in `doc/logic.
 |---|---|---|
 | `ring` | deck: the drawn ring with its real loads and the bias cell, eight bands at both control extremes | `fmin_ghz`, `fmax_ghz`, `overlap_pct` |
 | `ring_top` | deck: the `ring` deck's surroundings with band 7 at +0.6 V only, 20 fixed-seed mismatch samples at `slow` | `fmax_ghz` |
-| `chain` | deck: the drawn ring driving both dividers, the level shifter and the counter at N = 32, each band end its own transient from a static counter state, counting the first fb period after 3.5 ns | `count_ok` |
+| `chain` | command (`benches/chain.py`) around the deck `benches/chain.sp`: the drawn ring driving both dividers, the level shifter and the counter at N = 32, each band end its own transient from a static counter state, the even state whose first fb edge the points before put just after 3.5 ns, counting the first fb period after 3.5 ns; bands 0 to 2 and 3 to 7 run in two processes side by side and their band figures are joined | `count_ok` |
 | `ring_alone` (`signoff/ring_vco.toml`) | deck: the drawn ring alone at its top band with the control at +0.6 V, its loads as their measured input capacitance | `fmax_ghz` |
-| `divider_alone` (`signoff/cml_divider.toml`) | deck: the drawn divider driven through the ring's 316 Ω loads by I and Q trapezoids (rise and fall 0.3 of a period, 300 mV), loaded by the second divider, from 4.0 to 20.0 GHz in 0.8 GHz steps, 20 input cycles a point | `fmax_ghz`, the top of the unbroken run of points that divide by two |
+| `divider_alone` (`signoff/cml_divider.toml`) | deck: the drawn divider driven through the ring's 316 Ω loads by I and Q trapezoids (rise and fall 0.3 of a period, 300 mV), loaded by the second divider, at 1.6 GHz for the reference swing, then from 4.0 to 6.4 GHz in 0.8 GHz steps and at 8.0, 9.6 and 12.0 GHz, 20 input cycles a point | `fmax_ghz`, the top of the unbroken run of points that divide by two |
 | `quad` | deck: the drawn ring at band 6 and a fixed control (3.2001 GHz at typical), both buffers on their spine stubs, the drawn first divider with its dummy on Q, the second divider and the level shifter, eight cycles timed from 4 ns at a 4 ps step | `error_deg`, the I-to-Q phase error (mean of the rising and falling I-to-Q spacings against 90°); `spacing_error_deg`, `duty_i_pct` and `duty_q_pct` printed beside it |
 | `cmfb_release` | deck: the bias cell, pump, CMFB and filter as the top level joins them, `icp` code 7, the PFD outputs idle through kit inverters, 45 fF a line for the ring's control gates; both lines start 170 mV above the sample's own `vcm_ref` and then 170 mV below it, 40 µs each, 20 fixed-seed mismatch samples at typical | `off`, 1 when the CMFB turned on and is off over the last 4 µs of both runs; the settled common mode `cm_end_high_mv` and `cm_end_low_mv` printed beside it |
 | `model` | command (`benches/model.py`): every block measured at the corner through the netlist that signoff hands it (the drawn ring's extraction, the other blocks' schematics), the parameter file, then the model built with Verilator and run | `relock_us`, `peaking_db`, `cold_start_us` |
-| `loop` | command (`benches/loop.py`): the `model` bench, then the settling run from the model's band, `icp` code and lock voltage with a 0.5 ns step and the logic in d_cosim, then ten reference cycles of the whole transistor loop | `locked`, `spe_ps`, `spur_dbc`, `cmfb_on_ns`, `power_mw`, `model_error_pct` |
+| `loop` | command (`benches/loop.py`): the `model` bench, then side by side the settling run from the model's band, `icp` code and lock voltage with a 0.5 ns step and the logic in d_cosim, and ten reference cycles of the whole transistor loop started at the model's lock (its common mode, the control where the transistor ring measured there runs at 3.2 GHz, and the reference at the model's locked phase error) | `locked`, `spe_ps`, `spur_dbc`, `cmfb_on_ns`, `power_mw`, `model_error_pct` |
 | `jitter` | command (`benches/jitter.py`), at `slow` only: the `model` bench, the transistor PFD and pump's gain near lock, the drawn ring's impulse sensitivity from charge kicks and its device noise at eight bias points of the cycle, the ring's slow paths as frequency noise, the noise of pump, filter, bias, PFD and divider chain, then the noise budget (`budget/`) | `rj_ps` |
 | `logic` | command, no corners (`benches/logic.py`) | `failures`, `unknown_outputs` |
 | `flow` | command, no corners (`flow/run.sh`): the kit's OpenROAD flow on `lunaquad_control`, then each Liberty corner timed on its own | `violations`, `setup_slack_ns` (slow), `hold_slack_ns` (fast) |
@@ -437,14 +445,16 @@ output cycles in every feedback period with a correction of the right sign. The 
 agreement figures are measured by `measure/`, which has its own tests in `tests/`.
 
 Four faults are planted in copies by `signoff run` and must be caught, three in `signoff/lunaquad.toml`
-and the layout slip in `signoff/cml_divider.toml`. The second was moved from the ring's band bank, since
-the ring's schematic no longer reaches a bench, to the loop filter. A slip that moves the drawn ring's
-operating point stopped the simulation of its extracted netlist on a time step too small (Known issues):
+and the layout slip in `signoff/cml_divider.toml`. The second circuit fault sits in a block that stays
+schematic, the CMFB, on a short bench: its reruns are the `cmfb_release` deck's 20 samples at typical,
+where a second fault on a model row would rerun the `model` bench at five corners. A slip that moves the
+drawn ring's operating point stopped the simulation of its extracted netlist on a time step too small
+(Known issues):
 
 | Fault | Patch | Row that must fail |
 |---|---|---|
-| the filter's zero resistors drawn at half their length | `tests/faults/filter_r1_half.patch` | `peaking` (model) |
-| the loop filter's floating zero capacitor drawn at half its side | `tests/faults/filter_c1_half.patch` | `peaking` (model) |
+| the filter's zero resistors drawn at half their length | `tests/faults/filter_r1_half.patch` | `peaking_slow_fast_rc` (model), the peaking limit at one corner |
+| the CMFB's upper inner-window detector with one copy of its branch in place of five, so the window never reads inside and the CMFB never turns off | `tests/faults/cmfb_detect_one_copy.patch` | `cmfb_release_mismatch` |
 | the gain trim using the sweep's N for every rate | `tests/faults/trim_sweep_modulus.patch` | `logic_bench` |
 | the master latch's hold transistor `xq_mh1` left out of the divider script's table of base risers, so its base is open (rebuilt by `make layout`) | `tests/faults/divider_layout_open.patch` | LVS of `cml_divider` |
 
@@ -487,9 +497,9 @@ operating point stopped the simulation of its extracted netlist on a time step t
 - Right after the ring starts, the counter missed a narrow clock at band 7's top at
   `slow_cold_fast_rc`, while the ring and dividers were reaching their running swing. The `chain` deck
   counts the first fb period after 3.5 ns; a later period counted 32 there.
-- In the CI run of 7b171bf the `chain` deck took 15.7 to 22.7 CPU minutes against its 16, and the whole
-  run 62.0 minutes against the plan's 60 (see CI time). `loop` took 24.8 to 30.3 against 30 there, but
-  34.4 to 44.2 in the CI run of 4765e99, so its figure moves with how the runs share the cores.
+- On this machine the `chain` bench takes 35 to 44 CPU minutes a run against its 16 and `loop` 50 to 70
+  against its 30, and the clean-clone CI run of b37c4ae took 138.5 minutes, over the 90 that a landing
+  must keep (see CI time, `review_w4_budget`).
 - In the transistor check the phase drifts 3.4 to 8.2 ps a cycle on the drawn blocks at the five corners
   and 5.3 to 12.2 under the four mismatch samples, against 0.70 to 1.18 on the schematic ring, while its
   counts and correction pass. Under mismatch the whole loop's ring starts 2.5 to 3.7% away from the ring
@@ -525,8 +535,9 @@ operating point stopped the simulation of its extracted netlist on a time step t
   needs the duty-cycle corrector of a later release.
 - The `quad` deck holds band and control at their typical 3.2 GHz values, so the mismatch samples run at
   3.05 to 3.27 GHz; the error in degrees moves with frequency by at most that 4%.
-- `divider_alone` reads 20 GHz, the top of its list, at every corner. Hand sweeps at typical divided up to
-  40 GHz, but ngspice stopped on a time step too small at 24 and 34 GHz, so the list ends at 20 GHz.
+- `divider_alone` reads the top of its list, 12 GHz, two and a half times the row's 4.8 GHz. Hand sweeps at
+  typical divided up to 40 GHz, but ngspice stopped on a time step too small at 24 and 34 GHz, and every
+  point up to 20 GHz divided at all five corners in the CI run of eab9146.
 - The model bench times each ring point after 2.2 periods of start-up. One period earlier the frequency
   differs by up to 2.7% at the first point of a band, so those points may carry an error near 1%.
 - The control port's leakage is not shown by simulation, because the kit's MOS models carry no gate

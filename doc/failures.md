@@ -368,3 +368,18 @@ Each note gives what failed, its cause and its fix. The block notes were met whi
   - a well tie between the reference and steering mirrors
   - each vdda rail ends 0.22 µm below the next vss rail
 - Measured by hand with KLayout's Region functions, with each rule as written (every point of active against a 20 µm circle, every edge pair beside a wide line), there is now no miss on the ring or the divider. The ring's extracted node capacitance moved by under 0.01 fF.
+
+## CI past its time limit on a slower machine
+
+- The clean-clone CI run of c3c6d61 did not end within its 120 minutes, and `cml_divider`'s `divider_alone` ran out of its 2-minute time-out at all five corners, where the landing run of 7e47d0e had ended in 90.7 minutes. Neither the decks nor the blocks had changed.
+- Cause: the machines ran ngspice about 1.8 times slower than those behind the CI time table. On this machine on 27 December the `loop` bench took 58.7 CPU minutes at typical (32.5 in the CI run of eab9146), `chain` about 41, the `model` bench 12.3 and `jitter` 42.8 at slow, and the old `divider_alone` deck about 2.5. Summed over the runs that a whole `signoff run` makes, that is about 820 CPU minutes, 100 minutes of eight cores before any queueing.
+- Fix, each measuring what its row needs and no more:
+  - `divider_alone`: eight input points (1.6 GHz, then 4.0 to 6.4 GHz in 0.8 GHz steps, 8.0, 9.6 and 12.0 GHz) in place of 22 up to 20 GHz, 43 s at typical
+  - the second circuit fault moved from the model's `peaking` row, which reran the `model` bench at five corners, to the `cmfb_release` row, whose reruns are 20 short samples at typical
+  - `chain`: each band end starts its counter in the even state whose first fb edge comes just after the 3.5 ns settling, foretold from the points before, instead of always in state 6, which at the upper bands waited a whole fb period more
+  - the `model` bench's ring points stop at the second rising crossing after their 2.2-period wait instead of at a fixed 4.7 periods, set their sources by `alter` with no reset, keep only the ring's output vectors, and take steps of up to 5 ps (the chain deck's cap on the same ring and dividers) instead of 4 ps
+  - the `loop` bench starts its transistor check at the model's lock (common mode, the control corrected by the ring measured there, and the model's locked phase error) instead of the settling run's, so the two run side by side
+  - `make test` runs the tests, the logic's synthesis and the divider's configuration side by side, then lunaquad's and the ring's
+  - `chain`'s band ends in two processes, bands 0 to 2 and 3 to 7, and the `model` bench's ring points in four
+  - the filter fault aimed at `peaking_slow_fast_rc`, the peaking limit at that corner alone, since signoff reran the fault's row two runs at a time
+- The clean-clone run of b37c4ae, beside about 120 CPU minutes of hand runs, still took 138.5 minutes: the five `chain` runs held five of the eight threads for their first 50 minutes, three `loop` runs started behind them, and the faults took 24.6 minutes, 23 of them the filter fault's five `model` reruns. The last two items above came after that run, as did dropping the ring deck's two unread gain points, and have not been timed in a whole run.
