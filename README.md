@@ -281,7 +281,7 @@ OPEN, since the open items in `signoff/pending` fail by design.
 | Command | What it does |
 |---|---|
 | `make loop` | sets up the Python environment, draws the ring and the divider and runs the `loop` bench at typical (about 28 CPU minutes), printing each stage as it starts and the loop's figures at the end; it ends with status 0 exactly when the loop locks |
-| `make test` | sets up, runs the Python tests and `make rtl`, draws the ring and the divider, then `signoff run` whole on every configuration in `signoff/` (`cml_divider.toml`, `lunaquad.toml`, `ring_vco.toml`) |
+| `make test` | sets up and draws the ring and the divider, then in two waves runs the Python tests, `make rtl` and `signoff run` of `cml_divider.toml` side by side, then `signoff run` of `lunaquad.toml` with `ring_vco.toml` beside it, each whole; the parts' logs are printed as they end, and the status is 1 when any part failed |
 | `make layout` | writes `build/layout/ring_vco.gds` and `build/layout/cml_divider.gds` from `layout/ring_vco.py` and `layout/cml_divider.py` |
 | `make layout-png` | redraws `plots/ring_vco_layout.png` and `plots/cml_divider_layout.png` |
 | `make rtl` | Yosys reads the logic with every slang warning an error, then a generic synthesis |
